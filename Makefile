@@ -1,0 +1,114 @@
+# ------------------------------------------------------------------------------
+# Makefile  copsteer netlists, logic, simulations and tests
+# ------------------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG   := signoff/copsteer.toml
+
+CORNER ?= typ
+RANGE  ?= hi
+DEM    ?= off
+
+CELLS := copsteer_bias copsteer_array copsteer_switch copsteer_driver copsteer_term
+RTL   := rtl/copsteer_lfsr.sv rtl/copsteer_prdem.sv rtl/copsteer_logic.sv
+
+range_bit = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE is hi or lo)))
+dem_bit   = $(if $(filter on,$(DEM)),1,$(if $(filter off,$(DEM)),0,$(error DEM is on or off)))
+
+.PHONY: all netlists rtl stimulus sim static fullscale settle corners mc logic layout model test signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+build/xschem/copsteer_array.spice: xschem/copsteer_unit.sch xschem/copsteer_unit.sym
+build/xschem/copsteer_switch.spice: xschem/copsteer_switch.sym
+
+# xschem can exit 1 with no netlist where HOME has no .xschem folder. The top
+# .subckt line leaves out the symbol's parameters, so they are added from it.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$${HOME:?HOME is not set}/.xschem"
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o ../build/xschem $*.sch
+	@grep -q '^\.subckt $* ' $@ || { echo "$@ holds no .subckt $*"; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@ has a missing symbol"; exit 1; }
+	@if [ -f xschem/$*.sym ]; then \
+	  parameters=$$($(PYTHON) scripts/symbol_parameters.py xschem/$*.sym) && \
+	  sed -i "s/^\.subckt $* .*/& $$parameters/" $@; fi
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+rtl: build/rtl/copsteer_logic_cosim.vvp build/rtl/tb_copsteer_prdem.vvp build/rtl/tb_copsteer_logic.vvp
+
+build/rtl/copsteer_logic_cosim.vvp: $(RTL) rtl/copsteer_logic_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s copsteer_logic_cosim -o $@ $^
+
+build/rtl/tb_copsteer_prdem.vvp: tests/logic/tb_copsteer_prdem.sv rtl/copsteer_prdem.sv
+build/rtl/tb_copsteer_logic.vvp: tests/logic/tb_copsteer_logic.sv $(RTL)
+
+build/rtl/tb_%.vvp:
+	@mkdir -p build/rtl
+	iverilog -g2012 -s tb_$* -o $@ $^
+
+logic: build/rtl/tb_copsteer_prdem.vvp build/rtl/tb_copsteer_logic.vvp
+	vvp -n build/rtl/tb_copsteer_prdem.vvp
+	vvp -n build/rtl/tb_copsteer_logic.vvp
+
+# ------------------------------------------------------------------------------
+# Simulations
+# ------------------------------------------------------------------------------
+
+stimulus:
+	$(PYTHON) scripts/gen_stimulus.py
+
+sim: all
+	signoff sim $(CONFIG) tone --corner $(CORNER) --at hi=$(range_bit) --at dem=$(dem_bit)
+
+static: all
+	signoff sim $(CONFIG) static --corner $(CORNER)
+
+fullscale: all
+	signoff sim $(CONFIG) fullscale --corner $(CORNER) --at hi=$(range_bit)
+
+settle: all
+	signoff sim $(CONFIG) settle --corner $(CORNER) --at hi=1
+
+corners: all
+	for corner in typ slow fast; do \
+	  for range in 1 0; do signoff sim $(CONFIG) tone --corner $$corner --at hi=$$range --at dem=0 || exit 1; done; \
+	  signoff sim $(CONFIG) static --corner $$corner || exit 1; \
+	done
+
+mc: all
+	for corner in typ slow fast; do signoff sim $(CONFIG) static --corner $$corner --samples 12 || exit 1; done
+
+layout:
+	@echo "make layout: the drawn array is not built yet (signoff/pending)"; exit 1
+
+model:
+	@echo "make model: the error model is not built yet (signoff/pending)"; exit 1
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

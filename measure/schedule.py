@@ -1,0 +1,58 @@
+# ------------------------------------------------------------------------------
+# schedule.py  clock, reset and data timing of the benches
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+PERIOD = 4e-9
+EDGE = 50e-12
+
+# The logic samples a code on a rising clock edge, registers the cells on the
+# next one, and the driver latches pass them on the falling edge after that.
+# Data changes on falling edges, half a period ahead of the edge that samples it.
+DATA_START = 2.5 * PERIOD
+LATENCY = 2.0 * PERIOD
+RESET_RELEASE = 1.25 * PERIOD
+
+TONE_CYCLES = 5
+TONE_SAMPLES = 64
+TONE_LEAD = 8
+SAMPLE_POINT = 0.9 * PERIOD
+GRID_POINTS = 64
+
+SETTLE_HOLD = 6
+
+
+def data_edge(index):
+    """Start of the data edge that carries sample index."""
+    return DATA_START + index * PERIOD
+
+
+def update_edge(index):
+    """50% point of the falling CLK edge at which sample index reaches the cells."""
+    return DATA_START + LATENCY + index * PERIOD + EDGE / 2
+
+
+def tone_codes(samples=TONE_SAMPLES, cycles=TONE_CYCLES):
+    phase = 2.0 * np.pi * cycles * np.arange(samples) / samples
+    return np.clip(np.floor(127.5 + 127.5 * np.sin(phase) + 0.5), 0, 255).astype(int)
+
+
+def tone_sequence():
+    """The tone preceded by its own last samples, so that the record is periodic."""
+    codes = tone_codes()
+    return np.concatenate([codes[-TONE_LEAD:], codes])
+
+
+def tone_window():
+    start = update_edge(TONE_LEAD)
+    return start, start + TONE_SAMPLES * PERIOD
+
+
+def settle_sequence():
+    return np.array([0] * SETTLE_HOLD + [255] * SETTLE_HOLD + [0] * SETTLE_HOLD)
+
+
+def settle_steps():
+    """Update edges of the rising and the falling full-scale step."""
+    return update_edge(SETTLE_HOLD), update_edge(2 * SETTLE_HOLD)

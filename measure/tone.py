@@ -1,0 +1,81 @@
+# ------------------------------------------------------------------------------
+# tone.py  figures of the 5-in-64 tone bench
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+
+from measure import schedule
+from measure.spectrum import sfdr_dbc, uniform, zero_order_hold
+from measure.timing import hold_margin, rising_crossings
+from measure.waveform import MeasureError, read_table, report, run_dir
+
+LATCHES = 19
+
+
+def sample_error_lsb(samples, codes):
+    """Worst deviation from a least-squares line through (code, sample), in LSB."""
+    codes = np.asarray(codes, dtype=float)
+    samples = np.asarray(samples, dtype=float)
+    if codes.shape != samples.shape or codes.size < 3:
+        raise MeasureError("samples and codes differ in length")
+    gain, offset = np.polyfit(codes, samples, 1)
+    if gain <= 0.0:
+        raise MeasureError("output falls with the code")
+    return float(np.max(np.abs(samples - (gain * codes + offset))) / gain)
+
+
+def figures(table, vdd):
+    time = table["time"]
+    differential = table["v(outn)"] - table["v(outp)"]
+    start, _ = schedule.tone_window()
+    codes = schedule.tone_codes()
+
+    record = uniform(time, differential, start, schedule.PERIOD,
+                     schedule.TONE_SAMPLES, schedule.GRID_POINTS)
+    nyquist = schedule.TONE_SAMPLES // 2
+    sfdr = sfdr_dbc(record, schedule.TONE_CYCLES, nyquist)
+    ideal = sfdr_dbc(zero_order_hold(codes, schedule.GRID_POINTS),
+                     schedule.TONE_CYCLES, nyquist)
+
+    sample_times = np.array([schedule.update_edge(schedule.TONE_LEAD + index)
+                             for index in range(schedule.TONE_SAMPLES)]) + schedule.SAMPLE_POINT
+    samples = np.interp(sample_times, time, differential)
+
+    # ngspice counts a supply's delivered current as negative
+    supply = -vdd * (table["i(vdd)"] + table["i(vddop)"] + table["i(vddon)"])
+    power = uniform(time, supply, start, schedule.PERIOD,
+                    schedule.TONE_SAMPLES, schedule.GRID_POINTS).mean()
+
+    clock = rising_crossings(time, table["clkd"], vdd / 2)
+    data = [table[f"dl{index}"] for index in range(LATCHES)]
+    margin = hold_margin(time, clock, data, vdd / 2)
+
+    window = (time >= start) & (time <= start + schedule.TONE_SAMPLES * schedule.PERIOD)
+    low = min(table["v(outp)"][window].min(), table["v(outn)"][window].min())
+
+    return {
+        "sfdr_dbc": sfdr,
+        "sfdr_ideal_dbc": ideal,
+        "sample_error_lsb": sample_error_lsb(samples, codes),
+        "power_mw": 1e3 * power,
+        "hold_margin_ps": 1e12 * margin,
+        "out_low_v": low,
+    }
+
+
+def main():
+    folder = run_dir()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    names = ["v(outp)", "v(outn)", "clkd", "i(vdd)", "i(vddop)", "i(vddon)"]
+    names += [f"dl{index}" for index in range(LATCHES)]
+    report(figures(read_table(os.path.join(folder, "tone.dat"), names), vdd))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError) as error:
+        sys.exit(f"tone: {error}")

@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# test_logic.py  Icarus benches and the d_cosim link of the logic
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def built():
+    subprocess.run(["make", "-s", "rtl"], cwd=ROOT, check=True)
+
+
+@pytest.mark.parametrize("bench, expected", [
+    ("tb_copsteer_prdem", {"failures": 0}),
+    ("tb_copsteer_logic", {"failures": 0, "reset_unknowns": 0}),
+])
+def test_logic_bench_passes(built, bench, expected):
+    result = subprocess.run(["vvp", "-n", f"build/rtl/{bench}.vvp"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = figures(result.stdout)
+    for name, value in expected.items():
+        assert name in found, f"{bench} printed no {name}"
+        assert found[name] == value
+
+
+def test_cosim_drives_the_outputs(built, tmp_path):
+    deck = open(os.path.join(ROOT, "tests", "cases", "cosim_smoke.sp")).read()
+    compiled = os.path.join(ROOT, "build", "rtl", "copsteer_logic_cosim.vvp")
+    deck = deck.replace('"build/rtl/copsteer_logic_cosim.vvp"', f'"{compiled}"')
+    (tmp_path / "smoke.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=300)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "failed" not in log.lower(), log
+    found = figures(log)
+    assert found["ones_reset"] == 0
+    assert found["ones_dem_off_a5"] == 10 and found["lsb_a5"] == 5
+    assert found["ones_dem_off_3c"] == 3 and found["lsb_3c"] == 12
+    assert found["ones_dem_on_f0"] == 15
+    assert found["ones_dem_on_80_min"] == 8 and found["ones_dem_on_80_max"] == 8
+    assert found["word_dem_on_80_changes"] >= 3
+    assert 130 < found["clk_to_u_rise_ps"] < 200
