@@ -76,7 +76,7 @@ sim: all
 	signoff sim $(CONFIG) tone --corner $(CORNER) --at hi=$(range_bit) --at dem=$(dem_bit)
 
 static: all
-	signoff sim $(CONFIG) static --corner $(CORNER)
+	signoff sim $(CONFIG) static --corner $(CORNER) --at hi=$(range_bit)
 
 fullscale: all
 	signoff sim $(CONFIG) fullscale --corner $(CORNER) --at hi=$(range_bit)

@@ -3,8 +3,8 @@
 * Range mirror and unit array at DC
 * ------------------------------------------------------------
 
-.include /tmp/copsteer_bias_array/netlist/copsteer_bias.spice
-.include /tmp/copsteer_bias_array/netlist/copsteer_array.spice
+.include build/xschem/copsteer_bias.spice
+.include build/xschem/copsteer_array.spice
 
 * corner
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt

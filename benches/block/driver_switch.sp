@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------------------
 
 * netlists
-.include /tmp/copsteer_switch_driver/netlist/copsteer_driver.spice
-.include /tmp/copsteer_switch_driver/netlist/copsteer_switch.spice
-.include /tmp/copsteer_switch_driver/netlist/copsteer_term.spice
+.include build/xschem/copsteer_driver.spice
+.include build/xschem/copsteer_switch.spice
+.include build/xschem/copsteer_term.spice
 
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

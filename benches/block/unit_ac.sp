@@ -3,8 +3,8 @@
 * LSB unit impedance through its on switch
 * ------------------------------------------------------------
 
-.include /tmp/copsteer_bias_array/netlist/copsteer_unit.spice
-.include /tmp/copsteer_bias_array/netlist/copsteer_bias.spice
+.include build/xschem/copsteer_array.spice
+.include build/xschem/copsteer_bias.spice
 
 * corner
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
