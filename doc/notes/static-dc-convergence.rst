@@ -17,6 +17,7 @@ runs out of compliance at VDD. A sweep takes about 6 CPU minutes.
 This is not closed. In the sign-off run 11 of the 36 sweeps stopped with
 "trouble with node iref", 9 of them at the slow corner, and some logs show a
 singular matrix at the internal NOI node of a switch. Finer ramps (steps of
-0.1 and 0.125 code) and gshunt of 1e-10 S did not rescue slow mismatch
-sample 5. The 25 sweeps that finish give at most 0.38 LSB INL and 0.21 LSB
+0.1 and 0.125 code), gshunt of 1e-10 and 1e-9 S, and gmin of 1e-10 S did
+not rescue slow mismatch sample 5, which stopped at code 2, 15.5, 31.5 or
+47.5 depending on the setting, always with the trouble at iref. The 25 sweeps that finish give at most 0.38 LSB INL and 0.21 LSB
 DNL in the low range.
