@@ -149,10 +149,10 @@ the machine.
 | one tone run at typ, 307 ns of transient (`make sim`) | 8.7 min |
 | one static sweep at typ, 511 DC points | 5.7 min |
 | one settling run at typ | 4.1 min |
-| the whole `signoff run`, 55 runs on 8 cores | 192 CPU minutes, 27 min of wall time |
+| the whole `signoff run`, 55 runs on 8 cores | 196 CPU minutes, 28 min of wall time |
 
-The whole CI run takes about 29 minutes, close to the 30 minutes that CI aims at. The static
-sweeps take about two thirds of it.
+The whole CI run (`bash .ci/run` in a clean clone with an empty HOME) took 1688 s, just inside
+the 30 minutes that CI aims at. The static sweeps take about two thirds of it.
 
 ## 6 Open items and documents
 
