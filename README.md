@@ -113,7 +113,7 @@ make sim CORNER=typ RANGE=hi
 make test
 ```
 
-The tools are ngspice 45 (with d_cosim and OSDI), xschem, Icarus Verilog 13, Yosys, Python 3 with
+The tools are ngspice 45 (with d_cosim and OSDI), xschem, Icarus Verilog 13, Python 3 with
 pip, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). `signoff` is the
 project's sign-off tool and must be on PATH: `make sim` and the other simulation targets run
 their benches through `signoff sim`, which supplies the kit's corner models. Only a last line of
