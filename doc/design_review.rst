@@ -56,7 +56,7 @@ of CI, and their latest figures are in the README.
 +-----+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 9   | INL, DNL and settling were judged on the     | medium     | copsteer_array is drawn with the bias straps | inl, dnl, settling and kick rows on the  | built; all tails       |
 |     | schematic array only. Tail wires routed over |            | on Metal2 under a VSS shield and the tails   | extracted array; array.toml (DRC, LVS,   | together couple 8.6 fF |
-|     | the grid couple to VBN, and 23 fF of         |            | above it, and every row of copsteer.toml     | array_inl); fault cascode_gate_on_vbn    | to VBN and 320 fF to   |
+|     | the grid couple to VBN, and 23 fF of         |            | above it, and every row of copsteer.toml     | array_inl); fault_layout                 | to VBN and 320 fF to   |
 |     | coupling injects 72 uV, the whole kick       |            | simulates its extraction.                    |                                          | VBC                    |
 |     | budget.                                      |            |                                              |                                          |                        |
 +-----+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
