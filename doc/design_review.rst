@@ -46,9 +46,10 @@ of CI, and their latest figures are in the README.
 |     | behind about 1 mS (12 to 17 ns).             |            | five 50 um MIM squares each (18.8 pF         | at every corner, on the extracted array  |                        |
 |     |                                              |            | typical), and finding 10 sets the budget.    |                                          |                        |
 +-----+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
-| 7   | The sign-off run could exceed 30 minutes     | medium     | A CPU budget that counts the faults, a       | CI run time in the README                | built; the model is    |
-|     | once the model's own tones and the faults    |            | static sweep of at most 1.5 CPU minutes, and |                                          | not counted yet        |
-|     | are counted.                                 |            | faults aimed at short benches.               |                                          |                        |
+| 7   | The sign-off run could exceed 30 minutes     | medium     | A CPU budget that counts the faults, a       | CI run time in the README                | built; CI 1233 s with  |
+|     | once the model's own tones and the faults    |            | static sweep of at most 1.5 CPU minutes, and |                                          | both faults and the    |
+|     | are counted.                                 |            | faults aimed at short benches.               |                                          | extracted array; the   |
+|     |                                              |            |                                              |                                          | model is not counted   |
 +-----+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 8   | With rppd 10% high and full scale 3% high    | medium     | The swing is stated per corner and the stack | fullscale and tone benches print         | built                  |
 |     | the output swings 113 mV at the slow corner, |            | is budgeted at 1.027 V.                      | out_low_v (1.031 V at the slow corner, 4 |                        |
