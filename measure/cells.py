@@ -2,14 +2,13 @@
 # cells.py  array INL from the 19 cell currents, DEM off
 # ------------------------------------------------------------------------------
 
-import math
 import os
 import sys
 
 import numpy as np
 
 from measure.linearity import CODES, inl_dnl
-from measure.waveform import MeasureError, report, run_dir
+from measure.waveform import MeasureError, read_table, report, run_dir
 
 UNARY = 15
 BINARY_UNITS = (1, 2, 4, 8)
@@ -44,28 +43,12 @@ def figures(currents):
 
 def read_cells(path):
     """The tail voltage and the 19 cell currents from the bench's one-row table."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if len(lines) != 2:
-        raise MeasureError(f"{path}: {len(lines) - 1} data rows, not one")
-    header, row = [name.lower() for name in lines[0]], lines[1]
-    if len(row) != len(header):
-        raise MeasureError(f"{path}: {len(row)} fields, header has {len(header)}")
-    try:
-        values = dict(zip(header, map(float, row)))
-    except ValueError:
-        raise MeasureError(f"{path}: not a number") from None
     names = ["v(tail)"] + [f"i(v{cell})" for cell in range(CELLS)]
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if not all(math.isfinite(values[name]) for name in names):
-        raise MeasureError(f"{path}: value not finite")
-    if values["v(tail)"] <= 0.0:
+    table = read_table(path, names, rows=1)
+    tail = float(table["v(tail)"][0])
+    if tail <= 0.0:
         raise MeasureError(f"{path}: no tail voltage for this corner")
-    return values["v(tail)"], [values[f"i(v{cell})"] for cell in range(CELLS)]
+    return tail, [float(table[f"i(v{cell})"][0]) for cell in range(CELLS)]
 
 
 def main():

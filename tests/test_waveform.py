@@ -34,3 +34,15 @@ def test_garbled_tables_fail(tmp_path, text, reason):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="no such file"):
         read_table(str(tmp_path / "none.dat"))
+
+
+def test_operating_point_has_exactly_its_rows(tmp_path):
+    path = tmp_path / "a.dat"
+    path.write_text(" v(a) i(vs)\n 2 -1\n")
+    table = read_table(str(path), ["v(a)"], rows=1)
+    assert list(table["v(a)"]) == [2.0] and list(table["i(vs)"]) == [-1.0]
+
+    for text in (" v(a) i(vs)\n", " v(a) i(vs)\n 2 -1\n 3 -1\n", ""):
+        path.write_text(text)
+        with pytest.raises(MeasureError, match="data rows, not 1"):
+            read_table(str(path), ["v(a)"], rows=1)
