@@ -19,7 +19,7 @@ RTL   := rtl/copsteer_lfsr.sv rtl/copsteer_prdem.sv rtl/copsteer_logic.sv
 range_bit = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE is hi or lo)))
 dem_bit   = $(if $(filter on,$(DEM)),1,$(if $(filter off,$(DEM)),0,$(error DEM is on or off)))
 
-.PHONY: all netlists rtl gds stimulus sim static fullscale settle loop corners mc crossings logic layout layout-image model test signoff clean
+.PHONY: all netlists rtl gds stimulus sim static fullscale settle loop corners mc crossings logic flow layout layout-image model test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl gds
@@ -96,6 +96,10 @@ build/rtl/tb_%.vvp:
 logic: build/rtl/tb_copsteer_prdem.vvp build/rtl/tb_copsteer_logic.vvp
 	vvp -n build/rtl/tb_copsteer_prdem.vvp
 	vvp -n build/rtl/tb_copsteer_logic.vvp
+
+# the kit's stock OpenROAD flow, then routed timing at slow and fast
+flow:
+	bash flow/run.sh
 
 # ------------------------------------------------------------------------------
 # Simulations

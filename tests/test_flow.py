@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------------
+# test_flow.py  reader of the flow's routing and timing reports
+# ------------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT
+from flow import figures
+from flow.figures import ReportError
+
+CASES = os.path.join(ROOT, "tests", "cases", "flow")
+
+
+def case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+# ------------------------------------------------------------------------------
+# Detailed routing
+# ------------------------------------------------------------------------------
+
+def test_route_takes_the_last_count():
+    assert figures.route_violations(case("route_clean.log"), "") == 0
+
+
+def test_route_counts_listed_violations():
+    log = case("route_clean.log").replace("Number of violations = 0.", "Number of violations = 3.")
+    assert figures.route_violations(log, case("route_three.rpt")) == 3
+
+
+def test_route_refuses_a_report_that_disagrees():
+    with pytest.raises(ReportError):
+        figures.route_violations(case("route_clean.log"), case("route_three.rpt"))
+
+
+def test_route_refuses_a_cut_log():
+    text = case("route_clean.log")
+    with pytest.raises(ReportError):
+        figures.route_violations(text[:text.index("[INFO DRT-0198]")], "")
+
+
+def test_route_refuses_a_log_without_counts():
+    text = case("route_clean.log").replace("Number of violations", "Number of errors")
+    with pytest.raises(ReportError):
+        figures.route_violations(text, "")
+
+
+# ------------------------------------------------------------------------------
+# Timing
+# ------------------------------------------------------------------------------
+
+def test_slacks_of_the_known_report():
+    slacks = figures.corner_slacks(case("sta_slow.log"), "slow")
+    assert slacks == {"setup": 0.9517, "hold": 0.1624}
+
+
+@pytest.mark.parametrize("first, second", [("1.9016", "0.9517"), ("0.9517", "1.9016")])
+def test_setup_pick_in_both_orders(first, second):
+    text = case("sta_slow.log")
+    text = text.replace("1.9016   slack", "FIRST   slack").replace("0.9517   slack", "SECOND   slack")
+    text = text.replace("FIRST", first).replace("SECOND", second)
+    assert figures.corner_slacks(text, "slow")["setup"] == 0.9517
+
+
+def test_negative_slack_is_kept():
+    text = case("sta_slow.log").replace("0.1624", "-0.0200")
+    text = text.replace("-0.0200   slack (MET)", "-0.0200   slack (VIOLATED)")
+    assert figures.corner_slacks(text, "slow")["hold"] == -0.02
+
+
+@pytest.mark.parametrize("old, new", [
+    ("worst slack max 0.9517", "worst slack max 0.95x7"),
+    ("worst slack max 0.9517", "worst slack max 0.4517"),
+    ("== hold\n", ""),
+    ("corner slow", "corner fast"),
+    ("0.9517   slack (MET)", "0.9517   slack"),
+])
+def test_slacks_refuse_garbled_reports(old, new):
+    text = case("sta_slow.log")
+    assert old in text
+    with pytest.raises(ReportError):
+        figures.corner_slacks(text.replace(old, new, 1), "slow")
+
+
+def test_slack_report_without_paths_fails():
+    text = "corner slow\n== setup\nworst slack max 0.5\nNo paths found.\n== hold\nworst slack min 0.1\n"
+    with pytest.raises(ReportError):
+        figures.corner_slacks(text, "slow")
+
+
+# ------------------------------------------------------------------------------
+# Area and power
+# ------------------------------------------------------------------------------
+
+def test_area_cells_and_power():
+    found = figures.area_and_power(case("sta_typ.log"))
+    assert found["logic_area_um2"] == 4453
+    assert found["logic_cells"] == 2090 - 1797
+    assert found["logic_power_mw"] == pytest.approx(1.1952, abs=1e-6)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Design area 4453", "Design area"),
+    ("  Fill cell", "  Filler"),
+    ("Total                1.0045e-03", "Sum                  1.0045e-03"),
+    ("== power\n", ""),
+])
+def test_area_and_power_refuse_garbled_reports(old, new):
+    text = case("sta_typ.log")
+    assert old in text
+    with pytest.raises(ReportError):
+        figures.area_and_power(text.replace(old, new, 1))
+
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+
+def run_folder(tmp_path):
+    stage = tmp_path / "logs" / figures.STAGE
+    stage.mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "route_clean.log"), stage / "5_2_route.log")
+    reports = tmp_path / "reports" / figures.STAGE
+    reports.mkdir(parents=True)
+    (reports / "5_route_drc.rpt").write_text("")
+    slow = case("sta_slow.log")
+    (tmp_path / "sta_slow.log").write_text(slow)
+    (tmp_path / "sta_fast.log").write_text(slow.replace("corner slow", "corner fast"))
+    shutil.copy(os.path.join(CASES, "sta_typ.log"), tmp_path / "sta_typ.log")
+    return tmp_path
+
+
+def run(folder):
+    return subprocess.run([sys.executable, "-m", "flow.figures", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_run_folder_prints_every_figure(tmp_path):
+    result = run(run_folder(tmp_path))
+    assert result.returncode == 0, result.stderr
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert printed == {
+        "route_violations": "0",
+        "setup_slack_slow_ns": "0.9517", "hold_slack_slow_ns": "0.1624",
+        "setup_slack_fast_ns": "0.9517", "hold_slack_fast_ns": "0.1624",
+        "logic_area_um2": "4453", "logic_cells": "293", "logic_power_mw": "1.1952",
+    }
+
+
+@pytest.mark.parametrize("missing", [
+    "sta_fast.log", "sta_typ.log",
+    os.path.join("reports", figures.STAGE, "5_route_drc.rpt"),
+    os.path.join("logs", figures.STAGE, "5_2_route.log"),
+])
+def test_run_folder_with_a_missing_report_fails(tmp_path, missing):
+    folder = run_folder(tmp_path)
+    os.remove(folder / missing)
+    result = run(folder)
+    assert result.returncode != 0
+    assert result.stdout == ""
