@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import numpy as np
+from scipy import optimize
 
 from measure.waveform import MeasureError
 
@@ -32,3 +33,64 @@ def sfdr_dbc(record, tone_bin, nyquist_bin):
     if magnitude[tone_bin] == 0.0 or worst == 0.0:
         raise MeasureError("no tone or no spur to compare")
     return 20.0 * np.log10(magnitude[tone_bin] / worst)
+
+
+def fit_zero_order_hold(record, codes, nyquist_bin, points):
+    """Gain, offset and delay (in grid points) that best map the hold of codes onto record.
+
+    The fit weighs bins 1 to nyquist_bin, so the shape of each step inside its
+    period does not pull it. The delay is sought within one sample either way,
+    because a tone delayed by half its period fits as well with the gain negated.
+    Returns the fit and the complex residual from DC to nyquist_bin.
+    """
+    record = np.asarray(record, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or codes.size < 4 or record.shape != (codes.size * points,):
+        raise MeasureError("record is not one hold per code")
+    if not (np.all(np.isfinite(record)) and np.all(np.isfinite(codes))):
+        raise MeasureError("record or codes hold a non-number")
+    if not 0 < nyquist_bin < record.size // 2 + 1:
+        raise MeasureError("Nyquist bin out of range")
+
+    size = record.size
+    measured = np.fft.rfft(record)[:nyquist_bin + 1]
+    ideal = np.fft.rfft(zero_order_hold(codes, points))[:nyquist_bin + 1]
+    bins = np.arange(nyquist_bin + 1)
+
+    def residual(delay):
+        shifted = ideal * np.exp(-2j * np.pi * bins * delay / size)
+        gain = np.real(np.vdot(shifted[1:], measured[1:])) / np.real(np.vdot(shifted[1:], shifted[1:]))
+        return gain, shifted, measured - gain * shifted
+
+    def energy(delay):
+        return float(np.sum(np.abs(residual(delay)[2][1:]) ** 2))
+
+    # coarse search over whole grid points, then refined
+    coarse = min(range(-points, points + 1), key=energy)
+    delay = optimize.minimize_scalar(energy, bounds=(coarse - 1.0, coarse + 1.0),
+                                     method="bounded", options={"xatol": 1e-6}).x
+    gain, shifted, remainder = residual(delay)
+    if gain <= 0.0:
+        raise MeasureError("output falls with the code")
+
+    offset = np.real(measured[0] - gain * shifted[0]) / size
+    remainder[0] = 0.0
+    return gain, offset, delay, remainder
+
+
+def excess_spur_dbc(record, codes, tone_bin, nyquist_bin, points):
+    """Largest spur, DC to nyquist_bin, of record less the fitted ideal hold of codes.
+
+    In dBc of the record's own tone, so a circuit spur 72 dB below the tone
+    reads -72. The tone bin is left out.
+    """
+    if not 0 < tone_bin <= nyquist_bin:
+        raise MeasureError("tone bin out of range")
+    _, _, _, remainder = fit_zero_order_hold(record, codes, nyquist_bin, points)
+    tone = np.abs(np.fft.rfft(np.asarray(record, dtype=float))[tone_bin])
+    if tone == 0.0:
+        raise MeasureError("no tone in the record")
+
+    spurs = np.abs(np.delete(remainder, tone_bin))
+    worst = max(spurs.max(), tone * 1e-15)
+    return 20.0 * np.log10(worst / tone)

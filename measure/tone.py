@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from measure import schedule
-from measure.spectrum import sfdr_dbc, uniform, zero_order_hold
+from measure.spectrum import excess_spur_dbc, sfdr_dbc, uniform, zero_order_hold
 from measure.timing import hold_margin, rising_crossings
 from measure.waveform import MeasureError, read_table, report, run_dir
 
@@ -39,6 +39,7 @@ def figures(table, vdd):
     sfdr = sfdr_dbc(record, schedule.TONE_CYCLES, nyquist)
     ideal = sfdr_dbc(zero_order_hold(codes, schedule.GRID_POINTS),
                      schedule.TONE_CYCLES, nyquist)
+    excess = excess_spur_dbc(record, codes, schedule.TONE_CYCLES, nyquist, schedule.GRID_POINTS)
 
     sample_times = np.array([schedule.update_edge(schedule.TONE_LEAD + index)
                              for index in range(schedule.TONE_SAMPLES)]) + schedule.SAMPLE_POINT
@@ -59,6 +60,7 @@ def figures(table, vdd):
     return {
         "sfdr_dbc": sfdr,
         "sfdr_ideal_dbc": ideal,
+        "excess_spur_dbc": excess,
         "sample_error_lsb": sample_error_lsb(samples, codes),
         "power_mw": 1e3 * power,
         "hold_margin_ps": 1e12 * margin,

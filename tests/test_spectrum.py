@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import schedule
-from measure.spectrum import sfdr_dbc, uniform, zero_order_hold
+from measure.spectrum import excess_spur_dbc, sfdr_dbc, uniform, zero_order_hold
 from measure.waveform import MeasureError
 
 POINTS = 4096
@@ -59,3 +59,64 @@ def test_uniform_grid_interpolates_and_refuses_short_records():
 def test_bad_bins_fail():
     with pytest.raises(MeasureError):
         sfdr_dbc(tone([(5, 1.0)]), 40, 32)
+
+
+# ------------------------------------------------------------------------------
+# Excess spur over the ideal hold
+# ------------------------------------------------------------------------------
+
+CODES = schedule.tone_codes()
+HOLD = zero_order_hold(CODES, schedule.GRID_POINTS)
+SIZE = HOLD.size
+
+
+def delayed(record, delay):
+    """Record delayed by a fractional number of grid points, periodically."""
+    bins = np.arange(SIZE // 2 + 1)
+    return np.fft.irfft(np.fft.rfft(record) * np.exp(-2j * np.pi * bins * delay / SIZE), SIZE)
+
+
+def spur(bin_, amplitude):
+    return amplitude * np.cos(2 * np.pi * bin_ * np.arange(SIZE) / SIZE + 0.4)
+
+
+def level_dbc(record, amplitude):
+    """A cosine of amplitude against the record's own tone."""
+    return 20 * np.log10(amplitude * SIZE / 2 / np.abs(np.fft.rfft(record)[5]))
+
+
+def test_excess_spur_reads_an_added_spur_through_gain_offset_and_delay():
+    record = 2e-3 * delayed(HOLD, 12.6) + 0.45 + spur(11, 2e-3 * 0.1)
+    expected = level_dbc(record, 2e-3 * 0.1)
+    assert expected == pytest.approx(-62.0, abs=1.0)
+    assert excess_spur_dbc(record, CODES, 5, 32, schedule.GRID_POINTS) == pytest.approx(expected, abs=0.05)
+
+
+def test_excess_spur_of_a_delayed_ideal_hold_is_nothing():
+    for delay in (37.0, -37.0, 60.3):
+        assert excess_spur_dbc(delayed(HOLD, delay), CODES, 5, 32, schedule.GRID_POINTS) < -150
+
+
+def test_excess_spur_takes_the_larger_of_two_in_either_order():
+    first = HOLD + spur(3, 0.1) + spur(20, 0.01)
+    second = HOLD + spur(3, 0.01) + spur(20, 0.1)
+    assert excess_spur_dbc(first, CODES, 5, 32, schedule.GRID_POINTS) == pytest.approx(level_dbc(first, 0.1), abs=0.05)
+    assert excess_spur_dbc(second, CODES, 5, 32, schedule.GRID_POINTS) == pytest.approx(level_dbc(second, 0.1), abs=0.05)
+
+
+def test_excess_spur_ignores_the_tone_bin_and_bins_above_nyquist():
+    record = 1.01 * HOLD + spur(5, 0.5) + spur(40, 1.0)
+    assert excess_spur_dbc(record, CODES, 5, 32, schedule.GRID_POINTS) < -80
+
+
+def test_excess_spur_refuses_falling_short_or_garbled_records():
+    with pytest.raises(MeasureError, match="falls"):
+        excess_spur_dbc(-HOLD, CODES, 5, 32, schedule.GRID_POINTS)
+    with pytest.raises(MeasureError):
+        excess_spur_dbc(HOLD[:-1], CODES, 5, 32, schedule.GRID_POINTS)
+    garbled = HOLD.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        excess_spur_dbc(garbled, CODES, 5, 32, schedule.GRID_POINTS)
+    with pytest.raises(MeasureError):
+        excess_spur_dbc(HOLD, CODES, 40, 32, schedule.GRID_POINTS)

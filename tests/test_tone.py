@@ -85,6 +85,7 @@ def test_figures_of_an_ideal_converter(table_writer):
     assert status == 0, stderr
     assert figures["sfdr_dbc"] == pytest.approx(54.9, abs=0.2)
     assert figures["sfdr_ideal_dbc"] == pytest.approx(54.9, abs=0.2)
+    assert figures["excess_spur_dbc"] < -100
     assert figures["sample_error_lsb"] < 0.01
     assert figures["power_mw"] == pytest.approx(1.2 * 4.5, rel=1e-3)
     assert figures["hold_margin_ps"] == pytest.approx(150, abs=STEP * 1e12)
@@ -114,6 +115,10 @@ def test_a_sample_error_shows_in_lsb(table_writer):
     _, figures, _ = run_module("measure.tone", folder, SIGNOFF_VDD=VDD)
     assert 2.5 < figures["sample_error_lsb"] < 3.0
     assert figures["sfdr_dbc"] < figures["sfdr_ideal_dbc"]
+
+    # one sample of 64 in error by 3 LSB spreads 3 / 64 LSB over every bin,
+    # against a tone of 127.5 / 2 LSB in its own bin
+    assert figures["excess_spur_dbc"] == pytest.approx(20 * np.log10(3 / (127.5 * 32)), abs=0.3)
 
 
 def test_swapped_outputs_fail(table_writer):
