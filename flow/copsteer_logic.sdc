@@ -18,12 +18,14 @@ set_driving_cell -lib_cell sg13g2_buf_16 [get_ports clk]
 # Output path to the driver latches (ns)
 # ------------------------------------------------------------------------------
 
-# sg13g2_buf_1 between each output and its latch, 0.2 ns input slew, 9 fF load
+# sg13g2_buf_1 between each output and its latch, 0.2 ns input slew, 9 fF,
+# from the flow's slow and fast libraries
 set buffer_slow  0.20
 set buffer_fast  0.04
-# driver latch, D to the latch gate before it opens, and hold after it closes
-set latch_setup  0.10
-set latch_hold   0.05
+# latch_window bench at slow and fast (103 ps and -45 ps), rounded up by
+# its 30 ps step
+set latch_setup  0.13
+set latch_hold   0.00
 # CLKD at the latches against CLKD at the clk port, along 300 um of wire
 set clock_skew   0.03
 # buf_1 input and about 50 um of Metal2 to it (pF)
