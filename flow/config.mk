@@ -22,9 +22,9 @@ export SDC_FILE           = $(PROJECT)/flow/copsteer_logic.sdc
 # Corners
 # ------------------------------------------------------------------------------
 
-# The kit's nearest libraries to the analog corners (1.14 V and 1.26 V). Both
-# lie outside them: 1.08 V at 125 C is slower than 1.14 V at -40 C, and
-# 1.32 V at -40 C is faster than 1.26 V at 85 C.
+# These are the kit's nearest libraries to the analog corners (1.14 V and
+# 1.26 V), and both lie outside them. 1.08 V at 125 C is slower than 1.14 V
+# at -40 C, and 1.32 V at -40 C is faster than 1.26 V at 85 C.
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(LIBERTY)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES    = $(LIBERTY)/sg13g2_stdcell_fast_1p32V_m40C.lib
