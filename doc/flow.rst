@@ -205,5 +205,5 @@ flow's GDS is not checked by the kit's KLayout DRC deck, and the logic's
 layout is not simulated with the analog blocks. Sign-off judges the logic
 through the figures above. The registers are mapped to sg13g2_dfrbpq_1,
 whose clock-to-output in the fast library (105.8 ps rise, 106.0 ps fall at
-the smallest table entry) is about 13 ps shorter than that of
-sg13g2_dfrbp_1 (118.7 ps), which d_cosim's delay is taken from.
+the smallest table entry) is the delay that d_cosim gives the logic's
+outputs in the transistor benches.

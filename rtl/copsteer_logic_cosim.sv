@@ -14,11 +14,12 @@
 //   out[18:15]  b[3:0]
 //
 // The clock-to-output delay is not modelled here. It is d_cosim's own
-// parameter, delay=118.674p on the model card, which is the CLK to Q fall
-// delay of sg13g2_dfrbp_1 in the kit's fast library
-// (sg13g2_stdcell_fast_1p32V_m40C.lib) at its smallest table entry, 18.6 ps
-// slew and 1 fF load. The rise delay there is 127.297 ps. A Verilog delay
-// here would add to d_cosim's, which cannot be set below 1 ps.
+// parameter, delay=105.849p on the model card, which is the CLK to Q rise
+// delay of sg13g2_dfrbpq_1, the register that the flow maps the outputs to,
+// in the kit's fast library (sg13g2_stdcell_fast_1p32V_m40C.lib) at its
+// smallest table entry, 18.6 ps slew and 1 fF load. The fall delay there is
+// 105.995 ps. A Verilog delay here would add to d_cosim's, which cannot be
+// set below 1 ps.
 
 module copsteer_logic_cosim (
   input  wire [10:0] in,

@@ -27,8 +27,9 @@ abridge_out [logic_b3 logic_b2 logic_b1 logic_b0 logic_u14 logic_u13 logic_u12 l
 + [B3 B2 B1 B0 U14 U13 U12 U11 U10 U9 U8 U7 U6 U5 U4 U3 U2 U1 U0]
 + logic_output
 
-* sg13g2_dfrbp_1 CLK to Q, fast library, 18.6 ps slew and 1 fF load
-.model logic_cosim d_cosim simulation="ivlng" delay=118.674p
+* sg13g2_dfrbpq_1 CLK to Q, the register the flow maps to, fast library,
+* 18.6 ps slew and 1 fF load
+.model logic_cosim d_cosim simulation="ivlng" delay=105.849p
 + sim_args=["$ROOT/build/rtl/copsteer_logic_cosim.vvp"]
 
 * Bridge delays default to 1 ns, so every value is given.

@@ -10,8 +10,8 @@ copsteer logic d_cosim smoke test
 * Compiled logic
 * ----------------------------------------------------------------------------
 * The path is relative to the folder ngspice runs in. delay is the kit's
-* fast-corner CLK to Q of sg13g2_dfrbp_1 (see copsteer_logic_cosim.sv).
-.model logic_cosim d_cosim simulation="ivlng" delay=118.674p
+* fast-corner CLK to Q of sg13g2_dfrbpq_1 (see copsteer_logic_cosim.sv).
+.model logic_cosim d_cosim simulation="ivlng" delay=105.849p
 + sim_args=["build/rtl/copsteer_logic_cosim.vvp"]
 
 * ----------------------------------------------------------------------------
