@@ -135,8 +135,13 @@ crossings: all
 	signoff sim benches/crossings.toml array_dc unit_ac driver_switch fullscale loop \
 	  --corner $(CROSSINGS) -j 2
 
-model:
-	@echo "make model: the error model is not built yet (signoff/pending)"; exit 1
+# One tone of the error model at typ, with its own block runs. The cycle
+# count is the odd prime nearest FIN x 4096 / 250 MHz.
+FIN ?= 30e6
+
+model: all
+	MODEL_CASE_FIN=$(FIN) MODEL_CASE_RANGE=$(RANGE) MODEL_CASE_DEM=$(DEM) \
+	  signoff sim $(CONFIG) model --corner typ --at hi=$(range_bit)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

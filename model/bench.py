@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# bench.py  model bench: block runs, model figures, transistor tone
+# ------------------------------------------------------------------------------
+
+import csv
+import json
+import os
+import resource
+import sys
+
+import numpy as np
+
+from measure import schedule
+from measure.spectrum import excess_spur_dbc, sfdr_dbc
+from measure.waveform import MeasureError, report, run_dir
+from model import blocks, spectra
+from model.dac import Model
+
+RECORD = 4096
+SAMPLE_RATE = 1.0 / schedule.PERIOD
+TONE_NYQUIST = schedule.TONE_SAMPLES // 2
+RANGES = {0: "lo", 1: "hi"}
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def full_scale_tone(cycles, samples=RECORD):
+    return schedule.tone_codes(samples=samples, cycles=cycles)
+
+
+def short_tone(model):
+    """The model's 5-in-64 tone on the tone bench's grid."""
+    codes = schedule.tone_codes()
+    record = model.waveform(codes, schedule.GRID_POINTS)
+    return codes, record, sfdr_dbc(record, schedule.TONE_CYCLES, TONE_NYQUIST), \
+        excess_spur_dbc(record, codes, schedule.TONE_CYCLES, TONE_NYQUIST, schedule.GRID_POINTS)
+
+
+def largest_added_spur(record, reference, tone_bin, nyquist_bin):
+    """Largest bin, DC excluded, of record less reference, in dBc of reference's tone."""
+    difference = np.abs(np.fft.rfft(np.asarray(record) - np.asarray(reference)))[1:nyquist_bin + 1]
+    tone = np.abs(np.fft.rfft(reference))[tone_bin]
+    return 20.0 * np.log10(max(difference.max(), tone * 1e-15) / tone)
+
+
+def sweep(parameters, cycles_list):
+    """SFDR and SNDR of coherent 4096-sample tones, one value a period, DEM off and on."""
+    rows = []
+    model = Model(parameters, schedule.PERIOD)
+    for dem in (0, 1):
+        for cycles in cycles_list:
+            record = model.period_means(full_scale_tone(cycles), dem=bool(dem))
+            rows.append({"dem": dem, "cycles": cycles, "frequency_hz": cycles * SAMPLE_RATE / RECORD,
+                         "sfdr_dbc": sfdr_dbc(record, cycles, RECORD // 2),
+                         "sndr_db": spectra.sndr_db(record, cycles, RECORD // 2)})
+    return rows
+
+
+def stretch_figures(rows):
+    """Worst SFDR with DEM on and off, and worst SNDR, over the rows given."""
+    return {"sfdr_dem_dbc": min(row["sfdr_dbc"] for row in rows if row["dem"]),
+            "sfdr_nodem_dbc": min(row["sfdr_dbc"] for row in rows if not row["dem"]),
+            "sndr_db": min(row["sndr_db"] for row in rows)}
+
+
+def skew_cost(parameters, cycles_list):
+    """Largest spur that the cells' skew adds, on the short tone and over the sweep."""
+    flags = dict(mismatch=False, noise=False)
+    skewed = Model(parameters, schedule.PERIOD, skew=True, **flags)
+    aligned = Model(parameters, schedule.PERIOD, skew=False, **flags)
+    codes = schedule.tone_codes()
+    short = largest_added_spur(skewed.waveform(codes, schedule.GRID_POINTS),
+                               aligned.waveform(codes, schedule.GRID_POINTS), schedule.TONE_CYCLES, TONE_NYQUIST)
+    worst = max(largest_added_spur(skewed.period_means(full_scale_tone(cycles)),
+                                   aligned.period_means(full_scale_tone(cycles)), cycles, RECORD // 2)
+                for cycles in cycles_list)
+    return short, worst
+
+
+def parameter_figures(hi, parameters):
+    p, name = parameters, RANGES[hi]
+    unary_on = statespace_unit_resistance(p)
+    return {
+        f"i_unit_{name}_ua": 1e6 * p["i_unit"],
+        f"r_unit_{name}_mohm": 1e-6 * unary_on,
+        f"r_load_{name}_ohm": p["r_load"][0],
+        f"c_out_{name}_pf": 1e12 * p["c_out"][0],
+        f"c_tail_unit_{name}_ff": 1e15 * p["c_tail"][15],
+        f"c_tail_unary_{name}_ff": 1e15 * p["c_tail"][0],
+        f"c_mid_{name}_ff": 1e15 * p["c_mid"],
+        f"sigma_u_{name}_pct": 100.0 * p["sigma_u"],
+        f"delay_unary_{name}_ps": 1e12 * 0.5 * (p["delay_up"][0] + p["delay_down"][0]),
+        f"skew_{name}_ps": 1e12 * (max(p["delay_up"] + p["delay_down"]) - min(p["delay_up"] + p["delay_down"])),
+        f"noise_density_{name}_nv_rthz": 1e9 * np.sqrt(p["noise_density"]),
+        f"rppd_noise_ratio_{name}": p["rppd_noise_ratio"],
+    }
+
+
+def statespace_unit_resistance(p):
+    from model.statespace import unit_conductance
+    cell = {"gm_cas": p["gm_cas"], "gmb_cas": p["gmb_cas"], "gds_cas": p["gds_cas"], "gds_src": p["gds_src"],
+            "gm_sw": p["switch_binary"]["gm"], "gmb_sw": p["switch_binary"]["gmb"], "gds_sw": p["switch_binary"]["gds"]}
+    return 1.0 / unit_conductance(cell)
+
+
+def write_tone(folder, hi, record):
+    time = schedule.PERIOD * np.arange(len(record)) / schedule.GRID_POINTS
+    with open(os.path.join(folder, f"model_tone_hi{hi}.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_s", "differential_v"])
+        writer.writerows((f"{t:.6e}", f"{v:.9e}") for t, v in zip(time, record))
+
+
+def write_sweep(folder, rows):
+    with open(os.path.join(folder, "model_sweep.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["hi", "dem", "cycles", "frequency_hz", "sfdr_dbc", "sndr_db"])
+        for row in rows:
+            writer.writerow([row["hi"], row["dem"], row["cycles"], f"{row['frequency_hz']:.6e}",
+                             f"{row['sfdr_dbc']:.3f}", f"{row['sndr_db']:.3f}"])
+
+
+def main():
+    folder = run_dir()
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    vdd = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    pdk_root = environment("PDK_ROOT") if os.environ.get("PDK_ROOT") else "/opt/pdk"
+    given = os.environ.get("SIGNOFF_HI", "")
+    ranges = [int(float(given))] if given else [0, 1]
+
+    # one case of make model
+    case = os.environ.get("MODEL_CASE_FIN", "")
+    if case:
+        ranges = [{"lo": 0, "hi": 1}[os.environ.get("MODEL_CASE_RANGE", "hi")]]
+
+    found = blocks.block_runs(folder, header, netlist, ranges, vdd, temperature, pdk_root)
+    with open(os.path.join(folder, "model_parameters.json"), "w") as handle:
+        json.dump({RANGES[hi]: parameters for hi, parameters in found.items()}, handle, indent=1)
+
+    figures = {}
+    for hi, parameters in found.items():
+        figures.update(parameter_figures(hi, parameters))
+
+    if case:
+        hi = ranges[0]
+        dem = os.environ.get("MODEL_CASE_DEM", "off") == "on"
+        cycles = spectra.nearest_prime(float(case) * RECORD / SAMPLE_RATE, RECORD // 2 - 1)
+        record = Model(found[hi], schedule.PERIOD).period_means(full_scale_tone(cycles), dem=dem)
+        figures.update({"case_frequency_mhz": 1e-6 * cycles * SAMPLE_RATE / RECORD, "case_cycles": cycles,
+                        "case_sfdr_dbc": sfdr_dbc(record, cycles, RECORD // 2),
+                        "case_sndr_db": spectra.sndr_db(record, cycles, RECORD // 2)})
+        report(figures)
+        return
+
+    # short tone against the transistors, no mismatch and no noise as on the tone bench
+    for hi, parameters in found.items():
+        nominal = Model(parameters, schedule.PERIOD, mismatch=False, noise=False)
+        codes, record, sfdr, excess = short_tone(nominal)
+        write_tone(folder, hi, record)
+        figures[f"model_sfdr_{RANGES[hi]}_dbc"] = sfdr
+        figures[f"model_excess_spur_{RANGES[hi]}_dbc"] = excess
+
+    cycles_list = spectra.odd_primes(RECORD // 3)
+    rows = []
+    for hi, parameters in found.items():
+        rows += [dict(row, hi=hi) for row in sweep(parameters, cycles_list)]
+        short, worst = skew_cost(parameters, cycles_list)
+        figures[f"skew_spur_tone_{RANGES[hi]}_dbc"] = short
+        figures[f"skew_spur_sweep_{RANGES[hi]}_dbc"] = worst
+    write_sweep(folder, rows)
+    for hi in found:
+        own = stretch_figures([row for row in rows if row["hi"] == hi])
+        figures.update({"_".join([name.rsplit("_", 1)[0], RANGES[hi], name.rsplit("_", 1)[1]]): value
+                        for name, value in own.items()})
+    if len(found) == 2:
+        figures.update(stretch_figures(rows))
+
+    if given:
+        hi = ranges[0]
+        transistor, record = __import__("model.tone", fromlist=["transistor_tone"]).transistor_tone(folder, header, netlist, hi)
+        model_sfdr = figures[f"model_sfdr_{RANGES[hi]}_dbc"]
+        model_excess = figures[f"model_excess_spur_{RANGES[hi]}_dbc"]
+        figures.update({
+            "transistor_sfdr_dbc": transistor["sfdr_dbc"],
+            "transistor_excess_spur_dbc": transistor["excess_spur_dbc"],
+            "agreement_db": abs(model_sfdr - transistor["sfdr_dbc"]),
+            "excess_agreement_db": abs(model_excess - transistor["excess_spur_dbc"]),
+        })
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
+    print("noise: an estimate from .noise, since ngspice has no periodic noise analysis")
+    report(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, ValueError, OSError) as error:
+        sys.exit(f"model: {error}")

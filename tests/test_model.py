@@ -1,0 +1,208 @@
+# ------------------------------------------------------------------------------
+# test_model.py  error model against known answers
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from measure import schedule
+from measure.spectrum import sfdr_dbc, zero_order_hold
+from measure.waveform import MeasureError
+from model import bench, prdem, spectra, statespace
+from model.dac import CELL_UNITS, Model, patterns
+
+PERIOD = schedule.PERIOD
+RECORD = 4096
+
+
+def parameters(**changes):
+    """A converter with 25 ohm loads, no capacitance, no skew and an ideal unit."""
+    switch = {"gm": 2e-4, "gmb": 2e-5, "gds": 0.0}
+    base = {
+        "i_unit": 15.686e-6, "r_load": [25.0, 25.0], "c_out": [0.0, 0.0],
+        "gm_cas": 3e-4, "gmb_cas": 3e-5, "gds_cas": 0.0, "gds_src": 0.0, "c_mid": 0.0,
+        "c_tail": [0.0] * 19, "switch_unary": dict(switch), "switch_binary": dict(switch),
+        "delay_up": [0.0] * 19, "delay_down": [0.0] * 19, "sigma_u": 0.0, "noise_density": 0.0,
+    }
+    base.update(changes)
+    return base
+
+
+def ideal(**flags):
+    settings = dict(mismatch=False, noise=False, skew=True, dynamic=False)
+    settings.update(flags)
+    return Model(parameters(), PERIOD, **settings)
+
+
+# ------------------------------------------------------------------------------
+# Quantization
+# ------------------------------------------------------------------------------
+
+def test_ideal_eight_bit_sndr_is_six_n_plus_one_point_seven_six():
+    cycles = 1021
+    record = ideal().period_means(schedule.tone_codes(samples=RECORD, cycles=cycles))
+    assert spectra.sndr_db(record, cycles, RECORD // 2) == pytest.approx(6.02 * 8 + 1.76, abs=0.3)
+
+
+def test_ideal_model_gives_the_ideal_hold_sfdr_exactly():
+    codes = schedule.tone_codes()
+    record = ideal().waveform(codes, schedule.GRID_POINTS)
+    expected = sfdr_dbc(zero_order_hold(codes, schedule.GRID_POINTS), 5, 32)
+    assert sfdr_dbc(record, 5, 32) == pytest.approx(expected, abs=1e-9)
+
+
+def test_segmentation_puts_every_unit_on_one_side():
+    flags = patterns(np.arange(256))
+    units = flags.astype(int) @ np.array(CELL_UNITS)
+    assert np.array_equal(units, np.arange(256))
+    with pytest.raises(ValueError):
+        patterns([256])
+
+
+# ------------------------------------------------------------------------------
+# Finite output resistance
+# ------------------------------------------------------------------------------
+
+def test_second_harmonic_of_one_side_matches_closed_form():
+    # One side carries y(X) = R_L I X / (1 + a X), a = R_L / R_unit. With
+    # X = X0 + A sin(theta), c = 1 + a X0 and b = a A,
+    #   1 / (c + b sin) = (1 / sqrt(c^2 - b^2)) (1 + 2 sum_k (-r)^k cos(k (theta - pi/2)))
+    # with r = (c - sqrt(c^2 - b^2)) / b, so every harmonic is r times the one
+    # below it and HD2 = r.
+    leaky = {"gm": 1e-4, "gmb": 0.0, "gds": 1e-4}
+    p = parameters(switch_unary=leaky, switch_binary=leaky, gm_cas=1e-4, gmb_cas=0.0, gds_cas=1e-4, gds_src=1e-4)
+    model = Model(p, PERIOD, mismatch=False, noise=False, dynamic=False)
+    cell = model.cells[15]
+    a = 25.0 * statespace.unit_conductance(cell)
+    c, b = 1.0 + a * 127.5, a * 127.5
+    expected = 20 * np.log10((c - np.sqrt(c * c - b * b)) / b)
+
+    cycles = 1021
+    codes = schedule.tone_codes(samples=RECORD, cycles=cycles)
+    drop, _ = model.static(patterns(codes))
+    spectrum = np.abs(np.fft.rfft(drop[0]))
+    measured = 20 * np.log10(spectrum[2 * cycles] / spectrum[cycles])
+    assert measured == pytest.approx(expected, abs=0.2)
+    assert -40 < expected < -25
+
+
+def test_unit_conductance_is_the_series_cascode_chain():
+    cell = {"gm_cas": 1e-4, "gmb_cas": 0.0, "gds_cas": 1e-5, "gds_src": 1e-5,
+            "gm_sw": 1e-4, "gmb_sw": 0.0, "gds_sw": 1e-5}
+    cascode = 1e-5 * 1e-5 / (1e-4 + 2e-5)
+    assert statespace.unit_conductance(cell) == pytest.approx(1e-5 * cascode / (1.1e-4 + cascode))
+
+
+# ------------------------------------------------------------------------------
+# Skew and dynamics
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("late", [100e-12, 200e-12])
+def test_a_late_cell_loses_step_area_in_proportion(late):
+    delays = [0.0] * 19
+    delays[18] = late
+    model = Model(parameters(delay_up=delays, delay_down=delays), PERIOD,
+                  mismatch=False, noise=False, skew=True, dynamic=False)
+    codes = np.array([0, 8] * 8)
+    means = model.period_means(codes)
+    lsb = 25.0 * 15.686e-6 * 2
+    low, step = -255 * lsb / 2, 8 * lsb
+    # the 8-unit cell rises late in odd periods and falls late in even ones
+    assert means[1] == pytest.approx(low + step * (1 - late / PERIOD), rel=1e-9)
+    assert means[2] == pytest.approx(low + step - step * (1 - late / PERIOD), rel=1e-9)
+
+    grid = model.waveform(codes, 64).reshape(len(codes), 64)
+    moved = np.flatnonzero(np.diff(grid[1]) > 1e-6)
+    assert moved[0] + 1 == int(np.ceil(late / PERIOD * 64))
+
+
+def test_output_pole_shapes_the_step_and_sets_e_rel():
+    tiny = {"c_mid": 1e-18, "c_tail": [1e-18] * 19}
+    p = parameters(c_out=[1.6e-12, 1.6e-12], **tiny)
+    model = Model(p, PERIOD, mismatch=False, noise=False)
+    tau = 25.0 * 1.6e-12
+    codes = np.array([0, 255] * 4)
+    grid = model.waveform(codes, 64).reshape(len(codes), 64)
+    swing = grid[1, -1] - grid[0, -1]
+    fraction = (grid[1, 1] - grid[0, -1]) / swing
+    assert fraction == pytest.approx(1 - np.exp(-(PERIOD / 64) / tau), rel=1e-3)
+    assert np.max(np.abs(model.e_rel)) < 1e-9
+
+    slow = Model(parameters(c_out=[PERIOD / 25.0, PERIOD / 25.0], **tiny), PERIOD, mismatch=False, noise=False)
+    assert slow.e_rel[0, 255, 0] == pytest.approx(np.exp(-1.0), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Mismatch, DEM and noise
+# ------------------------------------------------------------------------------
+
+def test_dem_raises_the_long_record_sfdr_under_mismatch():
+    # The lower tree levels split without randomization, so one draw can lose
+    # a little. The mean over ten fixed draws must rise.
+    cycles = 1021
+    codes = schedule.tone_codes(samples=RECORD, cycles=cycles)
+    plain, shuffled = [], []
+    for draw in range(10):
+        model = Model(parameters(sigma_u=0.03), PERIOD, mismatch=True, noise=False, dynamic=False, seed=draw)
+        plain.append(sfdr_dbc(model.period_means(codes, dem=False), cycles, RECORD // 2))
+        shuffled.append(sfdr_dbc(model.period_means(codes, dem=True), cycles, RECORD // 2))
+    assert np.mean(shuffled) > np.mean(plain) + 1.5
+
+
+def test_noise_density_sets_the_sndr():
+    density = 1e-13
+    model = Model(parameters(noise_density=density), PERIOD, mismatch=False, noise=True, dynamic=False)
+    cycles = 1021
+    record = model.period_means(schedule.tone_codes(samples=RECORD, cycles=cycles))
+    tone = 25.0 * 15.686e-6 * 255
+    noise = density / (2 * PERIOD)
+    quantization = (25.0 * 15.686e-6 * 2) ** 2 / 12
+    expected = 10 * np.log10(tone ** 2 / 2 / (noise + quantization))
+    assert spectra.sndr_db(record, cycles, RECORD // 2) == pytest.approx(expected, abs=0.5)
+
+
+def test_dem_keeps_the_count_and_uses_both_choices():
+    table = prdem.shuffle_table()
+    assert np.array_equal(table.sum(axis=2), np.repeat(np.arange(16)[:, None], 64, axis=1))
+    assert len({tuple(row) for row in table[8]}) > 1
+    assert np.array_equal(prdem.unary_patterns([3], dem=False)[0], [1, 1, 1] + [0] * 12)
+
+
+def test_lfsr_follows_the_logic():
+    states = prdem.lfsr_states(65536)
+    assert states[0] == 0xACE1
+    feedback = ((0xACE1 >> 15) ^ (0xACE1 >> 13) ^ (0xACE1 >> 12) ^ (0xACE1 >> 10)) & 1
+    assert states[1] == ((0xACE1 << 1) | feedback) & 0xFFFF
+    assert states[65535] == 0xACE1 and len(set(states[:65535])) == 65535
+
+
+# ------------------------------------------------------------------------------
+# Spectra and the bench's worst figures
+# ------------------------------------------------------------------------------
+
+def test_sndr_sees_a_factor_of_two_in_noise():
+    cycles, count = 101, 4096
+    tone = np.sin(2 * np.pi * cycles * np.arange(count) / count)
+    noise = np.random.default_rng(1).standard_normal(count)
+    noise -= noise.mean()
+    first = spectra.sndr_db(tone + 1e-2 * noise, cycles, count // 2)
+    second = spectra.sndr_db(tone + 2e-2 * noise, cycles, count // 2)
+    assert first - second == pytest.approx(20 * np.log10(2), abs=0.05)
+    with pytest.raises(MeasureError):
+        spectra.sndr_db(tone, cycles, count)
+
+
+def test_primes_and_nearest_prime():
+    assert spectra.odd_primes(20) == [3, 5, 7, 11, 13, 17, 19]
+    assert spectra.nearest_prime(30e6 * 4096 / 250e6, 2047) == 491
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stretch_figures_take_the_worst_in_either_order(order):
+    rows = [{"hi": 0, "dem": 1, "sfdr_dbc": 61.0, "sndr_db": 49.0},
+            {"hi": 1, "dem": 1, "sfdr_dbc": 59.5, "sndr_db": 48.2},
+            {"hi": 1, "dem": 0, "sfdr_dbc": 52.0, "sndr_db": 47.5}][::order]
+    figures = bench.stretch_figures(rows)
+    assert figures["sfdr_dem_dbc"] == 59.5
+    assert figures["sfdr_nodem_dbc"] == 52.0
+    assert figures["sndr_db"] == 47.5
