@@ -13,7 +13,7 @@ import numpy as np
 from measure import schedule
 from measure.spectrum import excess_spur_dbc, sfdr_dbc
 from measure.waveform import MeasureError, report, run_dir
-from model import blocks, spectra
+from model import blocks, spectra, statespace
 from model.dac import Model
 
 RECORD = 4096
@@ -42,8 +42,13 @@ def short_tone(model):
 
 
 def largest_added_spur(record, reference, tone_bin, nyquist_bin):
-    """Largest bin, DC excluded, of record less reference, in dBc of reference's tone."""
-    difference = np.abs(np.fft.rfft(np.asarray(record) - np.asarray(reference)))[1:nyquist_bin + 1]
+    """Largest bin of record less reference, DC and the tone bin left out, in dBc of reference's tone.
+
+    A common delay moves only the tone bin, so it is no spur.
+    """
+    difference = np.abs(np.fft.rfft(np.asarray(record) - np.asarray(reference)))
+    difference[tone_bin] = 0.0
+    difference = difference[1:nyquist_bin + 1]
     tone = np.abs(np.fft.rfft(reference))[tone_bin]
     return 20.0 * np.log10(max(difference.max(), tone * 1e-15) / tone)
 
@@ -84,10 +89,9 @@ def skew_cost(parameters, cycles_list):
 
 def parameter_figures(hi, parameters):
     p, name = parameters, RANGES[hi]
-    unary_on = statespace_unit_resistance(p)
     return {
         f"i_unit_{name}_ua": 1e6 * p["i_unit"],
-        f"r_unit_{name}_mohm": 1e-6 * unary_on,
+        f"r_unit_{name}_mohm": 1e-6 * statespace_unit_resistance(p),
         f"r_load_{name}_ohm": p["r_load"][0],
         f"c_out_{name}_pf": 1e12 * p["c_out"][0],
         f"c_tail_unit_{name}_ff": 1e15 * p["c_tail"][15],
@@ -102,10 +106,10 @@ def parameter_figures(hi, parameters):
 
 
 def statespace_unit_resistance(p):
-    from model.statespace import unit_conductance
+    """R_unit of one unit behind a 1-unit switch."""
     cell = {"gm_cas": p["gm_cas"], "gmb_cas": p["gmb_cas"], "gds_cas": p["gds_cas"], "gds_src": p["gds_src"],
             "gm_sw": p["switch_binary"]["gm"], "gmb_sw": p["switch_binary"]["gmb"], "gds_sw": p["switch_binary"]["gds"]}
-    return 1.0 / unit_conductance(cell)
+    return 1.0 / statespace.unit_conductance(cell)
 
 
 def write_tone(folder, hi, record):
@@ -167,6 +171,11 @@ def main():
         figures[f"model_sfdr_{RANGES[hi]}_dbc"] = sfdr
         figures[f"model_excess_spur_{RANGES[hi]}_dbc"] = excess
 
+    if given:
+        figures.update(agreement(folder, header, netlist, ranges[0], figures))
+        finish(figures)
+        return
+
     cycles_list = spectra.odd_primes(RECORD // 3)
     rows = []
     for hi, parameters in found.items():
@@ -182,18 +191,24 @@ def main():
     if len(found) == 2:
         figures.update(stretch_figures(rows))
 
-    if given:
-        hi = ranges[0]
-        transistor, record = __import__("model.tone", fromlist=["transistor_tone"]).transistor_tone(folder, header, netlist, hi)
-        model_sfdr = figures[f"model_sfdr_{RANGES[hi]}_dbc"]
-        model_excess = figures[f"model_excess_spur_{RANGES[hi]}_dbc"]
-        figures.update({
-            "transistor_sfdr_dbc": transistor["sfdr_dbc"],
-            "transistor_excess_spur_dbc": transistor["excess_spur_dbc"],
-            "agreement_db": abs(model_sfdr - transistor["sfdr_dbc"]),
-            "excess_agreement_db": abs(model_excess - transistor["excess_spur_dbc"]),
-        })
+    finish(figures)
 
+
+def agreement(folder, header, netlist, hi, figures):
+    """The transistor tone of range hi against the model's, DEM off."""
+    from model.tone import transistor_tone
+    transistor, _ = transistor_tone(folder, header, netlist, hi)
+    model_sfdr = figures[f"model_sfdr_{RANGES[hi]}_dbc"]
+    model_excess = figures[f"model_excess_spur_{RANGES[hi]}_dbc"]
+    return {
+        "transistor_sfdr_dbc": transistor["sfdr_dbc"],
+        "transistor_excess_spur_dbc": transistor["excess_spur_dbc"],
+        "agreement_db": abs(model_sfdr - transistor["sfdr_dbc"]),
+        "excess_agreement_db": abs(model_excess - transistor["excess_spur_dbc"]),
+    }
+
+
+def finish(figures):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime + own.ru_utime + own.ru_stime
