@@ -138,6 +138,8 @@ def main():
     pdk_root = environment("PDK_ROOT") if os.environ.get("PDK_ROOT") else "/opt/pdk"
     given = os.environ.get("SIGNOFF_HI", "")
     ranges = [int(float(given))] if given else [0, 1]
+    # the transistor tone is compared at the typical corner alone
+    compare = bool(given) and environment("SIGNOFF_PROCESS") == "tt"
 
     # one case of make model
     case = os.environ.get("MODEL_CASE_FIN", "")
@@ -171,7 +173,7 @@ def main():
         figures[f"model_sfdr_{RANGES[hi]}_dbc"] = sfdr
         figures[f"model_excess_spur_{RANGES[hi]}_dbc"] = excess
 
-    if given:
+    if compare:
         figures.update(agreement(folder, header, netlist, ranges[0], figures))
         finish(figures)
         return

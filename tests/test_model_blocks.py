@@ -114,7 +114,7 @@ def test_bench_fails_on_garbled_block_runs(tmp_path, output):
     code, figures, error = run_module(
         "model.bench", tmp_path, SIGNOFF_HEADER=tmp_path / "header.spice", SIGNOFF_NETLIST=tmp_path / "cells.spice",
         SIGNOFF_VDD=1.2, SIGNOFF_TEMP=27, PDK_ROOT=tmp_path / "pdk",
-        PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", SIGNOFF_HI="")
+        PATH=f"{tools}{os.pathsep}{os.environ['PATH']}", SIGNOFF_HI="", SIGNOFF_PROCESS="tt")
     assert code != 0
     assert "model:" in error
     assert "sfdr_dem_dbc" not in figures

@@ -1,0 +1,138 @@
+.. ------------------------------------------------------------------------------
+.. model.rst  error model of the copsteer cells
+.. ------------------------------------------------------------------------------
+
+===========================
+copsteer error model
+===========================
+
+1 Model
+=======
+
+The error model in ``model/`` predicts the output of the copsteer DAC from its
+codes with numpy and scipy. It applies the low-complexity dynamic-error model
+of K. O. Andersson, "Studies on Performance Limitations in CMOS DACs",
+Linköping Studies in Science and Technology, Thesis No. 976, 2002,
+section 3.4.2, to each output side (OUTP and OUTN):
+
+.. math::
+
+   Y(n) = Y(n-1) + \left[Y_X(n) - Y(n-1)\right]\left[1 - e_{rel}(X(n), X(n-1))\right]
+
+which is the thesis's equation (3.63). Y is the drop across the side's
+termination, X the code and Y_X the settled drop for that code. The
+differential output v(OUTN) - v(OUTP) is Y on OUTP less Y on OUTN.
+
+The settled drop carries the finite output resistance of the cells, as in the
+thesis's (3.41):
+
+.. math::
+
+   Y_X = \frac{R_L \sum_{j \in X} I_j}{1 + R_L \sum_{j \in X} W_j / R_{unit,j}}
+
+where W_j is the number of units of cell j and I_j its current. Each unit
+carries I_unit (1 + delta), with delta drawn with sigma_u from the fixed seed
+``MISMATCH_SEED_MODEL`` (20261222), so the mismatch set is the same in every
+run and both ranges.
+
+The relative step error table e_rel holds every pair of codes. It is computed
+from a state-space model of the cells after the thesis's section 3.4.1
+(``model/statespace.py``), with the cascoded source and saturated switch of
+this design in place of the thesis's resistive switch. Each cell on a side has
+a state at its tail T and at the node M between source and cascode, and the
+side has its output node, loaded by R_L and C_out. Every cell sits on exactly
+one side, so its settled state after sample n-1 is its initial state at
+sample n, as in the thesis's algorithm.
+
+Inside each period every cell's share of the step starts at that cell's own
+switching instant (its skew) and rises through the output pole
+tau = C_out R_L / (1 + R_L G_X). The model gives this waveform on the tone
+bench's grid (``measure.schedule.GRID_POINTS`` points per period from each
+update edge), so the same ``measure.spectrum.sfdr_dbc`` and
+``measure.spectrum.excess_spur_dbc`` measure model and transistors. Records
+of 4096 samples use one value per period, the mean of that period's
+waveform, so a skew counts by the area of its glitch and the hold's sinc
+droop is left out of tone and spurs alike.
+
+DEM follows the logic: the 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed
+0xACE1) and the partial-randomization tree of ``rtl/copsteer_prdem.sv``, with
+rnd[5:0] taken from LFSR bits 0, 3, 6, 9, 12 and 15.
+
+Thermal noise is added as seeded Gaussian samples (``NOISE_SEED_MODEL``) with
+the density of the differential output from a .noise run over 1 to 125 MHz.
+ngspice has no periodic noise analysis, so this noise is an estimate of the
+switched circuit's noise.
+
+2 Parameters
+============
+
+The model bench (``python3 -m model.bench``, bench ``model`` of
+``signoff/copsteer.toml``) makes its own block runs at the corner it is called
+at, from ``benches/model/cells.sp`` and ``benches/model/skew.sp``, with the
+extracted array and the schematics of the other cells:
+
+- ``cells.sp`` holds bias, array, drivers, switches, terminations and loads at
+  code 129. Its operating point gives I_unit, R_L and the small-signal
+  parameters of one unit and of the on switches. An AC current injected at
+  each tail, at M of one unit and at each output gives C at T, C at M and
+  C_out as Im(Y) / omega at 100 MHz, wiring and cparasitic loads included. Its
+  .noise run gives the noise density, and a lone termination with 1 mA checks
+  that rppd makes noise (the ratio to 4kTR is printed and must lie between
+  0.5 and 2).
+- ``skew.sp`` switches the unary cell and the four binary cells through the
+  clock buffer, latches and switches, and each cell's switching instant is the
+  mean of its two drains' half-current crossings after the clock's falling
+  edge.
+- sigma_u comes from the source transistor's gm/Id in ``cells.sp`` and the
+  kit's Pelgrom terms in ``sg13g2_moslv_mismatch.lib``.
+
+The parameters per corner are given in the table below, from
+``signoff sim signoff/copsteer.toml model`` (typ with ``--at hi=1`` and
+``--at hi=0``; slow and fast block runs only). All are from the extracted array
+with the other cells as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - typ, 4 mA
+     - typ, 2 mA
+     - slow, 4 mA
+     - fast, 4 mA
+@PARAMETERS@
+
+3 Results
+=========
+
+The agreement row compares the model's 5-in-64 tone (DEM off, no mismatch and
+no noise, as on the tone bench) with the transistor tone that the model bench
+runs itself from ``benches/tone.sp`` at typ. Both are measured by
+``measure.spectrum.sfdr_dbc`` on the same grid. The results are given in the
+table below.
+
+@RESULTS@
+
+The stretch rows use coherent full-scale tones of 4096 samples with odd prime
+cycle counts up to 1365 (fu/3). The number 2 is left out because it shares a
+factor with 4096. The worst figures over both ranges are given in the table
+below.
+
+@STRETCH@
+
+4 Cell skew
+===========
+
+The unary cells switch later than the binary cells because their switches
+are 16 times larger on the same driver. The spur that the skew adds is the
+largest bin (DC and tone bin left out) of the model with its measured skews
+less the model with every cell at the mean instant, with no mismatch and no
+noise. The figures are given in the table below.
+
+@SKEW@
+
+5 Commands
+==========
+
+``make model RANGE=lo FIN=30e6 DEM=on`` runs the block runs at typ and prints
+SFDR and SNDR of one 4096-sample tone, with the odd prime cycle count nearest
+FIN x 4096 / 250 MHz (case_cycles, case_frequency_mhz).
