@@ -87,9 +87,9 @@ extracted array and the schematics of the other cells:
   kit's Pelgrom terms in ``sg13g2_moslv_mismatch.lib``.
 
 The parameters per corner are given in the table below, from
-``signoff sim signoff/copsteer.toml model`` (typ with ``--at hi=1`` and
-``--at hi=0``; slow and fast block runs only). All are from the extracted array
-with the other cells as schematics.
+``signoff sim signoff/copsteer.toml model --corner typ -j 1`` and the same at
+``--corner slow``, both on 2026-12-22. All are from the extracted array with
+the other cells as schematics. The fast corner has not been run yet.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +98,67 @@ with the other cells as schematics.
      - typ, 4 mA
      - typ, 2 mA
      - slow, 4 mA
-     - fast, 4 mA
-@PARAMETERS@
+     - slow, 2 mA
+   * - I_unit (uA)
+     - 15.72
+     - 7.89
+     - 15.67
+     - 7.85
+   * - R_L, OUTP (ohm)
+     - 25.00
+     - 25.00
+     - 27.15
+     - 27.15
+   * - R_unit behind a 1-unit switch (Mohm)
+     - 109
+     - 175
+     - 119
+     - 192
+   * - C_out, OUTP (pF)
+     - 1.618
+     - 1.613
+     - 1.724
+     - 1.717
+   * - C at T, 1-unit cell (fF)
+     - 28.3
+     - 27.3
+     - 28.8
+     - 27.9
+   * - C at T, unary cell (fF)
+     - 286
+     - 295
+     - 274
+     - 292
+   * - C at M, one unit (fF)
+     - 22.6
+     - 19.0
+     - 24.2
+     - 21.0
+   * - sigma_u (%)
+     - 1.17
+     - 1.53
+     - 1.40
+     - 1.83
+   * - unary cell switching instant (ps)
+     - 343
+     - 345
+     - 446
+     - 443
+   * - spread of all switching instants (ps)
+     - 28.4
+     - 85.1
+     - 34.6
+     - 93.3
+   * - noise density, differential (nV/sqrt(Hz))
+     - 1.06
+     - 1.01
+     - 1.01
+     - 0.95
+   * - rppd .noise against 4kTR
+     - 1.000
+     - 1.000
+     - 1.001
+     - 1.001
 
 3 Results
 =========
@@ -110,14 +169,69 @@ runs itself from ``benches/tone.sp`` at typ. Both are measured by
 ``measure.spectrum.sfdr_dbc`` on the same grid. The results are given in the
 table below.
 
-@RESULTS@
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - Model SFDR
+     - Transistor SFDR
+     - agreement_db (limit 3 dB)
+     - Model excess spur
+     - Transistor excess spur
+     - excess_agreement_db
+   * - 4 mA
+     - 54.92 dBc
+     - 54.96 dBc
+     - 0.04 dB, met
+     - -78.9 dBc
+     - -76.5 dBc
+     - 2.4 dB
+   * - 2 mA
+     - 54.92 dBc
+     - 54.92 dBc
+     - 0.003 dB, met
+     - -75.8 dBc
+     - -74.8 dBc
+     - 1.0 dB
+
+Both SFDR figures sit on the ideal 8-bit converter's 54.92 dBc for these codes,
+so the agreement row shows only that neither adds a spur above that floor. The
+excess spur (the output less the fitted ideal hold) is the closer comparison,
+and it agrees within 2.4 dB.
 
 The stretch rows use coherent full-scale tones of 4096 samples with odd prime
 cycle counts up to 1365 (fu/3). The number 2 is left out because it shares a
 factor with 4096. The worst figures over both ranges are given in the table
 below.
 
-@STRETCH@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - Limit
+     - Status
+   * - sfdr_dem_dbc, DEM on, fixed-seed mismatch
+     - 63.94 dBc (2 mA)
+     - 62.25 dBc (2 mA)
+     - 58 dBc
+     - met
+   * - sndr_db, DEM on and off
+     - 48.97 dB (2 mA)
+     - 48.59 dB (2 mA)
+     - 47 dB
+     - met
+   * - sfdr_nodem_dbc, DEM off, same mismatch set
+     - 66.22 dBc
+     - 65.24 dBc
+     - none
+     - printed
+
+Note that with this mismatch draw DEM lowers the worst SFDR by about 2 dB.
+The two lower levels of the tree split without randomization, so the tree
+leaves a code-dependent pattern, and over ten draws DEM raises the SFDR by
+about 3 dB on average (``tests/test_model.py``).
 
 4 Cell skew
 ===========
@@ -128,11 +242,37 @@ largest bin (DC and tone bin left out) of the model with its measured skews
 less the model with every cell at the mean instant, with no mismatch and no
 noise. The figures are given in the table below.
 
-@SKEW@
+.. list-table::
+   :header-rows: 1
 
-5 Commands
-==========
+   * - Skews from
+     - 5-in-64 tone, 4 mA
+     - 5-in-64 tone, 2 mA
+     - worst 4096-sample tone, 4 mA
+     - worst 4096-sample tone, 2 mA
+   * - typ block run
+     - -79.0 dBc
+     - -75.8 dBc
+     - -75.9 dBc
+     - -76.8 dBc
+   * - slow block run
+     - -73.2 dBc
+     - -71.5 dBc
+     - -74.0 dBc
+     - -68.8 dBc
+
+A quarter of the -62 dBc circuit spur budget is about -74 dBc. At the slow
+corner the skew alone takes more than that in the 2 mA range, where the
+1-unit cell switches up to 93 ps apart from the unary cells.
+
+5 Commands and run time
+=======================
 
 ``make model RANGE=lo FIN=30e6 DEM=on`` runs the block runs at typ and prints
 SFDR and SNDR of one 4096-sample tone, with the odd prime cycle count nearest
 FIN x 4096 / 250 MHz (case_cycles, case_frequency_mhz).
+
+A run without hi takes the block runs of both ranges and the 4096-sample
+sweep: 111 CPU seconds at typ and 184 at slow. A run at typ with hi adds the
+transistor tone of that range and leaves out the sweep. With the sweep still
+in, those runs took 557 CPU seconds (2 mA) and 575 (4 mA).
