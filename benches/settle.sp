@@ -41,12 +41,33 @@ xloadn outn vss cap_cmim w=25.82u l=25.82u
 .tran 2p {tstop} 0 20p
 
 .control
-* VBN and VBC are probed in the core, at the array's ports
+* VBN and VBC are probed in the core at the array's ports, and GP and GN
+* of every cell at its switch pair
 save v(outp) v(outn) v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbc)
++ v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gp3)
++ v(xdut.xcore.gp4) v(xdut.xcore.gp5) v(xdut.xcore.gp6) v(xdut.xcore.gp7)
++ v(xdut.xcore.gp8) v(xdut.xcore.gp9) v(xdut.xcore.gp10) v(xdut.xcore.gp11)
++ v(xdut.xcore.gp12) v(xdut.xcore.gp13) v(xdut.xcore.gp14) v(xdut.xcore.gp15)
++ v(xdut.xcore.gp16) v(xdut.xcore.gp17) v(xdut.xcore.gp18)
++ v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gn2) v(xdut.xcore.gn3)
++ v(xdut.xcore.gn4) v(xdut.xcore.gn5) v(xdut.xcore.gn6) v(xdut.xcore.gn7)
++ v(xdut.xcore.gn8) v(xdut.xcore.gn9) v(xdut.xcore.gn10) v(xdut.xcore.gn11)
++ v(xdut.xcore.gn12) v(xdut.xcore.gn13) v(xdut.xcore.gn14) v(xdut.xcore.gn15)
++ v(xdut.xcore.gn16) v(xdut.xcore.gn17) v(xdut.xcore.gn18)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(outp) v(outn) v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbc)
++ v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gp3)
++ v(xdut.xcore.gp4) v(xdut.xcore.gp5) v(xdut.xcore.gp6) v(xdut.xcore.gp7)
++ v(xdut.xcore.gp8) v(xdut.xcore.gp9) v(xdut.xcore.gp10) v(xdut.xcore.gp11)
++ v(xdut.xcore.gp12) v(xdut.xcore.gp13) v(xdut.xcore.gp14) v(xdut.xcore.gp15)
++ v(xdut.xcore.gp16) v(xdut.xcore.gp17) v(xdut.xcore.gp18)
++ v(xdut.xcore.gn0) v(xdut.xcore.gn1) v(xdut.xcore.gn2) v(xdut.xcore.gn3)
++ v(xdut.xcore.gn4) v(xdut.xcore.gn5) v(xdut.xcore.gn6) v(xdut.xcore.gn7)
++ v(xdut.xcore.gn8) v(xdut.xcore.gn9) v(xdut.xcore.gn10) v(xdut.xcore.gn11)
++ v(xdut.xcore.gn12) v(xdut.xcore.gn13) v(xdut.xcore.gn14) v(xdut.xcore.gn15)
++ v(xdut.xcore.gn16) v(xdut.xcore.gn17) v(xdut.xcore.gn18)
 .endc
 
 .end

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from measure import schedule
-from measure.timing import falling_crossings
+from measure.timing import crossings, falling_crossings
 from measure.waveform import MeasureError, read_table, report, run_dir
 
 BAND_LSB = 0.5
@@ -18,6 +18,16 @@ FINAL_TO = 5.9
 # bias lines, ports of copsteer_array
 VBN = "v(xdut.xcore.vbn)"
 VBC = "v(xdut.xcore.vbc)"
+
+# switch gates, unary cells 0 to 14 and binary cells of 1, 2, 4 and 8 units
+CELLS = 19
+GATES_P = [f"v(xdut.xcore.gp{cell})" for cell in range(CELLS)]
+GATES_N = [f"v(xdut.xcore.gn{cell})" for cell in range(CELLS)]
+
+# A cell's gate crossing is looked for from a quarter period before its step
+# to half a period after it, while CLK is low and the latches are open.
+CROSS_FROM = 0.25
+CROSS_TO = 0.5
 
 
 def final_value(time, value, edge):
@@ -57,17 +67,46 @@ def kick(time, value, edge, end):
     return float(excursion[np.argmax(np.abs(excursion))])
 
 
-def figures(table, vdd):
-    time = table["time"]
-    differential = table["v(outn)"] - table["v(outp)"]
-    clock = falling_crossings(time, table["v(clk)"], vdd / 2)
+def gate_crossing(time, split, edge, direction):
+    """Last crossing of split through zero in direction near edge, which must leave split on that side."""
+    window = (time >= edge - CROSS_FROM * schedule.PERIOD) & (time <= edge + CROSS_TO * schedule.PERIOD)
+    if np.count_nonzero(window) < 2:
+        raise MeasureError("no samples around a step for the gate crossings")
+    times = crossings(time[window], split[window], 0.0, direction)
+    if times.size == 0 or np.sign(split[window][-1]) != direction:
+        return None
+    return float(times[-1])
 
+
+def cell_crossings(time, table, edge, direction, step):
+    """GP - GN crossing time of every cell; a cell that does not cross fails the run."""
+    times = []
+    for cell, (gate_p, gate_n) in enumerate(zip(GATES_P, GATES_N)):
+        crossing = gate_crossing(time, table[gate_p] - table[gate_n], edge, direction)
+        if crossing is None:
+            raise MeasureError(f"cell {cell} does not cross on the {step} step")
+        times.append(crossing)
+    return np.array(times)
+
+
+def step_edges(table, vdd):
+    """Falling CLK edges of the rising and the falling full-scale step."""
+    clock = falling_crossings(table["time"], table["v(clk)"], vdd / 2)
+    if clock.size == 0:
+        raise MeasureError("no falling clock edge")
     edges = []
     for scheduled in schedule.settle_steps():
         nearest = clock[np.argmin(np.abs(clock - scheduled))]
         if abs(nearest - scheduled) > schedule.PERIOD / 4:
             raise MeasureError("no clock edge at a scheduled step")
-        edges.append(nearest)
+        edges.append(float(nearest))
+    return edges
+
+
+def figures(table, vdd):
+    time = table["time"]
+    differential = table["v(outn)"] - table["v(outp)"]
+    edges = step_edges(table, vdd)
 
     rise_final = final_value(time, differential, edges[0])
     fall_final = final_value(time, differential, edges[1])
@@ -81,6 +120,12 @@ def figures(table, vdd):
 
     vbn = [kick(time, table[VBN], edge, edge + hold) for edge in edges]
     vbc = [kick(time, table[VBC], edge, edge + hold) for edge in edges]
+
+    # every cell turns on at the rising step, so GP - GN rises there
+    rise_cross = cell_crossings(time, table, edges[0], +1, "rising")
+    fall_cross = cell_crossings(time, table, edges[1], -1, "falling")
+    rise_skew = rise_cross.max() - rise_cross.min()
+    fall_skew = fall_cross.max() - fall_cross.min()
     return {
         "settle_ns": 1e9 * max(rise, fall),
         "settle_rise_ns": 1e9 * rise,
@@ -92,13 +137,23 @@ def figures(table, vdd):
         "kick_vbc_mv": 1e3 * max(abs(value) for value in vbc),
         "kick_vbc_rise_mv": 1e3 * vbc[0],
         "kick_vbc_fall_mv": 1e3 * vbc[1],
+        "cell_skew_ps": 1e12 * max(rise_skew, fall_skew),
+        "cell_skew_rise_ps": 1e12 * rise_skew,
+        "cell_skew_fall_ps": 1e12 * fall_skew,
+        "cell_earliest_rise": float(np.argmin(rise_cross)),
+        "cell_latest_rise": float(np.argmax(rise_cross)),
+        "cell_earliest_fall": float(np.argmin(fall_cross)),
+        "cell_latest_fall": float(np.argmax(fall_cross)),
+        "gate_delay_rise_ps": 1e12 * (rise_cross.mean() - edges[0]),
+        "gate_delay_fall_ps": 1e12 * (fall_cross.mean() - edges[1]),
     }
 
 
 def main():
     folder = run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    table = read_table(os.path.join(folder, "settle.dat"), ["v(outp)", "v(outn)", "v(clk)", VBN, VBC])
+    names = ["v(outp)", "v(outn)", "v(clk)", VBN, VBC] + GATES_P + GATES_N
+    table = read_table(os.path.join(folder, "settle.dat"), names)
     report(figures(table, vdd))
 
 

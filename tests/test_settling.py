@@ -7,10 +7,10 @@ import pytest
 
 from conftest import run_module
 from measure import schedule
-from measure.settling import VBC, VBN, kick, settle_time
+from measure.settling import CELLS, GATES_N, GATES_P, VBC, VBN, kick, settle_time
 
 VDD = 1.2
-STEP = 2e-12
+STEP = 5e-12
 SWING = 0.2
 
 
@@ -47,7 +47,38 @@ def bias_line(time, level, rise_peak, fall_peak, shift=0.0, tau=0.2e-9):
     return level + moved + pulse(time, rise_edge, rise_peak, tau) + pulse(time, fall_edge, fall_peak, tau)
 
 
-def synthetic(rise_tau, fall_tau, wrong_sign=False, vbn=(-100e-6, 40e-6, 30e-6), vbc=(-3e-3, 1e-3, -0.5e-3)):
+GATE_LOW = 0.56
+GATE_HIGH = 1.14
+GATE_EDGE = 40e-12
+GATE_DELAY = 300e-12
+
+
+def gates(time, rise_delays, fall_delays, swapped=False, stuck=None):
+    """GP and GN of every cell, crossing rise_delays after the rising step and fall_delays after the falling one."""
+    rise_edge, fall_edge = schedule.settle_steps()
+    columns = {}
+    for cell in range(CELLS):
+        on = 0.5 * (np.tanh((time - rise_edge - rise_delays[cell]) / GATE_EDGE)
+                    - np.tanh((time - fall_edge - fall_delays[cell]) / GATE_EDGE))
+        if cell == stuck:
+            on = np.zeros_like(time)
+        if swapped:
+            on = 1.0 - on
+        columns[GATES_P[cell]] = GATE_LOW + (GATE_HIGH - GATE_LOW) * on
+        columns[GATES_N[cell]] = GATE_LOW + (GATE_HIGH - GATE_LOW) * (1.0 - on)
+    return columns
+
+
+def delays(**moved):
+    """GATE_DELAY for every cell, with cells named cell_K moved by the given time."""
+    values = np.full(CELLS, GATE_DELAY)
+    for name, shift in moved.items():
+        values[int(name.split("_")[1])] += shift
+    return values
+
+
+def synthetic(rise_tau, fall_tau, wrong_sign=False, vbn=(-100e-6, 40e-6, 30e-6), vbc=(-3e-3, 1e-3, -0.5e-3),
+              rise_delays=None, fall_delays=None, swapped=False, stuck=None):
     rise_edge, fall_edge = schedule.settle_steps()
     end = fall_edge + 5.95 * schedule.PERIOD
     time = np.arange(0, end, STEP)
@@ -56,8 +87,12 @@ def synthetic(rise_tau, fall_tau, wrong_sign=False, vbn=(-100e-6, 40e-6, 30e-6),
                      response(time, fall_edge, high, low, fall_tau))
     phase = (time - schedule.EDGE / 2) % schedule.PERIOD
     clock = np.where(phase < schedule.PERIOD / 2, VDD, 0.0)
-    return {"time": time, "v(outp)": -value / 2, "v(outn)": value / 2, "v(clk)": clock,
-            VBN: bias_line(time, 0.52, *vbn), VBC: bias_line(time, 0.80, *vbc)}
+    columns = {"time": time, "v(outp)": -value / 2, "v(outn)": value / 2, "v(clk)": clock}
+    rise_delays = delays() if rise_delays is None else rise_delays
+    fall_delays = delays() if fall_delays is None else fall_delays
+    columns.update(gates(time, rise_delays, fall_delays, swapped, stuck))
+    columns.update({VBN: bias_line(time, 0.52, *vbn), VBC: bias_line(time, 0.80, *vbc)})
+    return columns
 
 
 def expected(tau):
@@ -144,3 +179,72 @@ def test_missing_or_garbled_bias_line_fails(table_writer, tmp_path):
     path.write_text("\n".join(lines) + "\n")
     status, figures, stderr = run_module("measure.settling", tmp_path, SIGNOFF_VDD=VDD)
     assert status != 0 and "not a number" in stderr and not figures
+
+
+def test_skew_of_known_crossings(table_writer):
+    rise = delays(cell_15=-37e-12, cell_4=8e-12)
+    fall = delays(cell_18=-12e-12, cell_0=5e-12)
+    folder = table_writer("settle.dat", synthetic(0.2e-9, 0.2e-9, rise_delays=rise, fall_delays=fall))
+    status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+    assert status == 0, stderr
+    assert figures["cell_skew_rise_ps"] == pytest.approx(45.0, abs=0.5)
+    assert figures["cell_skew_fall_ps"] == pytest.approx(17.0, abs=0.5)
+    assert figures["cell_skew_ps"] == pytest.approx(45.0, abs=0.5)
+    assert (figures["cell_earliest_rise"], figures["cell_latest_rise"]) == (15, 4)
+    assert (figures["cell_earliest_fall"], figures["cell_latest_fall"]) == (18, 0)
+    # The clock edge is read from a square wave on the record's grid, so it may lie half a step off.
+    assert figures["gate_delay_rise_ps"] == pytest.approx(1e12 * (GATE_DELAY + (8e-12 - 37e-12) / CELLS), abs=1e12 * STEP)
+
+
+def test_worst_skew_in_either_order(table_writer):
+    wide = delays(cell_16=-30e-12, cell_2=10e-12)
+    narrow = delays(cell_17=-10e-12, cell_9=5e-12)
+
+    folder = table_writer("settle.dat", synthetic(0.2e-9, 0.2e-9, rise_delays=wide, fall_delays=narrow))
+    status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+    assert status == 0, stderr
+    assert figures["cell_skew_ps"] == pytest.approx(40.0, abs=0.5)
+    assert figures["cell_skew_fall_ps"] == pytest.approx(15.0, abs=0.5)
+
+    folder = table_writer("settle.dat", synthetic(0.2e-9, 0.2e-9, rise_delays=narrow, fall_delays=wide))
+    status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+    assert status == 0, stderr
+    assert figures["cell_skew_ps"] == pytest.approx(40.0, abs=0.5)
+    assert figures["cell_skew_rise_ps"] == pytest.approx(15.0, abs=0.5)
+    assert (figures["cell_earliest_fall"], figures["cell_latest_fall"]) == (16, 2)
+
+
+def test_gates_switching_the_wrong_way_fail(table_writer):
+    folder = table_writer("settle.dat", synthetic(0.2e-9, 0.2e-9, swapped=True))
+    status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+    assert status != 0 and "does not cross on the rising step" in stderr and not figures
+
+
+def test_cell_that_does_not_cross_fails(table_writer):
+    folder = table_writer("settle.dat", synthetic(0.2e-9, 0.2e-9, stuck=17))
+    status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+    assert status != 0 and "cell 17 does not cross" in stderr and not figures
+
+    late = delays(cell_6=3 * schedule.PERIOD)
+    folder = table_writer("settle.dat", synthetic(0.2e-9, 0.2e-9, fall_delays=late))
+    status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+    assert status != 0 and "cell 6 does not cross on the falling step" in stderr and not figures
+
+
+def test_missing_or_garbled_gate_fails(table_writer, tmp_path):
+    columns = synthetic(0.2e-9, 0.2e-9)
+    del columns[GATES_N[11]]
+    status, figures, stderr = run_module("measure.settling", table_writer("settle.dat", columns), SIGNOFF_VDD=VDD)
+    assert status != 0 and GATES_N[11] in stderr and not figures
+
+    columns = synthetic(0.2e-9, 0.2e-9)
+    names = list(columns)
+    table_writer("settle.dat", columns)
+    path = tmp_path / "settle.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[200].split()
+    fields[names.index(GATES_P[3])] = "nan"
+    lines[200] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    status, figures, stderr = run_module("measure.settling", tmp_path, SIGNOFF_VDD=VDD)
+    assert status != 0 and "not finite" in stderr and not figures
