@@ -98,7 +98,8 @@ def join(tables):
             for column in COLUMNS}
 
 
-def figures(table, vdd):
+def static_transfer(table, vdd):
+    """OUTP less OUTN current by code, and the least gate split of the sweep."""
     rows = recorded_rows(table)
     bits, codes = decode(table, rows, vdd)
     check_codes(codes)
@@ -106,7 +107,16 @@ def figures(table, vdd):
 
     order = np.argsort(codes)
     # supplies deliver negative currents in ngspice, so OUTP less OUTN is this
-    transfer = (table["i(vddon)"] - table["i(vddop)"])[rows][order]
+    return (table["i(vddon)"] - table["i(vddop)"])[rows][order], split
+
+
+def read_sweeps(folder):
+    return join({f"static_{index}": read_table(os.path.join(folder, f"static_{index}"), COLUMNS)
+                 for index in range(SWEEPS)})
+
+
+def figures(table, vdd):
+    transfer, split = static_transfer(table, vdd)
     inl, dnl = inl_dnl(transfer)
     return {
         "inl_lsb": float(np.max(np.abs(inl))),
@@ -120,10 +130,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     if not 0.5 < vdd < 2.0:
         raise MeasureError(f"SIGNOFF_VDD {vdd} is not a supply of this kit")
-    folder = run_dir()
-    tables = {f"static_{index}": read_table(os.path.join(folder, f"static_{index}"), COLUMNS)
-              for index in range(SWEEPS)}
-    report(figures(join(tables), vdd))
+    report(figures(read_sweeps(run_dir()), vdd))
 
 
 if __name__ == "__main__":

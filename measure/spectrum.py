@@ -32,3 +32,14 @@ def sfdr_dbc(record, tone_bin, nyquist_bin):
     if magnitude[tone_bin] == 0.0 or worst == 0.0:
         raise MeasureError("no tone or no spur to compare")
     return 20.0 * np.log10(magnitude[tone_bin] / worst)
+
+
+def spectrum_dbc(record, tone_bin, nyquist_bin):
+    """Magnitude of bins 0 to nyquist_bin in dB of the tone bin, no window."""
+    if not 0 < tone_bin <= nyquist_bin < len(record) // 2 + 1:
+        raise MeasureError("tone or Nyquist bin out of range")
+    magnitude = np.abs(np.fft.rfft(np.asarray(record, dtype=float)))[:nyquist_bin + 1]
+    if magnitude[tone_bin] == 0.0:
+        raise MeasureError("no tone")
+    with np.errstate(divide="ignore"):
+        return 20.0 * np.log10(magnitude / magnitude[tone_bin])

@@ -27,14 +27,43 @@ def sample_error_lsb(samples, codes):
     return float(np.max(np.abs(samples - (gain * codes + offset))) / gain)
 
 
+def tone_record(table):
+    """Differential output over the 64 tone samples on the uniform grid."""
+    start, _ = schedule.tone_window()
+    return uniform(table["time"], table["v(outn)"] - table["v(outp)"], start, schedule.PERIOD,
+                   schedule.TONE_SAMPLES, schedule.GRID_POINTS)
+
+
+def read_grid_record(path):
+    """A tone written on the same grid, as time_s,differential_v rows."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().strip()
+        if header != "time_s,differential_v":
+            raise MeasureError(f"{path}: header is not time_s,differential_v")
+        try:
+            data = np.loadtxt(handle, delimiter=",", ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {error}") from None
+    points = schedule.TONE_SAMPLES * schedule.GRID_POINTS
+    if data.shape != (points, 2):
+        raise MeasureError(f"{path}: {data.shape[0]} rows of {data.shape[1]} fields, not {points} of 2")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value not finite")
+    step = np.diff(data[:, 0])
+    if np.any(np.abs(step - schedule.PERIOD / schedule.GRID_POINTS) > 1e-3 * schedule.PERIOD / schedule.GRID_POINTS):
+        raise MeasureError(f"{path}: time is not on the tone grid")
+    return data[:, 1]
+
+
 def figures(table, vdd):
     time = table["time"]
     differential = table["v(outn)"] - table["v(outp)"]
     start, _ = schedule.tone_window()
     codes = schedule.tone_codes()
 
-    record = uniform(time, differential, start, schedule.PERIOD,
-                     schedule.TONE_SAMPLES, schedule.GRID_POINTS)
+    record = tone_record(table)
     nyquist = schedule.TONE_SAMPLES // 2
     sfdr = sfdr_dbc(record, schedule.TONE_CYCLES, nyquist)
     ideal = sfdr_dbc(zero_order_hold(codes, schedule.GRID_POINTS),
