@@ -19,7 +19,7 @@ RTL   := rtl/copsteer_lfsr.sv rtl/copsteer_prdem.sv rtl/copsteer_logic.sv
 range_bit = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE is hi or lo)))
 dem_bit   = $(if $(filter on,$(DEM)),1,$(if $(filter off,$(DEM)),0,$(error DEM is on or off)))
 
-.PHONY: all netlists rtl gds stimulus sim static fullscale settle loop corners mc crossings logic layout layout-image model test signoff clean
+.PHONY: all netlists rtl gds stimulus sim static fullscale settle loop corners mc crossings logic layout layout-image model plots test signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists rtl gds
@@ -137,6 +137,17 @@ crossings: all
 
 model:
 	@echo "make model: the error model is not built yet (signoff/pending)"; exit 1
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+
+# RUNS lists the run folders to read, of signoff run or signoff sim, by
+# default the one that make signoff leaves.
+RUNS ?= build/signoff/copsteer
+
+plots:
+	$(PYTHON) scripts/plot_datasheet.py $(RUNS) --out doc
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import schedule
-from measure.spectrum import excess_spur_dbc, sfdr_dbc, uniform, zero_order_hold
+from measure.spectrum import excess_spur_dbc, sfdr_dbc, spectrum_dbc, uniform, zero_order_hold
 from measure.waveform import MeasureError
 
 POINTS = 4096
@@ -120,3 +120,15 @@ def test_excess_spur_refuses_falling_short_or_garbled_records():
         excess_spur_dbc(garbled, CODES, 5, 32, schedule.GRID_POINTS)
     with pytest.raises(MeasureError):
         excess_spur_dbc(HOLD, CODES, 40, 32, schedule.GRID_POINTS)
+
+
+def test_spectrum_gives_each_bin_in_dbc_of_the_tone():
+    record = tone([(5, 1.0), (11, 10 ** (-60 / 20)), (3, 10 ** (-35 / 20))])
+    level = spectrum_dbc(record, 5, 32)
+    assert level.size == 33
+    assert level[5] == pytest.approx(0.0, abs=1e-9)
+    assert level[11] == pytest.approx(-60.0, abs=1e-6)
+    assert level[3] == pytest.approx(-35.0, abs=1e-6)
+    assert level[7] < -200
+    with pytest.raises(MeasureError):
+        spectrum_dbc(record, 40, 32)

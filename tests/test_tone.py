@@ -7,7 +7,7 @@ import pytest
 
 from conftest import run_module
 from measure import schedule
-from measure.tone import LATCHES, sample_error_lsb
+from measure.tone import LATCHES, read_grid_record, sample_error_lsb
 from measure.waveform import MeasureError
 
 VDD = 1.2
@@ -142,3 +142,34 @@ def test_missing_or_garbled_record_fails(table_writer, tmp_path):
     columns = {name: value[: len(columns["time"])] for name, value in columns.items()}
     status, figures, _ = run_module("measure.tone", table_writer("tone.dat", columns), SIGNOFF_VDD=VDD)
     assert status != 0 and not figures
+
+
+def grid_csv(path, values, header="time_s,differential_v", step=schedule.PERIOD / schedule.GRID_POINTS):
+    time = step * np.arange(len(values))
+    np.savetxt(path, np.column_stack([time, values]), delimiter=",", header=header, comments="", fmt="%.9e")
+    return path
+
+
+def test_grid_record_reads_back_its_values(tmp_path):
+    values = np.repeat(schedule.tone_codes(), schedule.GRID_POINTS) * 1e-3
+    record = read_grid_record(grid_csv(tmp_path / "tone.csv", values))
+    assert record == pytest.approx(values, rel=1e-8)
+
+
+def test_grid_record_refuses_short_garbled_or_off_grid_files(tmp_path):
+    values = np.zeros(schedule.TONE_SAMPLES * schedule.GRID_POINTS)
+    with pytest.raises(MeasureError, match="rows"):
+        read_grid_record(grid_csv(tmp_path / "short.csv", values[:-1]))
+    with pytest.raises(MeasureError, match="header"):
+        read_grid_record(grid_csv(tmp_path / "header.csv", values, header="differential_v,time_s"))
+    with pytest.raises(MeasureError, match="grid"):
+        read_grid_record(grid_csv(tmp_path / "grid.csv", values, step=2 * schedule.PERIOD / schedule.GRID_POINTS))
+    with pytest.raises(MeasureError, match="no such file"):
+        read_grid_record(tmp_path / "none.csv")
+
+    path = grid_csv(tmp_path / "garbled.csv", values)
+    lines = path.read_text().splitlines()
+    lines[30] = lines[30].replace(",", ",x")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        read_grid_record(path)
