@@ -146,8 +146,8 @@ def plot_spectrum(roots, path):
             axis.plot(frequency[1:], model_level[1:], "x", color="tab:red", markersize=6,
                       label=f"model\n{tone_figures(model_record)}")
         else:
-            axis.text(0.5, 0.04, "model tone absent from the run", transform=axis.transAxes,
-                      ha="center", color="tab:red")
+            axis.text(0.5, 0.7, "model tone absent from the run", transform=axis.transAxes,
+                      ha="center", color="tab:red", bbox=dict(facecolor="white", edgecolor="tab:red"))
             print(f"model_tone_hi{hi}.csv absent from the run")
 
         axis.set_title(f"{range_label(hi)}, typ, DEM off")
@@ -272,7 +272,7 @@ def plot_model_sweep(roots, path):
             axis.text(0.5, 0.5, "model sweep absent from the run", transform=axis.transAxes,
                       ha="center", color="tab:red")
         print("model_sweep.csv absent from the run")
-        title = f"Model, typ, 4096-sample tones, absent from {', '.join(roots)}"
+        title = "Model, typ, 4096-sample tones, absent from the runs read"
     left.set_ylabel("SFDR (dBc)")
     right.set_ylabel("SNDR (dB)")
     for axis in (left, right):
