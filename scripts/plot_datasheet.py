@@ -102,7 +102,8 @@ def range_label(hi):
 
 
 def save(figure, path):
-    figure.savefig(path, dpi=DPI)
+    figure.savefig(path, dpi=DPI, metadata={"Software": "scripts/plot_datasheet.py",
+                                            "Description": "Generated file: rerun make plots to remake it."})
     plt.close(figure)
     print(f"wrote {path}")
 
