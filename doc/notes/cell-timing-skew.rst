@@ -90,3 +90,8 @@ the fitted ideal hold (excess_spur_dbc) is the figure that shows the change.
 
 With the settle run's crossings after the fix, the sum above gives
 -110.8 dBc.
+
+At the other corners after the fix (`signoff sim signoff/copsteer.toml settle
+--corner typ,slow,fast -j 2`), cell_skew_ps reads 1.6 ps at typ and 2.2 ps at
+fast, settle_ns 1.085 and 1.054 ns, kick_vbn_uv 36.0 and 49.6 uV, and
+kick_vbc_mv 0.62 and 0.71 mV.
