@@ -94,3 +94,14 @@ def excess_spur_dbc(record, codes, tone_bin, nyquist_bin, points):
     spurs = np.abs(np.delete(remainder, tone_bin))
     worst = max(spurs.max(), tone * 1e-15)
     return 20.0 * np.log10(worst / tone)
+
+
+def spectrum_dbc(record, tone_bin, nyquist_bin):
+    """Magnitude of bins 0 to nyquist_bin in dB of the tone bin, no window."""
+    if not 0 < tone_bin <= nyquist_bin < len(record) // 2 + 1:
+        raise MeasureError("tone or Nyquist bin out of range")
+    magnitude = np.abs(np.fft.rfft(np.asarray(record, dtype=float)))[:nyquist_bin + 1]
+    if magnitude[tone_bin] == 0.0:
+        raise MeasureError("no tone")
+    with np.errstate(divide="ignore"):
+        return 20.0 * np.log10(magnitude / magnitude[tone_bin])
