@@ -276,3 +276,11 @@ A run without hi takes the block runs of both ranges and the 4096-sample
 sweep: 111 CPU seconds at typ and 184 at slow. A run at typ with hi adds the
 transistor tone of that range and leaves out the sweep. With the sweep still
 in, those runs took 557 CPU seconds (2 mA) and 575 (4 mA).
+
+The parameter table above was made before copsteer_switch got its dummy gate
+load, so its spread of switching instants is that of the earlier switch. In
+the CI run of 2026-12-22 at 09:42 UTC, with the dummy load, the model read an
+agreement of 0.014 dB (2 mA) and 0.017 dB (4 mA) at typ, sfdr_dem_dbc of
+63.97, 62.27 and 65.29 dBc and sndr_db of 48.98, 48.61 and 49.22 dB at typ,
+slow and fast, and sfdr_nodem_dbc of 66.21, 64.79 and 66.39 dBc. The table has
+not been redone from that run.

@@ -84,7 +84,8 @@ total size, so the extraction simulates as fast as the schematic. The layout is 
 ### 2.1 Whole DAC
 
 Every figure in the table below is from the CI run of `signoff run signoff/copsteer.toml` on
-2026-12-22 (`bash .ci/run` in a clean clone with an empty HOME). In that configuration
+2026-12-22 at 09:42 UTC (`bash .ci/run` in a clean clone with an empty HOME), which ended in
+SIGNOFF PASS. In that configuration
 copsteer_array is simulated from its extraction (layout/copsteer_array.tcl through Magic, fingers
 merged) and the other blocks from their schematics, with estimated wire loads and the kit's device
 models. So every simulated row below is on the extracted array: function_typ, function, inl, dnl,
@@ -96,27 +97,41 @@ value is given with where it occurred.
 
 | Row | Limit | Result | Worst at | Array | Status |
 |---|---|---|---|---|---|
-| function_typ, sample error after gain and offset fit | 2 LSB | 0.0060 LSB | typ, 4 mA, DEM off | extracted | met |
-| function, the same at every corner, DEM off and on | 2 LSB | 0.0071 LSB | fast, 4 mA, DEM off | extracted | met |
-| sfdr, 5-in-64 tone, DC to fs/2 | 50 dBc | 54.92 dBc | typ, 2 mA | extracted | met |
-| power, supply power during the tone | 12 mW | 5.49 mW | typ, 4 mA, DEM on | extracted | met |
+| function_typ, sample error after gain and offset fit | 2 LSB | 0.0062 LSB | typ, 4 mA, DEM off | extracted | met |
+| function, the same at every corner, DEM off and on | 2 LSB | 0.0074 LSB | fast, 4 mA, DEM off | extracted | met |
+| sfdr, 5-in-64 tone, DC to fs/2 | 50 dBc | 54.92 dBc | ideal converter 54.92 dBc | extracted | met |
+| power, supply power during the tone | 12 mW | 5.51 mW | typ, 4 mA, DEM on | extracted | met |
 | full_scale, error against 2 and 4 mA | 3 % | 1.36 % | fast, 2 mA | extracted | met |
-| settling to 0.5 LSB after a full-scale step | 3 ns | 1.12 ns | slow, 4 mA | extracted | met |
-| kick_vbn, peak VBN excursion after the step | 90 uV | 57.2 uV | fast, 4 mA | extracted | met |
-| kick_vbc, peak VBC excursion after the step | 3.8 mV | 0.82 mV | fast, 4 mA | extracted | met |
-| inl, endpoint, DEM off, 2 mA, 12 samples at each corner | 1 LSB | 0.391 LSB | slow, mismatch sample 7 | extracted | met |
+| settling to 0.5 LSB after a full-scale step | 3 ns | 1.13 ns | slow, 4 mA | extracted | met |
+| kick_vbn, peak VBN excursion after the step | 90 uV | 49.6 uV | fast, 4 mA | extracted | met |
+| kick_vbc, peak VBC excursion after the step | 3.8 mV | 0.71 mV | fast, 4 mA | extracted | met |
+| inl, endpoint, DEM off, 2 mA, 12 samples at each corner | 1 LSB | 0.390 LSB | slow, mismatch sample 7 | extracted | met |
 | dnl, same sweeps | 0.5 LSB | 0.329 LSB | slow, mismatch sample 9 | extracted | met |
 | bias_stability, phase margin of the range mirror's loop | 60 deg | 87.1 deg | fast, 4 mA | extracted | met |
+| model_agreement, model against transistor SFDR, 5-in-64 tone | 3 dB | 0.017 dB | typ, 4 mA (2 mA: 0.014 dB) | model; extracted | met |
+| model_sfdr_dem (stretch), DEM on, worst 4096-sample tone up to fu/3 | 58 dBc | 62.27 dBc | slow, fixed-seed mismatch | model | met |
+| model_sndr (stretch), worst tone up to fu/3, both ranges | 47 dB | 48.61 dB | slow, 2 mA | model | met |
 | logic_bench, failed checks in Icarus | 0 | 0 | | none (RTL) | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | none (RTL) | met |
-| model_agreement; stretch rows model_sfdr_dem, model_sndr | 3 dB; 58 dBc, 47 dB | not built | | | open |
-| flow_violations, setup and hold slack at slow and fast | 0; 0 ns | not built | | | open |
+| flow_violations, after detailed routing | 0 | 0 | | routed logic | met |
+| setup and hold slack, slow library, 5% derate | 0 ns | 0.906, 0.147 ns | | routed logic | met |
+| setup and hold slack, fast library, 5% derate | 0 ns | 1.330, 0.108 ns | | routed logic | met |
 
 All 36 static sweeps of that run converged: each log holds its 16 cold starts (one gmin stepping at
 the start of each nibble's sweep) and no convergence message.
-The planted fault fault_range_mirror (half B of copsteer_bias's reference source, which the 2 mA
-range switches in, drawn with 41 fingers in place of 51: tests/faults/range_mirror_fingers.patch)
-failed full_scale, as it must.
+The three planted faults of this configuration were caught in that run: fault_range_mirror (half
+B of copsteer_bias's reference source drawn with 41 fingers in place of 51,
+tests/faults/range_mirror_fingers.patch) failed full_scale; fault_logic (the PRDEM full-node rule
+off by one, tests/faults/prdem_full_node.patch) failed logic_bench; fault_model_circuit (each
+switch drain's wire load typed as units*60f in place of units*0.6f,
+tests/faults/switch_drain_load.patch) failed settling with 3.55 ns at the slow corner. The last
+slip moves the model's output capacitance from 1.61 pF to 16.8 pF (`make model RANGE=lo FIN=30e6
+DEM=on` on a patched copy, 2026-12-22).
+
+The model bench also prints the excess spur of the tone over an ideal hold fitted in gain, offset
+and delay. At typ the transistors read -74.6 dBc (2 mA) and -80.6 dBc (4 mA), the model -79.3 and
+-83.9 dBc, so the excess agreement is 4.8 and 3.3 dB; no row bounds it. The model's own figures
+and parameters are in doc/model.rst, the flow's in doc/flow.rst.
 
 The tone and settle benches also print the figures that the plan's review asked for. They are
 listed below per corner, from the run `make corners` of 2026-12-22 (tone) and from
@@ -127,11 +142,13 @@ so SFDR on this short tone shows that nothing is added above that floor, not how
 | Figure | typ | slow | fast |
 |---|---|---|---|
 | sfdr_dbc, 2 mA and 4 mA, DEM off | 54.92, 54.96 dBc | 54.94, 54.94 dBc | 54.96, 54.94 dBc |
-| hold_margin_ps, latch closing to the next change at its input | 207 ps | 226 ps | 195 ps |
+| hold_margin_ps, latch closing to the next change at its input (CI run) | 193 ps | 210 ps | 182 ps |
+| excess_spur_dbc, 2 mA and 4 mA, DEM off (CI run) | -74.6, -80.6 dBc | -78.7, -81.1 dBc | -75.7, -80.2 dBc |
+| cell_skew_ps, spread of the 19 gate crossings, 4 mA (CI run) | 1.6 ps | 0.63 ps | 2.2 ps |
 | out_low_v, lowest output level during the 4 mA tone | 1.099 V | 1.031 V | 1.167 V |
 | power_mw, 4 mA tone with DEM off | 5.42 mW | 5.11 mW | 5.77 mW |
-| settling_ns, 4 mA | 1.077 ns | 1.123 ns | 1.044 ns |
-| kick_vbn_uv, kick_vbc_mv | 36.4 uV, 0.63 mV | 34.0 uV, 0.60 mV | 57.2 uV, 0.82 mV |
+| settling_ns, 4 mA (CI run) | 1.086 ns | 1.129 ns | 1.054 ns |
+| kick_vbn_uv, kick_vbc_mv (CI run) | 36.1 uV, 0.62 mV | 34.1 uV, 0.60 mV | 49.6 uV, 0.71 mV |
 | inl, dnl, worst of 12 samples (`make mc`) | 0.329, 0.276 LSB | 0.391, 0.329 LSB | 0.285, 0.236 LSB |
 
 The static bench sweeps the low range, where a unit's overdrive is smallest and its mismatch
@@ -172,7 +189,8 @@ make test
 ```
 
 The tools are ngspice 45 (with d_cosim and OSDI), xschem, Icarus Verilog 13, Magic, Netgen,
-KLayout, Python 3 with pip, GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default
+KLayout, OpenROAD and Yosys with the OpenROAD flow scripts in `$FLOW_HOME` (default
+`/opt/orfs/flow`), Python 3 with pip (numpy, scipy, matplotlib and pytest from requirements.txt), GNU make, and the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`). `signoff` is the project's sign-off tool and must be on PATH: `make sim` and the other
 simulation targets run their benches through `signoff sim`, which supplies the kit's corner
 models, and `signoff run` runs DRC, LVS and extraction of the drawn array. Only a last line of
@@ -201,7 +219,9 @@ on or off.
 | `make stimulus` | regenerates benches/stimulus from measure/schedule.py |
 | `make test` | Python packages, then the tests in tests/ |
 | `make signoff` | `signoff run signoff/copsteer.toml` |
-| `make model` | not built yet; it stops with an error |
+| `make model RANGE=lo FIN=30e6 DEM=on` | SFDR and SNDR of the error model for one coherent 4096-sample tone at typ, with its own block runs (about 40 s); it prints case_sfdr_dbc and case_sndr_db, and signoff's lines about the model's rows, which get no figure in this case |
+| `make flow` | the logic through the kit's stock OpenROAD flow, then its timing at slow and fast, area and power |
+| `make plots RUNS=...` | the datasheet's PNGs in doc/ from the run folders of signoff |
 
 ## 5 Simulation time
 
@@ -216,25 +236,36 @@ each bench at every corner and condition that a row asks for; the counts are tho
 | settle, full-scale steps at 4 mA | 3 | 190 to 220 s |
 | fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 10 s |
 | loop, two .ac runs | 6 (3 corners x 2 ranges) | 5 s |
-| logic, two Icarus benches | 1 | 5 s (`make logic`) |
+| logic, two Icarus benches | 1 | 7 s |
+| model at typ with the transistor tone of one range | 2 | 563 s of wall time each |
+| model, block runs and the 4096-sample sweep | 3 (typ, slow, fast) | 59 to 82 s of wall time |
+| flow, stock flow and timing at three libraries | 1 | 89 s of wall time, about 115 CPU s |
+| fault_model_circuit, settle on the patched copy | 3 | 428 s of wall time for the three |
 | fault_range_mirror, fullscale on the patched copy | 1 | 19 s of wall time |
 | cells (array.toml), array currents | 72 (3 corners x 2 ranges x 12 samples) | 225 s for the whole array.toml run, 43 s of wall time, with DRC, LVS, extraction and fault_layout |
 
-The whole CI run (`bash .ci/run` in a clean clone with an empty HOME, 2026-12-22) took 1233 s of
-wall time and 7231 CPU seconds (120 CPU minutes), inside the 30 minutes that CI aims at. The nine
+The whole CI run (`bash .ci/run` in a clean clone with an empty HOME, 2026-12-22 at 09:42 UTC)
+took 1794 s of wall time and 9898 CPU seconds, inside the 30 minutes that CI aims at by only 6 s.
+The spec group took 1249 s, its tail being the model's two typ runs with their transistor tones,
+and the faults 430 s, nearly all of it the settle runs of fault_model_circuit, whose 15 pF
+outputs slow the simulation. A shorter target for that fault (a termination slip that
+full_scale catches in about 80 s) was tried outside CI and is not in the project. The nine
 tone runs (about 4400 CPU seconds) and the 36 static sweeps (about 2500) take nearly all of it.
 
 ## 6 Open items and documents
 
 `signoff/pending` lists every row, block and planted fault not met or not built yet, and CI
-prints it. It now holds the error model and its row, the logic's flow and its five rows, the
-two planted faults that come with them, and the datasheet. The documents are listed below.
+prints it. It now holds only the datasheet, which is not written yet; its plots are made by
+`make plots` (doc/tone_spectrum.png, doc/static_linearity.png, doc/settling_step.png from runs of
+2026-12-22 outside CI). The documents are listed below.
 
 | Document | Holds |
 |---|---|
 | doc/design_review.rst | the plan's review findings and the repairs of the first circuit, each with the run that covers it |
 | doc/stability.rst | the bias loop's phase margin at every corner, and which blocks are self-biased (none) |
 | doc/crossings.rst | each block's shortest bench at the crossed corners |
+| doc/model.rst | the error model's equations, parameters and figures |
+| doc/flow.rst | the logic's flow, constraints and timing |
 | doc/corners.rst | the results of `make corners` and `make mc` |
 | doc/copsteer_array.png | the drawn array |
 | doc/notes/ | one short note per design failure, with its cause and fix |
