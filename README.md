@@ -99,7 +99,7 @@ value is given with where it occurred.
 |---|---|---|---|---|---|
 | function_typ, sample error after gain and offset fit | 2 LSB | 0.0062 LSB | typ, 4 mA, DEM off | extracted | met |
 | function, the same at every corner, DEM off and on | 2 LSB | 0.0074 LSB | fast, 4 mA, DEM off | extracted | met |
-| sfdr, 5-in-64 tone, DC to fs/2 | 50 dBc | 54.92 dBc | ideal converter 54.92 dBc | extracted | met |
+| sfdr, 5-in-64 tone, DC to fs/2 | 50 dBc | 54.92 dBc | fast, 2 mA (ideal converter 54.92 dBc) | extracted | met |
 | power, supply power during the tone | 12 mW | 5.51 mW | typ, 4 mA, DEM on | extracted | met |
 | full_scale, error against 2 and 4 mA | 3 % | 1.36 % | fast, 2 mA | extracted | met |
 | settling to 0.5 LSB after a full-scale step | 3 ns | 1.13 ns | slow, 4 mA | extracted | met |
@@ -134,9 +134,9 @@ and delay. At typ the transistors read -74.6 dBc (2 mA) and -80.6 dBc (4 mA), th
 and parameters are in doc/model.rst, the flow's in doc/flow.rst.
 
 The tone and settle benches also print the figures that the plan's review asked for. They are
-listed below per corner, from the run `make corners` of 2026-12-22 (tone) and from
-`signoff sim signoff/copsteer.toml settle --corner typ,slow,fast` of the same day (settling and
-kick), all on the extracted array. The ideal 8-bit converter reads 54.92 dBc on the same codes,
+listed below per corner, all on the extracted array. Rows marked (CI run) are from the CI run
+named above, with the switches' dummy gate load. The other rows are from the run `make corners`
+of 2026-12-22, made before that load was added. The ideal 8-bit converter reads 54.92 dBc on the same codes,
 so SFDR on this short tone shows that nothing is added above that floor, not how much is added.
 
 | Figure | typ | slow | fast |
@@ -233,7 +233,7 @@ each bench at every corner and condition that a row asks for; the counts are tho
 |---|---|---|
 | tone, 307 ns of transient | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 460 to 524 s |
 | static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 69 s on average (`make mc`: 2475 s for 36) |
-| settle, full-scale steps at 4 mA | 3 | 190 to 220 s |
+| settle, full-scale steps at 4 mA | 3 | 221 to 304 s of wall time in CI |
 | fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 10 s |
 | loop, two .ac runs | 6 (3 corners x 2 ranges) | 5 s |
 | logic, two Icarus benches | 1 | 7 s |
