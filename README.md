@@ -122,11 +122,13 @@ the start of each nibble's sweep) and no convergence message.
 The three planted faults of this configuration were caught in that run: fault_range_mirror (half
 B of copsteer_bias's reference source drawn with 41 fingers in place of 51,
 tests/faults/range_mirror_fingers.patch) failed full_scale; fault_logic (the PRDEM full-node rule
-off by one, tests/faults/prdem_full_node.patch) failed logic_bench; fault_model_circuit (each
-switch drain's wire load typed as units*60f in place of units*0.6f,
-tests/faults/switch_drain_load.patch) failed settling with 3.55 ns at the slow corner. The last
-slip moves the model's output capacitance from 1.61 pF to 16.8 pF (`make model RANGE=lo FIN=30e6
-DEM=on` on a patched copy, 2026-12-22).
+off by one, tests/faults/prdem_full_node.patch) failed logic_bench. fault_model_circuit was then
+each switch drain's wire load typed as units*60f in place of units*0.6f, caught by settling
+(3.55 ns at slow), and its three settle runs took 428 s. It has since been replaced by the OUTP
+termination typed with l=16.55u in place of l=1.655u (tests/faults/termination_length.patch),
+which moves the model's R_L on OUTP from 25.0 to 218.5 ohm (`make model RANGE=hi FIN=30e6
+DEM=off` on a patched copy) and fails full_scale with 6.39 % at slow, 4 mA (`signoff run
+signoff/copsteer.toml --only faults`, 103 s for its six fullscale runs), both on 2026-12-22.
 
 The model bench also prints the excess spur of the tone over an ideal hold fitted in gain, offset
 and delay. At typ the transistors read -74.6 dBc (2 mA) and -80.6 dBc (4 mA), the model -79.3 and
