@@ -12,9 +12,9 @@ copsteer design review
 The plan was broken by concrete cases before design work began, and each case
 below was fixed in the plan. The table gives the failing case, its severity, the
 fix, the run that covers it, and its status. CI is the run of ``bash .ci/run``
-in a clean clone on 2026-12-22 at 09:42 UTC, which ran ``signoff run`` on
-signoff/copsteer.toml and signoff/array.toml and ended in SIGNOFF PASS on both.
-Its figures are in the README.
+in a clean clone on 2026-12-22 from 16:22 to 16:48 UTC, which ran
+``signoff run`` on signoff/copsteer.toml and signoff/array.toml and ended in
+SIGNOFF PASS on both. Its figures are in the README and in the datasheet.
 
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | #     | Failing case                                 | Severity   | Fix                                          | Covered by                               | Status                 |
@@ -51,9 +51,9 @@ Its figures are in the README.
 |       | behind about 1 mS (12 to 17 ns).             |            | five 50 um MIM squares each (18.8 pF         | at every corner on the extracted array   |                        |
 |       |                                              |            | typical), and finding 10 sets the budget.    |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
-| 7     | The sign-off run could exceed 30 minutes     | medium     | A CPU budget that counts the faults, a       | CI: wall time printed at its end,        | met; 1794 s in CI, 6 s |
-|       | once the model's own tones and the faults    |            | static sweep of at most 1.5 CPU minutes, and | recorded in the README                   | inside the 30 minutes  |
-|       | are counted.                                 |            | faults aimed at short benches.               |                                          |                        |
+| 7     | The sign-off run could exceed 30 minutes     | medium     | A CPU budget that counts the faults, a       | CI: wall time printed at its end,        | met; 1545 s in CI, of  |
+|       | once the model's own tones and the faults    |            | static sweep of at most 1.5 CPU minutes, and | recorded in the README                   | which 106 s are the    |
+|       | are counted.                                 |            | faults aimed at short benches.               |                                          | three faults           |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 8     | With rppd 10% high and full scale 3% high    | medium     | The swing is stated per corner and the stack | CI: tone bench (out_low_v) at every      | met                    |
 |       | the output swings 113 mV at the slow corner, |            | is budgeted at 1.027 V.                      | corner                                   |                        |

@@ -86,10 +86,11 @@ extracted array and the schematics of the other cells:
 - sigma_u comes from the source transistor's gm/Id in ``cells.sp`` and the
   kit's Pelgrom terms in ``sg13g2_moslv_mismatch.lib``.
 
-The parameters per corner are given in the table below, from
-``signoff sim signoff/copsteer.toml model --corner typ -j 1`` and the same at
-``--corner slow``, both on 2026-12-22. All are from the extracted array with
-the other cells as schematics. The fast corner has not been run yet.
+The parameters per corner are given in the table below, from the model
+bench's block runs at typ, slow and fast in the CI run of 2026-12-22 from
+16:22 to 16:48 UTC (``bash .ci/run``, folders spec/model/typ, slow and fast
+of build/signoff/copsteer). All are from the extracted array with the other
+cells as schematics, and with the switches' dummy gate load.
 
 .. list-table::
    :header-rows: 1
@@ -99,66 +100,92 @@ the other cells as schematics. The fast corner has not been run yet.
      - typ, 2 mA
      - slow, 4 mA
      - slow, 2 mA
+     - fast, 4 mA
+     - fast, 2 mA
    * - I_unit (uA)
      - 15.72
      - 7.89
      - 15.67
      - 7.85
+     - 15.79
+     - 7.95
    * - R_L, OUTP (ohm)
      - 25.00
      - 25.00
      - 27.15
      - 27.15
+     - 22.88
+     - 22.88
    * - R_unit behind a 1-unit switch (Mohm)
      - 109
      - 175
      - 119
      - 192
+     - 81
+     - 150
    * - C_out, OUTP (pF)
-     - 1.618
-     - 1.613
-     - 1.724
-     - 1.717
+     - 1.619
+     - 1.615
+     - 1.725
+     - 1.719
+     - 1.516
+     - 1.512
    * - C at T, 1-unit cell (fF)
      - 28.3
      - 27.3
      - 28.8
      - 27.9
+     - 28.0
+     - 26.9
    * - C at T, unary cell (fF)
      - 286
-     - 295
+     - 296
      - 274
      - 292
+     - 298
+     - 299
    * - C at M, one unit (fF)
      - 22.6
      - 19.0
      - 24.2
      - 21.0
+     - 22.9
+     - 18.6
    * - sigma_u (%)
      - 1.17
      - 1.53
      - 1.40
      - 1.83
+     - 1.00
+     - 1.30
    * - unary cell switching instant (ps)
-     - 343
-     - 345
-     - 446
-     - 443
+     - 346
+     - 346
+     - 448
+     - 445
+     - 275
+     - 279
    * - spread of all switching instants (ps)
-     - 28.4
-     - 85.1
-     - 34.6
-     - 93.3
+     - 4.38
+     - 7.51
+     - 5.09
+     - 8.62
+     - 3.40
+     - 7.53
    * - noise density, differential (nV/sqrt(Hz))
      - 1.06
      - 1.01
      - 1.01
      - 0.95
+     - 1.07
+     - 1.03
    * - rppd .noise against 4kTR
      - 1.000
      - 1.000
      - 1.001
      - 1.001
+     - 1.000
+     - 1.000
 
 3 Results
 =========
@@ -167,7 +194,7 @@ The agreement row compares the model's 5-in-64 tone (DEM off, no mismatch and
 no noise, as on the tone bench) with the transistor tone that the model bench
 runs itself from ``benches/tone.sp`` at typ. Both are measured by
 ``measure.spectrum.sfdr_dbc`` on the same grid. The results are given in the
-table below.
+table below, from the CI run named in section 2.
 
 .. list-table::
    :header-rows: 1
@@ -180,29 +207,30 @@ table below.
      - Transistor excess spur
      - excess_agreement_db
    * - 4 mA
-     - 54.92 dBc
-     - 54.96 dBc
-     - 0.04 dB, met
-     - -78.9 dBc
-     - -76.5 dBc
-     - 2.4 dB
+     - 54.916 dBc
+     - 54.943 dBc
+     - 0.027 dB, met
+     - -83.9 dBc
+     - -80.7 dBc
+     - 3.2 dB
    * - 2 mA
-     - 54.92 dBc
-     - 54.92 dBc
-     - 0.003 dB, met
-     - -75.8 dBc
-     - -74.8 dBc
-     - 1.0 dB
+     - 54.917 dBc
+     - 54.930 dBc
+     - 0.014 dB, met
+     - -79.3 dBc
+     - -74.6 dBc
+     - 4.8 dB
 
 Both SFDR figures sit on the ideal 8-bit converter's 54.92 dBc for these codes,
 so the agreement row shows only that neither adds a spur above that floor. The
-excess spur (the output less the fitted ideal hold) is the closer comparison,
-and it agrees within 2.4 dB.
+excess spur (the output less the fitted ideal hold) is the closer comparison.
+The model reads it 3.2 dB (4 mA) and 4.8 dB (2 mA) lower than the
+transistors, and no row bounds that difference.
 
 The stretch rows use coherent full-scale tones of 4096 samples with odd prime
 cycle counts up to 1365 (fu/3). The number 2 is left out because it shares a
 factor with 4096. The worst figures over both ranges are given in the table
-below.
+below, from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -210,37 +238,44 @@ below.
    * - Figure
      - typ
      - slow
+     - fast
      - Limit
      - Status
    * - sfdr_dem_dbc, DEM on, fixed-seed mismatch
-     - 63.94 dBc (2 mA)
-     - 62.25 dBc (2 mA)
+     - 63.97 dBc (2 mA)
+     - 62.27 dBc (2 mA)
+     - 65.29 dBc (2 mA)
      - 58 dBc
      - met
    * - sndr_db, DEM on and off
-     - 48.97 dB (2 mA)
-     - 48.59 dB (2 mA)
+     - 48.98 dB (2 mA)
+     - 48.61 dB (2 mA)
+     - 49.22 dB (2 mA)
      - 47 dB
      - met
    * - sfdr_nodem_dbc, DEM off, same mismatch set
-     - 66.22 dBc
-     - 65.24 dBc
+     - 66.21 dBc
+     - 64.79 dBc
+     - 66.39 dBc
      - none
      - printed
 
-Note that with this mismatch draw DEM lowers the worst SFDR by about 2 dB.
-The two lower levels of the tree split without randomization, so the tree
-leaves a code-dependent pattern, and over ten draws DEM raises the SFDR by
-about 3 dB on average (``tests/test_model.py``).
+Note that with this mismatch draw DEM lowers the worst SFDR, by 0.2 to 2.5 dB
+over the three corners and two ranges. The two lower levels of the tree split
+without randomization, so the tree leaves a code-dependent pattern, and over
+ten draws DEM raises the SFDR by about 3 dB on average
+(``tests/test_model.py``).
 
 4 Cell skew
 ===========
 
-The unary cells switch later than the binary cells because their switches
-are 16 times larger on the same driver. The spur that the skew adds is the
-largest bin (DC and tone bin left out) of the model with its measured skews
-less the model with every cell at the mean instant, with no mismatch and no
-noise. The figures are given in the table below.
+The unary cells' switches are 16 times larger than the 1-unit cell's, and
+every driver carries the load of a 16-unit switch, the smaller switches
+making up the difference with dummy gate fingers. The spur that the remaining
+skew adds is the largest bin (DC and tone bin left out) of the model with its
+measured skews less the model with every cell at the mean instant, with no
+mismatch and no noise. The figures are given in the table below, from the
+same run.
 
 .. list-table::
    :header-rows: 1
@@ -251,19 +286,27 @@ noise. The figures are given in the table below.
      - worst 4096-sample tone, 4 mA
      - worst 4096-sample tone, 2 mA
    * - typ block run
-     - -79.0 dBc
-     - -75.8 dBc
-     - -75.9 dBc
-     - -76.8 dBc
+     - -83.9 dBc
+     - -79.3 dBc
+     - -72.5 dBc
+     - -68.1 dBc
    * - slow block run
-     - -73.2 dBc
-     - -71.5 dBc
-     - -74.0 dBc
-     - -68.8 dBc
+     - -84.6 dBc
+     - -81.3 dBc
+     - -68.9 dBc
+     - -65.1 dBc
+   * - fast block run
+     - -95.9 dBc
+     - -98.3 dBc
+     - -82.0 dBc
+     - -85.9 dBc
 
-A quarter of the -62 dBc circuit spur budget is about -74 dBc. At the slow
-corner the skew alone takes more than that in the 2 mA range, where the
-1-unit cell switches up to 93 ps apart from the unary cells.
+A quarter of the -62 dBc circuit spur budget is about -74 dBc. On the
+5-in-64 tone the skew stays below it at every corner. Over the 4096-sample
+sweep it exceeds it at typ and slow in both ranges, where the spread of the
+switching instants is 4.4 to 8.6 ps. Note that skew.sp measures each instant
+at the drains' half-current crossing, so this spread is not the cell_skew_ps
+of the settle bench, which compares gate crossings.
 
 5 Commands and run time
 =======================
@@ -273,14 +316,6 @@ SFDR and SNDR of one 4096-sample tone, with the odd prime cycle count nearest
 FIN x 4096 / 250 MHz (case_cycles, case_frequency_mhz).
 
 A run without hi takes the block runs of both ranges and the 4096-sample
-sweep: 111 CPU seconds at typ and 184 at slow. A run at typ with hi adds the
-transistor tone of that range and leaves out the sweep. With the sweep still
-in, those runs took 557 CPU seconds (2 mA) and 575 (4 mA).
-
-The parameter table above was made before copsteer_switch got its dummy gate
-load, so its spread of switching instants is that of the earlier switch. In
-the CI run of 2026-12-22 at 09:42 UTC, with the dummy load, the model read an
-agreement of 0.014 dB (2 mA) and 0.017 dB (4 mA) at typ, sfdr_dem_dbc of
-63.97, 62.27 and 65.29 dBc and sndr_db of 48.98, 48.61 and 49.22 dB at typ,
-slow and fast, and sfdr_nodem_dbc of 66.21, 64.79 and 66.39 dBc. The table has
-not been redone from that run.
+sweep. In the CI run it took 130, 135 and 106 CPU seconds at typ, slow and
+fast (cpu_s). A run at typ with hi adds the transistor tone of that range and
+leaves out the sweep. Those runs took 609 CPU seconds (2 mA) and 565 (4 mA).

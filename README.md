@@ -84,16 +84,17 @@ total size, so the extraction simulates as fast as the schematic. The layout is 
 ### 2.1 Whole DAC
 
 Every figure in the table below is from the CI run of `signoff run signoff/copsteer.toml` on
-2026-12-22 at 09:42 UTC (`bash .ci/run` in a clean clone with an empty HOME), which ended in
-SIGNOFF PASS. In that configuration
-copsteer_array is simulated from its extraction (layout/copsteer_array.tcl through Magic, fingers
-merged) and the other blocks from their schematics, with estimated wire loads and the kit's device
-models. So every simulated row below is on the extracted array: function_typ, function, inl, dnl,
-full_scale, settling, sfdr, power, bias_stability, kick_vbn and kick_vbc. The logic rows are RTL
-simulations in Icarus. `signoff` prints "met on the schematic" for every row of this configuration,
-as it is of kind models; its run log names each block that was simulated from its SPICE netlist,
-and copsteer_array is not among them. Where a row runs at several corners or conditions, the worst
-value is given with where it occurred.
+2026-12-22 from 16:22 to 16:48 UTC (`bash .ci/run` in a clean clone of commit 359f33f with an
+empty HOME), which ended in SIGNOFF PASS. In that configuration copsteer_array is simulated from
+its extraction (layout/copsteer_array.tcl through Magic, fingers merged) and the other blocks from
+their schematics, with estimated wire loads and the kit's device models. So every simulated row
+below is on the extracted array: function_typ, function, inl, dnl, full_scale, settling, sfdr,
+power, bias_stability, kick_vbn and kick_vbc. The logic rows are RTL simulations in Icarus.
+`signoff` prints "met on the schematic" for every row of this configuration, as it is of kind
+models; its run log names each block that was simulated from its SPICE netlist, and
+copsteer_array is not among them. Where a row runs at several corners or conditions, the worst
+value is given with where it occurred. The datasheet, doc/datasheet.rst, gives the same run's
+figures with their minimum, typical and maximum in both ranges.
 
 | Row | Limit | Result | Worst at | Array | Status |
 |---|---|---|---|---|---|
@@ -108,10 +109,10 @@ value is given with where it occurred.
 | inl, endpoint, DEM off, 2 mA, 12 samples at each corner | 1 LSB | 0.390 LSB | slow, mismatch sample 7 | extracted | met |
 | dnl, same sweeps | 0.5 LSB | 0.329 LSB | slow, mismatch sample 9 | extracted | met |
 | bias_stability, phase margin of the range mirror's loop | 60 deg | 87.1 deg | fast, 4 mA | extracted | met |
-| model_agreement, model against transistor SFDR, 5-in-64 tone | 3 dB | 0.017 dB | typ, 4 mA (2 mA: 0.014 dB) | model; extracted | met |
-| model_sfdr_dem (stretch), DEM on, worst 4096-sample tone up to fu/3 | 58 dBc | 62.27 dBc | slow, fixed-seed mismatch | model | met |
+| model_agreement, model against transistor SFDR, 5-in-64 tone | 3 dB | 0.027 dB | typ, 4 mA (2 mA: 0.014 dB) | model; extracted | met |
+| model_sfdr_dem (stretch), DEM on, worst 4096-sample tone up to fu/3 | 58 dBc | 62.27 dBc | slow, 2 mA, fixed-seed mismatch | model | met |
 | model_sndr (stretch), worst tone up to fu/3, both ranges | 47 dB | 48.61 dB | slow, 2 mA | model | met |
-| logic_bench, failed checks in Icarus | 0 | 0 | | none (RTL) | met |
+| logic_bench, failed checks in Icarus | 0 | 0 of 8192 | | none (RTL) | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | | none (RTL) | met |
 | flow_violations, after detailed routing | 0 | 0 | | routed logic | met |
 | setup and hold slack, slow library, 5% derate | 0 ns | 0.906, 0.147 ns | | routed logic | met |
@@ -119,39 +120,43 @@ value is given with where it occurred.
 
 All 36 static sweeps of that run converged: each log holds its 16 cold starts (one gmin stepping at
 the start of each nibble's sweep) and no convergence message.
-The three planted faults of this configuration were caught in that run: fault_range_mirror (half
-B of copsteer_bias's reference source drawn with 41 fingers in place of 51,
-tests/faults/range_mirror_fingers.patch) failed full_scale; fault_logic (the PRDEM full-node rule
-off by one, tests/faults/prdem_full_node.patch) failed logic_bench. fault_model_circuit was then
-each switch drain's wire load typed as units*60f in place of units*0.6f, caught by settling
-(3.55 ns at slow), and its three settle runs took 428 s. It has since been replaced by the OUTP
-termination typed with l=16.55u in place of l=1.655u (tests/faults/termination_length.patch),
-which moves the model's R_L on OUTP from 25.0 to 218.5 ohm (`make model RANGE=hi FIN=30e6
-DEM=off` on a patched copy) and fails full_scale with 6.39 % at slow, 4 mA (`signoff run
-signoff/copsteer.toml --only faults`, 103 s for its six fullscale runs), both on 2026-12-22.
+
+The three planted faults of this configuration were caught in that run, as listed below.
+
+| Fault | Slip | Patch | Caught by |
+|---|---|---|---|
+| fault_range_mirror | half B of copsteer_bias's reference source drawn with 41 fingers in place of 51 | tests/faults/range_mirror_fingers.patch | full_scale, 12.0 % at fast, 2 mA |
+| fault_logic | the PRDEM full-node rule off by one | tests/faults/prdem_full_node.patch | logic_bench, 3288 and 5027 failed checks in its two runs |
+| fault_model_circuit | the OUTP termination typed with l=16.55u in place of l=1.655u | tests/faults/termination_length.patch | full_scale, 6.39 % at slow, 4 mA |
+
+The last slip moves the model's R_L on OUTP from 25.0 to 218.5 ohm at typ (`make model RANGE=hi
+FIN=30e6 DEM=off` on a patched copy, 2026-12-22). It replaced a switch drain wire load typed as
+units*60f in place of units*0.6f, which settling caught (3.55 ns at slow in the CI run of
+2026-12-22 at 09:42 UTC) but whose three settle runs took 428 s, where the six fullscale runs of
+the new slip take 105 s.
 
 The model bench also prints the excess spur of the tone over an ideal hold fitted in gain, offset
-and delay. At typ the transistors read -74.6 dBc (2 mA) and -80.6 dBc (4 mA), the model -79.3 and
--83.9 dBc, so the excess agreement is 4.8 and 3.3 dB; no row bounds it. The model's own figures
+and delay. At typ the transistors read -74.6 dBc (2 mA) and -80.7 dBc (4 mA), the model -79.3 and
+-83.9 dBc, so the excess agreement is 4.8 and 3.2 dB; no row bounds it. The model's own figures
 and parameters are in doc/model.rst, the flow's in doc/flow.rst.
 
 The tone and settle benches also print the figures that the plan's review asked for. They are
-listed below per corner, all on the extracted array. Rows marked (CI run) are from the CI run
-named above, with the switches' dummy gate load. The other rows are from the run `make corners`
-of 2026-12-22, made before that load was added. The ideal 8-bit converter reads 54.92 dBc on the same codes,
-so SFDR on this short tone shows that nothing is added above that floor, not how much is added.
+listed below per corner, all on the extracted array and all from the CI run named above. The
+ideal 8-bit converter reads 54.92 dBc on the same codes, so SFDR on this short tone shows that
+nothing is added above that floor, not how much is added.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| sfdr_dbc, 2 mA and 4 mA, DEM off | 54.92, 54.96 dBc | 54.94, 54.94 dBc | 54.96, 54.94 dBc |
-| hold_margin_ps, latch closing to the next change at its input (CI run) | 193 ps | 210 ps | 182 ps |
-| excess_spur_dbc, 2 mA and 4 mA, DEM off (CI run) | -74.6, -80.6 dBc | -78.7, -81.1 dBc | -75.7, -80.2 dBc |
-| cell_skew_ps, spread of the 19 gate crossings, 4 mA (CI run) | 1.6 ps | 0.63 ps | 2.2 ps |
+| sfdr_dbc, 2 mA and 4 mA, DEM off | 54.93, 54.94 dBc | 54.93, 54.94 dBc | 54.92, 54.94 dBc |
+| hold_margin_ps, latch closing to the next change at its input, worst of the three tones | 193 ps | 210 ps | 182 ps |
+| excess_spur_dbc, 2 mA and 4 mA, DEM off | -74.6, -80.7 dBc | -78.7, -81.1 dBc | -75.7, -80.2 dBc |
+| excess_spur_dbc, 4 mA, DEM on | -73.7 dBc | -76.1 dBc | -73.1 dBc |
+| cell_skew_ps, spread of the 19 gate crossings, 4 mA | 1.6 ps | 0.62 ps | 2.2 ps |
 | out_low_v, lowest output level during the 4 mA tone | 1.099 V | 1.031 V | 1.167 V |
-| power_mw, 4 mA tone with DEM off | 5.42 mW | 5.11 mW | 5.77 mW |
-| settling_ns, 4 mA (CI run) | 1.086 ns | 1.129 ns | 1.054 ns |
-| kick_vbn_uv, kick_vbc_mv (CI run) | 36.1 uV, 0.62 mV | 34.1 uV, 0.60 mV | 49.6 uV, 0.71 mV |
-| inl, dnl, worst of 12 samples (`make mc`) | 0.329, 0.276 LSB | 0.391, 0.329 LSB | 0.285, 0.236 LSB |
+| power_mw, 4 mA tone with DEM off | 5.44 mW | 5.13 mW | 5.78 mW |
+| settling_ns, 4 mA | 1.086 ns | 1.129 ns | 1.054 ns |
+| kick_vbn_uv, kick_vbc_mv | 36.1 uV, 0.62 mV | 34.1 uV, 0.60 mV | 49.6 uV, 0.71 mV |
+| inl, dnl, worst of 12 samples | 0.329, 0.275 LSB | 0.390, 0.329 LSB | 0.285, 0.236 LSB |
 
 The static bench sweeps the low range, where a unit's overdrive is smallest and its mismatch
 largest; `make static RANGE=hi` sweeps the high range. INL and DNL are endpoint figures. Two
@@ -161,7 +166,7 @@ and 0.304 and 0.231 LSB of DNL, every sweep converged; they are recorded in
 
 ### 2.2 Drawn array
 
-The table below is from the CI run of `signoff run signoff/array.toml` on 2026-12-22, which
+The table below is from `signoff run signoff/array.toml` in the CI run named in section 2.1, which
 judges copsteer_array alone from its layout. It ended in SIGNOFF PASS.
 
 | Check or row | Limit | Result | Status |
@@ -171,7 +176,7 @@ judges copsteer_array alone from its layout. It ended in SIGNOFF PASS.
 | pex, Magic's extraction of wiring capacitance | extracted | 7546 fF of wiring, no resistors | met |
 | array_inl, untrimmed INL from the 19 cell currents, 12 samples, typ, both ranges | 1 LSB | 0.329 LSB (2 mA, sample 9) | met, extracted |
 | array_inl_corners, the same at slow and fast | 1 LSB | 0.391 LSB (slow, 2 mA, sample 7) | met, extracted |
-| fault_layout, one unit's cascode gate on VBN (tests/faults/layout_cascode_gate.patch) | lvs fails | lvs failed | caught |
+| fault_layout, one unit's cascode gate on VBN (tests/faults/layout_cascode_gate.patch) | lvs fails | lvs failed, VBN and VBC shorted | caught |
 | area of the array | none | 32410 um2 | printed |
 
 On the extraction, all 19 tails together couple 8.6 fF to VBN and 320 fF to VBC, and the wiring
@@ -227,42 +232,43 @@ on or off.
 
 ## 5 Simulation time
 
-The times below are CPU times on this machine (8 cores), one ngspice thread a run, all on the
-extracted array, from the runs of 2026-12-22 named in section 2 and in doc/. The sign-off runs
-each bench at every corner and condition that a row asks for; the counts are those of the CI run.
+The times below are from the CI run named in section 2.1, on the 8 cores of this machine, one
+ngspice thread a run, all on the extracted array. A run's time is the wall time from its deck to
+its last log line. Each ngspice run has one thread, so this bounds its CPU time from above. The
+model bench prints its own CPU time (cpu_s), which counts its block runs.
 
-| Bench | Runs in CI | CPU time a run |
+| Bench | Runs in CI | Time a run |
 |---|---|---|
-| tone, 307 ns of transient | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 460 to 524 s |
-| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 69 s on average (`make mc`: 2475 s for 36) |
-| settle, full-scale steps at 4 mA | 3 | 221 to 304 s of wall time in CI |
-| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 10 s |
-| loop, two .ac runs | 6 (3 corners x 2 ranges) | 5 s |
-| logic, two Icarus benches | 1 | 7 s |
-| model at typ with the transistor tone of one range | 2 | 563 s of wall time each |
-| model, block runs and the 4096-sample sweep | 3 (typ, slow, fast) | 59 to 82 s of wall time |
-| flow, stock flow and timing at three libraries | 1 | 89 s of wall time, about 115 CPU s |
-| fault_model_circuit, settle on the patched copy | 3 | 428 s of wall time for the three |
-| fault_range_mirror, fullscale on the patched copy | 1 | 19 s of wall time |
-| cells (array.toml), array currents | 72 (3 corners x 2 ranges x 12 samples) | 225 s for the whole array.toml run, 43 s of wall time, with DRC, LVS, extraction and fault_layout |
+| tone, 307 ns of transient | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 372 to 549 s |
+| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 53 to 94 s, 2468 s for the 36 |
+| settle, full-scale steps at 4 mA | 3 | 226 to 308 s |
+| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 4 to 9 s |
+| loop, two .ac runs | 6 (3 corners x 2 ranges) | 4 to 6 s |
+| logic, two Icarus benches | 1 | 9 s |
+| model at typ with the transistor tone of one range | 2 | 566 and 614 s (cpu_s 565 and 609 s) |
+| model, block runs and the 4096-sample sweep | 3 (typ, slow, fast) | 69 to 101 s (cpu_s 106 to 135 s) |
+| flow, stock flow and timing at three libraries | 1 | 113 s |
+| fault_model_circuit, fullscale on the patched copy | 6 | 105 s for the six, build included |
+| fault_range_mirror, fullscale on the patched copy | 6 | 26 s for the six, build included |
+| fault_logic, logic bench on the patched copy | 1 | 7 s, build included |
+| array.toml, DRC, LVS, extraction, 72 cells runs (3 corners x 2 ranges x 12 samples) and fault_layout | 1 | about 80 s |
 
-The whole CI run (`bash .ci/run` in a clean clone with an empty HOME, 2026-12-22 at 09:42 UTC)
-took 1794 s of wall time and 9898 CPU seconds, inside the 30 minutes that CI aims at by only 6 s.
-The spec group took 1249 s, its tail being the model's two typ runs with their transistor tones,
-and the faults 430 s, nearly all of it the settle runs of fault_model_circuit, whose 15 pF
-outputs slow the simulation. A shorter target for that fault (a termination slip that
-full_scale catches in about 80 s) was tried outside CI and is not in the project. The nine
-tone runs (about 4400 CPU seconds) and the 36 static sweeps (about 2500) take nearly all of it.
+The whole CI run took 1545 s of wall time and 9662 CPU seconds (`/usr/bin/time` around `bash
+.ci/run`). The tests took 78 s, the spec group of copsteer.toml 1300 s, its tail being the
+model's two typ runs with their transistor tones, and the faults 106 s. The nine tone runs (about
+4060 s) and the 36 static sweeps (about 2470 s) take most of the CPU time. The CI run before the
+model fault moved to full_scale (2026-12-22 at 09:42 UTC) took 1794 s, with 430 s of faults.
 
 ## 6 Open items and documents
 
 `signoff/pending` lists every row, block and planted fault not met or not built yet, and CI
-prints it. It now holds only the datasheet, which is not written yet; its plots are made by
-`make plots` (doc/tone_spectrum.png, doc/static_linearity.png, doc/settling_step.png from runs of
-2026-12-22 outside CI). The documents are listed below.
+prints it. It is empty: every row of the specification is met in CI and every part is built. The
+documents are listed below.
 
 | Document | Holds |
 |---|---|
+| doc/datasheet.rst | the user's datasheet, both ranges, minimum, typical and maximum over the corners and the mismatch set |
+| doc/tone_spectrum.png, doc/model_sweep.png, doc/static_linearity.png, doc/settling_step.png | the datasheet's plots, written by `make plots` from the CI run's folder |
 | doc/design_review.rst | the plan's review findings and the repairs of the first circuit, each with the run that covers it |
 | doc/stability.rst | the bias loop's phase margin at every corner, and which blocks are self-biased (none) |
 | doc/crossings.rst | each block's shortest bench at the crossed corners |
