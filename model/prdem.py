@@ -7,9 +7,29 @@ import functools
 import numpy as np
 
 UNARY = 15
+WORD_BITS = 16
 LFSR_SEED = 0xACE1
 LFSR_TAPS = (15, 13, 12, 10)
-RANDOM_TAPS = (0, 3, 6, 9, 12, 15)
+
+# Randomized nodes as (single cell, half capacity, threshold bits, first
+# random bit): the threshold word is rnd[first + bits - 1 : first] and the
+# direction bit is rnd[first + bits].
+TOP = (7, 7, 5, 0)
+HALVES = ((3, 3, 4, 6), (11, 3, 4, 11))
+
+
+def thresholds(half_capacity, bits):
+    """round(2^bits v / (2k + 1)) for v = 0 .. 2k + 1, as in the logic's tables."""
+    capacity = 2 * half_capacity + 1
+    return np.array([(2 * (value << bits) + capacity) // (2 * capacity) for value in range(capacity + 1)])
+
+
+def chances(half_capacity, bits):
+    """Chance that the single cell is lit for v = 0 .. 2k + 1 ones, the full node included."""
+    capacity = 2 * half_capacity + 1
+    chance = thresholds(half_capacity, bits) / float(1 << bits)
+    chance[0], chance[capacity] = 0.0, 1.0
+    return chance
 
 
 @functools.lru_cache(maxsize=8)
@@ -26,43 +46,59 @@ def lfsr_states(count, seed=LFSR_SEED):
     return tuple(states)
 
 
-def random_bits(state):
-    """rnd[5:0] of the logic, rnd[k] from state bit RANDOM_TAPS[k]."""
-    return [(int(state) >> tap) & 1 for tap in RANDOM_TAPS]
+def field(words, first, bits):
+    return (words >> first) & ((1 << bits) - 1)
 
 
-def split(value, half_capacity, randomized, pick_single, pick_upper):
-    """One node of capacity 2 half_capacity + 1: (single, lower value, upper value)."""
-    if value == 0:
-        single = 0
-    elif value == 2 * half_capacity + 1:
-        single = 1
-    elif randomized:
-        single = pick_single
-    else:
-        single = value & 1
-    rest = value - single
+def split(values, half_capacity, randomized, pick_single=0, pick_upper=0):
+    """One node of capacity 2 half_capacity + 1 on arrays: (single, lower value, upper value)."""
+    values = np.asarray(values, dtype=np.int64)
+    full = 2 * half_capacity + 1
+    if np.any((values < 0) | (values > full)):
+        raise ValueError(f"a node of capacity {full} received {values.max()} ones")
+    chosen = np.asarray(pick_single, dtype=np.int64) if randomized else values & 1
+    single = np.where(values == 0, 0, np.where(values == full, 1, chosen))
+    rest = values - single
     larger, smaller = (rest + 1) >> 1, rest >> 1
-    if randomized and pick_upper:
-        return single, smaller, larger
-    return single, larger, smaller
+    upper_first = (np.asarray(pick_upper, dtype=np.int64) & 1).astype(bool) & randomized
+    return single, np.where(upper_first, smaller, larger), np.where(upper_first, larger, smaller)
 
 
-def shuffle(count, rnd):
-    """Cell pattern (15 flags, cell 0 first) for count unary ones and six random bits."""
-    cells = [0] * UNARY
-    top, lower, upper = split(count, 7, True, rnd[0], rnd[1])
-    cells[7] = top
-    for half, value in enumerate((lower, upper)):
-        single, first, second = split(value, 3, True, rnd[2 + 2 * half], rnd[3 + 2 * half])
-        cells[8 * half + 3] = single
-        for quarter, part in enumerate((first, second)):
-            q = 2 * half + quarter
-            leaf_single, low, high = split(part, 1, False, 0, 0)
-            cells[4 * q] = low & 1
-            cells[4 * q + 1] = leaf_single
-            cells[4 * q + 2] = high & 1
-    return cells
+def randomized_split(values, words, node):
+    """A randomized node: single cell lit when its threshold word is below T(v)."""
+    _, half_capacity, bits, first = node
+    table = thresholds(half_capacity, bits)
+    values = np.asarray(values, dtype=np.int64)
+    pick = field(words, first, bits) < table[np.clip(values, 0, len(table) - 1)]
+    return split(values, half_capacity, True, pick.astype(np.int64), field(words, first + bits, 1))
+
+
+def cell_words(counts, words):
+    """Cell pattern as a 15-bit word (bit j for cell j), for counts of ones and 16-bit random words."""
+    counts, words = np.broadcast_arrays(np.asarray(counts, dtype=np.int64), np.asarray(words, dtype=np.int64))
+    if np.any((words < 0) | (words >= 1 << WORD_BITS)):
+        raise ValueError("random words have 16 bits")
+    result = np.zeros(counts.shape, dtype=np.int64)
+
+    single, lower, upper = randomized_split(counts, words, TOP)
+    result |= single << TOP[0]
+    for node, value in zip(HALVES, (lower, upper)):
+        half_single, first, second = randomized_split(value, words, node)
+        result |= half_single << node[0]
+        for quarter, part in zip((node[0] - 3, node[0] + 1), (first, second)):
+            leaf_single, low, high = split(part, 1, False)
+            result |= (low << quarter) | (leaf_single << (quarter + 1)) | (high << (quarter + 2))
+    return result
+
+
+def unpack(cells):
+    """15-bit cell words to flags, one row each, cell 0 first."""
+    return ((np.asarray(cells, dtype=np.int64)[..., None] >> np.arange(UNARY)) & 1).astype(int)
+
+
+def shuffle(count, word):
+    """Cell flags (15, cell 0 first) for count unary ones and one 16-bit random word."""
+    return [int(flag) for flag in unpack(cell_words(count, word))]
 
 
 def thermometer(count):
@@ -71,16 +107,14 @@ def thermometer(count):
 
 @functools.lru_cache(maxsize=1)
 def shuffle_table():
-    """shuffle() for every count and every value of rnd[5:0]."""
-    return np.array([[shuffle(count, [(word >> bit) & 1 for bit in range(6)]) for word in range(64)]
-                     for count in range(UNARY + 1)], dtype=int)
+    """cell_words() for every count (rows) and every random word (columns)."""
+    return cell_words(np.arange(UNARY + 1)[:, None], np.arange(1 << WORD_BITS)[None, :])
 
 
 @functools.lru_cache(maxsize=8)
 def random_words(count, seed=LFSR_SEED):
-    """rnd[5:0] of each sample as a number."""
-    return np.array([sum(bit << index for index, bit in enumerate(random_bits(state)))
-                     for state in lfsr_states(count, seed)], dtype=int)
+    """The logic's random word (the whole LFSR state) of each sample."""
+    return np.array(lfsr_states(count, seed), dtype=np.int64)
 
 
 def unary_patterns(counts, dem, seed=LFSR_SEED):
@@ -92,4 +126,4 @@ def unary_patterns(counts, dem, seed=LFSR_SEED):
     counts = np.asarray(counts, dtype=int)
     if not dem:
         return (counts[:, None] > np.arange(UNARY)).astype(int)
-    return shuffle_table()[counts, random_words(len(counts), seed)]
+    return unpack(shuffle_table()[counts, random_words(len(counts), seed)])

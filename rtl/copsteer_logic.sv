@@ -36,9 +36,8 @@ module copsteer_logic (
     for (int j = 0; j < 15; j++)
       thermometer[j] = (msb > j);
 
-  // Random bits
+  // Random bits, the whole LFSR state
   logic [15:0] lfsr_state;
-  logic [5:0]  rnd;
 
   copsteer_lfsr lfsr (
     .clk   (clk),
@@ -46,16 +45,12 @@ module copsteer_logic (
     .state (lfsr_state)
   );
 
-  // Six taps spread over the register
-  assign rnd = {lfsr_state[15], lfsr_state[12], lfsr_state[9],
-                lfsr_state[6],  lfsr_state[3],  lfsr_state[0]};
-
   // Switching tree
   logic [14:0] shuffled;
 
   copsteer_prdem prdem (
     .n     (msb),
-    .rnd   (rnd),
+    .rnd   (lfsr_state),
     .cells (shuffled)
   );
 

@@ -4,9 +4,12 @@
 // ============================================================================
 
 // Random bits
-//   rnd[0] rnd[1]  top node, single cell and direction
-//   rnd[2] rnd[3]  lower capacity-7 node (cells 0 to 6)
-//   rnd[4] rnd[5]  upper capacity-7 node (cells 8 to 14)
+//   rnd[4:0]    top node, threshold word
+//   rnd[5]      top node, direction
+//   rnd[9:6]    lower capacity-7 node (cells 0 to 6), threshold word
+//   rnd[10]     lower capacity-7 node, direction
+//   rnd[14:11]  upper capacity-7 node (cells 8 to 14), threshold word
+//   rnd[15]     upper capacity-7 node, direction
 // A direction bit of 1 gives the larger part to the upper half.
 //
 // Leaf map (in order, each node's single cell between its halves)
@@ -20,11 +23,54 @@
 
 module copsteer_prdem (
   input  logic [3:0]  n,
-  input  logic [5:0]  rnd,
+  input  logic [15:0] rnd,
   output logic [14:0] cells
 );
 
+  // --------------------------------------------------------------------------
+  // Thresholds
+  // --------------------------------------------------------------------------
+  // A randomized node of capacity 2k + 1 that receives v ones lights its
+  // single cell when its word is below round(2^m v / (2k + 1)), a chance that
+  // is off by at most 0.47/32 at the top (m = 5) and 0.43/16 at capacity 7
+  // (m = 4). Both tables hold T(2k + 1 - v) = 2^m - T(v), so the chances of v
+  // and 2k + 1 - v add to one exactly.
+
+  function automatic logic [4:0] top_threshold(input logic [3:0] value);
+    case (value)
+      4'd1:    top_threshold = 5'd2;
+      4'd2:    top_threshold = 5'd4;
+      4'd3:    top_threshold = 5'd6;
+      4'd4:    top_threshold = 5'd9;
+      4'd5:    top_threshold = 5'd11;
+      4'd6:    top_threshold = 5'd13;
+      4'd7:    top_threshold = 5'd15;
+      4'd8:    top_threshold = 5'd17;
+      4'd9:    top_threshold = 5'd19;
+      4'd10:   top_threshold = 5'd21;
+      4'd11:   top_threshold = 5'd23;
+      4'd12:   top_threshold = 5'd26;
+      4'd13:   top_threshold = 5'd28;
+      4'd14:   top_threshold = 5'd30;
+      default: top_threshold = 5'd0;
+    endcase
+  endfunction
+
+  function automatic logic [3:0] half_threshold(input logic [3:0] value);
+    case (value)
+      4'd1:    half_threshold = 4'd2;
+      4'd2:    half_threshold = 4'd5;
+      4'd3:    half_threshold = 4'd7;
+      4'd4:    half_threshold = 4'd9;
+      4'd5:    half_threshold = 4'd11;
+      4'd6:    half_threshold = 4'd14;
+      default: half_threshold = 4'd0;
+    endcase
+  endfunction
+
+  // --------------------------------------------------------------------------
   // Node split, returns {single, lower value, upper value}
+  // --------------------------------------------------------------------------
   function automatic logic [8:0] split(
     input logic [3:0] value,
     input logic [2:0] half_capacity,
@@ -57,23 +103,35 @@ module copsteer_prdem (
       split = {single, larger, smaller};
   endfunction
 
+  // --------------------------------------------------------------------------
   // Top node, capacity 15, randomized
+  // --------------------------------------------------------------------------
+  logic            top_pick;
   logic            top_single;
   logic [1:0][3:0] half_value;
 
-  assign {top_single, half_value[0], half_value[1]} =
-    split(n, 3'd7, 1'b1, rnd[0], rnd[1]);
+  assign top_pick = rnd[4:0] < top_threshold(n);
 
+  assign {top_single, half_value[0], half_value[1]} =
+    split(n, 3'd7, 1'b1, top_pick, rnd[5]);
+
+  // --------------------------------------------------------------------------
   // Capacity-7 nodes, randomized
+  // --------------------------------------------------------------------------
+  logic [1:0]      half_pick;
   logic [1:0]      half_single;
   logic [3:0][3:0] quarter_value;
 
   for (genvar h = 0; h < 2; h++) begin : g_half
+    assign half_pick[h] = rnd[6+5*h +: 4] < half_threshold(half_value[h]);
+
     assign {half_single[h], quarter_value[2*h], quarter_value[2*h+1]} =
-      split(half_value[h], 3'd3, 1'b1, rnd[2+2*h], rnd[3+2*h]);
+      split(half_value[h], 3'd3, 1'b1, half_pick[h], rnd[10+5*h]);
   end
 
+  // --------------------------------------------------------------------------
   // Capacity-3 nodes, fixed split
+  // --------------------------------------------------------------------------
   logic [3:0]      quarter_single;
   logic [7:0][3:0] leaf_value;
 
@@ -82,7 +140,9 @@ module copsteer_prdem (
       split(quarter_value[q], 3'd1, 1'b0, 1'b0, 1'b0);
   end
 
+  // --------------------------------------------------------------------------
   // Leaf map
+  // --------------------------------------------------------------------------
   assign cells[7] = top_single;
 
   for (genvar h = 0; h < 2; h++) begin : g_half_cell

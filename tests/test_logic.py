@@ -6,9 +6,11 @@ import os
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
+from model import prdem
 
 
 def figures(text):
@@ -32,6 +34,16 @@ def test_logic_bench_passes(built, bench, expected):
     for name, value in expected.items():
         assert name in found, f"{bench} printed no {name}"
         assert found[name] == value
+
+
+def test_rtl_tree_equals_the_model_on_every_input(built, tmp_path):
+    dump = tmp_path / "prdem_table.hex"
+    result = subprocess.run(["vvp", "-n", "build/rtl/tb_copsteer_prdem.vvp", f"+table={dump}"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    words = [int(line, 16) for line in dump.read_text().split()]
+    assert len(words) == 16 * 65536
+    assert np.array_equal(np.array(words).reshape(16, 65536), prdem.shuffle_table())
 
 
 def test_cosim_drives_the_outputs(built, tmp_path):

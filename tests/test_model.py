@@ -162,10 +162,55 @@ def test_noise_density_sets_the_sndr():
 
 
 def test_dem_keeps_the_count_and_uses_both_choices():
-    table = prdem.shuffle_table()
-    assert np.array_equal(table.sum(axis=2), np.repeat(np.arange(16)[:, None], 64, axis=1))
-    assert len({tuple(row) for row in table[8]}) > 1
+    flags = prdem.unpack(prdem.shuffle_table())
+    assert np.array_equal(flags.sum(axis=2), np.repeat(np.arange(16)[:, None], 65536, axis=1))
+    assert len({tuple(row) for row in flags[8]}) > 1
     assert np.array_equal(prdem.unary_patterns([3], dem=False)[0], [1, 1, 1] + [0] * 12)
+
+
+def test_thresholds_round_the_chance_of_each_count():
+    assert list(prdem.thresholds(7, 5)) == [0, 2, 4, 6, 9, 11, 13, 15, 17, 19, 21, 23, 26, 28, 30, 32]
+    assert list(prdem.thresholds(3, 4)) == [0, 2, 5, 7, 9, 11, 14, 16]
+    assert np.max(np.abs(prdem.chances(7, 5) - np.arange(16) / 15)) == pytest.approx(0.4667 / 32, abs=1e-4)
+    assert np.max(np.abs(prdem.chances(3, 4) - np.arange(8) / 7)) == pytest.approx(0.4286 / 16, abs=1e-4)
+
+
+def test_known_patterns_of_the_tree():
+    # n = 1, top word 0 below T(1) = 2: the top node's single cell
+    assert prdem.shuffle(1, 0) == [0] * 7 + [1] + [0] * 7
+    # n = 1, top word 2 and direction 0: the lower half, whose word 2 is not
+    # below T(1) = 2, so its lower quarter takes the one as its single cell
+    assert prdem.shuffle(1, 2 | 2 << 6) == [0, 1] + [0] * 13
+    # the same with the top direction bit set goes to the upper half
+    assert prdem.shuffle(1, 2 | 1 << 5 | 2 << 11) == [0] * 9 + [1] + [0] * 5
+    # n = 14, top word 30 not below T(14) = 30: top single off, 7 and 7
+    assert prdem.shuffle(14, 30) == [1] * 7 + [0] + [1] * 7
+
+
+def test_each_randomized_cell_is_used_n_fifteenths_of_the_time():
+    # Exact average over every random word, which the LFSR's full period
+    # visits once each (all but zero).
+    use = prdem.unpack(prdem.shuffle_table()).mean(axis=1)
+    expected = np.arange(16) / 15
+    top = np.max(np.abs(prdem.chances(7, 5) - expected))
+    half = np.max(np.abs(prdem.chances(3, 4) - np.arange(8) / 7))
+    assert np.max(np.abs(use[:, 7] - expected)) <= top + 1e-12
+    for cell in (3, 11):
+        assert np.max(np.abs(use[:, cell] - expected)) <= half + top / 14 + 1e-12
+    # the capacity-3 nodes split without randomization, so their load and
+    # not each of their cells follows n / 15
+    for quarter in range(4):
+        load = use[:, 4 * quarter:4 * quarter + 3].sum(axis=1) / 3
+        assert np.max(np.abs(load - expected)) <= top / 14 + half / 6 + 1e-12
+
+
+def test_tree_refuses_counts_and_words_out_of_range():
+    with pytest.raises(ValueError):
+        prdem.cell_words(16, 0)
+    with pytest.raises(ValueError):
+        prdem.cell_words(3, 1 << 16)
+    with pytest.raises(ValueError):
+        prdem.cell_words(-1, 0)
 
 
 def test_lfsr_follows_the_logic():

@@ -11,6 +11,7 @@ module tb_copsteer_logic;
   localparam int  HOLD_CYCLES   = 1000;
   localparam int  LFSR_PERIOD   = 65535;
   localparam int  MESSAGE_LIMIT = 20;
+  localparam real LIT_TOLERANCE = 0.08;
 
   logic        clk    = 1'b0;
   logic        rst_n  = 1'b1;
@@ -70,8 +71,12 @@ module tb_copsteer_logic;
   // u[14:8]. Choices are indexed by the value the node received.
   bit seen_single    [3][16][2];
   bit seen_direction [3][16][2][2];
+  int top_lit;
+  int top_visits;
 
   task automatic clear_choices();
+    top_lit    = 0;
+    top_visits = 0;
     for (int node = 0; node < 3; node++)
       for (int value = 0; value < 16; value++)
         for (int s = 0; s < 2; s++) begin
@@ -118,6 +123,14 @@ module tb_copsteer_logic;
 
     if (!seen_single[0][msb][0] && !seen_single[0][msb][1])
       fail($sformatf("n=%0d top node never seen", msb));
+
+    // The top node's single cell must be lit about n/15 of the time. The
+    // LFSR run of this bench stays within 0.04 of it, and a chance of one
+    // half at every n would miss by up to 0.43.
+    if (top_visits == 0 ||
+        real'(top_lit) / top_visits > msb / 15.0 + LIT_TOLERANCE ||
+        real'(top_lit) / top_visits < msb / 15.0 - LIT_TOLERANCE)
+      fail($sformatf("n=%0d top single cell lit %0d of %0d clocks", msb, top_lit, top_visits));
   endtask
 
   // --------------------------------------------------------------------------
@@ -144,6 +157,8 @@ module tb_copsteer_logic;
           if ($countones(u) != code_2[7:4])
             fail($sformatf("u=%b has %0d ones, expected %0d", u, $countones(u), code_2[7:4]));
           record_node(0, 7, u[7],  $countones(u[6:0]), $countones(u[14:8]));
+          top_lit    += u[7];
+          top_visits += 1;
           record_node(1, 3, u[3],  $countones(u[2:0]), $countones(u[6:4]));
           record_node(2, 3, u[11], $countones(u[10:8]), $countones(u[14:12]));
         end

@@ -8,7 +8,7 @@
 module tb_copsteer_prdem;
 
   logic [3:0]  n;
-  logic [5:0]  rnd;
+  logic [15:0] rnd;
   logic [14:0] cells;
 
   copsteer_prdem dut (
@@ -26,19 +26,23 @@ module tb_copsteer_prdem;
       $display("FAIL n=%0d rnd=%b cells=%b: %s", n, rnd, cells, what);
   endtask
 
-  // One node against the rule. Randomized nodes take the single cell and
-  // the direction from their bits, fixed nodes split by the value's LSB.
+  // One node against the rule. A randomized node lights its single cell when
+  // its word of word_bits bits is below round(2^word_bits v / (2k + 1)) and
+  // takes the direction from its next bit. A fixed node splits by the LSB.
   task automatic check_node(
     input string name,
     input int    half_capacity,
     input bit    randomized,
-    input bit    pick_single,
+    input int    word,
+    input int    word_bits,
     input bit    pick_upper,
     input int    single,
     input int    lower,
     input int    upper
   );
     int value;
+    int capacity;
+    int threshold;
     int expected_single;
     int rest;
     int larger;
@@ -46,15 +50,17 @@ module tb_copsteer_prdem;
     int expected_lower;
     int expected_upper;
 
-    value = single + lower + upper;
+    value    = single + lower + upper;
+    capacity = 2 * half_capacity + 1;
     checks++;
 
+    threshold = (2 * (value << word_bits) + capacity) / (2 * capacity);
     if (value == 0)
       expected_single = 0;
-    else if (value == 2 * half_capacity + 1)
+    else if (value == capacity)
       expected_single = 1;
     else if (randomized)
-      expected_single = pick_single;
+      expected_single = (word < threshold);
     else
       expected_single = value % 2;
 
@@ -78,43 +84,81 @@ module tb_copsteer_prdem;
                      name, lower, upper, expected_lower, expected_upper));
   endtask
 
-  initial begin
-    for (int value = 0; value < 16; value++) begin
-      for (int bits = 0; bits < 64; bits++) begin
-        n   = value[3:0];
-        rnd = bits[5:0];
-        #1;
+  // --------------------------------------------------------------------------
+  // Node rules
+  // --------------------------------------------------------------------------
+  // Each count runs with every top word and direction, and with every word and
+  // direction of the capacity-7 nodes, the upper node's five bits the
+  // complement of the lower's. Every node thereby meets every value it can receive
+  // with every word it can be given, in 32768 inputs.
+  task automatic check_input();
+    checks++;
+    if ($isunknown(cells))
+      fail("unknown cell");
+    if ($countones(cells) != n)
+      fail($sformatf("%0d ones", $countones(cells)));
 
-        // Ones and unknowns
-        checks++;
-        if ($isunknown(cells))
-          fail("unknown cell");
-        if ($countones(cells) != value)
-          fail($sformatf("%0d ones", $countones(cells)));
+    // Capacity of every half
+    for (int h = 0; h < 2; h++)
+      if (dut.half_value[h] > 7)
+        fail($sformatf("capacity-7 half %0d received %0d", h, dut.half_value[h]));
+    for (int q = 0; q < 4; q++)
+      if (dut.quarter_value[q] > 3)
+        fail($sformatf("capacity-3 half %0d received %0d", q, dut.quarter_value[q]));
+    for (int l = 0; l < 8; l++)
+      if (dut.leaf_value[l] > 1)
+        fail($sformatf("leaf %0d received %0d", l, dut.leaf_value[l]));
 
-        // Capacity of every half
-        for (int h = 0; h < 2; h++)
-          if (dut.half_value[h] > 7)
-            fail($sformatf("capacity-7 half %0d received %0d", h, dut.half_value[h]));
-        for (int q = 0; q < 4; q++)
-          if (dut.quarter_value[q] > 3)
-            fail($sformatf("capacity-3 half %0d received %0d", q, dut.quarter_value[q]));
-        for (int l = 0; l < 8; l++)
-          if (dut.leaf_value[l] > 1)
-            fail($sformatf("leaf %0d received %0d", l, dut.leaf_value[l]));
+    // Node rules, read from the leaf map
+    check_node("top", 7, 1'b1, rnd[4:0], 5, rnd[5],
+               cells[7], $countones(cells[6:0]), $countones(cells[14:8]));
+    check_node("lower 7", 3, 1'b1, rnd[9:6], 4, rnd[10],
+               cells[3], $countones(cells[2:0]), $countones(cells[6:4]));
+    check_node("upper 7", 3, 1'b1, rnd[14:11], 4, rnd[15],
+               cells[11], $countones(cells[10:8]), $countones(cells[14:12]));
+    check_node("3-node 0", 1, 1'b0, 0, 0, 1'b0, cells[1],  cells[0],  cells[2]);
+    check_node("3-node 1", 1, 1'b0, 0, 0, 1'b0, cells[5],  cells[4],  cells[6]);
+    check_node("3-node 2", 1, 1'b0, 0, 0, 1'b0, cells[9],  cells[8],  cells[10]);
+    check_node("3-node 3", 1, 1'b0, 0, 0, 1'b0, cells[13], cells[12], cells[14]);
+  endtask
 
-        // Node rules, read from the leaf map
-        check_node("top", 7, 1'b1, rnd[0], rnd[1],
-                   cells[7], $countones(cells[6:0]), $countones(cells[14:8]));
-        check_node("lower 7", 3, 1'b1, rnd[2], rnd[3],
-                   cells[3], $countones(cells[2:0]), $countones(cells[6:4]));
-        check_node("upper 7", 3, 1'b1, rnd[4], rnd[5],
-                   cells[11], $countones(cells[10:8]), $countones(cells[14:12]));
-        for (int q = 0; q < 4; q++)
-          check_node($sformatf("3-node %0d", q), 1, 1'b0, 1'b0, 1'b0,
-                     cells[4*q+1], cells[4*q], cells[4*q+2]);
-      end
+  // --------------------------------------------------------------------------
+  // Table of every input
+  // --------------------------------------------------------------------------
+  // With +table=FILE the bench writes the cell word of all 16 x 65536 inputs,
+  // one hex line each in the order n * 65536 + rnd, and checks nothing else.
+  task automatic write_table(input string name);
+    int file;
+
+    file = $fopen(name, "w");
+    if (file == 0) begin
+      $display("ERROR: cannot write %s", name);
+      $fatal(1);
     end
+    for (int value = 0; value < 16; value++)
+      for (int word = 0; word < 65536; word++) begin
+        n   = value[3:0];
+        rnd = word[15:0];
+        #1 $fdisplay(file, "%h", cells);
+      end
+    $fclose(file);
+  endtask
+
+  initial begin
+    string table_name;
+
+    if ($value$plusargs("table=%s", table_name)) begin
+      write_table(table_name);
+      $finish;
+    end
+
+    for (int value = 0; value < 16; value++)
+      for (int top = 0; top < 64; top++)
+        for (int half = 0; half < 32; half++) begin
+          n   = value[3:0];
+          rnd = {~half[4:0], half[4:0], top[5:0]};
+          #1 check_input();
+        end
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
