@@ -67,9 +67,14 @@ def sweep(parameters, cycles_list):
 
 
 def stretch_figures(rows):
-    """Worst SFDR with DEM on and off, and worst SNDR, over the rows given."""
-    return {"sfdr_dem_dbc": min(row["sfdr_dbc"] for row in rows if row["dem"]),
-            "sfdr_nodem_dbc": min(row["sfdr_dbc"] for row in rows if not row["dem"]),
+    """Worst SFDR with DEM on and off, DEM's gain on the worst SFDR, and worst SNDR, over the rows given."""
+    shuffled = [row["sfdr_dbc"] for row in rows if row["dem"]]
+    plain = [row["sfdr_dbc"] for row in rows if not row["dem"]]
+    if not shuffled or not plain:
+        raise MeasureError("the sweep holds no tone with DEM on or none with DEM off")
+    return {"sfdr_dem_dbc": min(shuffled),
+            "sfdr_dem_off_dbc": min(plain),
+            "dem_gain_db": min(shuffled) - min(plain),
             "sndr_db": min(row["sndr_db"] for row in rows)}
 
 

@@ -246,8 +246,23 @@ def test_primes_and_nearest_prime():
 def test_stretch_figures_take_the_worst_in_either_order(order):
     rows = [{"hi": 0, "dem": 1, "sfdr_dbc": 61.0, "sndr_db": 49.0},
             {"hi": 1, "dem": 1, "sfdr_dbc": 59.5, "sndr_db": 48.2},
-            {"hi": 1, "dem": 0, "sfdr_dbc": 52.0, "sndr_db": 47.5}][::order]
+            {"hi": 1, "dem": 0, "sfdr_dbc": 52.0, "sndr_db": 47.5},
+            {"hi": 0, "dem": 0, "sfdr_dbc": 63.0, "sndr_db": 48.5}][::order]
     figures = bench.stretch_figures(rows)
     assert figures["sfdr_dem_dbc"] == 59.5
-    assert figures["sfdr_nodem_dbc"] == 52.0
+    assert figures["sfdr_dem_off_dbc"] == 52.0
+    assert figures["dem_gain_db"] == pytest.approx(7.5)
     assert figures["sndr_db"] == 47.5
+
+
+def test_dem_gain_is_negative_when_dem_loses():
+    rows = [{"dem": 1, "sfdr_dbc": 64.0, "sndr_db": 49.0}, {"dem": 0, "sfdr_dbc": 66.2, "sndr_db": 49.0}]
+    assert bench.stretch_figures(rows)["dem_gain_db"] == pytest.approx(-2.2)
+
+
+@pytest.mark.parametrize("dem", [0, 1])
+def test_stretch_figures_need_both_settings_of_dem(dem):
+    with pytest.raises(MeasureError):
+        bench.stretch_figures([{"dem": dem, "sfdr_dbc": 60.0, "sndr_db": 48.0}])
+    with pytest.raises(MeasureError):
+        bench.stretch_figures([])
