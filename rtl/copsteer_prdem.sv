@@ -34,7 +34,8 @@ module copsteer_prdem (
   // single cell when its word is below round(2^m v / (2k + 1)), a chance that
   // is off by at most 0.47/32 at the top (m = 5) and 0.43/16 at capacity 7
   // (m = 4). Both tables hold T(2k + 1 - v) = 2^m - T(v), so the chances of v
-  // and 2k + 1 - v add to one exactly.
+  // and 2k + 1 - v add to one exactly. The split lights a full node's single
+  // cell itself, so neither table holds an entry for 2k + 1.
 
   function automatic logic [4:0] top_threshold(input logic [3:0] value);
     case (value)
