@@ -54,9 +54,46 @@ of 4096 samples use one value per period, the mean of that period's
 waveform, so a skew counts by the area of its glitch and the hold's sinc
 droop is left out of tone and spurs alike.
 
-DEM follows the logic: the 16-bit LFSR (x^16 + x^14 + x^13 + x^11 + 1, seed
-0xACE1) and the partial-randomization tree of ``rtl/copsteer_prdem.sv``, with
-rnd[5:0] taken from LFSR bits 0, 3, 6, 9, 12 and 15.
+DEM follows the logic bit for bit (``model/prdem.py``). The 16-bit LFSR
+(x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) steps once a clock, and its whole
+state is the random word rnd of the partial-randomization tree of
+``rtl/copsteer_prdem.sv``. A randomized node of capacity 2k + 1 that receives
+v ones lights its single cell when its threshold word is below
+round(2^m v / (2k + 1)), and its direction bit gives the larger part of the
+rest to the upper half when set. A full node always lights its single cell
+and an empty one never does. The fields of rnd are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Threshold word
+     - Direction
+     - Largest error of the chance
+   * - top, capacity 15
+     - rnd[4:0], m = 5
+     - rnd[5]
+     - 0.47/32 = 0.015
+   * - capacity 7 over cells 0 to 6
+     - rnd[9:6], m = 4
+     - rnd[10]
+     - 0.43/16 = 0.027
+   * - capacity 7 over cells 8 to 14
+     - rnd[14:11], m = 4
+     - rnd[15]
+     - 0.43/16 = 0.027
+
+Both threshold tables are symmetric (T(2k + 1 - v) = 2^m - T(v)), so the
+chances of v and 2k + 1 - v add to one exactly. Averaged over all 65536 words,
+the single cells of the three randomized nodes are lit within 0.015 (cell 7)
+and 0.020 (cells 3 and 11) of n/15, and each capacity-3 node carries within
+0.013 of 3n/15 ones. The capacity-3 nodes split without randomization, so the
+three cells inside one do not follow n/15 each: its single cell is lit for an
+odd load and its two outer cells for a load of two or more (at n = 1 cell 1
+is lit 0.205 of the time and cell 0 never). ``tests/test_model.py`` computes
+these averages exactly, and ``tests/test_logic.py`` compares the model's table
+of all 16 x 65536 inputs with the table that the PRDEM testbench dumps from
+the RTL.
 
 Thermal noise is added as seeded Gaussian samples (``NOISE_SEED_MODEL``) with
 the density of the differential output from a .noise run over 1 to 125 MHz.
@@ -230,7 +267,8 @@ transistors, and no row bounds that difference.
 The stretch rows use coherent full-scale tones of 4096 samples with odd prime
 cycle counts up to 1365 (fu/3). The number 2 is left out because it shares a
 factor with 4096. The worst figures over both ranges are given in the table
-below, from the same run.
+below, from ``signoff sim signoff/copsteer.toml model --corner CORNER`` with
+the threshold rule of section 1 (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -242,29 +280,37 @@ below, from the same run.
      - Limit
      - Status
    * - sfdr_dem_dbc, DEM on, fixed-seed mismatch
-     - 63.97 dBc (2 mA)
-     - 62.27 dBc (2 mA)
-     - 65.29 dBc (2 mA)
+     - 65.97 dBc (2 mA)
+     - 65.39 dBc (2 mA)
+     - 66.19 dBc (2 mA)
      - 58 dBc
      - met
    * - sndr_db, DEM on and off
-     - 48.98 dB (2 mA)
-     - 48.61 dB (2 mA)
-     - 49.22 dB (2 mA)
+     - 49.10 dB (2 mA)
+     - 48.79 dB (2 mA)
+     - 49.32 dB (2 mA)
      - 47 dB
      - met
-   * - sfdr_nodem_dbc, DEM off, same mismatch set
-     - 66.21 dBc
-     - 64.79 dBc
-     - 66.39 dBc
+   * - sfdr_dem_off_dbc, DEM off, same mismatch draw
+     - 66.21 dBc (4 mA)
+     - 64.79 dBc (2 mA)
+     - 66.39 dBc (2 mA)
      - none
      - printed
+   * - dem_gain_db, sfdr_dem_dbc less sfdr_dem_off_dbc
+     - -0.24 dB
+     - +0.60 dB
+     - -0.20 dB
+     - 0 dB (model_dem_gain)
+     - met at slow only
 
-Note that with this mismatch draw DEM lowers the worst SFDR, by 0.2 to 2.5 dB
-over the three corners and two ranges. The two lower levels of the tree split
-without randomization, so the tree leaves a code-dependent pattern, and over
-ten draws DEM raises the SFDR by about 3 dB on average
-(``tests/test_model.py``).
+At typ and fast the worst spur with DEM off is a spur of the 8-bit code
+itself, which the model's mismatch does not raise, and DEM's spread mismatch
+error adds 0.20 to 0.25 dB to it. At slow it is a mismatch harmonic that DEM
+removes. The capacity-3 nodes split without randomization, so some other
+mismatch draws leave a third harmonic with DEM on that DEM off does not have.
+``doc/notes/dem-gain.rst`` gives the spurs, three attempts at the row and
+eight further draws.
 
 4 Cell skew
 ===========
