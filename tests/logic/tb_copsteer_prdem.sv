@@ -152,6 +152,19 @@ module tb_copsteer_prdem;
       $finish;
     end
 
+    // Ones and unknowns for every input
+    for (int value = 0; value < 16; value++)
+      for (int word = 0; word < 65536; word++) begin
+        n   = value[3:0];
+        rnd = word[15:0];
+        #1 checks++;
+        if ($isunknown(cells))
+          fail("unknown cell");
+        if ($countones(cells) != value)
+          fail($sformatf("%0d ones", $countones(cells)));
+      end
+
+    // Node rules
     for (int value = 0; value < 16; value++)
       for (int top = 0; top < 64; top++)
         for (int half = 0; half < 32; half++) begin
