@@ -74,5 +74,59 @@ harmonic: at slow, 2 mA, DEM on gives -59.57 dBc at the 1361-cycle tone
 against -65.75 dBc with DEM off, and at fast -63.47 against -66.32 dBc. With
 the capacity-3 nodes randomized as in attempt 3, seed 7 gives 65.33 dBc with
 DEM on at slow, and over the eight seeds the worst DEM-on figure at slow rises
-from 59.57 to 64.95 dBc. The plan keeps the capacity-3 nodes fixed, so the
-design does too.
+from 59.57 to 64.95 dBc. The chance of one half gave 63.24 dBc for seed 7
+at slow, so for that draw the threshold rule alone is 3.7 dB worse, while for
+the model's own draw it is 3.1 dB better. The plan keeps the capacity-3 nodes
+fixed, so the design does too.
+
+The figures of the eight seeds at slow, worst over both ranges, are listed
+in the table below (model.bench.sweep on the slow run's parameters).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - DEM off
+     - DEM on, chance of one half
+     - DEM on, threshold rule
+     - DEM on, capacity-3 nodes randomized too
+   * - 0
+     - 57.87 dBc
+     - 65.33 dBc
+     - 65.44 dBc
+     - 65.73 dBc
+   * - 1
+     - 62.94 dBc
+     - 65.92 dBc
+     - 65.75 dBc
+     - 65.91 dBc
+   * - 2
+     - 63.42 dBc
+     - 65.75 dBc
+     - 65.81 dBc
+     - 65.77 dBc
+   * - 3
+     - 65.25 dBc
+     - 65.39 dBc
+     - 65.38 dBc
+     - 65.35 dBc
+   * - 4
+     - 63.93 dBc
+     - 65.18 dBc
+     - 65.51 dBc
+     - 65.86 dBc
+   * - 5
+     - 57.95 dBc
+     - 65.64 dBc
+     - 65.43 dBc
+     - 65.50 dBc
+   * - 6
+     - 60.68 dBc
+     - 65.36 dBc
+     - 65.10 dBc
+     - 64.95 dBc
+   * - 7
+     - 65.75 dBc
+     - 63.24 dBc
+     - 59.57 dBc
+     - 65.33 dBc
