@@ -70,8 +70,9 @@ The same model with eight other mismatch seeds (0 to 7) shows what the fixed
 split of the capacity-3 nodes costs. Inside such a node the single cell is lit
 for an odd load and the two outer cells for a load of two or more, so their
 average use is not n/15, and with seed 7 this pattern leaves a static third
-harmonic: at slow, 2 mA, DEM on gives -59.57 dBc at the 1361-cycle tone
-against -65.75 dBc with DEM off, and at fast -63.47 against -66.32 dBc. With
+harmonic. At slow the worst SFDR over both ranges is 59.57 dBc with DEM on
+(2 mA, third harmonic of the 1361-cycle tone) against 65.75 dBc with DEM off,
+and at fast, 2 mA, 63.47 dBc against 66.32 dBc. With
 the capacity-3 nodes randomized as in attempt 3, seed 7 gives 65.33 dBc with
 DEM on at slow, and over the eight seeds the worst DEM-on figure at slow rises
 from 59.57 to 64.95 dBc. The chance of one half gave 63.24 dBc for seed 7
