@@ -36,8 +36,8 @@ module copsteer_logic (
     for (int j = 0; j < 15; j++)
       thermometer[j] = (msb > j);
 
-  // Random bits, the whole LFSR state
-  logic [15:0] lfsr_state;
+  // Random bits, LFSR state[35:0]
+  logic [36:0] lfsr_state;
 
   copsteer_lfsr lfsr (
     .clk   (clk),
@@ -50,7 +50,7 @@ module copsteer_logic (
 
   copsteer_prdem prdem (
     .n     (msb),
-    .rnd   (lfsr_state),
+    .rnd   (lfsr_state[35:0]),
     .cells (shuffled)
   );
 

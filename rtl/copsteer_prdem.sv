@@ -4,12 +4,14 @@
 // ============================================================================
 
 // Random bits
-//   rnd[4:0]    top node, threshold word
-//   rnd[5]      top node, direction
-//   rnd[9:6]    lower capacity-7 node (cells 0 to 6), threshold word
-//   rnd[10]     lower capacity-7 node, direction
-//   rnd[14:11]  upper capacity-7 node (cells 8 to 14), threshold word
-//   rnd[15]     upper capacity-7 node, direction
+//   rnd[4:0]          top node, threshold word
+//   rnd[5]            top node, direction
+//   rnd[9:6]          lower capacity-7 node (cells 0 to 6), threshold word
+//   rnd[10]           lower capacity-7 node, direction
+//   rnd[14:11]        upper capacity-7 node (cells 8 to 14), threshold word
+//   rnd[15]           upper capacity-7 node, direction
+//   rnd[19+5q:16+5q]  capacity-3 node q (cells 4q to 4q+2), threshold word
+//   rnd[20+5q]        capacity-3 node q, direction
 // A direction bit of 1 gives the larger part to the upper half.
 //
 // Leaf map (in order, each node's single cell between its halves)
@@ -23,7 +25,7 @@
 
 module copsteer_prdem (
   input  logic [3:0]  n,
-  input  logic [15:0] rnd,
+  input  logic [35:0] rnd,
   output logic [14:0] cells
 );
 
@@ -32,10 +34,10 @@ module copsteer_prdem (
   // --------------------------------------------------------------------------
   // A randomized node of capacity 2k + 1 that receives v ones lights its
   // single cell when its word is below round(2^m v / (2k + 1)), a chance that
-  // is off by at most 0.47/32 at the top (m = 5) and 0.43/16 at capacity 7
-  // (m = 4). Both tables hold T(2k + 1 - v) = 2^m - T(v), so the chances of v
-  // and 2k + 1 - v add to one exactly. The split lights a full node's single
-  // cell itself, so neither table holds an entry for 2k + 1.
+  // is off by at most 0.47/32 at the top (m = 5), 0.43/16 at capacity 7 and
+  // 0.33/16 at capacity 3 (m = 4). Every table holds T(2k + 1 - v) = 2^m - T(v),
+  // so the chances of v and 2k + 1 - v add to one exactly. The split lights a
+  // full node's single cell itself, so no table holds an entry for 2k + 1.
 
   function automatic logic [4:0] top_threshold(input logic [3:0] value);
     case (value)
@@ -69,13 +71,20 @@ module copsteer_prdem (
     endcase
   endfunction
 
+  function automatic logic [3:0] quarter_threshold(input logic [3:0] value);
+    case (value)
+      4'd1:    quarter_threshold = 4'd5;
+      4'd2:    quarter_threshold = 4'd11;
+      default: quarter_threshold = 4'd0;
+    endcase
+  endfunction
+
   // --------------------------------------------------------------------------
   // Node split, returns {single, lower value, upper value}
   // --------------------------------------------------------------------------
   function automatic logic [8:0] split(
     input logic [3:0] value,
     input logic [2:0] half_capacity,
-    input logic       randomized,
     input logic       pick_single,
     input logic       pick_upper
   );
@@ -89,16 +98,14 @@ module copsteer_prdem (
       single = 1'b0;
     else if (value == {half_capacity, 1'b1})
       single = 1'b1;
-    else if (randomized)
-      single = pick_single;
     else
-      single = value[0];
+      single = pick_single;
 
     rest    = value - {3'd0, single};
     larger  = (rest + 4'd1) >> 1;
     smaller = rest >> 1;
 
-    if (randomized && pick_upper)
+    if (pick_upper)
       split = {single, smaller, larger};
     else
       split = {single, larger, smaller};
@@ -114,7 +121,7 @@ module copsteer_prdem (
   assign top_pick = rnd[4:0] < top_threshold(n);
 
   assign {top_single, half_value[0], half_value[1]} =
-    split(n, 3'd7, 1'b1, top_pick, rnd[5]);
+    split(n, 3'd7, top_pick, rnd[5]);
 
   // --------------------------------------------------------------------------
   // Capacity-7 nodes, randomized
@@ -127,18 +134,21 @@ module copsteer_prdem (
     assign half_pick[h] = rnd[6+5*h +: 4] < half_threshold(half_value[h]);
 
     assign {half_single[h], quarter_value[2*h], quarter_value[2*h+1]} =
-      split(half_value[h], 3'd3, 1'b1, half_pick[h], rnd[10+5*h]);
+      split(half_value[h], 3'd3, half_pick[h], rnd[10+5*h]);
   end
 
   // --------------------------------------------------------------------------
-  // Capacity-3 nodes, fixed split
+  // Capacity-3 nodes, randomized
   // --------------------------------------------------------------------------
+  logic [3:0]      quarter_pick;
   logic [3:0]      quarter_single;
   logic [7:0][3:0] leaf_value;
 
   for (genvar q = 0; q < 4; q++) begin : g_quarter
+    assign quarter_pick[q] = rnd[16+5*q +: 4] < quarter_threshold(quarter_value[q]);
+
     assign {quarter_single[q], leaf_value[2*q], leaf_value[2*q+1]} =
-      split(quarter_value[q], 3'd1, 1'b0, 1'b0, 1'b0);
+      split(quarter_value[q], 3'd1, quarter_pick[q], rnd[20+5*q]);
   end
 
   // --------------------------------------------------------------------------

@@ -171,54 +171,108 @@ def test_dem_keeps_the_count_and_uses_both_choices():
 def test_thresholds_round_the_chance_of_each_count():
     assert list(prdem.thresholds(7, 5)) == [0, 2, 4, 6, 9, 11, 13, 15, 17, 19, 21, 23, 26, 28, 30, 32]
     assert list(prdem.thresholds(3, 4)) == [0, 2, 5, 7, 9, 11, 14, 16]
+    assert list(prdem.thresholds(1, 4)) == [0, 5, 11, 16]
     assert np.max(np.abs(prdem.chances(7, 5) - np.arange(16) / 15)) == pytest.approx(0.4667 / 32, abs=1e-4)
     assert np.max(np.abs(prdem.chances(3, 4) - np.arange(8) / 7)) == pytest.approx(0.4286 / 16, abs=1e-4)
+    assert np.max(np.abs(prdem.chances(1, 4) - np.arange(4) / 3)) == pytest.approx(0.3333 / 16, abs=1e-4)
+
+
+def test_random_fields_of_the_nodes_do_not_overlap():
+    nodes = [prdem.TOP, *prdem.HALVES, *prdem.QUARTERS]
+    used = [bit for node in nodes for bit in range(node[3], node[3] + node[2] + 1)]
+    assert sorted(used) == list(range(prdem.WORD_BITS))
+    assert sorted(node[0] for node in nodes) == [1, 3, 5, 7, 9, 11, 13]
 
 
 def test_known_patterns_of_the_tree():
     # n = 1, top word 0 below T(1) = 2: the top node's single cell
     assert prdem.shuffle(1, 0) == [0] * 7 + [1] + [0] * 7
     # n = 1, top word 2 and direction 0: the lower half, whose word 2 is not
-    # below T(1) = 2, so its lower quarter takes the one as its single cell
+    # below T(1) = 2, so its lower quarter takes the one, and quarter word 0
+    # is below T(1) = 5, so that quarter's single cell
     assert prdem.shuffle(1, 2 | 2 << 6) == [0, 1] + [0] * 13
-    # the same with the top direction bit set goes to the upper half
+    # the same with quarter word 5, not below 5, direction 0: the lower leaf
+    assert prdem.shuffle(1, 2 | 2 << 6 | 5 << 16) == [1] + [0] * 14
+    # and with the quarter's direction bit set: the upper leaf
+    assert prdem.shuffle(1, 2 | 2 << 6 | 5 << 16 | 1 << 20) == [0, 0, 1] + [0] * 12
+    # the top direction bit set goes to the upper half and its quarter 2
     assert prdem.shuffle(1, 2 | 1 << 5 | 2 << 11) == [0] * 9 + [1] + [0] * 5
+    # upper half word 15 and direction 1: its upper quarter (3), whose own
+    # word 4 is below 5, and with word 5 and direction 1 the upper leaf
+    word = 2 | 1 << 5 | 15 << 11 | 1 << 15
+    assert prdem.shuffle(1, word | 4 << 31) == [0] * 13 + [1, 0]
+    assert prdem.shuffle(1, word | 5 << 31 | 1 << 35) == [0] * 14 + [1]
     # n = 14, top word 30 not below T(14) = 30: top single off, 7 and 7
     assert prdem.shuffle(14, 30) == [1] * 7 + [0] + [1] * 7
 
 
-def test_each_randomized_cell_is_used_n_fifteenths_of_the_time():
-    # Exact average over every random word, which the LFSR's full period
-    # visits once each (all but zero).
+def expected_use(half_capacity, bits_of):
+    """Average use of each cell of a node for 0 .. 2k + 1 ones, from the rounded chances alone."""
+    capacity = 2 * half_capacity + 1
+    if half_capacity == 0:
+        return np.arange(2)[:, None].astype(float)
+    chance = prdem.chances(half_capacity, bits_of[half_capacity])
+    child = expected_use(half_capacity // 2, bits_of)
+    use = np.zeros((capacity + 1, capacity))
+    for value in range(capacity + 1):
+        for single, weight in ((1, chance[value]), (0, 1.0 - chance[value])):
+            rest = value - single
+            if weight == 0.0 or rest < 0:
+                continue
+            larger, smaller = (rest + 1) // 2, rest // 2
+            for lower, upper in ((larger, smaller), (smaller, larger)):
+                use[value, :half_capacity] += weight / 2 * child[lower]
+                use[value, half_capacity] += weight / 2 * single
+                use[value, half_capacity + 1:] += weight / 2 * child[upper]
+    return use
+
+
+def test_every_cell_is_used_n_fifteenths_of_the_time():
+    # Exact average over all random words: each node's field takes each of
+    # its values equally often in the table, independently along each path.
     use = prdem.unpack(prdem.shuffle_table()).mean(axis=1)
-    expected = np.arange(16) / 15
-    top = np.max(np.abs(prdem.chances(7, 5) - expected))
-    half = np.max(np.abs(prdem.chances(3, 4) - np.arange(8) / 7))
-    assert np.max(np.abs(use[:, 7] - expected)) <= top + 1e-12
-    for cell in (3, 11):
-        assert np.max(np.abs(use[:, cell] - expected)) <= half + top / 14 + 1e-12
-    # the capacity-3 nodes split without randomization, so their load and
-    # not each of their cells follows n / 15
-    for quarter in range(4):
-        load = use[:, 4 * quarter:4 * quarter + 3].sum(axis=1) / 3
-        assert np.max(np.abs(load - expected)) <= top / 14 + half / 6 + 1e-12
+    assert use.shape == (16, 15)
+    assert np.max(np.abs(use - expected_use(7, {7: 5, 3: 4, 1: 4}))) < 1e-12
+    # within the thresholds' rounding: 0.0208 at the capacity-3 single cells,
+    # where the fixed split missed by 1/15 (cell 0 at n = 1)
+    deviation = np.abs(use - np.arange(16)[:, None] / 15)
+    assert deviation.max() == pytest.approx(0.3333 / 16, abs=2e-4)
+    assert np.all(deviation <= 0.3333 / 16 + 1e-4)
 
 
 def test_tree_refuses_counts_and_words_out_of_range():
     with pytest.raises(ValueError):
         prdem.cell_words(16, 0)
     with pytest.raises(ValueError):
-        prdem.cell_words(3, 1 << 16)
+        prdem.cell_words(3, 1 << 36)
     with pytest.raises(ValueError):
         prdem.cell_words(-1, 0)
 
 
-def test_lfsr_follows_the_logic():
-    states = prdem.lfsr_states(65536)
-    assert states[0] == 0xACE1
-    feedback = ((0xACE1 >> 15) ^ (0xACE1 >> 13) ^ (0xACE1 >> 12) ^ (0xACE1 >> 10)) & 1
-    assert states[1] == ((0xACE1 << 1) | feedback) & 0xFFFF
-    assert states[65535] == 0xACE1 and len(set(states[:65535])) == 65535
+def test_lfsr_clock_is_36_single_shifts():
+    state = prdem.LFSR_SEED
+    for _ in range(36):
+        state = prdem.lfsr_step(state)
+    assert prdem.lfsr_clock(prdem.LFSR_SEED) == state
+    states = prdem.lfsr_states(3)
+    assert states[0] == 0x05EEDACE1 and states[1] == state
+    # bits 35 to 0 are new, none a copy of one bit of the last state, and
+    # only bit 36 (not used) is the last state's bit 0
+    rows = prdem.clock_matrix()
+    assert all(bin(row).count("1") > 1 for row in rows[:36])
+    assert rows[36] == 1
+
+
+def test_lfsr_period_is_maximal():
+    period = (1 << 37) - 1
+    factors = prdem.LFSR_PERIOD_FACTORS
+    assert np.prod(factors, dtype=object) == period
+    assert all(all(factor % divisor for divisor in range(2, int(factor ** 0.5) + 1)) for factor in factors)
+    assert prdem.matrix_order_is(prdem.step_matrix(), period, factors)
+    assert prdem.matrix_order_is(prdem.clock_matrix(), period, factors)
+    # a tap left out is no longer maximal
+    shorter = (prdem.step_matrix()[0] ^ 1 << 4,) + prdem.step_matrix()[1:]
+    assert not prdem.matrix_order_is(shorter, period, factors)
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ module tb_copsteer_logic;
 
   localparam real PERIOD        = 4.0;
   localparam int  HOLD_CYCLES   = 1000;
-  localparam int  LFSR_PERIOD   = 65535;
+  localparam int  PLAIN_CYCLES  = 20000;
   localparam int  MESSAGE_LIMIT = 20;
   localparam real LIT_TOLERANCE = 0.08;
 
@@ -67,17 +67,20 @@ module tb_copsteer_logic;
   // --------------------------------------------------------------------------
   // Node choices seen while one MSB value is held
   // --------------------------------------------------------------------------
-  // Nodes 0 to 2 are the top node and the capacity-7 nodes over u[6:0] and
-  // u[14:8]. Choices are indexed by the value the node received.
-  bit seen_single    [3][16][2];
-  bit seen_direction [3][16][2][2];
+  // Node 0 is the top node, nodes 1 and 2 the capacity-7 nodes over u[6:0]
+  // and u[14:8], and node 3 + q the capacity-3 node over u[4q+2:4q].
+  // Choices are indexed by the value the node received.
+  localparam int NODES = 7;
+
+  bit seen_single    [NODES][16][2];
+  bit seen_direction [NODES][16][2][2];
   int top_lit;
   int top_visits;
 
   task automatic clear_choices();
     top_lit    = 0;
     top_visits = 0;
-    for (int node = 0; node < 3; node++)
+    for (int node = 0; node < NODES; node++)
       for (int value = 0; value < 16; value++)
         for (int s = 0; s < 2; s++) begin
           seen_single[node][value][s]       = 1'b0;
@@ -107,8 +110,8 @@ module tb_copsteer_logic;
   task automatic check_choices(input int msb);
     int half_capacity;
 
-    for (int node = 0; node < 3; node++) begin
-      half_capacity = (node == 0) ? 7 : 3;
+    for (int node = 0; node < NODES; node++) begin
+      half_capacity = (node == 0) ? 7 : (node < 3) ? 3 : 1;
       for (int value = 1; value <= 2 * half_capacity; value++) begin
         if (seen_single[node][value][0] != seen_single[node][value][1])
           fail($sformatf("n=%0d node %0d value %0d kept its single cell at %0d",
@@ -161,27 +164,46 @@ module tb_copsteer_logic;
           top_visits += 1;
           record_node(1, 3, u[3],  $countones(u[2:0]), $countones(u[6:4]));
           record_node(2, 3, u[11], $countones(u[10:8]), $countones(u[14:12]));
+          for (int q = 0; q < 4; q++)
+            record_node(3 + q, 1, u[4*q+1], u[4*q], u[4*q+2]);
         end
       end
     end
   end
 
   // --------------------------------------------------------------------------
-  // LFSR period
+  // LFSR against single shifts
   // --------------------------------------------------------------------------
-  logic [15:0] lfsr_start;
-  int          lfsr_steps  = 0;
-  int          lfsr_period = 0;
+  // The reference takes 36 shifts of x^37 + x^5 + x^4 + x^3 + x^2 + x + 1
+  // one at a time each clock. With +states=FILE the first STATE_DUMP states
+  // from reset are written there, one hex line each.
+  localparam logic [36:0] LFSR_SEED  = 37'h0_5EED_ACE1;
+  localparam int          STATE_DUMP = 4096;
+
+  logic [36:0] lfsr_expected;
+  int          lfsr_clocks = 0;
+  int          lfsr_file   = 0;
   bit          lfsr_watch  = 1'b0;
 
+  always @(negedge rst_n)
+    lfsr_expected = LFSR_SEED;
+
+  function automatic logic [36:0] lfsr_shift(input logic [36:0] value);
+    return {value[35:0], value[36] ^ value[4] ^ value[3] ^ value[2] ^ value[1] ^ value[0]};
+  endfunction
+
   always @(posedge clk) begin
-    if (lfsr_watch) begin
+    if (lfsr_watch && rst_n) begin
+      if (lfsr_file != 0 && lfsr_clocks < STATE_DUMP)
+        $fdisplay(lfsr_file, "%h", dut.lfsr_state);
       #0.1;
-      lfsr_steps++;
-      if (dut.lfsr_state == 16'd0)
+      for (int step = 0; step < 36; step++)
+        lfsr_expected = lfsr_shift(lfsr_expected);
+      lfsr_clocks++;
+      if (dut.lfsr_state !== lfsr_expected)
+        fail($sformatf("LFSR state %h, single shifts give %h", dut.lfsr_state, lfsr_expected));
+      if (dut.lfsr_state == '0)
         fail("LFSR reached zero");
-      if (dut.lfsr_state == lfsr_start && lfsr_period == 0)
-        lfsr_period = lfsr_steps;
     end
   end
 
@@ -202,7 +224,16 @@ module tb_copsteer_logic;
   endtask
 
   initial begin
+    string state_name;
+
     $timeformat(-9, 3, " ns", 0);
+    if ($value$plusargs("states=%s", state_name)) begin
+      lfsr_file = $fopen(state_name, "w");
+      if (lfsr_file == 0) begin
+        $display("ERROR: cannot write %s", state_name);
+        $fatal(1);
+      end
+    end
 
     // Reset with unknown inputs, asserted between clock edges
     repeat (3) @(posedge clk);
@@ -215,8 +246,9 @@ module tb_copsteer_logic;
     expect_outputs('0, '0, "during reset");
     repeat (3) @(posedge clk);
     drive(1'b0, 8'h00);
+    if (dut.lfsr_state !== LFSR_SEED)
+      fail($sformatf("LFSR state %h in reset, seed %h", dut.lfsr_state, LFSR_SEED));
     rst_n = 1'b1;
-    lfsr_start = dut.lfsr_state;
     lfsr_watch = 1'b1;
     repeat (4) drive(1'b0, 8'h00);
 
@@ -229,8 +261,8 @@ module tb_copsteer_logic;
     drive(1'b0, 8'h00);
     expect_outputs('0, '0, "three clocks after the code");
 
-    // DEM off, random codes over one LFSR period
-    repeat (LFSR_PERIOD + 2) drive(1'b0, 8'($random(seed)));
+    // DEM off, random codes
+    repeat (PLAIN_CYCLES) drive(1'b0, 8'($random(seed)));
 
     // DEM on, each MSB value held with random LSBs
     for (int msb = 0; msb < 16; msb++) begin
@@ -257,8 +289,10 @@ module tb_copsteer_logic;
     repeat (4) drive(1'b1, 8'($random(seed)));
     checking = 1'b0;
 
-    if (lfsr_period != LFSR_PERIOD)
-      fail($sformatf("LFSR period %0d, expected %0d", lfsr_period, LFSR_PERIOD));
+    if (lfsr_clocks < PLAIN_CYCLES)
+      fail($sformatf("LFSR checked on %0d clocks", lfsr_clocks));
+    if (lfsr_file != 0)
+      $fclose(lfsr_file);
 
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);

@@ -8,7 +8,7 @@
 module tb_copsteer_prdem;
 
   logic [3:0]  n;
-  logic [15:0] rnd;
+  logic [35:0] rnd;
   logic [14:0] cells;
 
   copsteer_prdem dut (
@@ -26,13 +26,12 @@ module tb_copsteer_prdem;
       $display("FAIL n=%0d rnd=%b cells=%b: %s", n, rnd, cells, what);
   endtask
 
-  // One node against the rule. A randomized node lights its single cell when
-  // its word of word_bits bits is below round(2^word_bits v / (2k + 1)) and
-  // takes the direction from its next bit. A fixed node splits by the LSB.
+  // One node against the rule. A node lights its single cell when its word of
+  // word_bits bits is below round(2^word_bits v / (2k + 1)) and takes the
+  // direction from its next bit.
   task automatic check_node(
     input string name,
     input int    half_capacity,
-    input bit    randomized,
     input int    word,
     input int    word_bits,
     input bit    pick_upper,
@@ -59,15 +58,13 @@ module tb_copsteer_prdem;
       expected_single = 0;
     else if (value == capacity)
       expected_single = 1;
-    else if (randomized)
-      expected_single = (word < threshold);
     else
-      expected_single = value % 2;
+      expected_single = (word < threshold);
 
     rest    = value - expected_single;
     larger  = (rest + 1) / 2;
     smaller = rest / 2;
-    if (randomized && pick_upper) begin
+    if (pick_upper) begin
       expected_lower = smaller;
       expected_upper = larger;
     end else begin
@@ -85,12 +82,27 @@ module tb_copsteer_prdem;
   endtask
 
   // --------------------------------------------------------------------------
+  // Tied inputs
+  // --------------------------------------------------------------------------
+  // Column index[5:0] is the top node's word and direction, index[10:6] the
+  // lower capacity-7 node's (the upper node takes its complement) and
+  // index[15:11] capacity-3 node 0's (nodes 1 to 3 take it through their own
+  // XOR masks). Over 16 counts and 65536 columns every node meets every value
+  // it can receive with every word and direction of its own.
+  function automatic logic [35:0] tied_word(input int index);
+    logic [5:0] top;
+    logic [4:0] half;
+    logic [4:0] quarter;
+
+    top     = index[5:0];
+    half    = index[10:6];
+    quarter = index[15:11];
+    return {quarter ^ 5'b10110, quarter ^ 5'b01011, ~quarter, quarter, ~half, half, top};
+  endfunction
+
+  // --------------------------------------------------------------------------
   // Node rules
   // --------------------------------------------------------------------------
-  // Each count runs with every top word and direction, and with every word and
-  // direction of the capacity-7 nodes, the upper node's five bits the
-  // complement of the lower's. Every node thereby meets every value it can receive
-  // with every word it can be given, in 32768 inputs.
   task automatic check_input();
     checks++;
     if ($isunknown(cells))
@@ -110,23 +122,24 @@ module tb_copsteer_prdem;
         fail($sformatf("leaf %0d received %0d", l, dut.leaf_value[l]));
 
     // Node rules, read from the leaf map
-    check_node("top", 7, 1'b1, rnd[4:0], 5, rnd[5],
+    check_node("top", 7, rnd[4:0], 5, rnd[5],
                cells[7], $countones(cells[6:0]), $countones(cells[14:8]));
-    check_node("lower 7", 3, 1'b1, rnd[9:6], 4, rnd[10],
+    check_node("lower 7", 3, rnd[9:6], 4, rnd[10],
                cells[3], $countones(cells[2:0]), $countones(cells[6:4]));
-    check_node("upper 7", 3, 1'b1, rnd[14:11], 4, rnd[15],
+    check_node("upper 7", 3, rnd[14:11], 4, rnd[15],
                cells[11], $countones(cells[10:8]), $countones(cells[14:12]));
-    check_node("3-node 0", 1, 1'b0, 0, 0, 1'b0, cells[1],  cells[0],  cells[2]);
-    check_node("3-node 1", 1, 1'b0, 0, 0, 1'b0, cells[5],  cells[4],  cells[6]);
-    check_node("3-node 2", 1, 1'b0, 0, 0, 1'b0, cells[9],  cells[8],  cells[10]);
-    check_node("3-node 3", 1, 1'b0, 0, 0, 1'b0, cells[13], cells[12], cells[14]);
+    check_node("3-node 0", 1, rnd[19:16], 4, rnd[20], cells[1],  cells[0],  cells[2]);
+    check_node("3-node 1", 1, rnd[24:21], 4, rnd[25], cells[5],  cells[4],  cells[6]);
+    check_node("3-node 2", 1, rnd[29:26], 4, rnd[30], cells[9],  cells[8],  cells[10]);
+    check_node("3-node 3", 1, rnd[34:31], 4, rnd[35], cells[13], cells[12], cells[14]);
   endtask
 
   // --------------------------------------------------------------------------
   // Table of every input
   // --------------------------------------------------------------------------
-  // With +table=FILE the bench writes the cell word of all 16 x 65536 inputs,
-  // one hex line each in the order n * 65536 + rnd, and checks nothing else.
+  // With +table=FILE the bench writes the cell word of all 16 x 65536 tied
+  // inputs, one hex line each in the order n * 65536 + index, and checks
+  // nothing else.
   task automatic write_table(input string name);
     int file;
 
@@ -136,9 +149,9 @@ module tb_copsteer_prdem;
       $fatal(1);
     end
     for (int value = 0; value < 16; value++)
-      for (int word = 0; word < 65536; word++) begin
+      for (int index = 0; index < 65536; index++) begin
         n   = value[3:0];
-        rnd = word[15:0];
+        rnd = tied_word(index);
         #1 $fdisplay(file, "%h", cells);
       end
     $fclose(file);
@@ -152,26 +165,13 @@ module tb_copsteer_prdem;
       $finish;
     end
 
-    // Ones and unknowns for every input
+    // Ones, unknowns and node rules for every tied input
     for (int value = 0; value < 16; value++)
-      for (int word = 0; word < 65536; word++) begin
+      for (int index = 0; index < 65536; index++) begin
         n   = value[3:0];
-        rnd = word[15:0];
-        #1 checks++;
-        if ($isunknown(cells))
-          fail("unknown cell");
-        if ($countones(cells) != value)
-          fail($sformatf("%0d ones", $countones(cells)));
+        rnd = tied_word(index);
+        #1 check_input();
       end
-
-    // Node rules
-    for (int value = 0; value < 16; value++)
-      for (int top = 0; top < 64; top++)
-        for (int half = 0; half < 32; half++) begin
-          n   = value[3:0];
-          rnd = {~half[4:0], half[4:0], top[5:0]};
-          #1 check_input();
-        end
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
