@@ -137,8 +137,8 @@ def test_output_pole_shapes_the_step_and_sets_e_rel():
 # ------------------------------------------------------------------------------
 
 def test_dem_raises_the_long_record_sfdr_under_mismatch():
-    # The lower tree levels split without randomization, so one draw can lose
-    # a little. The mean over ten fixed draws must rise.
+    # DEM's spread mismatch error can raise a spur of the code, so one draw
+    # can lose a little. The mean over ten fixed draws must rise.
     cycles = 1021
     codes = schedule.tone_codes(samples=RECORD, cycles=cycles)
     plain, shuffled = [], []

@@ -128,7 +128,7 @@ module tb_copsteer_logic;
       fail($sformatf("n=%0d top node never seen", msb));
 
     // The top node's single cell must be lit about n/15 of the time. The
-    // LFSR run of this bench stays within 0.04 of it, and a chance of one
+    // LFSR run of this bench stays within 0.019 of it, and a chance of one
     // half at every n would miss by up to 0.43.
     if (top_visits == 0 ||
         real'(top_lit) / top_visits > msb / 15.0 + LIT_TOLERANCE ||
