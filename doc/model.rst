@@ -54,14 +54,14 @@ of 4096 samples use one value per period, the mean of that period's
 waveform, so a skew counts by the area of its glitch and the hold's sinc
 droop is left out of tone and spurs alike.
 
-DEM follows the logic bit for bit (``model/prdem.py``). The 16-bit LFSR
-(x^16 + x^14 + x^13 + x^11 + 1, seed 0xACE1) steps once a clock, and its whole
-state is the random word rnd of the partial-randomization tree of
-``rtl/copsteer_prdem.sv``. A randomized node of capacity 2k + 1 that receives
-v ones lights its single cell when its threshold word is below
-round(2^m v / (2k + 1)), and its direction bit gives the larger part of the
-rest to the upper half when set. A full node always lights its single cell
-and an empty one never does. The fields of rnd are listed in the table below.
+DEM follows the logic bit for bit (``model/prdem.py``). Every node of the
+partial-randomization tree of ``rtl/copsteer_prdem.sv`` is randomized, the
+top node of capacity 15, the two capacity-7 nodes and the four capacity-3
+nodes. A node of capacity 2k + 1 that receives v ones lights its single cell
+when its threshold word is below round(2^m v / (2k + 1)), and its direction
+bit gives the larger part of the rest to the upper half when set. A full node
+always lights its single cell and an empty one never does. The fields of the
+36-bit random word rnd are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -82,18 +82,35 @@ and an empty one never does. The fields of rnd are listed in the table below.
      - rnd[14:11], m = 4
      - rnd[15]
      - 0.43/16 = 0.027
+   * - capacity 3 over cells 4q to 4q + 2 (q = 0 to 3)
+     - rnd[19+5q:16+5q], m = 4
+     - rnd[20+5q]
+     - 0.33/16 = 0.021
 
-Both threshold tables are symmetric (T(2k + 1 - v) = 2^m - T(v)), so the
-chances of v and 2k + 1 - v add to one exactly. Averaged over all 65536 words,
-the single cells of the three randomized nodes are lit within 0.015 (cell 7)
-and 0.020 (cells 3 and 11) of n/15, and each capacity-3 node carries within
-0.013 of 3n/15 ones. The capacity-3 nodes split without randomization, so the
-three cells inside one do not follow n/15 each: its single cell is lit for an
-odd load and its two outer cells for a load of two or more (at n = 1 cell 1
-is lit 0.205 of the time and cell 0 never). ``tests/test_model.py`` computes
-these averages exactly, and ``tests/test_logic.py`` compares the model's table
-of all 16 x 65536 inputs with the table that the PRDEM testbench dumps from
-the RTL.
+Every threshold table is symmetric (T(2k + 1 - v) = 2^m - T(v)), so the
+chances of v and 2k + 1 - v add to one exactly. Averaged over all random
+words, each of the 15 cells is lit within 0.021 of n/15 for every n, the
+largest error being that of the capacity-3 single cells (1, 5, 9 and 13).
+The tree first split its capacity-3 nodes without randomization, lighting
+the single cell for an odd load and the outer cells for a load of two or
+more, so their use was not linear in n (at n = 1 cell 1 was lit 0.205 of
+the time and cell 0 never). With the model's mismatch seed 7 this left a
+static third harmonic, and the worst SFDR at slow with DEM on fell to
+59.57 dBc against 65.75 dBc with DEM off. A design must hold for any
+mismatch draw, so every level is now randomized.
+
+The random word is bits 35 to 0 of a 37-bit Fibonacci LFSR
+(x^37 + x^5 + x^4 + x^3 + x^2 + x + 1, seed 0x05EEDACE1 loaded at reset).
+The polynomial is primitive, so the period is 2^37 - 1. Each clock advances
+the LFSR by 36 shifts in one XOR network, so no bit of rnd is a shifted copy
+of a bit of the last word, and since 36 is prime to 2^37 - 1 the clocked
+sequence keeps the full period. ``tests/test_model.py`` checks the period
+from the order of the clock's matrix over GF(2) and computes the cells'
+averages exactly. ``tests/test_logic.py`` compares the model's table with the
+one that the PRDEM testbench dumps from the RTL over every count and every
+word and direction of every node (16 x 65536 inputs, one 5-bit field tied
+across the nodes of a level through fixed XOR masks), and the first 4096 LFSR
+states with those of the logic testbench.
 
 Thermal noise is added as seeded Gaussian samples (``NOISE_SEED_MODEL``) with
 the density of the differential output from a .noise run over 1 to 125 MHz.
@@ -268,7 +285,7 @@ The stretch rows use coherent full-scale tones of 4096 samples with odd prime
 cycle counts up to 1365 (fu/3). The number 2 is left out because it shares a
 factor with 4096. The worst figures over both ranges are given in the table
 below, from ``signoff sim signoff/copsteer.toml model --corner CORNER`` with
-the threshold rule of section 1 (2026-12-22).
+every level of the DEM tree randomized (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -280,15 +297,15 @@ the threshold rule of section 1 (2026-12-22).
      - Limit
      - Status
    * - sfdr_dem_dbc, DEM on, fixed-seed mismatch
-     - 65.97 dBc (2 mA)
-     - 65.39 dBc (2 mA)
-     - 66.19 dBc (2 mA)
+     - 66.12 dBc (4 mA)
+     - 65.73 dBc (4 mA)
+     - 66.31 dBc (2 mA)
      - 58 dBc
      - met
    * - sndr_db, DEM on and off
-     - 49.10 dB (2 mA)
-     - 48.79 dB (2 mA)
-     - 49.32 dB (2 mA)
+     - 49.12 dB (2 mA)
+     - 48.82 dB (2 mA)
+     - 49.31 dB (2 mA)
      - 47 dB
      - met
    * - sfdr_dem_off_dbc, DEM off, same mismatch draw
@@ -298,19 +315,18 @@ the threshold rule of section 1 (2026-12-22).
      - none
      - printed
    * - dem_gain_db, sfdr_dem_dbc less sfdr_dem_off_dbc
-     - -0.24 dB
-     - +0.60 dB
-     - -0.20 dB
+     - -0.091 dB
+     - +0.942 dB
+     - -0.087 dB
      - 0 dB (model_dem_gain)
      - met at slow only
 
 At typ and fast the worst spur with DEM off is a spur of the 8-bit code
 itself, which the model's mismatch does not raise, and DEM's spread mismatch
-error adds 0.20 to 0.25 dB to it. At slow it is a mismatch harmonic that DEM
-removes. The capacity-3 nodes split without randomization, so some other
-mismatch draws leave a third harmonic with DEM on that DEM off does not have.
-``doc/notes/dem-gain.rst`` gives the spurs, three attempts at the row and
-eight further draws.
+error adds 0.09 dB to it. At slow it is a mismatch harmonic that DEM
+removes. With eight other mismatch draws at slow the worst DEM-on figure is
+64.88 dBc. ``doc/notes/dem-gain.rst`` gives the spurs, the attempts at the
+row and those draws.
 
 4 Cell skew
 ===========

@@ -67,6 +67,18 @@ carries code x ILSB, so v(OUTN) - v(OUTP) rises with the code. A code sampled on
 edge reaches the cells at the falling edge one period later. CLKD is a port of the core only so
 that the logic can take its clock from the buffer's last stage.
 
+With DEM_EN high, the logic passes the MSB count through a partial-randomization tree of three
+levels, one node of capacity 15, two of capacity 7 and four of capacity 3. Every node is
+randomized. A node that receives v ones lights its own single cell with chance v/(2k + 1) from a
+threshold word, and a direction bit picks the half that takes the larger part of the rest, so
+every unary cell is used n/15 of the time on average, within the thresholds' rounding (0.021),
+for every count n. The capacity-3 nodes first split by the count's parity, which used their
+cells non-linearly in n, and with mismatch seed 7 of the model the worst SFDR at slow fell to
+59.57 dBc with DEM on against 65.75 dBc with DEM off. The 36 random bits of each clock come from
+a 37-bit maximal-length LFSR advanced 36 shifts a clock, so no bit is reused. With DEM_EN low the
+unary cells take the plain thermometer code. The fields and thresholds are given in
+doc/model.rst.
+
 copsteer_array is the one drawn block. scripts/gen_array.py writes its schematic and the placement
 table, so the layout and the schematic cannot drift apart. The 255 units sit on a 16 x 16 grid in
 one ring of dummies (18 x 18, 32410 um2). Each unary cell has four units in every quadrant,
