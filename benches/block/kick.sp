@@ -3,29 +3,11 @@ copsteer bias kick block bench
 * kick.sp  bias-line kick of the core after full-scale steps
 * ------------------------------------------------------------------------------
 
-* Run from the project root after make netlists:
-*   ngspice -b benches/block/kick.sp
-* The settle bench judges the kick. This deck drives the core's latch inputs
+* Run with signoff sim benches/crossings.toml kick. The settle bench judges
+* the kick. This deck drives the core's latch inputs
 * directly, with no logic, and runs 30 ns instead of 90 ns.
 
-* netlists
-.include build/xschem/copsteer_bias.spice
-.include build/xschem/copsteer_array.spice
-.include build/xschem/copsteer_switch.spice
-.include build/xschem/copsteer_driver.spice
-.include build/xschem/copsteer_term.spice
 .include spice/copsteer_core.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-
-* ------------------------------------------------------------------------------
-* Corner
-* ------------------------------------------------------------------------------
-
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib   res_wcs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib   cap_wcs
-.param vdd = 1.14
-.temp -40
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -91,9 +73,6 @@ xloadn outn vss cap_cmim w=25.82u l=25.82u
 * ------------------------------------------------------------------------------
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/r3_cmc.osdi
 set num_threads=1
 save v(xdut.vbn) v(xdut.vbc) v(xdut.t0) v(xdut.xarray.xu_r01_c01.mid)
 tran 2p 30n 0 20p
