@@ -15,12 +15,19 @@ LATENCY = 2.0 * PERIOD
 RESET_RELEASE = 1.25 * PERIOD
 
 TONE_CYCLES = 5
+FU3_CYCLES = 21
 TONE_SAMPLES = 64
 TONE_LEAD = 8
 SAMPLE_POINT = 0.9 * PERIOD
 GRID_POINTS = 64
 
 SETTLE_HOLD = 6
+
+# The major carry, 127 to 128 and back, follows the full-scale steps, each
+# code held CARRY_HOLD periods.
+CARRY_LOW = 127
+CARRY_HIGH = 128
+CARRY_HOLD = 3
 
 
 def data_edge(index):
@@ -38,9 +45,9 @@ def tone_codes(samples=TONE_SAMPLES, cycles=TONE_CYCLES):
     return np.clip(np.floor(127.5 + 127.5 * np.sin(phase) + 0.5), 0, 255).astype(int)
 
 
-def tone_sequence():
+def tone_sequence(cycles=TONE_CYCLES):
     """The tone preceded by its own last samples, so that the record is periodic."""
-    codes = tone_codes()
+    codes = tone_codes(cycles=cycles)
     return np.concatenate([codes[-TONE_LEAD:], codes])
 
 
@@ -50,9 +57,17 @@ def tone_window():
 
 
 def settle_sequence():
-    return np.array([0] * SETTLE_HOLD + [255] * SETTLE_HOLD + [0] * SETTLE_HOLD)
+    full_scale = [0] * SETTLE_HOLD + [255] * SETTLE_HOLD + [0] * SETTLE_HOLD
+    carry = [CARRY_LOW] * CARRY_HOLD + [CARRY_HIGH] * CARRY_HOLD + [CARRY_LOW] * CARRY_HOLD
+    return np.array(full_scale + carry)
 
 
 def settle_steps():
     """Update edges of the rising and the falling full-scale step."""
     return update_edge(SETTLE_HOLD), update_edge(2 * SETTLE_HOLD)
+
+
+def carry_steps():
+    """Update edges of the carry up (127 to 128) and down (128 to 127)."""
+    first = 3 * SETTLE_HOLD + CARRY_HOLD
+    return update_edge(first), update_edge(first + CARRY_HOLD)

@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------------
-# tone.py  figures of the 5-in-64 tone bench
+# tone.py  figures of the coherent tone benches
 # ------------------------------------------------------------------------------
 
+import argparse
 import os
 import sys
 
@@ -57,18 +58,17 @@ def read_grid_record(path):
     return data[:, 1]
 
 
-def figures(table, vdd):
+def figures(table, vdd, cycles=schedule.TONE_CYCLES):
     time = table["time"]
     differential = table["v(outn)"] - table["v(outp)"]
     start, _ = schedule.tone_window()
-    codes = schedule.tone_codes()
+    codes = schedule.tone_codes(cycles=cycles)
 
     record = tone_record(table)
     nyquist = schedule.TONE_SAMPLES // 2
-    sfdr = sfdr_dbc(record, schedule.TONE_CYCLES, nyquist)
-    ideal = sfdr_dbc(zero_order_hold(codes, schedule.GRID_POINTS),
-                     schedule.TONE_CYCLES, nyquist)
-    excess = excess_spur_dbc(record, codes, schedule.TONE_CYCLES, nyquist, schedule.GRID_POINTS)
+    sfdr = sfdr_dbc(record, cycles, nyquist)
+    ideal = sfdr_dbc(zero_order_hold(codes, schedule.GRID_POINTS), cycles, nyquist)
+    excess = excess_spur_dbc(record, codes, cycles, nyquist, schedule.GRID_POINTS)
 
     sample_times = np.array([schedule.update_edge(schedule.TONE_LEAD + index)
                              for index in range(schedule.TONE_SAMPLES)]) + schedule.SAMPLE_POINT
@@ -98,11 +98,16 @@ def figures(table, vdd):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cycles", type=int, default=schedule.TONE_CYCLES)
+    arguments = parser.parse_args()
+    if not 0 < arguments.cycles < schedule.TONE_SAMPLES // 2:
+        raise MeasureError(f"{arguments.cycles} cycles is no tone of {schedule.TONE_SAMPLES} samples")
     folder = run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
     names = ["v(outp)", "v(outn)", "clkd", "i(vdd)", "i(vddop)", "i(vddon)"]
     names += [f"dl{index}" for index in range(LATCHES)]
-    report(figures(read_table(os.path.join(folder, "tone.dat"), names), vdd))
+    report(figures(read_table(os.path.join(folder, "tone.dat"), names), vdd, arguments.cycles))
 
 
 if __name__ == "__main__":

@@ -61,10 +61,12 @@ def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else FOLDER
     os.makedirs(folder, exist_ok=True)
     tone = schedule.tone_sequence()
+    fu3 = schedule.tone_sequence(schedule.FU3_CYCLES)
     _, tone_end = schedule.tone_window()
     settle = schedule.settle_sequence()
-    settle_end = schedule.settle_steps()[1] + (schedule.SETTLE_HOLD - 0.05) * schedule.PERIOD
+    settle_end = schedule.carry_steps()[1] + (schedule.CARRY_HOLD - 0.05) * schedule.PERIOD
     for name, codes, stop in (("tone", tone, tone_end + 0.05 * schedule.PERIOD),
+                              ("tone_fu3", fu3, tone_end + 0.05 * schedule.PERIOD),
                               ("settle", settle, settle_end)):
         with open(os.path.join(folder, f"{name}.inc"), "w") as handle:
             handle.write(stimulus(name, codes, stop))

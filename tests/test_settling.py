@@ -7,7 +7,7 @@ import pytest
 
 from conftest import run_module
 from measure import schedule
-from measure.settling import CELLS, GATES_N, GATES_P, VBC, VBN, kick, settle_time
+from measure.settling import CELLS, GATES_N, GATES_P, VBC, VBN, VLO, glitch_lobe, kick, settle_time
 
 VDD = 1.2
 STEP = 5e-12
@@ -51,21 +51,50 @@ GATE_LOW = 0.56
 GATE_HIGH = 1.14
 GATE_EDGE = 40e-12
 GATE_DELAY = 300e-12
+GATE_CREEP = 0.25e-9
 
 
-def gates(time, rise_delays, fall_delays, swapped=False, stuck=None):
-    """GP and GN of every cell, crossing rise_delays after the rising step and fall_delays after the falling one."""
+def cell_on(code):
+    """Thermometer unary cells 0 to 14 and binary cells 15 to 18, DEM off."""
+    unary = [1.0 if cell < code >> 4 else 0.0 for cell in range(15)]
+    return np.array(unary + [float((code >> bit) & 1) for bit in range(4)])
+
+
+def transitions():
+    """Update edges and the codes they bring, after code 0 at the start."""
     rise_edge, fall_edge = schedule.settle_steps()
+    carry_up, carry_down = schedule.carry_steps()
+    lead = carry_up - schedule.CARRY_HOLD * schedule.PERIOD
+    return [(rise_edge, 255), (fall_edge, 0), (lead, schedule.CARRY_LOW),
+            (carry_up, schedule.CARRY_HIGH), (carry_down, schedule.CARRY_LOW)]
+
+
+def gates(time, rise_delays, fall_delays, swapped=False, stuck=None, creep=None):
+    """GP and GN of every cell, crossing rise_delays after the rising step and fall_delays after the
+    falling one. creep = (cell, step, volts) leaves that cell's falling gate volts above its level at
+    the step's edge, decaying with GATE_CREEP."""
+    state = np.tile(cell_on(0)[:, None], (1, time.size))
+    previous = cell_on(0)
+    for step, (edge, code) in enumerate(transitions()):
+        now = cell_on(code)
+        shift = rise_delays if step == 0 else fall_delays if step == 1 else np.full(CELLS, GATE_DELAY)
+        for cell in range(CELLS):
+            state[cell] += (now[cell] - previous[cell]) * 0.5 * (1.0 + np.tanh((time - edge - shift[cell]) / GATE_EDGE))
+        previous = now
     columns = {}
     for cell in range(CELLS):
-        on = 0.5 * (np.tanh((time - rise_edge - rise_delays[cell]) / GATE_EDGE)
-                    - np.tanh((time - fall_edge - fall_delays[cell]) / GATE_EDGE))
+        on = state[cell]
         if cell == stuck:
             on = np.zeros_like(time)
         if swapped:
             on = 1.0 - on
         columns[GATES_P[cell]] = GATE_LOW + (GATE_HIGH - GATE_LOW) * on
         columns[GATES_N[cell]] = GATE_LOW + (GATE_HIGH - GATE_LOW) * (1.0 - on)
+    if creep is not None:
+        cell, step, volts = creep
+        edge, code = transitions()[step]
+        gate = GATES_N[cell] if cell_on(code)[cell] else GATES_P[cell]
+        columns[gate] = columns[gate] + np.where(time >= edge, volts * np.exp(-(time - edge) / GATE_CREEP), 0.0)
     return columns
 
 
@@ -77,21 +106,48 @@ def delays(**moved):
     return values
 
 
+def half_sine(time, start, width, peak):
+    """A lobe of area 2 * peak * width / pi."""
+    phase = (time - start) / width
+    return np.where((phase >= 0.0) & (phase <= 1.0), peak * np.sin(np.pi * np.clip(phase, 0.0, 1.0)), 0.0)
+
+
+def code_level(code):
+    return -SWING + 2 * SWING * code / 255
+
+
+def carry_wave(time, lobes):
+    """Ideal steps 0.3 ns after each carry edge, plus lobes given as (edge index, start after edge, width, peak)."""
+    lead = transitions()[2][0]
+    carry_up, carry_down = schedule.carry_steps()
+    value = np.where(time >= lead + 0.3e-9, code_level(schedule.CARRY_LOW), 0.0)
+    value = value + np.where(time >= carry_up + 0.3e-9, code_level(schedule.CARRY_HIGH) - code_level(schedule.CARRY_LOW), 0.0)
+    value = value - np.where(time >= carry_down + 0.3e-9, code_level(schedule.CARRY_HIGH) - code_level(schedule.CARRY_LOW), 0.0)
+    for index, start, width, peak in lobes:
+        value = value + half_sine(time, (carry_up, carry_down)[index] + start, width, peak)
+    return value
+
+
 def synthetic(rise_tau, fall_tau, wrong_sign=False, vbn=(-100e-6, 40e-6, 30e-6), vbc=(-3e-3, 1e-3, -0.5e-3),
-              rise_delays=None, fall_delays=None, swapped=False, stuck=None):
+              rise_delays=None, fall_delays=None, swapped=False, stuck=None, lobes=(), fs_lobes=(), creep=None):
     rise_edge, fall_edge = schedule.settle_steps()
-    end = fall_edge + 5.95 * schedule.PERIOD
+    lead = transitions()[2][0]
+    end = schedule.carry_steps()[1] + (schedule.CARRY_HOLD - 0.05) * schedule.PERIOD
     time = np.arange(0, end, STEP)
     low, high = (SWING, -SWING) if wrong_sign else (-SWING, SWING)
     value = np.where(time < fall_edge, response(time, rise_edge, low, high, rise_tau),
                      response(time, fall_edge, high, low, fall_tau))
+    value = np.where(time < lead, value, carry_wave(time, lobes))
+    for edge, start, width, peak in fs_lobes:
+        value = value + half_sine(time, (rise_edge, fall_edge)[edge] + start, width, peak)
     phase = (time - schedule.EDGE / 2) % schedule.PERIOD
     clock = np.where(phase < schedule.PERIOD / 2, VDD, 0.0)
     columns = {"time": time, "v(outp)": -value / 2, "v(outn)": value / 2, "v(clk)": clock}
     rise_delays = delays() if rise_delays is None else rise_delays
     fall_delays = delays() if fall_delays is None else fall_delays
-    columns.update(gates(time, rise_delays, fall_delays, swapped, stuck))
+    columns.update(gates(time, rise_delays, fall_delays, swapped, stuck, creep))
     columns.update({VBN: bias_line(time, 0.52, *vbn), VBC: bias_line(time, 0.80, *vbc)})
+    columns[VLO] = bias_line(time, 0.55, 8e-3, 6e-3)
     return columns
 
 
@@ -248,3 +304,111 @@ def test_missing_or_garbled_gate_fails(table_writer, tmp_path):
     path.write_text("\n".join(lines) + "\n")
     status, figures, stderr = run_module("measure.settling", tmp_path, SIGNOFF_VDD=VDD)
     assert status != 0 and "not finite" in stderr and not figures
+
+
+# ------------------------------------------------------------------------------
+# Glitch lobes
+# ------------------------------------------------------------------------------
+
+LOBE_WIDTH = 0.2e-9
+
+
+def lobe_area(peak, width=LOBE_WIDTH):
+    return 2 * abs(peak) * width / np.pi
+
+
+def test_glitch_of_known_lobes_both_directions_and_signs():
+    time = np.arange(0, 8e-9, STEP / 5)
+    for old, new in ((0.0, 1e-3), (1e-3, 0.0)):
+        against = -np.sign(new - old)
+        step = np.where(time >= 1.5e-9, new, old)
+
+        # a kick against the step before it, then an overshoot beyond it
+        value = step + half_sine(time, 1.1e-9, LOBE_WIDTH, against * 20e-3)
+        value += half_sine(time, 1.8e-9, LOBE_WIDTH, -against * 7e-3)
+        assert glitch_lobe(time, value, 1e-9, old, new) == pytest.approx(lobe_area(20e-3), rel=2e-3)
+
+        value = step + half_sine(time, 1.1e-9, LOBE_WIDTH, against * 7e-3)
+        value += half_sine(time, 1.8e-9, LOBE_WIDTH, -against * 20e-3)
+        assert glitch_lobe(time, value, 1e-9, old, new) == pytest.approx(lobe_area(20e-3), rel=2e-3)
+
+
+def test_ideal_steps_of_any_size_read_zero():
+    time = np.arange(0, 8e-9, STEP)
+    for size in (1e-3, 0.4, -0.4):
+        value = response(time, 1.2e-9, 0.0, size, 0.3e-9)
+        assert glitch_lobe(time, value, 1e-9, 0.0, size) == 0.0
+
+
+def test_lobe_outside_the_first_period_is_left_out():
+    time = np.arange(0, 12e-9, STEP)
+    value = np.where(time >= 1.2e-9, 1e-3, 0.0) + half_sine(time, 5.5e-9, LOBE_WIDTH, 20e-3)
+    assert glitch_lobe(time, value, 1e-9, 0.0, 1e-3) == 0.0
+
+
+def test_bench_prints_the_worst_carry_lobe_in_either_order(table_writer):
+    big, small = 10e-3, 4e-3
+    for up, down in ((big, small), (small, big)):
+        lobes = [(0, 0.0, LOBE_WIDTH, -up), (1, 0.0, LOBE_WIDTH, down)]
+        folder = table_writer("settle.dat", synthetic(0.2e-9, 0.2e-9, lobes=lobes))
+        status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+        assert status == 0, stderr
+        assert figures["glitch_carry_up_pvs"] == pytest.approx(1e12 * lobe_area(up), rel=0.02)
+        assert figures["glitch_carry_down_pvs"] == pytest.approx(1e12 * lobe_area(down), rel=0.02)
+        assert figures["glitch_carry_pvs"] == pytest.approx(1e12 * lobe_area(big), rel=0.02)
+        assert figures["glitch_fs_pvs"] == 0.0
+
+
+def test_bench_prints_the_worst_full_scale_lobe(table_writer):
+    # overshoots once the steps have settled, beyond the new level
+    fs_lobes = [(0, 2e-9, LOBE_WIDTH, 30e-3), (1, 2e-9, LOBE_WIDTH, -12e-3)]
+    folder = table_writer("settle.dat", synthetic(0.2e-9, 0.2e-9, fs_lobes=fs_lobes))
+    status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+    assert status == 0, stderr
+    assert figures["glitch_fs_rise_pvs"] == pytest.approx(1e12 * lobe_area(30e-3), rel=0.02)
+    assert figures["glitch_fs_fall_pvs"] == pytest.approx(1e12 * lobe_area(12e-3), rel=0.02)
+    assert figures["glitch_fs_pvs"] == pytest.approx(1e12 * lobe_area(30e-3), rel=0.02)
+
+
+def test_carry_of_the_wrong_sign_fails(table_writer):
+    columns = synthetic(0.2e-9, 0.2e-9)
+    lead = transitions()[2][0]
+    late = columns["time"] >= lead
+    columns["v(outp)"] = np.where(late, -columns["v(outp)"], columns["v(outp)"])
+    columns["v(outn)"] = np.where(late, -columns["v(outn)"], columns["v(outn)"])
+    status, figures, stderr = run_module("measure.settling", table_writer("settle.dat", columns), SIGNOFF_VDD=VDD)
+    assert status != 0 and "carry" in stderr and not figures
+
+
+# ------------------------------------------------------------------------------
+# Falling gate 1 ns after the edge
+# ------------------------------------------------------------------------------
+
+
+def test_gate_settle_of_known_creep_at_each_step(table_writer):
+    left = np.exp(-1e-9 / GATE_CREEP)
+    for cell, step in ((3, 0), (11, 1), (7, 3), (16, 3), (7, 4), (18, 4)):
+        folder = table_writer("settle.dat", synthetic(0.2e-9, 0.2e-9, creep=(cell, step, 0.5)))
+        status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+        assert status == 0, stderr
+        assert figures["gate_settle_mv"] == pytest.approx(1e3 * 0.5 * left, rel=0.02), (cell, step)
+
+
+def test_gate_settle_ignores_a_rising_gate(table_writer):
+    # Cell 7 turns on at the carry up, so its GP rises there; a creep on the
+    # rising gate is not a falling gate's distance.
+    columns = synthetic(0.2e-9, 0.2e-9)
+    edge = schedule.carry_steps()[0]
+    time = columns["time"]
+    columns[GATES_P[7]] = columns[GATES_P[7]] - np.where(time >= edge, 0.3 * np.exp(-(time - edge) / GATE_CREEP), 0.0)
+    folder = table_writer("settle.dat", columns)
+    status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
+    assert status == 0, stderr
+    assert figures["gate_settle_mv"] < 0.01
+
+
+def test_missing_low_level_fails(table_writer):
+    columns = synthetic(0.2e-9, 0.2e-9)
+    del columns[VLO]
+    status, figures, stderr = run_module("measure.settling", table_writer("settle.dat", columns), SIGNOFF_VDD=VDD)
+    assert status != 0 and VLO in stderr and not figures

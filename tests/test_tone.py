@@ -45,9 +45,11 @@ def test_sample_error_sees_a_one_sample_slip():
     assert sample_error_lsb(np.roll(codes, 1), codes) > 10
 
 
-def synthetic(first_delay, second_delay, outp_dip=0.0, outn_dip=0.0, error_lsb=0.0):
-    """An ideal converter on the tone with latch inputs moving after each clock edge."""
-    codes = schedule.tone_sequence()
+def synthetic(first_delay, second_delay, outp_dip=0.0, outn_dip=0.0, error_lsb=0.0,
+              cycles=schedule.TONE_CYCLES, spur=None):
+    """An ideal converter on the tone with latch inputs moving after each clock edge. spur = (bin, volts)
+    adds a sine of that differential amplitude over the record."""
+    codes = schedule.tone_sequence(cycles)
     end = schedule.update_edge(len(codes)) + schedule.PERIOD / 4
     time = np.arange(0.0, end, STEP)
 
@@ -62,6 +64,11 @@ def synthetic(first_delay, second_delay, outp_dip=0.0, outn_dip=0.0, error_lsb=0
         outp[index == 30] = VDD - 0.1 - outp_dip
     if outn_dip:
         outn[index == 40] = VDD - 0.1 - outn_dip
+    if spur is not None:
+        spur_bin, volts = spur
+        start, _ = schedule.tone_window()
+        added = volts * np.sin(2 * np.pi * spur_bin * (time - start) / (schedule.TONE_SAMPLES * schedule.PERIOD))
+        outp, outn = outp - added / 2, outn + added / 2
 
     clock_edges = np.arange(0.2e-9, end, schedule.PERIOD)
     clkd = np.where(((time - clock_edges[0]) % schedule.PERIOD) < schedule.PERIOD / 2, VDD, 0.0)
@@ -173,3 +180,53 @@ def test_grid_record_refuses_short_garbled_or_off_grid_files(tmp_path):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         read_grid_record(path)
+
+
+# ------------------------------------------------------------------------------
+# 21-in-64 tone
+# ------------------------------------------------------------------------------
+
+
+def run_cycles(folder, cycles):
+    import subprocess
+    import sys
+    from conftest import ROOT
+    env = dict(__import__("os").environ, SIGNOFF_DIR=str(folder), PYTHONPATH=ROOT, SIGNOFF_VDD=str(VDD))
+    result = subprocess.run([sys.executable, "-m", "measure.tone", "--cycles", str(cycles)], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def test_ideal_fu3_tone_has_no_excess_spur(table_writer):
+    folder = table_writer("tone.dat", synthetic(150e-12, 300e-12, cycles=schedule.FU3_CYCLES))
+    status, figures, stderr = run_cycles(folder, schedule.FU3_CYCLES)
+    assert status == 0, stderr
+    assert figures["excess_spur_dbc"] < -100
+    assert figures["sfdr_dbc"] == pytest.approx(figures["sfdr_ideal_dbc"], abs=0.01)
+    assert figures["sample_error_lsb"] < 0.01
+
+
+def test_fu3_tone_shows_a_known_spur(table_writer):
+    # The hold of each sample takes sinc(21/64) of the 0.1 V tone, so 100 uV
+    # reads 1.56 dB above -60 dBc.
+    angle = np.pi * schedule.FU3_CYCLES / schedule.TONE_SAMPLES
+    fundamental = 0.1 * np.sin(angle) / angle
+    for spur_bin, volts in ((11, 100e-6), (1, 31.6e-6)):
+        columns = synthetic(150e-12, 300e-12, cycles=schedule.FU3_CYCLES, spur=(spur_bin, volts))
+        status, figures, stderr = run_cycles(table_writer("tone.dat", columns), schedule.FU3_CYCLES)
+        assert status == 0, stderr
+        assert figures["excess_spur_dbc"] == pytest.approx(20 * np.log10(volts / fundamental), abs=0.2)
+
+
+def test_fu3_record_read_as_the_wrong_tone_fails(table_writer):
+    folder = table_writer("tone.dat", synthetic(150e-12, 300e-12, cycles=schedule.FU3_CYCLES))
+    status, figures, _ = run_cycles(folder, schedule.TONE_CYCLES)
+    assert status != 0 or figures["sample_error_lsb"] > 10
+
+    for cycles in (0, 40):
+        status, figures, stderr = run_cycles(folder, cycles)
+        assert status != 0 and "no tone" in stderr and not figures
