@@ -34,7 +34,10 @@ CROSS_TO = 0.5
 
 # A falling gate is read 1 ns after the clock edge against its level late in
 # the hold. The level before a step is the mean of the half period before it.
+# A gate falls where it drops by more than a quarter of VDD, because its low
+# level lies above VDD / 2 at the fast corner.
 GATE_AT = 1e-9
+GATE_DROP = 0.25
 BEFORE = 0.5
 
 
@@ -149,7 +152,7 @@ def gate_settle(time, table, edge, hold, vdd):
         value = table[gate]
         before = level_before(time, value, edge)
         final = level_after(time, value, edge, hold)
-        if before > vdd / 2 > final:
+        if before - final > GATE_DROP * vdd:
             distance = abs(float(np.interp(edge + GATE_AT, time, value)) - final)
             worst = distance if worst is None else max(worst, distance)
     return worst

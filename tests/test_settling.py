@@ -412,3 +412,14 @@ def test_missing_low_level_fails(table_writer):
     del columns[VLO]
     status, figures, stderr = run_module("measure.settling", table_writer("settle.dat", columns), SIGNOFF_VDD=VDD)
     assert status != 0 and VLO in stderr and not figures
+
+
+def test_gate_settle_with_a_low_level_above_half_the_supply(table_writer):
+    # At the fast corner the low level sits near 0.69 V of 1.26 V.
+    columns = synthetic(0.2e-9, 0.2e-9, creep=(5, 0, 0.2))
+    for gate in GATES_P + GATES_N:
+        columns[gate] = 0.69 + (columns[gate] - GATE_LOW) * (1.26 - 0.69) / (GATE_HIGH - GATE_LOW)
+    status, figures, stderr = run_module("measure.settling", table_writer("settle.dat", columns), SIGNOFF_VDD=1.26)
+    assert status == 0, stderr
+    scale = (1.26 - 0.69) / (GATE_HIGH - GATE_LOW)
+    assert figures["gate_settle_mv"] == pytest.approx(1e3 * 0.2 * scale * np.exp(-1e-9 / GATE_CREEP), rel=0.02)
