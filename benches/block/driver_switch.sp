@@ -65,7 +65,9 @@ VDRV   VDD   VDDD 0
 
 * reference mirror through the same cascode. VBC is a fixed bench voltage, so
 * the cascode of the reference leaves saturation at ff and the tails run high.
-IREF   VDD   VBN  {16*iunit}
+* The source runs out of compliance near VDD, so that a Newton step cannot
+* throw VBN far from the mirror's operating point.
+BIREF  VDD   VBN  i=16*iunit*tanh((v(vdd)-v(vbn))/0.1)
 XMRS   RS    VBN  VSS VSS sg13_lv_nmos w=76.8u l=2u   ng=128
 XMRC   VBN   VBC  RS  VSS sg13_lv_nmos w=128u  l=0.5u ng=128
 VBC    VBC   VSS  {vcasc}
@@ -125,7 +127,7 @@ XTERM  OUTP OUTN VDDOP VDDON VSS copsteer_term
 XCLP   OUTP VSS cap_cmim w=25.8u l=25.8u
 XCLN   OUTN VSS cap_cmim w=25.8u l=25.8u
 
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -74,14 +74,13 @@ xloadn outn vss cap_cmim w=25.82u l=25.82u
 
 .control
 set num_threads=1
-save v(xdut.vbn) v(xdut.vbc) v(xdut.t0) v(xdut.xarray.xu_r01_c01.mid)
+save v(xdut.vbn) v(xdut.vbc) v(xdut.t0)
 tran 2p 30n 0 20p
 
 * levels over the period before each step
 meas tran vbn_rise_level avg v(xdut.vbn) from=6.025n to=10.025n
 meas tran vbc_rise_level avg v(xdut.vbc) from=6.025n to=10.025n
 meas tran t_rise_level   avg v(xdut.t0)  from=6.025n to=10.025n
-meas tran mid_rise_level avg v(xdut.xarray.xu_r01_c01.mid) from=6.025n to=10.025n
 meas tran vbn_fall_level avg v(xdut.vbn) from=18.025n to=22.025n
 meas tran vbc_fall_level avg v(xdut.vbc) from=18.025n to=22.025n
 
@@ -92,8 +91,6 @@ meas tran vbc_rise_min min v(xdut.vbc) from=10.025n to=18.025n
 meas tran vbc_rise_max max v(xdut.vbc) from=10.025n to=18.025n
 meas tran t_rise_min   min v(xdut.t0)  from=10.025n to=18.025n
 meas tran t_rise_max   max v(xdut.t0)  from=10.025n to=18.025n
-meas tran mid_rise_min min v(xdut.xarray.xu_r01_c01.mid) from=10.025n to=18.025n
-meas tran mid_rise_max max v(xdut.xarray.xu_r01_c01.mid) from=10.025n to=18.025n
 meas tran vbn_fall_min min v(xdut.vbn) from=22.025n to=30n
 meas tran vbn_fall_max max v(xdut.vbn) from=22.025n to=30n
 meas tran vbc_fall_min min v(xdut.vbc) from=22.025n to=30n
@@ -114,15 +111,13 @@ let low  = vbc_fall_min - vbc_fall_level
 let high = vbc_fall_max - vbc_fall_level
 let kick_vbc_fall_mv = 1e3 * ((abs(low) gt abs(high)) * low + (abs(low) le abs(high)) * high)
 
-* tail and source-drain node of one unary unit, both ways, rising step
+* tail of one unary cell, both ways, rising step
 let tail_low_mv  = 1e3 * (t_rise_min - t_rise_level)
 let tail_high_mv = 1e3 * (t_rise_max - t_rise_level)
-let mid_low_mv   = 1e3 * (mid_rise_min - mid_rise_level)
-let mid_high_mv  = 1e3 * (mid_rise_max - mid_rise_level)
 
 print kick_vbn_rise_uv kick_vbn_fall_uv kick_vbc_rise_mv kick_vbc_fall_mv
-print tail_low_mv tail_high_mv mid_low_mv mid_high_mv
-print vbn_rise_level vbc_rise_level t_rise_level mid_rise_level
+print tail_low_mv tail_high_mv
+print vbn_rise_level vbc_rise_level t_rise_level
 .endc
 
 .end
