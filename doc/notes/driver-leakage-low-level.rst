@@ -15,3 +15,7 @@ Each output now has a 0.15u/10u PMOS from VDD that feeds the pull-down about
 the off switch leaks about 1 pA a unit at typ, and the sweep converges
 without gmin stepping after its first point. The two bleeds cost about
 25 uW for all 19 drivers.
+
+The bleeds and the PMOS pull-downs to VSS were later replaced by pull-downs
+to a shared level that follows the tail (driver-low-level.rst), because
+the level held this way still crept for about 12 ns after each fall.

@@ -1,0 +1,143 @@
+Switch gates held at a shared low level that tracks the tail
+=============================================================
+
+1 Design
+--------
+
+The drivers pull their switch gates down to one shared level, VLO, which
+copsteer_level sets from a replica of an on switch. MFO has the switch's
+channel length and its gate at VDD, and a sink mirrored from four units of
+the array (VBN and VBC) runs it at four times the switch's current density,
+so VLO sits one switch VGS plus about 0.1 V below VDD. It follows the tail
+over the corners and both ranges without a reference of its own. The table
+gives the levels from the settle bench at 4 mA.
+
+======  ============  ==============  ================
+Corner  VLO (V)       Tail T (V)      T - VLO (mV)
+======  ============  ==============  ================
+typ     0.563         0.708           144
+slow    0.476         0.589           113
+======  ============  ==============  ================
+
+The off switch therefore sees about -0.1 V from gate to source, and the
+gate swings 0.64 V at typ where the first driver swung 0.75 V. The high
+level stays at VDD.
+
+Each output stage is a PMOS pull-up from VDD and an NMOS pull-down to VLO.
+A falling gate would dump about 1.1 pC into VLO on a full-scale step (19
+gates), which lifted a 13 pF decoupled VLO by 84 mV in the first block
+runs. Each output therefore also has a bulk path to VSS, a PMOS whose gate
+VB sits one PMOS VGS below VLO (replica MPR in the driver), in series with a
+PMOS switch gated from the other side's predriver. The path takes most of
+the charge and stops about 0.1 V above VLO, and the NMOS to VLO lands the
+gate. VLO keeps 4500 um2 of PMOS capacitors to VDD (about 58 pF) and a
+1 mA sink at 4 mA, and its kick on the full-scale step is 7.7 mV at typ.
+
+2 Flipped follower lost its headroom at fast
+--------------------------------------------
+
+The first level cell was a flipped voltage follower, with the replica
+switch as its follower and a shunt NMOS whose gate was the follower's
+drain. In the block bench at fast (ff, 85 C, 1.26 V) that drain sat at
+0.487 V against 0.442 V on VLO, so the follower was in triode and VLO fell
+0.38 V below the tail instead of tracking it. The shunt's VGS falls at fast
+while the tail rises, so the loop had no headroom there, and at typ its
+second pole left VLO 37 mV high 1 ns after the edge even with 2.5 mA of
+standing current. The follower is now a diode-connected replica switch
+with a mirrored sink, which has no inner node to run out of headroom.
+
+3 Fast gate edges kicked VBN
+----------------------------
+
+With the pull-down switches gated from the own side's predriver and 3u
+predriver pull-ups, both gate edges took about 100 ps. The settle bench
+(``signoff sim signoff/copsteer.toml settle --corner typ,slow --at hi=1
+-j 2``) then read kick_vbn at 129 uV (typ) and 146 uV (slow), against the
+90 uV of the row and 36 uV for the first driver. In the block bench the
+tail rose 55 mV while both switches were on and fell 45 mV while both were
+off, depending on which edge led, and the cascodes carried both to VBN.
+
+The bulk path's switch is now gated from the other side's predriver, as
+the first driver's pull-down was, and the predriver pull-ups are 1.5u, so
+the pull-up gives way slowly and the falling gate hands its current over
+to the rising one. The same command read 31 uV (typ) and 51 uV (slow) for
+kick_vbn and 0.53 mV and 0.90 mV for kick_vbc.
+
+4 Falling gate at 1 ns, not met
+-------------------------------
+
+The row gate_settle (at most 10 mV) is not met. The attempts below were
+run with ``signoff sim signoff/copsteer.toml settle --corner typ,slow --at
+hi=1 -j 2``, the first at typ alone and on the full-scale steps only,
+before the carry steps were added.
+
+=====================================================  ==========  ===========
+Change                                                 typ (mV)    slow (mV)
+=====================================================  ==========  ===========
+16u pull-downs, 2u predrivers, 3000 um2 on VLO          7.1         not run
+8u pull-downs, 3u predrivers, 3000 um2 on VLO           9.9         90.2
+8u pull-downs, 1.5u predrivers, 4500 um2 on VLO         13.2        165.2
+=====================================================  ==========  ===========
+
+The first two also failed kick_vbn (section 3), so the third is the one in
+the design. At typ the remaining distance is VLO's own rise from the
+charge it takes. At slow the falling gate is still at 0.64 V 1 ns after
+the clock edge: the predriver that times the gentle handover lets P rise
+slowly, and the pull-down to VLO has only about 0.1 V of overdrive at
+1.14 V and -40 C. The remaining fix is a gate drive for the pull-down
+that does not come from the handover's slow predriver, for example a
+separate fast inverter from the latch that turns the pull-down fully on
+once the switch is off.
+
+5 Feedthrough and glitch
+------------------------
+
+The smaller gate swing and the gentle handover cut the glitch on the
+full-scale step. The settle bench prints the largest lobe of the
+differential output outside the band between the old and new levels,
+within the period after the edge. The table gives the figures at 4 mA from
+``signoff sim signoff/copsteer.toml settle --corner typ,slow --at hi=1 -j 2``
+and, for fast, the same command at ``--corner fast``, whose figures were
+read by rerunning ``python3 -m measure.settling`` on that run's folder
+once falling gates were found by their drop (their low level lies above
+VDD/2 at fast).
+
+=====================  ===========  ===========  ===========
+Figure                 typ          slow         fast
+=====================  ===========  ===========  ===========
+glitch_fs_pvs          2.17         1.85         2.43
+glitch_carry_pvs       0.029        0.060        0.018
+gate_settle_mv         13.2         165.2        7.4
+settle_ns              1.10         1.55         0.91
+kick_vbn_uv            30.8         50.5         38.5
+kick_vbc_mv            0.53         0.90         0.53
+=====================  ===========  ===========  ===========
+
+The carry glitch is below the 0.1 pV s that -70 dBc at 83 MHz allows. The
+switch sizes were left as they are.
+
+6 Excess spur of the 21-in-64 tone, not met
+-------------------------------------------
+
+The row excess_spur_fu3 (at most -70 dBc) is not met. The runs below used
+``signoff sim signoff/copsteer.toml tone_fu3 --corner typ --at hi=1`` (and
+``hi=0``). The first driver was run on the same bench from a scratch
+configuration that differs only in the driver's netlist.
+
+==========================================  ==========  ==========
+Driver                                      4 mA (dBc)  2 mA (dBc)
+==========================================  ==========  ==========
+first driver, PMOS pull-downs and bleeds     -71.6       not run
+pull-downs to VLO, bulk path to VSS          -67.9       -65.9
+==========================================  ==========  ==========
+
+The largest excess bin of the new driver is bin 22, the alias of the
+second harmonic, at -67.9 dBc, with the third harmonic's alias (bin 1) at
+-74.4 dBc. An even-order term needs an error that does not change sign
+with the step. A likely source, not yet shown by a run, is VLO itself:
+the number of falling gates, and so VLO's rise (7.7 mV on the full-scale
+step), follows the size of the step and not its sign, and the off
+switches couple that rise to the outputs through their gate-drain
+capacitance, in proportion to the number of cells on each side. Larger
+decoupling or a stronger sink on VLO would show whether bin 22 falls with
+VLO's kick.
