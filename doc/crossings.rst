@@ -39,9 +39,12 @@ testbenches and the blocks that each one holds are listed below.
 +-----------------------------------+-------------------------------------------------+
 | benches/block/unit_ac.sp          | copsteer_bias, the copsteer_array unit          |
 +-----------------------------------+-------------------------------------------------+
-| benches/block/driver_switch.sp    | copsteer_driver, copsteer_switch, copsteer_term |
+| benches/block/driver_switch.sp    | copsteer_driver, copsteer_level,                |
+|                                   | copsteer_switch, copsteer_term                  |
 +-----------------------------------+-------------------------------------------------+
-| benches/fullscale.sp, both ranges | all five, as copsteer_core                      |
+| benches/block/kick.sp             | all six, as copsteer_core, no logic             |
++-----------------------------------+-------------------------------------------------+
+| benches/fullscale.sp, both ranges | all six, as copsteer_core                       |
 +-----------------------------------+-------------------------------------------------+
 | benches/loop.sp, both ranges      | copsteer_bias, copsteer_array                   |
 +-----------------------------------+-------------------------------------------------+
