@@ -131,6 +131,11 @@ first driver, PMOS pull-downs and bleeds     -71.6       not run
 pull-downs to VLO, bulk path to VSS          -67.9       -65.9
 ==========================================  ==========  ==========
 
+At 4 mA the new driver gave -63.9 dBc at slow and -70.3 dBc at fast
+(``--corner slow,fast --at hi=1 -j 2``); 2 mA was not run at slow and
+fast. Each of these runs took 370 to 410 CPU s, against 460 to 520 CPU s
+for the 5-in-64 tone.
+
 The largest excess bin of the new driver is bin 22, the alias of the
 second harmonic, at -67.9 dBc, with the third harmonic's alias (bin 1) at
 -74.4 dBc. An even-order term needs an error that does not change sign
