@@ -75,12 +75,68 @@ xdut vdd vddop vddon vss iref range clk
 * the run factoring
 .options method=gear reltol=1e-5 klu
 
+* The wide-swing bias has a second, slower path through the amplifier, so
+* the operating point starts from the typical bias levels. Without them the
+* fast corner's gmin and source stepping fail on the drivers' latches.
+.nodeset v(xdut.vbn)=0.4 v(xdut.vbc)=0.7 v(iref)=0.7
+.nodeset v(xdut.xbias.mida)=0.3 v(xdut.xbias.midt)=0.3
+
 .control
 save i(vddop) i(vddon) v(outp) v(outn)
 set wr_singlescale
 set wr_vecnames
 dc vcode 0 255 255
 wrdata fullscale.dat i(vddop) i(vddon) v(outp) v(outn)
+
+* Margins at full scale, from the PSP operating point: vdss is the model's
+* drain saturation voltage (Vdsat_dc of PSP 103), and the measure takes
+* vds - vdss. Units of every cell size are probed, from the extraction.
+alter vcode dc=255
+op
+let src_t0_0_vds = @n.xdut.xarray.xsrc_t0_0.nsg13_lv_nmos[vds]
+let src_t0_0_vdss = @n.xdut.xarray.xsrc_t0_0.nsg13_lv_nmos[vdss]
+let cas_t0_0_vds = @n.xdut.xarray.xcas_t0_0.nsg13_lv_nmos[vds]
+let cas_t0_0_vdss = @n.xdut.xarray.xcas_t0_0.nsg13_lv_nmos[vdss]
+let src_t7_5_vds = @n.xdut.xarray.xsrc_t7_5.nsg13_lv_nmos[vds]
+let src_t7_5_vdss = @n.xdut.xarray.xsrc_t7_5.nsg13_lv_nmos[vdss]
+let cas_t7_5_vds = @n.xdut.xarray.xcas_t7_5.nsg13_lv_nmos[vds]
+let cas_t7_5_vdss = @n.xdut.xarray.xcas_t7_5.nsg13_lv_nmos[vdss]
+let src_t14_15_vds = @n.xdut.xarray.xsrc_t14_15.nsg13_lv_nmos[vds]
+let src_t14_15_vdss = @n.xdut.xarray.xsrc_t14_15.nsg13_lv_nmos[vdss]
+let cas_t14_15_vds = @n.xdut.xarray.xcas_t14_15.nsg13_lv_nmos[vds]
+let cas_t14_15_vdss = @n.xdut.xarray.xcas_t14_15.nsg13_lv_nmos[vdss]
+let src_t15_0_vds = @n.xdut.xarray.xsrc_t15_0.nsg13_lv_nmos[vds]
+let src_t15_0_vdss = @n.xdut.xarray.xsrc_t15_0.nsg13_lv_nmos[vdss]
+let cas_t15_0_vds = @n.xdut.xarray.xcas_t15_0.nsg13_lv_nmos[vds]
+let cas_t15_0_vdss = @n.xdut.xarray.xcas_t15_0.nsg13_lv_nmos[vdss]
+let src_t16_1_vds = @n.xdut.xarray.xsrc_t16_1.nsg13_lv_nmos[vds]
+let src_t16_1_vdss = @n.xdut.xarray.xsrc_t16_1.nsg13_lv_nmos[vdss]
+let cas_t16_1_vds = @n.xdut.xarray.xcas_t16_1.nsg13_lv_nmos[vds]
+let cas_t16_1_vdss = @n.xdut.xarray.xcas_t16_1.nsg13_lv_nmos[vdss]
+let src_t17_3_vds = @n.xdut.xarray.xsrc_t17_3.nsg13_lv_nmos[vds]
+let src_t17_3_vdss = @n.xdut.xarray.xsrc_t17_3.nsg13_lv_nmos[vdss]
+let cas_t17_3_vds = @n.xdut.xarray.xcas_t17_3.nsg13_lv_nmos[vds]
+let cas_t17_3_vdss = @n.xdut.xarray.xcas_t17_3.nsg13_lv_nmos[vdss]
+let src_t18_7_vds = @n.xdut.xarray.xsrc_t18_7.nsg13_lv_nmos[vds]
+let src_t18_7_vdss = @n.xdut.xarray.xsrc_t18_7.nsg13_lv_nmos[vdss]
+let cas_t18_7_vds = @n.xdut.xarray.xcas_t18_7.nsg13_lv_nmos[vds]
+let cas_t18_7_vdss = @n.xdut.xarray.xcas_t18_7.nsg13_lv_nmos[vdss]
+let ref_src_a_vds = @n.xdut.xbias.xmsrca.nsg13_lv_nmos[vds]
+let ref_src_a_vdss = @n.xdut.xbias.xmsrca.nsg13_lv_nmos[vdss]
+let ref_cas_a_vds = @n.xdut.xbias.xmcasa.nsg13_lv_nmos[vds]
+let ref_cas_a_vdss = @n.xdut.xbias.xmcasa.nsg13_lv_nmos[vdss]
+let ref_src_b_vds = @n.xdut.xbias.xmsrcb.nsg13_lv_nmos[vds]
+let ref_src_b_vdss = @n.xdut.xbias.xmsrcb.nsg13_lv_nmos[vdss]
+let ref_cas_b_vds = @n.xdut.xbias.xmcasb.nsg13_lv_nmos[vds]
+let ref_cas_b_vdss = @n.xdut.xbias.xmcasb.nsg13_lv_nmos[vdss]
+wrdata fullscale_op.dat src_t0_0_vds src_t0_0_vdss cas_t0_0_vds cas_t0_0_vdss
++ src_t7_5_vds src_t7_5_vdss cas_t7_5_vds cas_t7_5_vdss src_t14_15_vds
++ src_t14_15_vdss cas_t14_15_vds cas_t14_15_vdss src_t15_0_vds src_t15_0_vdss
++ cas_t15_0_vds cas_t15_0_vdss src_t16_1_vds src_t16_1_vdss cas_t16_1_vds
++ cas_t16_1_vdss src_t17_3_vds src_t17_3_vdss cas_t17_3_vds cas_t17_3_vdss
++ src_t18_7_vds src_t18_7_vdss cas_t18_7_vds cas_t18_7_vdss ref_src_a_vds
++ ref_src_a_vdss ref_cas_a_vds ref_cas_a_vdss ref_src_b_vds ref_src_b_vdss
++ ref_cas_b_vds ref_cas_b_vdss
 .endc
 
 .end

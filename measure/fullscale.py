@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -10,6 +11,7 @@ import numpy as np
 from measure.waveform import MeasureError, read_table, report, run_dir
 
 NOMINAL_A = {1: 4e-3, 0: 2e-3}
+BIAS_CELL = "copsteer_bias"
 
 
 def fs_error_pct(outp_code0, outp_code255, nominal):
@@ -37,6 +39,65 @@ def figures(table, high_range):
     }
 
 
+def margin_mv(point, prefix):
+    """Least VDS - VDSsat, in mV, of the devices whose columns start with prefix."""
+    devices = sorted(name[:-len("_vds")] for name in point
+                     if name.startswith(prefix) and name.endswith("_vds"))
+    if not devices:
+        raise MeasureError(f"no device {prefix}* in the operating point")
+    margins = []
+    for device in devices:
+        if device + "_vdss" not in point:
+            raise MeasureError(f"{device} has vds but no vdss")
+        margins.append(point[device + "_vds"] - point[device + "_vdss"])
+    return 1e3 * min(margins)
+
+
+def margins(point, high_range):
+    """Unit and reference margins. Half B of the reference carries current only
+    in the 2 mA range, so it counts only there."""
+    point = {name: float(value[0]) for name, value in point.items() if name != "scale"}
+    halves = ["a", "b"] if high_range == 0 else ["a"]
+    return {
+        "src_margin_mv": margin_mv(point, "src_"),
+        "cas_margin_mv": margin_mv(point, "cas_"),
+        "ref_src_margin_mv": min(margin_mv(point, f"ref_src_{half}") for half in halves),
+        "ref_cas_margin_mv": min(margin_mv(point, f"ref_cas_{half}") for half in halves),
+    }
+
+
+def size_um(value):
+    match = re.fullmatch(r"([0-9.eE+-]+)(u|n)?", value)
+    if not match:
+        raise MeasureError(f"size {value} is not a number in m, u or n")
+    number = float(match.group(1))
+    return number * {"u": 1.0, "n": 1e-3, None: 1e6}[match.group(2)]
+
+
+def bias_area_um2(netlist):
+    """Drawn area of the bias cell: W x L of every transistor, capacitor and
+    resistor in its .subckt. Wire loads (cparasitic) are not devices."""
+    body = re.search(rf"^\.subckt {BIAS_CELL} .*?^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise MeasureError(f"no .subckt {BIAS_CELL}")
+    area = 0.0
+    counted = 0
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("X"):
+            continue
+        if "cparasitic" in fields:
+            continue
+        sizes = dict(field.split("=", 1) for field in fields if "=" in field)
+        if "w" not in sizes or "l" not in sizes:
+            raise MeasureError(f"{fields[0]} has no w and l")
+        area += size_um(sizes["w"]) * size_um(sizes["l"]) * float(sizes.get("m", "1"))
+        counted += 1
+    if not counted:
+        raise MeasureError(f"{BIAS_CELL} holds no device")
+    return area
+
+
 def main():
     folder = run_dir()
     high_range = int(round(float(os.environ["SIGNOFF_HI"])))
@@ -44,7 +105,13 @@ def main():
         raise MeasureError(f"range {high_range} is neither 0 nor 1")
     table = read_table(os.path.join(folder, "fullscale.dat"),
                        ["i(vddop)", "i(vddon)", "v(outp)", "v(outn)"])
-    report(figures(table, high_range))
+    point = read_table(os.path.join(folder, "fullscale_op.dat"), rows=1)
+    cells = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(cells):
+        raise MeasureError(f"{cells}: no such file")
+    with open(cells) as handle:
+        area = bias_area_um2(handle.read())
+    report({**figures(table, high_range), **margins(point, high_range), "bias_area_um2": area})
 
 
 if __name__ == "__main__":

@@ -23,6 +23,9 @@ def logical_lines(text):
 def split(text, cell="copsteer_bias", name="copsteer_bias_loop"):
     """Copy of the cell in which the drains and sources on VBN move to VBND.
 
+    The amplifier output (Mp2) and the diode load Md drive VBN, so their
+    drains form the drain side; a diode keeps its gate on the gate side.
+
     Gates and two-terminal parts (capacitors) stay on VBN, which remains the
     port that feeds the array, so a 0 V source from VBND to VBN closes the
     loop again without moving the operating point.

@@ -12,11 +12,13 @@ from break_loop import split  # noqa: E402
 
 BIAS = """** sch_path: copsteer_bias.sch
 .subckt copsteer_bias IREF RANGE VBN VBC VDD VSS
-XMin IREF VDD VBN VSS sg13_lv_nmos w=10u l=0.5u ng=4 m=1
 XMcasA VBN VBC MIDA VSS sg13_lv_nmos w=51u
 + l=0.5u ng=51 m=1
 XMsrcA MIDA VBN VSS VSS sg13_lv_nmos w=30.6u l=2u ng=51 m=1
 XMsink PGATE VBN VSS VSS sg13_lv_nmos w=9.6u l=2u ng=16 m=1
+XMp2 VBN MIDT TAIL VDD sg13_lv_pmos w=64u l=0.5u ng=16 m=1
+XMd VBN VBN VSS VSS sg13_lv_nmos w=18.6u l=2u ng=31 m=1
+XMcbc VSS VBC VSS VSS sg13_hv_pmos w=1500u l=4u ng=150 m=1
 XCvbn VBN VSS cparasitic C=15f
 XCdec VBN VSS cap_cmim w=20u l=20u m=1
 .ends
@@ -36,7 +38,9 @@ def test_drains_and_sources_move_and_gates_stay():
     assert lines[0].split() == [".subckt", "copsteer_bias_loop", "IREF", "RANGE", "VBN", "VBC",
                                 "VDD", "VSS", "VBND"]
     parts = devices(out)
-    assert parts["XMin"][:4] == ["IREF", "VDD", "VBND", "VSS"]
+    assert parts["XMp2"][:4] == ["VBND", "MIDT", "TAIL", "VDD"]
+    assert parts["XMd"][:4] == ["VBND", "VBN", "VSS", "VSS"]
+    assert parts["XMcbc"][:4] == ["VSS", "VBC", "VSS", "VSS"]
     assert parts["XMcasA"][:4] == ["VBND", "VBC", "MIDA", "VSS"]
     assert "l=0.5u" in parts["XMcasA"]
     assert parts["XMsrcA"][:4] == ["MIDA", "VBN", "VSS", "VSS"]
@@ -51,7 +55,7 @@ def test_cell_without_the_node_or_a_drain_on_it_fails():
     with pytest.raises(ValueError, match="no port"):
         split(BIAS.replace("VBN VBC VDD VSS\n", "VBX VBC VDD VSS\n", 1))
     no_drain = "\n".join(line for line in BIAS.splitlines()
-                         if not line.startswith(("XMin", "XMcasA", "+")))
+                         if not line.startswith(("XMcasA", "XMp2", "XMd", "+")))
     with pytest.raises(ValueError, match="drains or sources"):
         split(no_drain)
     with pytest.raises(ValueError, match="no complete"):

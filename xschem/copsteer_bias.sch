@@ -6,7 +6,7 @@ S {}
 E {}
 T {------------------------------------------------------------
 copsteer_bias.sch
-Cascode range mirror, IREF to VBN and VBC
+Wide-swing cascode range mirror, IREF to VBN and VBC
 ------------------------------------------------------------} 0 -1100 0 0 0.3 0.3 {}
 C {iopin.sym} 40 -960 0 1 {name=p1 lab=IREF}
 C {ipin.sym} 40 -930 0 0 {name=p2 lab=RANGE}
@@ -15,25 +15,26 @@ C {opin.sym} 40 -870 0 1 {name=p4 lab=VBC}
 C {iopin.sym} 40 -840 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 40 -810 0 1 {name=p6 lab=VSS}
 T {Reference} 280 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -620 0 0 {name=Min
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -620 0 0 {name=Mswr
 l=0.5u
-w=10u
-ng=4
+w=16u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 N 320 -650 320 -670 {lab=IREF}
-C {lab_pin.sym} 320 -670 0 1 {name=l_Min_IREF_320_-670 lab=IREF}
-N 320 -590 320 -570 {lab=VBN}
-C {lab_pin.sym} 320 -570 0 1 {name=l_Min_VBN_320_-570 lab=VBN}
+C {lab_pin.sym} 320 -670 0 1 {name=l_Mswr_IREF_320_-670 lab=IREF}
+N 320 -590 320 -570 {lab=DRA}
+C {lab_pin.sym} 320 -570 0 1 {name=l_Mswr_DRA_320_-570 lab=DRA}
 N 280 -620 250 -620 {lab=VDD}
-C {lab_pin.sym} 250 -620 0 0 {name=l_Min_VDD_250_-620 lab=VDD}
+C {lab_pin.sym} 250 -620 0 0 {name=l_Mswr_VDD_250_-620 lab=VDD}
 N 320 -620 350 -620 {lab=VSS}
-C {lab_pin.sym} 350 -620 0 1 {name=l_Min_VSS_350_-620 lab=VSS}
-T {IREF entry} 410 -665 0 0 0.25 0.25 {}
-T {Always on, because VBN must be a port of its own. 10u x 0.5u
-holds the drop to 35 mV (66 mV slow), outside the mirror loop.} 410 -642 0 0 0.18 0.18 {}
+C {lab_pin.sym} 350 -620 0 1 {name=l_Mswr_VSS_350_-620 lab=VSS}
+T {Replica switch} 410 -665 0 0 0.25 0.25 {}
+T {Gate at VDD like an on steering switch, 51/8 of a unit slice
+(2.5u x 0.5u each), so DRA sits near the tails at the slow
+corner and the reference cascode sees their VDS there.} 410 -642 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -440 0 0 {name=McasA
 l=0.5u
 w=51u
@@ -42,8 +43,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 320 -470 320 -490 {lab=VBN}
-C {lab_pin.sym} 320 -490 0 1 {name=l_McasA_VBN_320_-490 lab=VBN}
+N 320 -470 320 -490 {lab=DRA}
+C {lab_pin.sym} 320 -490 0 1 {name=l_McasA_DRA_320_-490 lab=DRA}
 N 320 -410 320 -390 {lab=MIDA}
 C {lab_pin.sym} 320 -390 0 1 {name=l_McasA_MIDA_320_-390 lab=MIDA}
 N 280 -440 250 -440 {lab=VBC}
@@ -51,9 +52,10 @@ C {lab_pin.sym} 250 -440 0 0 {name=l_McasA_VBC_250_-440 lab=VBC}
 N 320 -440 350 -440 {lab=VSS}
 C {lab_pin.sym} 350 -440 0 1 {name=l_McasA_VSS_350_-440 lab=VSS}
 T {Reference cascode, half A} 410 -485 0 0 0.25 0.25 {}
-T {51 cascode fingers at the unit density. Its drain is VBN,
-so VBC must leave it saturated at VDS = VBN - V(MIDA).} 410 -462 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -300 0 0 {name=MsrcA
+T {51 cascode fingers at the unit density, so MIDA equals the
+units' MID. Its gate is its drain through Rx, so it keeps
+VGS - VDSsat (at least 0.1 V) at every corner.} 410 -462 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -260 0 0 {name=MsrcA
 l=2u
 w=30.6u
 ng=51
@@ -61,40 +63,38 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 320 -330 320 -350 {lab=MIDA}
-C {lab_pin.sym} 320 -350 0 1 {name=l_MsrcA_MIDA_320_-350 lab=MIDA}
-N 320 -270 320 -250 {lab=VSS}
-C {lab_pin.sym} 320 -250 0 1 {name=l_MsrcA_VSS_320_-250 lab=VSS}
-N 280 -300 250 -300 {lab=VBN}
-C {lab_pin.sym} 250 -300 0 0 {name=l_MsrcA_VBN_250_-300 lab=VBN}
-N 320 -300 350 -300 {lab=VSS}
-C {lab_pin.sym} 350 -300 0 1 {name=l_MsrcA_VSS_350_-300 lab=VSS}
-T {Reference source, half A} 410 -345 0 0 0.25 0.25 {}
+N 320 -290 320 -310 {lab=MIDA}
+C {lab_pin.sym} 320 -310 0 1 {name=l_MsrcA_MIDA_320_-310 lab=MIDA}
+N 320 -230 320 -210 {lab=VSS}
+C {lab_pin.sym} 320 -210 0 1 {name=l_MsrcA_VSS_320_-210 lab=VSS}
+N 280 -260 250 -260 {lab=VBN}
+C {lab_pin.sym} 250 -260 0 0 {name=l_MsrcA_VBN_250_-260 lab=VBN}
+N 320 -260 350 -260 {lab=VSS}
+C {lab_pin.sym} 350 -260 0 1 {name=l_MsrcA_VSS_350_-260 lab=VSS}
+T {Reference source, half A} 410 -305 0 0 0.25 0.25 {}
 T {51 source fingers against 8 in a unit, so the 255 units
-carry exactly 40 x IREF.} 410 -322 0 0 0.18 0.18 {}
-T {Range} 1080 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -620 0 0 {name=Mrange
+carry exactly 40 x IREF.} 410 -282 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -80 0 0 {name=Mrange
 l=0.5u
-w=20u
+w=16u
 ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1120 -650 1120 -670 {lab=VBN}
-C {lab_pin.sym} 1120 -670 0 1 {name=l_Mrange_VBN_1120_-670 lab=VBN}
-N 1120 -590 1120 -570 {lab=CASB}
-C {lab_pin.sym} 1120 -570 0 1 {name=l_Mrange_CASB_1120_-570 lab=CASB}
-N 1080 -620 1050 -620 {lab=RANGE_N}
-C {lab_pin.sym} 1050 -620 0 0 {name=l_Mrange_RANGE_N_1050_-620 lab=RANGE_N}
-N 1120 -620 1150 -620 {lab=VSS}
-C {lab_pin.sym} 1150 -620 0 1 {name=l_Mrange_VSS_1150_-620 lab=VSS}
-T {Range switch} 1210 -665 0 0 0.25 0.25 {}
+N 320 -110 320 -130 {lab=IREF}
+C {lab_pin.sym} 320 -130 0 1 {name=l_Mrange_IREF_320_-130 lab=IREF}
+N 320 -50 320 -30 {lab=DRB}
+C {lab_pin.sym} 320 -30 0 1 {name=l_Mrange_DRB_320_-30 lab=DRB}
+N 280 -80 250 -80 {lab=RANGE_N}
+C {lab_pin.sym} 250 -80 0 0 {name=l_Mrange_RANGE_N_250_-80 lab=RANGE_N}
+N 320 -80 350 -80 {lab=VSS}
+C {lab_pin.sym} 350 -80 0 1 {name=l_Mrange_VSS_350_-80 lab=VSS}
+T {Range switch} 410 -125 0 0 0.25 0.25 {}
 T {On for RANGE low, which adds half B and halves the density.
-L = 0.5u for a lower VTH than the minimum length, and 20u wide
-for a 10 mV drop at 50 uA (slow). The drop lands on cascode B,
-never on a source.} 1210 -642 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -440 0 0 {name=McasB
+Sized as Mswr, so half B sees the same drain voltage. The
+drop lands on cascode B, never on a source.} 410 -102 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=McasB
 l=0.5u
 w=51u
 ng=51
@@ -102,17 +102,17 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1120 -470 1120 -490 {lab=CASB}
-C {lab_pin.sym} 1120 -490 0 1 {name=l_McasB_CASB_1120_-490 lab=CASB}
-N 1120 -410 1120 -390 {lab=MIDB}
-C {lab_pin.sym} 1120 -390 0 1 {name=l_McasB_MIDB_1120_-390 lab=MIDB}
-N 1080 -440 1050 -440 {lab=VBC}
-C {lab_pin.sym} 1050 -440 0 0 {name=l_McasB_VBC_1050_-440 lab=VBC}
-N 1120 -440 1150 -440 {lab=VSS}
-C {lab_pin.sym} 1150 -440 0 1 {name=l_McasB_VSS_1150_-440 lab=VSS}
-T {Reference cascode, half B} 1210 -485 0 0 0.25 0.25 {}
-T {Copy of half A, idle while RANGE is high.} 1210 -462 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -300 0 0 {name=MsrcB
+N 320 70 320 50 {lab=DRB}
+C {lab_pin.sym} 320 50 0 1 {name=l_McasB_DRB_320_50 lab=DRB}
+N 320 130 320 150 {lab=MIDB}
+C {lab_pin.sym} 320 150 0 1 {name=l_McasB_MIDB_320_150 lab=MIDB}
+N 280 100 250 100 {lab=VBC}
+C {lab_pin.sym} 250 100 0 0 {name=l_McasB_VBC_250_100 lab=VBC}
+N 320 100 350 100 {lab=VSS}
+C {lab_pin.sym} 350 100 0 1 {name=l_McasB_VSS_350_100 lab=VSS}
+T {Reference cascode, half B} 410 55 0 0 0.25 0.25 {}
+T {Copy of half A, idle while RANGE is high.} 410 78 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 280 0 0 {name=MsrcB
 l=2u
 w=30.6u
 ng=51
@@ -120,17 +120,34 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1120 -330 1120 -350 {lab=MIDB}
-C {lab_pin.sym} 1120 -350 0 1 {name=l_MsrcB_MIDB_1120_-350 lab=MIDB}
-N 1120 -270 1120 -250 {lab=VSS}
-C {lab_pin.sym} 1120 -250 0 1 {name=l_MsrcB_VSS_1120_-250 lab=VSS}
-N 1080 -300 1050 -300 {lab=VBN}
-C {lab_pin.sym} 1050 -300 0 0 {name=l_MsrcB_VBN_1050_-300 lab=VBN}
-N 1120 -300 1150 -300 {lab=VSS}
-C {lab_pin.sym} 1150 -300 0 1 {name=l_MsrcB_VSS_1150_-300 lab=VSS}
-T {Reference source, half B} 1210 -345 0 0 0.25 0.25 {}
-T {Copy of half A.} 1210 -322 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -660 0 0 {name=Minvp
+N 320 250 320 230 {lab=MIDB}
+C {lab_pin.sym} 320 230 0 1 {name=l_MsrcB_MIDB_320_230 lab=MIDB}
+N 320 310 320 330 {lab=VSS}
+C {lab_pin.sym} 320 330 0 1 {name=l_MsrcB_VSS_320_330 lab=VSS}
+N 280 280 250 280 {lab=VBN}
+C {lab_pin.sym} 250 280 0 0 {name=l_MsrcB_VBN_250_280 lab=VBN}
+N 320 280 350 280 {lab=VSS}
+C {lab_pin.sym} 350 280 0 1 {name=l_MsrcB_VSS_350_280 lab=VSS}
+T {Reference source, half B} 410 235 0 0 0.25 0.25 {}
+T {Copy of half A.} 410 258 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 300 460 0 0 {name=Rx
+w=0.5u
+l=2u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 300 430 300 410 {lab=IREF}
+C {lab_pin.sym} 300 410 0 1 {name=l_Rx_IREF_300_410 lab=IREF}
+N 300 490 300 510 {lab=VBC}
+C {lab_pin.sym} 300 510 0 1 {name=l_Rx_VBC_300_510 lab=VBC}
+T {Diode link} 410 415 0 0 0.25 0.25 {}
+T {About 1.5 kohm. Carries no current, so VBC equals the
+cascode drains at DC. Keeps IREF and VBC apart as ports and
+the 1 pF of the IREF pin off the VBC line.} 410 438 0 0 0.18 0.18 {}
+T {Range} 1180 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -620 0 0 {name=Minvp
 l=0.13u
 w=1u
 ng=1
@@ -138,17 +155,17 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1920 -630 1920 -610 {lab=RANGE_N}
-C {lab_pin.sym} 1920 -610 0 1 {name=l_Minvp_RANGE_N_1920_-610 lab=RANGE_N}
-N 1920 -690 1920 -710 {lab=VDD}
-C {lab_pin.sym} 1920 -710 0 1 {name=l_Minvp_VDD_1920_-710 lab=VDD}
-N 1880 -660 1850 -660 {lab=RANGE}
-C {lab_pin.sym} 1850 -660 0 0 {name=l_Minvp_RANGE_1850_-660 lab=RANGE}
-N 1920 -660 1950 -660 {lab=VDD}
-C {lab_pin.sym} 1950 -660 0 1 {name=l_Minvp_VDD_1950_-660 lab=VDD}
-T {RANGE inverter} 2010 -705 0 0 0.25 0.25 {}
-T {Minimum size, static.} 2010 -682 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -540 0 0 {name=Minvn
+N 1220 -650 1220 -670 {lab=VDD}
+C {lab_pin.sym} 1220 -670 0 1 {name=l_Minvp_VDD_1220_-670 lab=VDD}
+N 1220 -590 1220 -570 {lab=RANGE_N}
+C {lab_pin.sym} 1220 -570 0 1 {name=l_Minvp_RANGE_N_1220_-570 lab=RANGE_N}
+N 1180 -620 1150 -620 {lab=RANGE}
+C {lab_pin.sym} 1150 -620 0 0 {name=l_Minvp_RANGE_1150_-620 lab=RANGE}
+N 1220 -620 1250 -620 {lab=VDD}
+C {lab_pin.sym} 1250 -620 0 1 {name=l_Minvp_VDD_1250_-620 lab=VDD}
+T {RANGE inverter} 1310 -665 0 0 0.25 0.25 {}
+T {Minimum size, static.} 1310 -642 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -440 0 0 {name=Minvn
 l=0.13u
 w=0.5u
 ng=1
@@ -156,261 +173,471 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1920 -570 1920 -590 {lab=RANGE_N}
-C {lab_pin.sym} 1920 -590 0 1 {name=l_Minvn_RANGE_N_1920_-590 lab=RANGE_N}
-N 1920 -510 1920 -490 {lab=VSS}
-C {lab_pin.sym} 1920 -490 0 1 {name=l_Minvn_VSS_1920_-490 lab=VSS}
-N 1880 -540 1850 -540 {lab=RANGE}
-C {lab_pin.sym} 1850 -540 0 0 {name=l_Minvn_RANGE_1850_-540 lab=RANGE}
-N 1920 -540 1950 -540 {lab=VSS}
-C {lab_pin.sym} 1950 -540 0 1 {name=l_Minvn_VSS_1950_-540 lab=VSS}
-T {Cascode bias} 280 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=Mpd
-l=1u
-w=16u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 320 30 320 50 {lab=PGATE}
-C {lab_pin.sym} 320 50 0 1 {name=l_Mpd_PGATE_320_50 lab=PGATE}
-N 320 -30 320 -50 {lab=VDD}
-C {lab_pin.sym} 320 -50 0 1 {name=l_Mpd_VDD_320_-50 lab=VDD}
-N 280 0 250 0 {lab=PGATE}
-C {lab_pin.sym} 250 0 0 0 {name=l_Mpd_PGATE_250_0 lab=PGATE}
-N 320 0 350 0 {lab=VDD}
-C {lab_pin.sym} 350 0 0 1 {name=l_Mpd_VDD_350_0 lab=VDD}
-T {PMOS mirror} 410 -45 0 0 0.25 0.25 {}
-T {VSG 0.57 V at 34 uA (typ). Nothing depends on its ratio,
-so 1:1 at L = 1u is enough.} 410 -22 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 180 0 0 {name=Msink
-l=2u
-w=9.6u
-ng=16
+N 1220 -470 1220 -490 {lab=RANGE_N}
+C {lab_pin.sym} 1220 -490 0 1 {name=l_Minvn_RANGE_N_1220_-490 lab=RANGE_N}
+N 1220 -410 1220 -390 {lab=VSS}
+C {lab_pin.sym} 1220 -390 0 1 {name=l_Minvn_VSS_1220_-390 lab=VSS}
+N 1180 -440 1150 -440 {lab=RANGE}
+C {lab_pin.sym} 1150 -440 0 0 {name=l_Minvn_RANGE_1150_-440 lab=RANGE}
+N 1220 -440 1250 -440 {lab=VSS}
+C {lab_pin.sym} 1250 -440 0 1 {name=l_Minvn_VSS_1250_-440 lab=VSS}
+T {RANGE inverter} 1310 -485 0 0 0.25 0.25 {}
+T {Minimum size, static.} 1310 -462 0 0 0.18 0.18 {}
+T {MID amplifier} 2080 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -620 0 0 {name=Mb
+l=0.5u
+w=20u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 320 150 320 130 {lab=PGATE}
-C {lab_pin.sym} 320 130 0 1 {name=l_Msink_PGATE_320_130 lab=PGATE}
-N 320 210 320 230 {lab=VSS}
-C {lab_pin.sym} 320 230 0 1 {name=l_Msink_VSS_320_230 lab=VSS}
-N 280 180 250 180 {lab=VBN}
-C {lab_pin.sym} 250 180 0 0 {name=l_Msink_VBN_250_180 lab=VBN}
-N 320 180 350 180 {lab=VSS}
-C {lab_pin.sym} 350 180 0 1 {name=l_Msink_VSS_350_180 lab=VSS}
-T {VBC branch sink} 410 135 0 0 0.25 0.25 {}
-T {16 source fingers, two units' worth, so the branch halves with
-RANGE like the array. It has no cascode, so the branch needs
-nothing from VBC to start.} 410 158 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mpo
-l=1u
-w=16u
+N 2120 -650 2120 -670 {lab=PBIAS}
+C {lab_pin.sym} 2120 -670 0 1 {name=l_Mb_PBIAS_2120_-670 lab=PBIAS}
+N 2120 -590 2120 -570 {lab=RB}
+C {lab_pin.sym} 2120 -570 0 1 {name=l_Mb_RB_2120_-570 lab=RB}
+N 2080 -620 2050 -620 {lab=VBC}
+C {lab_pin.sym} 2050 -620 0 0 {name=l_Mb_VBC_2050_-620 lab=VBC}
+N 2120 -620 2150 -620 {lab=VSS}
+C {lab_pin.sym} 2150 -620 0 1 {name=l_Mb_VSS_2150_-620 lab=VSS}
+T {Amplifier bias} 2210 -665 0 0 0.25 0.25 {}
+T {Cascode fingers at half the unit density, so RB sits near
+MID and about 20 uA flows. Taken from VBC, which IREF
+charges at power-up, so the amplifier starts without VBN.} 2210 -642 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -440 0 0 {name=Mrb
+l=2u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2120 -470 2120 -490 {lab=RB}
+C {lab_pin.sym} 2120 -490 0 1 {name=l_Mrb_RB_2120_-490 lab=RB}
+N 2120 -410 2120 -390 {lab=VSS}
+C {lab_pin.sym} 2120 -390 0 1 {name=l_Mrb_VSS_2120_-390 lab=VSS}
+N 2080 -440 2050 -440 {lab=VDD}
+C {lab_pin.sym} 2050 -440 0 0 {name=l_Mrb_VDD_2050_-440 lab=VDD}
+N 2120 -440 2150 -440 {lab=VSS}
+C {lab_pin.sym} 2150 -440 0 1 {name=l_Mrb_VSS_2150_-440 lab=VSS}
+T {Bias degeneration} 2210 -485 0 0 0.25 0.25 {}
+T {Triode, about 15 kohm. A MOS rather than rppd, because its
+resistance falls at the cold corner where RB falls, which
+holds the tail within 10% over the corners.} 2210 -462 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -260 0 0 {name=Mpb
+l=0.5u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2120 -290 2120 -310 {lab=VDD}
+C {lab_pin.sym} 2120 -310 0 1 {name=l_Mpb_VDD_2120_-310 lab=VDD}
+N 2120 -230 2120 -210 {lab=PBIAS}
+C {lab_pin.sym} 2120 -210 0 1 {name=l_Mpb_PBIAS_2120_-210 lab=PBIAS}
+N 2080 -260 2050 -260 {lab=PBIAS}
+C {lab_pin.sym} 2050 -260 0 0 {name=l_Mpb_PBIAS_2050_-260 lab=PBIAS}
+N 2120 -260 2150 -260 {lab=VDD}
+C {lab_pin.sym} 2150 -260 0 1 {name=l_Mpb_VDD_2150_-260 lab=VDD}
+T {PMOS mirror} 2210 -305 0 0 0.25 0.25 {}
+T {Input of the tail mirror.} 2210 -282 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -80 0 0 {name=Mtail
+l=0.5u
+w=14.4u
 ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1120 30 1120 50 {lab=VBC}
-C {lab_pin.sym} 1120 50 0 1 {name=l_Mpo_VBC_1120_50 lab=VBC}
-N 1120 -30 1120 -50 {lab=VDD}
-C {lab_pin.sym} 1120 -50 0 1 {name=l_Mpo_VDD_1120_-50 lab=VDD}
-N 1080 0 1050 0 {lab=PGATE}
-C {lab_pin.sym} 1050 0 0 0 {name=l_Mpo_PGATE_1050_0 lab=PGATE}
-N 1120 0 1150 0 {lab=VDD}
-C {lab_pin.sym} 1150 0 0 1 {name=l_Mpo_VDD_1150_0 lab=VDD}
-T {PMOS mirror output} 1210 -45 0 0 0.25 0.25 {}
-T {Leaves 0.27 V across itself with VBC at 0.87 V at slow.} 1210 -22 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 180 0 0 {name=Mrep
+N 2120 -110 2120 -130 {lab=VDD}
+C {lab_pin.sym} 2120 -130 0 1 {name=l_Mtail_VDD_2120_-130 lab=VDD}
+N 2120 -50 2120 -30 {lab=TAIL}
+C {lab_pin.sym} 2120 -30 0 1 {name=l_Mtail_TAIL_2120_-30 lab=TAIL}
+N 2080 -80 2050 -80 {lab=PBIAS}
+C {lab_pin.sym} 2050 -80 0 0 {name=l_Mtail_PBIAS_2050_-80 lab=PBIAS}
+N 2120 -80 2150 -80 {lab=VDD}
+C {lab_pin.sym} 2150 -80 0 1 {name=l_Mtail_VDD_2150_-80 lab=VDD}
+T {Tail} 2210 -125 0 0 0.25 0.25 {}
+T {3.6 x Mpb, about 78 uA, so Mp2 carries Md's 62 uA and Mp1
+its quarter at equal density. L = 0.5u keeps it saturated
+with 0.24 V at the slow corner.} 2210 -102 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=Mp1
 l=0.5u
 w=16u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2120 70 2120 50 {lab=TAIL}
+C {lab_pin.sym} 2120 50 0 1 {name=l_Mp1_TAIL_2120_50 lab=TAIL}
+N 2120 130 2120 150 {lab=D1}
+C {lab_pin.sym} 2120 150 0 1 {name=l_Mp1_D1_2120_150 lab=D1}
+N 2080 100 2050 100 {lab=MIDA}
+C {lab_pin.sym} 2050 100 0 0 {name=l_Mp1_MIDA_2050_100 lab=MIDA}
+N 2120 100 2150 100 {lab=VDD}
+C {lab_pin.sym} 2150 100 0 1 {name=l_Mp1_VDD_2150_100 lab=VDD}
+T {Input, MIDA} 2210 55 0 0 0.25 0.25 {}
+T {A quarter of Mp2. Wide for a low VSG, so the tail keeps
+its headroom with MIDA near 0.3 V.} 2210 78 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 280 0 0 {name=Mp2
+l=0.5u
+w=64u
 ng=16
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1120 150 1120 130 {lab=VBC}
-C {lab_pin.sym} 1120 130 0 1 {name=l_Mrep_VBC_1120_130 lab=VBC}
-N 1120 210 1120 230 {lab=MIDREP}
-C {lab_pin.sym} 1120 230 0 1 {name=l_Mrep_MIDREP_1120_230 lab=MIDREP}
-N 1080 180 1050 180 {lab=VBC}
-C {lab_pin.sym} 1050 180 0 0 {name=l_Mrep_VBC_1050_180 lab=VBC}
-N 1120 180 1150 180 {lab=VSS}
-C {lab_pin.sym} 1150 180 0 1 {name=l_Mrep_VSS_1150_180 lab=VSS}
-T {Cascode replica} 1210 135 0 0 0.25 0.25 {}
-T {16 cascode fingers at the unit density, so every cascode
-in the array and reference puts its source at V(MIDREP).} 1210 158 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 360 0 0 {name=Mlev
+N 2120 250 2120 230 {lab=TAIL}
+C {lab_pin.sym} 2120 230 0 1 {name=l_Mp2_TAIL_2120_230 lab=TAIL}
+N 2120 310 2120 330 {lab=VBN}
+C {lab_pin.sym} 2120 330 0 1 {name=l_Mp2_VBN_2120_330 lab=VBN}
+N 2080 280 2050 280 {lab=MIDT}
+C {lab_pin.sym} 2050 280 0 0 {name=l_Mp2_MIDT_2050_280 lab=MIDT}
+N 2120 280 2150 280 {lab=VDD}
+C {lab_pin.sym} 2150 280 0 1 {name=l_Mp2_VDD_2150_280 lab=VDD}
+T {Input, target} 2210 235 0 0 0.25 0.25 {}
+T {Its drain current sets VBN through Md. MIDA high turns
+Mp1 down and Mp2 up, which raises VBN.} 2210 258 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 460 0 0 {name=Md1
 l=2u
-w=38.4u
-ng=64
+w=4.8u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1120 330 1120 310 {lab=MIDREP}
-C {lab_pin.sym} 1120 310 0 1 {name=l_Mlev_MIDREP_1120_310 lab=MIDREP}
-N 1120 390 1120 410 {lab=VSS}
-C {lab_pin.sym} 1120 410 0 1 {name=l_Mlev_VSS_1120_410 lab=VSS}
-N 1080 360 1050 360 {lab=MIDREP}
-C {lab_pin.sym} 1050 360 0 0 {name=l_Mlev_MIDREP_1050_360 lab=MIDREP}
-N 1120 360 1150 360 {lab=VSS}
-C {lab_pin.sym} 1150 360 0 1 {name=l_Mlev_VSS_1150_360 lab=VSS}
-T {Source VDS setter} 1210 315 0 0 0.25 0.25 {}
-T {64 source fingers at a quarter of the unit density. MIDREP sits
-0.11 V under VBN (typ), which keeps the reference cascode
-saturated and the sources at 0.32 V (typ), 0.38 V (slow).} 1210 338 0 0 0.18 0.18 {}
-T {Wire loads} 1880 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=Cvbn
+N 2120 430 2120 410 {lab=D1}
+C {lab_pin.sym} 2120 410 0 1 {name=l_Md1_D1_2120_410 lab=D1}
+N 2120 490 2120 510 {lab=VSS}
+C {lab_pin.sym} 2120 510 0 1 {name=l_Md1_VSS_2120_510 lab=VSS}
+N 2080 460 2050 460 {lab=D1}
+C {lab_pin.sym} 2050 460 0 0 {name=l_Md1_D1_2050_460 lab=D1}
+N 2120 460 2150 460 {lab=VSS}
+C {lab_pin.sym} 2150 460 0 1 {name=l_Md1_VSS_2150_460 lab=VSS}
+T {Load of Mp1} 2210 415 0 0 0.25 0.25 {}
+T {Matches Mp1's drain voltage to Mp2's.} 2210 438 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=Md
+l=2u
+w=18.6u
+ng=31
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2120 610 2120 590 {lab=VBN}
+C {lab_pin.sym} 2120 590 0 1 {name=l_Md_VBN_2120_590 lab=VBN}
+N 2120 670 2120 690 {lab=VSS}
+C {lab_pin.sym} 2120 690 0 1 {name=l_Md_VSS_2120_690 lab=VSS}
+N 2080 640 2050 640 {lab=VBN}
+C {lab_pin.sym} 2050 640 0 0 {name=l_Md_VBN_2050_640 lab=VBN}
+N 2120 640 2150 640 {lab=VSS}
+C {lab_pin.sym} 2150 640 0 1 {name=l_Md_VSS_2150_640 lab=VSS}
+T {VBN load} 2210 595 0 0 0.25 0.25 {}
+T {31 source fingers, 62 uA at the 4 mA density. Its 0.5 mS
+puts the VBN pole (21 pF of gates) near 4 MHz, above
+the loop's crossing.} 2210 618 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 820 0 0 {name=MdB
+l=2u
+w=18.6u
+ng=31
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2120 790 2120 770 {lab=DB}
+C {lab_pin.sym} 2120 770 0 1 {name=l_MdB_DB_2120_770 lab=DB}
+N 2120 850 2120 870 {lab=VSS}
+C {lab_pin.sym} 2120 870 0 1 {name=l_MdB_VSS_2120_870 lab=VSS}
+N 2080 820 2050 820 {lab=VBN}
+C {lab_pin.sym} 2050 820 0 0 {name=l_MdB_VBN_2050_820 lab=VBN}
+N 2120 820 2150 820 {lab=VSS}
+C {lab_pin.sym} 2150 820 0 1 {name=l_MdB_VSS_2150_820 lab=VSS}
+T {VBN load, range half} 2210 775 0 0 0.25 0.25 {}
+T {Switched in with half B, so Md and MdB carry 62 uA at the
+2 mA density and the amplifier stays balanced.} 2210 798 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=Mds
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2120 970 2120 950 {lab=VBN}
+C {lab_pin.sym} 2120 950 0 1 {name=l_Mds_VBN_2120_950 lab=VBN}
+N 2120 1030 2120 1050 {lab=DB}
+C {lab_pin.sym} 2120 1050 0 1 {name=l_Mds_DB_2120_1050 lab=DB}
+N 2080 1000 2050 1000 {lab=RANGE_N}
+C {lab_pin.sym} 2050 1000 0 0 {name=l_Mds_RANGE_N_2050_1000 lab=RANGE_N}
+N 2120 1000 2150 1000 {lab=VSS}
+C {lab_pin.sym} 2150 1000 0 1 {name=l_Mds_VSS_2150_1000 lab=VSS}
+T {Load switch} 2210 955 0 0 0.25 0.25 {}
+T {Drop below 5 mV at 31 uA.} 2210 978 0 0 0.18 0.18 {}
+T {MID target} 2980 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -620 0 0 {name=Msink
+l=2u
+w=4.8u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3020 -650 3020 -670 {lab=PMID}
+C {lab_pin.sym} 3020 -670 0 1 {name=l_Msink_PMID_3020_-670 lab=PMID}
+N 3020 -590 3020 -570 {lab=VSS}
+C {lab_pin.sym} 3020 -570 0 1 {name=l_Msink_VSS_3020_-570 lab=VSS}
+N 2980 -620 2950 -620 {lab=VBN}
+C {lab_pin.sym} 2950 -620 0 0 {name=l_Msink_VBN_2950_-620 lab=VBN}
+N 3020 -620 3050 -620 {lab=VSS}
+C {lab_pin.sym} 3050 -620 0 1 {name=l_Msink_VSS_3050_-620 lab=VSS}
+T {Target current} 3110 -665 0 0 0.25 0.25 {}
+T {One unit's worth, so MIDT's current follows the density.} 3110 -642 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -440 0 0 {name=Mpd
+l=2u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 3020 -470 3020 -490 {lab=VDD}
+C {lab_pin.sym} 3020 -490 0 1 {name=l_Mpd_VDD_3020_-490 lab=VDD}
+N 3020 -410 3020 -390 {lab=PMID}
+C {lab_pin.sym} 3020 -390 0 1 {name=l_Mpd_PMID_3020_-390 lab=PMID}
+N 2980 -440 2950 -440 {lab=PMID}
+C {lab_pin.sym} 2950 -440 0 0 {name=l_Mpd_PMID_2950_-440 lab=PMID}
+N 3020 -440 3050 -440 {lab=VDD}
+C {lab_pin.sym} 3050 -440 0 1 {name=l_Mpd_VDD_3050_-440 lab=VDD}
+T {PMOS mirror} 3110 -485 0 0 0.25 0.25 {}
+T {1:1, L = 2u for a ratio within 2%.} 3110 -462 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -260 0 0 {name=Mpo
+l=2u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 3020 -290 3020 -310 {lab=VDD}
+C {lab_pin.sym} 3020 -310 0 1 {name=l_Mpo_VDD_3020_-310 lab=VDD}
+N 3020 -230 3020 -210 {lab=MIDT}
+C {lab_pin.sym} 3020 -210 0 1 {name=l_Mpo_MIDT_3020_-210 lab=MIDT}
+N 2980 -260 2950 -260 {lab=PMID}
+C {lab_pin.sym} 2950 -260 0 0 {name=l_Mpo_PMID_2950_-260 lab=PMID}
+N 3020 -260 3050 -260 {lab=VDD}
+C {lab_pin.sym} 3050 -260 0 1 {name=l_Mpo_VDD_3050_-260 lab=VDD}
+T {PMOS mirror output} 3110 -305 0 0 0.25 0.25 {}
+T {Feeds the target chain.} 3110 -282 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3000 -80 0 0 {name=Rm1
+w=0.5u
+l=12u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 3000 -110 3000 -130 {lab=MIDT}
+C {lab_pin.sym} 3000 -130 0 1 {name=l_Rm1_MIDT_3000_-130 lab=MIDT}
+N 3000 -50 3000 -30 {lab=RM1}
+C {lab_pin.sym} 3000 -30 0 1 {name=l_Rm1_RM1_3000_-30 lab=RM1}
+T {Margin, rppd part} 3110 -125 0 0 0.25 0.25 {}
+T {About 7 kohm.} 3110 -102 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=Mm1
+l=2.4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3020 70 3020 50 {lab=RM1}
+C {lab_pin.sym} 3020 50 0 1 {name=l_Mm1_RM1_3020_50 lab=RM1}
+N 3020 130 3020 150 {lab=RM}
+C {lab_pin.sym} 3020 150 0 1 {name=l_Mm1_RM_3020_150 lab=RM}
+N 2980 100 2950 100 {lab=VDD}
+C {lab_pin.sym} 2950 100 0 0 {name=l_Mm1_VDD_2950_100 lab=VDD}
+N 3020 100 3050 100 {lab=VSS}
+C {lab_pin.sym} 3050 100 0 1 {name=l_Mm1_VSS_3050_100 lab=VSS}
+T {Margin, MOS part} 3110 55 0 0 0.25 0.25 {}
+T {Triode at VDD, about 5 kohm. Its resistance rises with
+temperature where the rppd's falls, so the sum adds about
+0.13 V at slow and 0.17 V at fast over Mt.} 3110 78 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 3000 280 0 0 {name=Rm2
+w=0.5u
+l=12u
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 3000 250 3000 230 {lab=RM}
+C {lab_pin.sym} 3000 230 0 1 {name=l_Rm2_RM_3000_230 lab=RM}
+N 3000 310 3000 330 {lab=RM2}
+C {lab_pin.sym} 3000 330 0 1 {name=l_Rm2_RM2_3000_330 lab=RM2}
+T {Margin, range half} 3110 235 0 0 0.25 0.25 {}
+T {Copy of Rm1.} 3110 258 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 460 0 0 {name=Mm2
+l=2.4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3020 430 3020 410 {lab=RM2}
+C {lab_pin.sym} 3020 410 0 1 {name=l_Mm2_RM2_3020_410 lab=RM2}
+N 3020 490 3020 510 {lab=DT}
+C {lab_pin.sym} 3020 510 0 1 {name=l_Mm2_DT_3020_510 lab=DT}
+N 2980 460 2950 460 {lab=VDD}
+C {lab_pin.sym} 2950 460 0 0 {name=l_Mm2_VDD_2950_460 lab=VDD}
+N 3020 460 3050 460 {lab=VSS}
+C {lab_pin.sym} 3050 460 0 1 {name=l_Mm2_VSS_3050_460 lab=VSS}
+T {Margin, range half} 3110 415 0 0 0.25 0.25 {}
+T {Copy of Mm1. Shorted by Mrs for RANGE high, so the
+halved current of the 2 mA range sees twice the resistance.} 3110 438 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 640 0 0 {name=Mrs
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3020 610 3020 590 {lab=RM}
+C {lab_pin.sym} 3020 590 0 1 {name=l_Mrs_RM_3020_590 lab=RM}
+N 3020 670 3020 690 {lab=DT}
+C {lab_pin.sym} 3020 690 0 1 {name=l_Mrs_DT_3020_690 lab=DT}
+N 2980 640 2950 640 {lab=RANGE}
+C {lab_pin.sym} 2950 640 0 0 {name=l_Mrs_RANGE_2950_640 lab=RANGE}
+N 3020 640 3050 640 {lab=VSS}
+C {lab_pin.sym} 3050 640 0 1 {name=l_Mrs_VSS_3050_640 lab=VSS}
+T {Margin switch} 3110 595 0 0 0.25 0.25 {}
+T {Below 1 kohm.} 3110 618 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 820 0 0 {name=Mt
+l=2u
+w=6.6u
+ng=11
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3020 790 3020 770 {lab=DT}
+C {lab_pin.sym} 3020 770 0 1 {name=l_Mt_DT_3020_770 lab=DT}
+N 3020 850 3020 870 {lab=VSS}
+C {lab_pin.sym} 3020 870 0 1 {name=l_Mt_VSS_3020_870 lab=VSS}
+N 2980 820 2950 820 {lab=VBN}
+C {lab_pin.sym} 2950 820 0 0 {name=l_Mt_VBN_2950_820 lab=VBN}
+N 3020 820 3050 820 {lab=VSS}
+C {lab_pin.sym} 3050 820 0 1 {name=l_Mt_VSS_3050_820 lab=VSS}
+T {VDSsat follower} 3110 775 0 0 0.25 0.25 {}
+T {Source finger at VBN carrying 8/11 of its saturated current,
+so it sits in triode at about half the source's VDSsat and
+follows it over process, temperature and range.} 3110 798 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=Msa
+l=2u
+w=1.2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3020 970 3020 950 {lab=SU}
+C {lab_pin.sym} 3020 950 0 1 {name=l_Msa_SU_3020_950 lab=SU}
+N 3020 1030 3020 1050 {lab=VSS}
+C {lab_pin.sym} 3020 1050 0 1 {name=l_Msa_VSS_3020_1050 lab=VSS}
+N 2980 1000 2950 1000 {lab=VBN}
+C {lab_pin.sym} 2950 1000 0 0 {name=l_Msa_VBN_2950_1000 lab=VBN}
+N 3020 1000 3050 1000 {lab=VSS}
+C {lab_pin.sym} 3050 1000 0 1 {name=l_Msa_VSS_3050_1000 lab=VSS}
+T {Start-up sense} 3110 955 0 0 0.25 0.25 {}
+T {Two source fingers, 2 to 4 uA in operation against the
+0.4 uA of Msl, so SU is low once VBN carries current.} 3110 978 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1180 0 0 {name=Msl
+l=4u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 3020 1150 3020 1130 {lab=VDD}
+C {lab_pin.sym} 3020 1130 0 1 {name=l_Msl_VDD_3020_1130 lab=VDD}
+N 3020 1210 3020 1230 {lab=SU}
+C {lab_pin.sym} 3020 1230 0 1 {name=l_Msl_SU_3020_1230 lab=SU}
+N 2980 1180 2950 1180 {lab=PBIAS}
+C {lab_pin.sym} 2950 1180 0 0 {name=l_Msl_PBIAS_2950_1180 lab=PBIAS}
+N 3020 1180 3050 1180 {lab=VDD}
+C {lab_pin.sym} 3050 1180 0 1 {name=l_Msl_VDD_3050_1180 lab=VDD}
+T {Start-up load} 3110 1135 0 0 0.25 0.25 {}
+T {About 1/50 of Mpb. Pulls SU high while VBN is low.} 3110 1158 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1360 0 0 {name=Mpu
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 3020 1330 3020 1310 {lab=MIDT}
+C {lab_pin.sym} 3020 1310 0 1 {name=l_Mpu_MIDT_3020_1310 lab=MIDT}
+N 3020 1390 3020 1410 {lab=VSS}
+C {lab_pin.sym} 3020 1410 0 1 {name=l_Mpu_VSS_3020_1410 lab=VSS}
+N 2980 1360 2950 1360 {lab=SU}
+C {lab_pin.sym} 2950 1360 0 0 {name=l_Mpu_SU_2950_1360 lab=SU}
+N 3020 1360 3050 1360 {lab=VSS}
+C {lab_pin.sym} 3050 1360 0 1 {name=l_Mpu_VSS_3050_1360 lab=VSS}
+T {Start-up pull-down} 3110 1315 0 0 0.25 0.25 {}
+T {Holds MIDT low while SU is high, so the amplifier drives
+VBN up from the start of the ramp. Without it MIDT floats
+high while Mt is off and the amplifier holds VBN down.} 3110 1338 0 0 0.18 0.18 {}
+T {Wire loads} 3880 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 3900 -620 0 0 {name=Cvbn
 model=cparasitic
 C=15f
 spiceprefix=X
 }
-N 1900 -30 1900 -50 {lab=VBN}
-C {lab_pin.sym} 1900 -50 0 0 {name=l_Cvbn_top lab=VBN}
-N 1900 30 1900 50 {lab=VSS}
-C {lab_pin.sym} 1900 50 0 0 {name=l_Cvbn_bot lab=VSS}
-T {VBN bus} 1940 -45 0 0 0.25 0.25 {}
+N 3900 -650 3900 -670 {lab=VBN}
+C {lab_pin.sym} 3900 -670 0 0 {name=l_Cvbn_top lab=VBN}
+N 3900 -590 3900 -570 {lab=VSS}
+C {lab_pin.sym} 3900 -570 0 0 {name=l_Cvbn_bot lab=VSS}
+T {VBN bus} 3940 -665 0 0 0.25 0.25 {}
 T {About 150 um of Metal2 over 118 source fingers,
-at 0.1 fF/um.} 1940 -22 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cpara.sym} 1900 180 0 0 {name=Cvbc
+at 0.1 fF/um.} 3940 -642 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 3900 -440 0 0 {name=Cvbc
 model=cparasitic
 C=12f
 spiceprefix=X
 }
-N 1900 150 1900 130 {lab=VBC}
-C {lab_pin.sym} 1900 130 0 0 {name=l_Cvbc_top lab=VBC}
-N 1900 210 1900 230 {lab=VSS}
-C {lab_pin.sym} 1900 230 0 0 {name=l_Cvbc_bot lab=VSS}
-T {VBC bus} 1940 135 0 0 0.25 0.25 {}
+N 3900 -470 3900 -490 {lab=VBC}
+C {lab_pin.sym} 3900 -490 0 0 {name=l_Cvbc_top lab=VBC}
+N 3900 -410 3900 -390 {lab=VSS}
+C {lab_pin.sym} 3900 -390 0 0 {name=l_Cvbc_bot lab=VSS}
+T {VBC bus} 3940 -485 0 0 0.25 0.25 {}
 T {About 120 um of Metal2 over 118 cascode fingers,
-at 0.1 fF/um.} 1940 158 0 0 0.18 0.18 {}
-T {Decoupling} 2500 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 2520 0 0 0 {name=Cdn1
-model=cap_cmim
-w=50e-6
-l=50e-6
+at 0.1 fF/um.} 3940 -462 0 0 0.18 0.18 {}
+T {Decoupling} 3880 -300 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -160 0 0 {name=Mcbc
+l=4u
+w=1500u
+ng=150
 m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
-N 2520 -30 2520 -50 {lab=VBN}
-C {lab_pin.sym} 2520 -50 0 0 {name=l_Cdn1_top lab=VBN}
-N 2520 30 2520 50 {lab=VSS}
-C {lab_pin.sym} 2520 50 0 0 {name=l_Cdn1_bottom lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2640 0 0 0 {name=Cdn2
-model=cap_cmim
-w=50e-6
-l=50e-6
-m=1
-spiceprefix=X
-}
-N 2640 -30 2640 -50 {lab=VBN}
-C {lab_pin.sym} 2640 -50 0 0 {name=l_Cdn2_top lab=VBN}
-N 2640 30 2640 50 {lab=VSS}
-C {lab_pin.sym} 2640 50 0 0 {name=l_Cdn2_bottom lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2760 0 0 0 {name=Cdn3
-model=cap_cmim
-w=50e-6
-l=50e-6
-m=1
-spiceprefix=X
-}
-N 2760 -30 2760 -50 {lab=VBN}
-C {lab_pin.sym} 2760 -50 0 0 {name=l_Cdn3_top lab=VBN}
-N 2760 30 2760 50 {lab=VSS}
-C {lab_pin.sym} 2760 50 0 0 {name=l_Cdn3_bottom lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2880 0 0 0 {name=Cdn4
-model=cap_cmim
-w=50e-6
-l=50e-6
-m=1
-spiceprefix=X
-}
-N 2880 -30 2880 -50 {lab=VBN}
-C {lab_pin.sym} 2880 -50 0 0 {name=l_Cdn4_top lab=VBN}
-N 2880 30 2880 50 {lab=VSS}
-C {lab_pin.sym} 2880 50 0 0 {name=l_Cdn4_bottom lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3000 0 0 0 {name=Cdn5
-model=cap_cmim
-w=50e-6
-l=50e-6
-m=1
-spiceprefix=X
-}
-N 3000 -30 3000 -50 {lab=VBN}
-C {lab_pin.sym} 3000 -50 0 0 {name=l_Cdn5_top lab=VBN}
-N 3000 30 3000 50 {lab=VSS}
-C {lab_pin.sym} 3000 50 0 0 {name=l_Cdn5_bottom lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2520 180 0 0 {name=Cdc1
-model=cap_cmim
-w=50e-6
-l=50e-6
-m=1
-spiceprefix=X
-}
-N 2520 150 2520 130 {lab=VBC}
-C {lab_pin.sym} 2520 130 0 0 {name=l_Cdc1_top lab=VBC}
-N 2520 210 2520 230 {lab=VSS}
-C {lab_pin.sym} 2520 230 0 0 {name=l_Cdc1_bottom lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2640 180 0 0 {name=Cdc2
-model=cap_cmim
-w=50e-6
-l=50e-6
-m=1
-spiceprefix=X
-}
-N 2640 150 2640 130 {lab=VBC}
-C {lab_pin.sym} 2640 130 0 0 {name=l_Cdc2_top lab=VBC}
-N 2640 210 2640 230 {lab=VSS}
-C {lab_pin.sym} 2640 230 0 0 {name=l_Cdc2_bottom lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2760 180 0 0 {name=Cdc3
-model=cap_cmim
-w=50e-6
-l=50e-6
-m=1
-spiceprefix=X
-}
-N 2760 150 2760 130 {lab=VBC}
-C {lab_pin.sym} 2760 130 0 0 {name=l_Cdc3_top lab=VBC}
-N 2760 210 2760 230 {lab=VSS}
-C {lab_pin.sym} 2760 230 0 0 {name=l_Cdc3_bottom lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2880 180 0 0 {name=Cdc4
-model=cap_cmim
-w=50e-6
-l=50e-6
-m=1
-spiceprefix=X
-}
-N 2880 150 2880 130 {lab=VBC}
-C {lab_pin.sym} 2880 130 0 0 {name=l_Cdc4_top lab=VBC}
-N 2880 210 2880 230 {lab=VSS}
-C {lab_pin.sym} 2880 230 0 0 {name=l_Cdc4_bottom lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3000 180 0 0 {name=Cdc5
-model=cap_cmim
-w=50e-6
-l=50e-6
-m=1
-spiceprefix=X
-}
-N 3000 150 3000 130 {lab=VBC}
-C {lab_pin.sym} 3000 130 0 0 {name=l_Cdc5_top lab=VBC}
-N 3000 210 3000 230 {lab=VSS}
-C {lab_pin.sym} 3000 230 0 0 {name=l_Cdc5_bottom lab=VSS}
-T {VBN decoupling} 3120 -45 0 0 0.25 0.25 {}
-T {Five 50u x 50u MIM squares, 12500 um2, 18.8 pF (typ) beside about
-21 pF of gates. They divide what reaches VBN straight from the tails
-and from MID (sources' gate-drain capacitance). Three squares were
-enough on the schematic array, but the extracted array read 88 uV
-at fast against 90 uV, so two more were added (57 uV).
-Each square is under the kit's 5625 um2 limit for one MIM. The kick
-lasts about 0.3 ns, so the squares must reach the array's VBN straps
-through a few ohms. Top plate on the line, bottom plate on VSS.} 3120 -22 0 0 0.18 0.18 {}
-T {VBC decoupling} 3120 135 0 0 0.25 0.25 {}
-T {Five 50u x 50u MIM squares, 12500 um2, 18.8 pF (typ) beside about
-3 pF of cascode gates. The tails kick VBC through the cascodes'
-gate-drain capacitance, and every MID follows VBC into the sources'
-gate-drain capacitance, so this bank also takes most of the kick off
-VBN. With five squares in each bank, the kick block bench on the
-extracted array reads 0.81 mV on VBC and 57 uV on VBN at fast,
-against 3.8 mV and 90 uV.} 3120 158 0 0 0.18 0.18 {}
+N 3920 -190 3920 -210 {lab=VSS}
+C {lab_pin.sym} 3920 -210 0 1 {name=l_Mcbc_d lab=VSS}
+N 3920 -130 3920 -110 {lab=VSS}
+C {lab_pin.sym} 3920 -110 0 1 {name=l_Mcbc_s lab=VSS}
+N 3880 -160 3850 -160 {lab=VBC}
+C {lab_pin.sym} 3850 -160 0 0 {name=l_Mcbc_g lab=VBC}
+N 3920 -160 3950 -160 {lab=VSS}
+C {lab_pin.sym} 3950 -160 0 1 {name=l_Mcbc_b lab=VSS}
+T {VBC decoupling and loop compensation} 4010 -205 0 0 0.25 0.25 {}
+T {Gate-oxide capacitor, 4800 um2 of gate, about 40 pF in
+inversion (VBC 0.6 to 0.8 V). VBC is the loop's integrating
+node, so this capacitor sets the crossing near 6 to 11 MHz,
+and it takes the tails' kick through the cascodes' gate-drain
+capacitance off both lines. Fingers of 10u x 4u keep the
+channel's RC well under the 0.3 ns kick.} 4010 -182 0 0 0.18 0.18 {}
