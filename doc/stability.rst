@@ -9,23 +9,23 @@ copsteer bias loop margin
 1 Loop
 ======
 
-copsteer_bias closes one loop through VBN. IREF enters through Min and drives
-VBN, which is also the drain of the reference cascode (McasA, and McasB
-through Mrange in the 2 mA range). VBN drives the gates of the reference
-sources (MsrcA, MsrcB), of Msink in the cascode-bias generator and of the 255
-units of copsteer_array. The reference sources return their current through
-the cascodes to VBN, and Msink sets VBC through the PMOS mirror (Mpd, Mpo) and
-the replica (Mrep, Mlev), which drives the cascodes' gates. Every path of the
-loop therefore passes through VBN.
+copsteer_bias closes one loop through VBN and VBC. IREF enters the reference
+cascodes' drains, and Rx ties their gates to that node, so the node is VBC.
+VBN drives the reference sources (MsrcA, and MsrcB in the 2 mA range), whose
+current returns through the cascodes to VBC, so VBC integrates the difference
+between IREF and the reference current on its decoupling (Mcbc). The
+reference's MID (MIDA) follows VBC. The PMOS pair Mp1 and Mp2 compares MIDA
+with the target MIDT and drives VBN through the diode load Md (and MdB in the
+2 mA range). MIDT also depends on VBN through Msink and Mt, a second path of
+the same sign. Every path of the loop passes through VBN.
 
-The loop is broken at VBN, between the side that the cascode drains, Mrange
-and Min drive (VBND) and the side that holds every gate and capacitor on the
-net (VBN). scripts/break_loop.py writes that copy of the schematic netlist
+The loop is broken at VBN, between the side that the drains of Mp2, Md and
+MdB drive (VBND) and the side that holds every gate and capacitor on the net
+(VBN). scripts/break_loop.py writes that copy of the schematic netlist
 (build/loop/copsteer_bias_loop.spice) at every build: it moves the drains and
-sources on VBN to VBND and leaves gates and two-terminal parts on VBN, so the
-MIM decoupling on VBN falls on the gate side. A 0 V source from VBND to
-VBN closes the loop again, so the operating point is that of the closed
-circuit.
+sources on VBN to VBND and leaves gates and two-terminal parts on VBN. A
+0 V source from VBND to VBN closes the loop again, so the operating point is
+that of the closed circuit.
 
 The testbench (benches/loop.sp) holds this copy with copsteer_array as the
 gate load. Each cell's tail runs through its own copsteer_switch with the gate
@@ -64,48 +64,52 @@ no real case without a crossing is expected.
 =========
 
 The table gives the margins from the run `signoff sim signoff/copsteer.toml
-loop --corner typ,slow,fast --at hi=0,1 -j 2` of 2026-12-22, on the extracted
-copsteer_array with the other blocks from their schematics, and with the MIM
-decoupling of copsteer_bias (18.8 pF typical on each of VBN and VBC). The
-limit is 60 deg (row bias_stability).
+loop --corner typ,slow,fast --at hi=0,1 -j 2`, on the extracted
+copsteer_array with the other blocks from their schematics. The limit is
+60 deg (row bias_stability). Each run takes about 5 CPU seconds.
 
 +--------+-------------+--------------+------------------+-------------------+
 | Corner | Range       | Phase margin | Unity-gain       | Gain at 1 kHz     |
 +========+=============+==============+==================+===================+
-| typ    | 2 mA (hi=0) | 88.6 deg     | 4.45 MHz         | 47.3 dB           |
+| typ    | 2 mA (hi=0) | 71.7 deg     | 9.06 MHz         | 53.4 dB           |
 +--------+-------------+--------------+------------------+-------------------+
-| typ    | 4 mA (hi=1) | 88.1 deg     | 3.30 MHz         | 49.1 dB           |
+| typ    | 4 mA (hi=1) | 79.2 deg     | 7.41 MHz         | 54.4 dB           |
 +--------+-------------+--------------+------------------+-------------------+
-| slow   | 2 mA (hi=0) | 88.7 deg     | 5.12 MHz         | 51.2 dB           |
+| slow   | 2 mA (hi=0) | 71.2 deg     | 11.02 MHz        | 55.1 dB           |
 +--------+-------------+--------------+------------------+-------------------+
-| slow   | 4 mA (hi=1) | 88.4 deg     | 3.77 MHz         | 51.6 dB           |
+| slow   | 4 mA (hi=1) | 79.1 deg     | 9.07 MHz         | 54.6 dB           |
 +--------+-------------+--------------+------------------+-------------------+
-| fast   | 2 mA (hi=0) | 88.3 deg     | 3.83 MHz         | 40.4 dB           |
+| fast   | 2 mA (hi=0) | 71.5 deg     | 7.68 MHz         | 52.0 dB           |
 +--------+-------------+--------------+------------------+-------------------+
-| fast   | 4 mA (hi=1) | 87.1 deg     | 2.82 MHz         | 42.0 dB           |
+| fast   | 4 mA (hi=1) | 79.0 deg     | 6.30 MHz         | 52.9 dB           |
 +--------+-------------+--------------+------------------+-------------------+
 
-The loop is dominated by one pole, the gate and decoupling capacitance on VBN
-against the reference's transconductance, and the cascode-bias generator adds
-phase only well above the unity-gain frequency. Before the decoupling was
-added, the same testbench on the schematic array gave 85.0 deg to 87.4 deg at
-5.5 MHz to 11.0 MHz. The six runs take about 30 CPU seconds together.
+The dominant pole is VBC with Mcbc against the reference's transconductance
+and the amplifier's gain, and the second is VBN, the 21 pF of the array's
+gates against Md's conductance (about 0.5 mS). The 2 mA range has the lower
+margin because the reference's transconductance is higher there while Md
+carries the same current.
 
-4 Self-biased blocks
-====================
+4 Start-up
+==========
 
-No block of copsteer is self-biased, and no start-up testbench is needed. The
-circuits were read for a second operating point with no current, with this
-result:
+IREF comes from outside, but the amplifier's tail is biased from VBC (Mb), and
+MIDT is held high while Mt is off, so copsteer_bias has a start-up circuit:
+Msa senses VBN, and while VBN carries no current Msl pulls SU high and Mpu
+holds MIDT low, so the amplifier drives VBN up as soon as IREF has charged
+VBC. benches/startup.sp ramps the supply from 0 in 100 ns at full scale and
+then changes RANGE both ways (rows startup_overshoot and range_settle). The
+run `signoff sim signoff/copsteer.toml startup --corner typ,slow,fast --at
+hi=1 -j 2` gave the figures below, each run taking about 48 CPU seconds.
 
-- copsteer_bias: VBN is set by IREF, which comes from outside through Min.
-  With VBN and VBC at 0 V, IREF charges VBN until Msink conducts, which raises
-  VBC and turns the reference cascodes on, so the zero-current state is not an
-  operating point. The cascode-bias generator (Msink, Mpd, Mpo, Mrep, Mlev) is
-  biased from VBN and feeds nothing back to its own input.
-- copsteer_driver: the latch is bistable by design and holds the code while
-  CLK is high. Its output stages are inverters and PMOS source followers
-  driven by the latch, and MOPB and MONB are always-on pull-ups with their
-  gates on VSS. None of them sets its own bias.
-- copsteer_array, copsteer_switch and copsteer_term are biased from VBN, VBC,
-  the drivers and the output supplies.
++--------+-----------+----------------+-------------------+-------------------+
+| Corner | Overshoot | Start-up, 0.5  | 4 to 2 mA, 0.5    | 2 to 4 mA, 0.5    |
+|        |           | LSB            | LSB               | LSB               |
++========+===========+================+===================+===================+
+| typ    | 0.00 %    | 1618 ns        | 757 ns            | 649 ns            |
++--------+-----------+----------------+-------------------+-------------------+
+| slow   | 0.00 %    | 1484 ns        | 683 ns            | 598 ns            |
++--------+-----------+----------------+-------------------+-------------------+
+| fast   | 0.00 %    | 1763 ns        | 857 ns            | 746 ns            |
++--------+-----------+----------------+-------------------+-------------------+
+

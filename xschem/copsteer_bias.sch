@@ -618,12 +618,12 @@ T {VBC bus} 3940 -485 0 0 0.25 0.25 {}
 T {About 120 um of Metal2 over 118 cascode fingers,
 at 0.1 fF/um.} 3940 -462 0 0 0.18 0.18 {}
 T {Decoupling} 3880 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3900 -160 0 0 {name=Mcbc
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -160 0 0 {name=Mcbc
 l=4u
-w=1500u
-ng=150
+w=1200u
+ng=120
 m=1
-model=sg13_hv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
 N 3920 -190 3920 -210 {lab=VSS}
