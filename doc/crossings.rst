@@ -52,6 +52,53 @@ testbenches and the blocks that each one holds are listed below.
 2 Results
 =========
 
+2.1 Wide-swing bias
+-------------------
+
+The table below is from `signoff sim benches/crossings.toml fullscale loop
+--corner slow_cold,fast_hot_low,fast_wcs,slow_bcs --at hi=0,1` on
+2026-12-22, on the wide-swing copsteer_bias with its 2400 um2 VBC capacitor,
+the shared low level of the drivers and the extracted array. The margins are
+VDS less the model's VDSsat (PSP's vdss) at full scale, and their limits are
+the project's rows src_margin, cas_margin, ref_src_margin and ref_cas_margin,
+which CI holds at the locked corners. Every margin and every phase margin is
+met at every crossing. The full-scale error reads 0.79% at fast_hot_low in the
+4 mA range, which is inside the specification's 3% but over the bias's own
+budget of 0.7% (row full_scale_budget, judged at the locked corners only).
+
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| Figure                              | Limit   | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
++=====================================+=========+===========+==============+==========+==========+
+| full-scale error, 2 mA              | 3 %     | 0.42 %    | 0.40 %       | 0.17 %   | 0.39 %   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| full-scale error, 4 mA              | 3 %     | 0.49 %    | 0.79 %       | 0.56 %   | 0.45 %   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| unit source margin, 2 mA            | 100 mV  | 164 mV    | 216 mV       | 202 mV   | 152 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| unit source margin, 4 mA            | 100 mV  | 125 mV    | 168 mV       | 151 mV   | 113 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| unit cascode margin, 2 mA           | 50 mV   | 232 mV    | 219 mV       | 344 mV   | 245 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| unit cascode margin, 4 mA           | 50 mV   | 187 mV    | 160 mV       | 287 mV   | 200 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| reference source margin, 2 mA       | 50 mV   | 163 mV    | 209 mV       | 190 mV   | 151 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| reference source margin, 4 mA       | 50 mV   | 124 mV    | 164 mV       | 142 mV   | 112 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| reference cascode margin, 2 mA      | 50 mV   | 213 mV    | 94 mV        | 105 mV   | 224 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| reference cascode margin, 4 mA      | 50 mV   | 172 mV    | 86 mV        | 112 mV   | 183 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| loop phase margin, 2 mA             | 60 deg  | 69.5 deg  | 70.8 deg     | 67.8 deg | 71.4 deg |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| loop phase margin, 4 mA             | 60 deg  | 77.0 deg  | 77.8 deg     | 75.9 deg | 77.6 deg |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| output low level, 4 mA              |         | 1.032 V   | 1.049 V      | 1.152 V  | 1.049 V  |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+
+2.2 First bias
+--------------
+
 Every figure below is from one run of `make crossings` on 2026-12-22, with
 copsteer_array from its extraction and the other blocks from their
 schematics, and with the MIM decoupling of copsteer_bias. The run took 326
@@ -102,14 +149,13 @@ kohm to 533 kohm.
 3 Findings
 ==========
 
-No block stops working at a crossing and no row is missed, so none is added
-to signoff/pending. The unit's current source keeps only 17 mV to 21 mV of VDS
+With the first bias no block stopped working at a crossing and no row was
+missed. The unit's current source kept only 17 mV to 21 mV of VDS
 over its saturation voltage in the 4 mA range with fast transistors, at 1.14 V
 and at 1.26 V alike, because its VDS is set by VBC less the cascode's VGS and
-the fast models' low VTH shortens both. The full-scale error stays at 0.4% in
-the array testbench and 0.7% in the core, so this is a margin and not a miss.
-doc/notes/bias-fast-low-range.rst describes the same shortage in the 2 mA
-range.
+the fast models' low VTH shortens both. The wide-swing bias of section 2.1
+holds MID at the sources' VDSsat plus a margin instead, and keeps at least
+113 mV there (doc/notes/bias-wide-swing.rst).
 
 The slow crossings differ only in their passives, so the bias and array
 figures match there, and the rppd corner moves only the output level and the

@@ -620,8 +620,8 @@ at 0.1 fF/um.} 3940 -462 0 0 0.18 0.18 {}
 T {Decoupling} 3880 -300 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3900 -160 0 0 {name=Mcbc
 l=4u
-w=1200u
-ng=120
+w=600u
+ng=60
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -635,9 +635,11 @@ C {lab_pin.sym} 3850 -160 0 0 {name=l_Mcbc_g lab=VBC}
 N 3920 -160 3950 -160 {lab=VSS}
 C {lab_pin.sym} 3950 -160 0 1 {name=l_Mcbc_b lab=VSS}
 T {VBC decoupling and loop compensation} 4010 -205 0 0 0.25 0.25 {}
-T {Gate-oxide capacitor, 4800 um2 of gate, about 40 pF in
-inversion (VBC 0.6 to 0.8 V). VBC is the loop's integrating
-node, so this capacitor sets the crossing near 6 to 11 MHz,
+T {Gate-oxide capacitor, 2400 um2 of gate, about 20 pF in
+inversion (VBC 0.6 to 0.8 V). Its gate leakage comes out of
+IREF, and 4800 um2 lost 0.3 uA at fast, 0.75% of full scale.
+VBC is the loop's integrating node, so this capacitor sets the
+crossing near 6 to 11 MHz,
 and it takes the tails' kick through the cascodes' gate-drain
 capacitance off both lines. Fingers of 10u x 4u keep the
 channel's RC well under the 0.3 ns kick.} 4010 -182 0 0 0.18 0.18 {}

@@ -24,7 +24,7 @@ L = 1u. The fix is a triode MOS degeneration (Mrb), whose resistance falls at
 the cold corner, and a tail at L = 0.5u, which hold the tail within 10% and
 the offset between -5 mV and -36 mV.
 
-Gate leakage of the VBC decoupling (open)
+Gate leakage of the VBC decoupling
 -----------------------------------------
 
 Mcbc, a thin-oxide NMOS capacitor of 4800 um2 on VBC, leaks about 0.3 uA at
@@ -41,8 +41,15 @@ signoff/copsteer.toml fullscale --corner fast --at hi=1`:
 3. Mcbc as drawn (lv NMOS, 4800 um2): 0.75%, kick 38 uV and 0.24 mV (slow),
    41 uV and 0.25 mV (fast).
 
-The likely fix is a VBC capacitor that IREF does not feed, for example a split
-with the thin-oxide capacitor behind a follower, which has not been tried.
+4. Mcbc halved to 2400 um2 (about 20 pF), so that it leaks half as much:
+   0.51% at fast, 4 mA, and 0.12% to 0.49% elsewhere. The loop keeps
+   69.2 deg (fast, 2 mA) and crosses at 6.4 to 11.1 MHz, and the range change
+   settles in 421 ns at fast where it took 857 ns. With the new drivers the
+   settle bench reads kick_vbn 43.6 uV (typ) and 77.0 uV (slow) and kick_vbc
+   0.37 and 0.68 mV. Kept, so the budget of 0.7% is met.
+
+The remaining leakage could be removed with a VBC capacitor that IREF does not
+feed, for example behind a follower, which has not been tried.
 
 Start-up overshoot
 ------------------
