@@ -89,6 +89,36 @@ that does not come from the handover's slow predriver, for example a
 separate fast inverter from the latch that turns the pull-down fully on
 once the switch is off.
 
+Three further changes were run with ``signoff sim signoff/copsteer.toml
+settle --corner typ --at hi=1`` and the same command at ``--corner slow``
+(with ``--out`` to a second folder). None of them is kept, and the design
+is the third row of the table above. The table gives gate_settle_mv and
+kick_vbn_uv with each figure as typ / slow.
+
+===========================================================  ===============  ===============
+Change from the design                                       gate (mV)        kick VBN (uV)
+===========================================================  ===============  ===============
+Pull-down gated by NOR of X and the inverse of P             15.9 / 194.6     46.5 / 70.2
+Bulk path 16u, MPR 0.75u                                     6.2 / 134.1      117.8 / 139.1
+Bulk path 16u, MPR 0.75u, predriver pull-downs 5u            6.7 / 146.4      111.7 / 129.6
+===========================================================  ===============  ===============
+
+The NOR turns the pull-down on only once P has risen, so that no current
+runs from VDD through MOPU into VLO during the handover. It also loads X
+and arrives after P, so the gate lands later and VLO's kick stays at 7.5
+mV (typ). The wider bulk path with a lower VB takes more of the charge
+to VSS and lands the gate nearer VLO, which cut VLO's kick to 5.6 mV and
+met the row at typ. Its falling edge is then faster than the rising one,
+both switches are off for a moment, and the tail dips and kicks VBN
+negative at both steps. Faster predriver pull-downs speed the rising gate
+but also the bulk switch of the other side, so the two edges stayed
+apart. At slow every change leaves the gate more than 130 mV above its
+level at 1 ns, because the crossing itself comes 460 to 510 ps after the
+clock edge and the PMOS bulk path has little drive left near 0.6 V at
+-40 C. Meeting the row at slow needs a pull-down that keeps its drive to
+the end of the edge without a faster fall through the crossing, which
+none of these changes gives.
+
 5 Feedthrough and glitch
 ------------------------
 
@@ -139,10 +169,28 @@ for the 5-in-64 tone.
 The largest excess bin of the new driver is bin 22, the alias of the
 second harmonic, at -67.9 dBc, with the third harmonic's alias (bin 1) at
 -74.4 dBc. An even-order term needs an error that does not change sign
-with the step. A likely source, not yet shown by a run, is VLO itself:
+with the step. The first suspect was VLO itself:
 the number of falling gates, and so VLO's rise (7.7 mV on the full-scale
 step), follows the size of the step and not its sign, and the off
 switches couple that rise to the outputs through their gate-drain
-capacitance, in proportion to the number of cells on each side. Larger
-decoupling or a stronger sink on VLO would show whether bin 22 falls with
-VLO's kick.
+capacitance, in proportion to the number of cells on each side.
+
+A run on the same bench at typ and 4 mA, from a scratch configuration in
+which the level cell is an ideal 0.563 V source and everything else is
+the design, ruled this out. It gave -68.4 dBc with bin 22 still the
+largest, against -67.9 dBc with the level cell, so VLO's kick accounts
+for about 0.5 dB. The table lists the largest excess bins at typ, 4 mA.
+
+==========================================  ==========  ==========
+Driver                                      bin 22      bin 1
+==========================================  ==========  ==========
+first driver                                 -71.9       -71.6
+design, ideal VLO                            -68.4       -75.2
+==========================================  ==========  ==========
+
+The rest of bin 22 comes from elsewhere, and two candidates remain, with
+neither separated by a run yet. The falling gate lands through the slow
+predriver and the bulk path while the rising gate comes from MOPU, so the
+two edges differ in shape and each step's error can depend on its size
+more than its sign. The VBN kick also follows the size of the step and
+scales every on cell, so its error is a product of the step and the code.
