@@ -169,9 +169,8 @@ for the 5-in-64 tone.
 The largest excess bin of the new driver is bin 22, the alias of the
 second harmonic, at -67.9 dBc, with the third harmonic's alias (bin 1) at
 -74.4 dBc. An even-order term needs an error that does not change sign
-with the step. The first suspect was VLO itself:
-the number of falling gates, and so VLO's rise (7.7 mV on the full-scale
-step), follows the size of the step and not its sign, and the off
+with the step. The first suspect was VLO itself: the number of falling
+gates, and so VLO's rise (7.7 mV on the full-scale step), follows the size of the step and not its sign, and the off
 switches couple that rise to the outputs through their gate-drain
 capacitance, in proportion to the number of cells on each side.
 
@@ -179,18 +178,23 @@ A run on the same bench at typ and 4 mA, from a scratch configuration in
 which the level cell is an ideal 0.563 V source and everything else is
 the design, ruled this out. It gave -68.4 dBc with bin 22 still the
 largest, against -67.9 dBc with the level cell, so VLO's kick accounts
-for about 0.5 dB. The table lists the largest excess bins at typ, 4 mA.
+for about 0.5 dB. The table lists the largest excess bins at typ, 4 mA,
+with the run described below.
 
 ==========================================  ==========  ==========
 Driver                                      bin 22      bin 1
 ==========================================  ==========  ==========
 first driver                                 -71.9       -71.6
 design, ideal VLO                            -68.4       -75.2
+design, ideal VBN and VBC                    -68.0       -75.4
 ==========================================  ==========  ==========
 
-The rest of bin 22 comes from elsewhere, and two candidates remain, with
-neither separated by a run yet. The falling gate lands through the slow
+A second scratch run, with VBN and VBC held by ideal sources at their typ
+levels (0.431 V and 0.703 V) and the level cell as designed, gave -68.0
+dBc, so the bias kick is not the cause either. The most likely
+source left is each switching cell's own edge. The falling gate lands through the slow
 predriver and the bulk path while the rising gate comes from MOPU, so the
 two edges differ in shape and each step's error can depend on its size
-more than its sign. The VBN kick also follows the size of the step and
-scales every on cell, so its error is a product of the step and the code.
+more than its sign. The next run should hold the two edges to the same
+shape, for example with the bulk path replaced by a plain pull-down in a
+scratch netlist, before the driver is changed again.
