@@ -13,7 +13,7 @@ CORNER ?= typ
 RANGE  ?= hi
 DEM    ?= off
 
-CELLS := copsteer_bias copsteer_array copsteer_switch copsteer_driver copsteer_level copsteer_term
+CELLS := copsteer_bias copsteer_array copsteer_switch copsteer_driver copsteer_term
 RTL   := rtl/copsteer_lfsr.sv rtl/copsteer_prdem.sv rtl/copsteer_logic.sv
 
 range_bit = $(if $(filter hi,$(RANGE)),1,$(if $(filter lo,$(RANGE)),0,$(error RANGE is hi or lo)))

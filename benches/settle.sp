@@ -41,9 +41,9 @@ xloadn outn vss cap_cmim w=25.82u l=25.82u
 .tran 2p {tstop} 0 20p
 
 .control
-* VBN and VBC are probed in the core at the array's ports, VLO at the level
-* cell, and GP and GN of every cell at its switch pair
-save v(outp) v(outn) v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbc) v(xdut.xcore.vlo)
+* VBN and VBC are probed in the core at the array's ports, and GP and GN
+* of every cell at its switch pair
+save v(outp) v(outn) v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbc)
 + v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gp3)
 + v(xdut.xcore.gp4) v(xdut.xcore.gp5) v(xdut.xcore.gp6) v(xdut.xcore.gp7)
 + v(xdut.xcore.gp8) v(xdut.xcore.gp9) v(xdut.xcore.gp10) v(xdut.xcore.gp11)
@@ -58,7 +58,7 @@ run
 rusage totcputime
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(outp) v(outn) v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbc) v(xdut.xcore.vlo)
+wrdata settle.dat v(outp) v(outn) v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbc)
 + v(xdut.xcore.gp0) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.gp3)
 + v(xdut.xcore.gp4) v(xdut.xcore.gp5) v(xdut.xcore.gp6) v(xdut.xcore.gp7)
 + v(xdut.xcore.gp8) v(xdut.xcore.gp9) v(xdut.xcore.gp10) v(xdut.xcore.gp11)

@@ -39,12 +39,11 @@ testbenches and the blocks that each one holds are listed below.
 +-----------------------------------+-------------------------------------------------+
 | benches/block/unit_ac.sp          | copsteer_bias, the copsteer_array unit          |
 +-----------------------------------+-------------------------------------------------+
-| benches/block/driver_switch.sp    | copsteer_driver, copsteer_level,                |
-|                                   | copsteer_switch, copsteer_term                  |
+| benches/block/driver_switch.sp    | copsteer_driver, copsteer_switch, copsteer_term |
 +-----------------------------------+-------------------------------------------------+
-| benches/block/kick.sp             | all six, as copsteer_core, no logic             |
+| benches/block/kick.sp             | all five, as copsteer_core, no logic            |
 +-----------------------------------+-------------------------------------------------+
-| benches/fullscale.sp, both ranges | all six, as copsteer_core                       |
+| benches/fullscale.sp, both ranges | all five, as copsteer_core                      |
 +-----------------------------------+-------------------------------------------------+
 | benches/loop.sp, both ranges      | copsteer_bias, copsteer_array                   |
 +-----------------------------------+-------------------------------------------------+
@@ -57,8 +56,8 @@ testbenches and the blocks that each one holds are listed below.
 
 The table below is from `signoff sim benches/crossings.toml fullscale loop
 --corner slow_cold,fast_hot_low,fast_wcs,slow_bcs --at hi=0,1` on
-2026-12-22, on the wide-swing copsteer_bias with its 2400 um2 VBC capacitor,
-the shared low level of the drivers and the extracted array. The margins are
+2026-12-22, on the wide-swing copsteer_bias with its 2400 um2 VBC capacitor
+and the extracted array. The margins are
 VDS less the model's VDSsat (PSP's vdss) at full scale, and their limits are
 the project's rows src_margin, cas_margin, ref_src_margin and ref_cas_margin,
 which CI holds at the locked corners. Every margin and every phase margin is

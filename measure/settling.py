@@ -20,7 +20,6 @@ VBN = "v(xdut.xcore.vbn)"
 VBC = "v(xdut.xcore.vbc)"
 
 # shared low level of the drivers
-VLO = "v(xdut.xcore.vlo)"
 
 # switch gates, unary cells 0 to 14 and binary cells of 1, 2, 4 and 8 units
 CELLS = 19
@@ -222,8 +221,6 @@ def figures(table, vdd):
         raise MeasureError("no gate falls on a full-scale step")
     distances = [distance for distance in distances if distance is not None]
 
-    vlo_level = level_before(time, table[VLO], edges[0])
-    vlo = [kick(time, table[VLO], edge, edge + schedule.PERIOD) for edge in edges]
     return {
         "settle_ns": 1e9 * max(rise, fall),
         "settle_rise_ns": 1e9 * rise,
@@ -251,15 +248,13 @@ def figures(table, vdd):
         "glitch_carry_pvs": 1e12 * max(glitch["carry_up"], glitch["carry_down"]),
         "glitch_carry_up_pvs": 1e12 * glitch["carry_up"],
         "glitch_carry_down_pvs": 1e12 * glitch["carry_down"],
-        "vlo_v": vlo_level,
-        "kick_vlo_mv": 1e3 * max(abs(value) for value in vlo),
     }
 
 
 def main():
     folder = run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(outp)", "v(outn)", "v(clk)", VBN, VBC, VLO] + GATES_P + GATES_N
+    names = ["v(outp)", "v(outn)", "v(clk)", VBN, VBC] + GATES_P + GATES_N
     table = read_table(os.path.join(folder, "settle.dat"), names)
     report(figures(table, vdd))
 

@@ -7,7 +7,7 @@ import pytest
 
 from conftest import run_module
 from measure import schedule
-from measure.settling import CELLS, GATES_N, GATES_P, VBC, VBN, VLO, glitch_lobe, kick, settle_time
+from measure.settling import CELLS, GATES_N, GATES_P, VBC, VBN, glitch_lobe, kick, settle_time
 
 VDD = 1.2
 STEP = 5e-12
@@ -147,7 +147,6 @@ def synthetic(rise_tau, fall_tau, wrong_sign=False, vbn=(-100e-6, 40e-6, 30e-6),
     fall_delays = delays() if fall_delays is None else fall_delays
     columns.update(gates(time, rise_delays, fall_delays, swapped, stuck, creep))
     columns.update({VBN: bias_line(time, 0.52, *vbn), VBC: bias_line(time, 0.80, *vbc)})
-    columns[VLO] = bias_line(time, 0.55, 8e-3, 6e-3)
     return columns
 
 
@@ -405,13 +404,6 @@ def test_gate_settle_ignores_a_rising_gate(table_writer):
     status, figures, stderr = run_module("measure.settling", folder, SIGNOFF_VDD=VDD)
     assert status == 0, stderr
     assert figures["gate_settle_mv"] < 0.01
-
-
-def test_missing_low_level_fails(table_writer):
-    columns = synthetic(0.2e-9, 0.2e-9)
-    del columns[VLO]
-    status, figures, stderr = run_module("measure.settling", table_writer("settle.dat", columns), SIGNOFF_VDD=VDD)
-    assert status != 0 and VLO in stderr and not figures
 
 
 def test_gate_settle_with_a_low_level_above_half_the_supply(table_writer):

@@ -31,15 +31,17 @@ and gives way to the open gate.} 1360 870 0 0 0.25 0.25 {}
 T {Weak keeper, 0.15u/0.5u. Holds X and Y while CLK is high
 and gives way to the open gate.} 1360 1070 0 0 0.25 0.25 {}
 T {predrivers} 2140 -460 0 0 0.35 0.35 {}
-T {1.5u lets P rise slowly, so MOPU gives way gradually and GP falls
-gently while GN rises. Both switches then share the current and T
-stays within 15 mV. Faster, VBN was kicked up to 146 uV at slow.} 2460 -330 0 0 0.25 0.25 {}
+T {0.6u lets P rise slowly. This holds off the falling GN edge
+and raises the crossing of GP and GN.} 2460 -330 0 0 0.25 0.25 {}
 T {3u pulls P down fast, which starts the rising GP edge} 2460 -130 0 0 0.25 0.25 {}
 T {As MPP, for N and the falling GP edge} 2460 70 0 0 0.25 0.25 {}
 T {As MPN, for N and the rising GN edge} 2460 270 0 0 0.25 0.25 {}
 T {output stages} 3240 -460 0 0 0.35 0.35 {}
 T {12u charges 16 slice gates and wiring (about 0.3 pF).
 With 8u the crossing at ss, -40 C was 1.03 V and T dipped to 0.553 V.} 3560 -330 0 0 0.25 0.25 {}
+T {PMOS pull-down stops near its VTP, which raises the low level.
+MOPB feeds it 0.55 uA so that the level is held, not left to leakage:
+0.45 V typ, 0.56 V ss -40 C, 0.36 V ff 85 C.} 3560 -130 0 0 0.25 0.25 {}
 T {As MOPU, for GN} 3560 70 0 0 0.25 0.25 {}
 T {As MOPD, for GN} 3560 270 0 0 0.25 0.25 {}
 T {wire loads} 4340 -460 0 0 0.35 0.35 {}
@@ -51,9 +53,8 @@ C {ipin.sym} -360 -400 0 0 {name=p1 lab=D}
 C {ipin.sym} -360 -360 0 0 {name=p2 lab=CLK}
 C {opin.sym} -360 -320 0 0 {name=p3 lab=GP}
 C {opin.sym} -360 -280 0 0 {name=p4 lab=GN}
-C {ipin.sym} -360 -240 0 0 {name=p7 lab=VLO}
-C {iopin.sym} -360 -200 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -360 -160 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -360 -240 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -360 -200 0 0 {name=p6 lab=VSS}
 N 20 -330 140 -330 {lab=VDD}
 C {lab_pin.sym} 140 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
 N -20 -300 -60 -300 {lab=CLK}
@@ -274,7 +275,7 @@ N 2220 -300 2340 -300 {lab=VDD}
 C {lab_pin.sym} 2340 -300 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -300 0 0 {name=MPP
 l=0.13u
-w=1.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -304,7 +305,7 @@ N 2220 100 2340 100 {lab=VDD}
 C {lab_pin.sym} 2340 100 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 100 0 0 {name=MNP
 l=0.13u
-w=1.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -341,18 +342,18 @@ model=sg13_lv_pmos
 spiceprefix=X}
 N 3320 -130 3440 -130 {lab=GP}
 C {lab_pin.sym} 3440 -130 0 1 {name=l77 sig_type=std_logic lab=GP}
-N 3280 -100 3240 -100 {lab=P}
-C {lab_pin.sym} 3240 -100 0 0 {name=l78 sig_type=std_logic lab=P}
-N 3320 -70 3440 -70 {lab=VLO}
-C {lab_pin.sym} 3440 -70 0 1 {name=l79 sig_type=std_logic lab=VLO}
-N 3320 -100 3440 -100 {lab=VSS}
-C {lab_pin.sym} 3440 -100 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -100 0 0 {name=MOPD
+N 3280 -100 3240 -100 {lab=N}
+C {lab_pin.sym} 3240 -100 0 0 {name=l78 sig_type=std_logic lab=N}
+N 3320 -70 3440 -70 {lab=VSS}
+C {lab_pin.sym} 3440 -70 0 1 {name=l79 sig_type=std_logic lab=VSS}
+N 3320 -100 3440 -100 {lab=VDD}
+C {lab_pin.sym} 3440 -100 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -100 0 0 {name=MOPD
 l=0.13u
-w=8u
-ng=4
+w=3u
+ng=2
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X}
 N 3320 70 3440 70 {lab=VDD}
 C {lab_pin.sym} 3440 70 0 1 {name=l81 sig_type=std_logic lab=VDD}
@@ -371,18 +372,18 @@ model=sg13_lv_pmos
 spiceprefix=X}
 N 3320 270 3440 270 {lab=GN}
 C {lab_pin.sym} 3440 270 0 1 {name=l85 sig_type=std_logic lab=GN}
-N 3280 300 3240 300 {lab=N}
-C {lab_pin.sym} 3240 300 0 0 {name=l86 sig_type=std_logic lab=N}
-N 3320 330 3440 330 {lab=VLO}
-C {lab_pin.sym} 3440 330 0 1 {name=l87 sig_type=std_logic lab=VLO}
-N 3320 300 3440 300 {lab=VSS}
-C {lab_pin.sym} 3440 300 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 300 0 0 {name=MOND
+N 3280 300 3240 300 {lab=P}
+C {lab_pin.sym} 3240 300 0 0 {name=l86 sig_type=std_logic lab=P}
+N 3320 330 3440 330 {lab=VSS}
+C {lab_pin.sym} 3440 330 0 1 {name=l87 sig_type=std_logic lab=VSS}
+N 3320 300 3440 300 {lab=VDD}
+C {lab_pin.sym} 3440 300 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 300 0 0 {name=MOND
 l=0.13u
-w=8u
-ng=4
+w=3u
+ng=2
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X}
 N 4400 -330 4400 -350 {lab=GP}
 C {lab_pin.sym} 4400 -350 0 1 {name=l89 sig_type=std_logic lab=GP}
@@ -400,104 +401,36 @@ C {sg13g2_pr/cap_cpara.sym} 4400 -140 0 0 {name=CGN
 model=cparasitic
 C=6f
 spiceprefix=X}
-T {Pull-down to the shared low level VLO, which lands the gate.
-Its drive is only the VGS of an on switch plus about 0.1 V.
-16u gave 11.7 mV at 1 ns against 10.1 mV, from the charge it
-adds to VLO.} 3560 -130 0 0 0.25 0.25 {}
-T {bulk pull-down} 4900 -460 0 0 0.35 0.35 {}
-N 5020 -330 5140 -330 {lab=GP}
-C {lab_pin.sym} 5140 -330 0 1 {name=l501 sig_type=std_logic lab=GP}
-N 4980 -300 4940 -300 {lab=VB}
-C {lab_pin.sym} 4940 -300 0 0 {name=l502 sig_type=std_logic lab=VB}
-N 5020 -270 5140 -270 {lab=ZP}
-C {lab_pin.sym} 5140 -270 0 1 {name=l503 sig_type=std_logic lab=ZP}
-N 5020 -300 5140 -300 {lab=VDD}
-C {lab_pin.sym} 5140 -300 0 1 {name=l504 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -300 0 0 {name=MOPF
-l=0.13u
-w=8u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-T {Takes most of the falling gate's charge to VSS and stops about\n0.1 V above VLO, so that VLO takes only the rest} 5260 -330 0 0 0.25 0.25 {}
-N 5020 -130 5140 -130 {lab=ZP}
-C {lab_pin.sym} 5140 -130 0 1 {name=l505 sig_type=std_logic lab=ZP}
-N 4980 -100 4940 -100 {lab=N}
-C {lab_pin.sym} 4940 -100 0 0 {name=l506 sig_type=std_logic lab=N}
-N 5020 -70 5140 -70 {lab=VSS}
-C {lab_pin.sym} 5140 -70 0 1 {name=l507 sig_type=std_logic lab=VSS}
-N 5020 -100 5140 -100 {lab=VDD}
-C {lab_pin.sym} 5140 -100 0 1 {name=l508 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -100 0 0 {name=MOPS
-l=0.13u
-w=8u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-T {Switched by N, as the first driver's pull-down was, so that GP\nstarts to fall as GN starts to rise} 5260 -130 0 0 0.25 0.25 {}
-N 5020 70 5140 70 {lab=GN}
-C {lab_pin.sym} 5140 70 0 1 {name=l509 sig_type=std_logic lab=GN}
-N 4980 100 4940 100 {lab=VB}
-C {lab_pin.sym} 4940 100 0 0 {name=l510 sig_type=std_logic lab=VB}
-N 5020 130 5140 130 {lab=ZN}
-C {lab_pin.sym} 5140 130 0 1 {name=l511 sig_type=std_logic lab=ZN}
-N 5020 100 5140 100 {lab=VDD}
-C {lab_pin.sym} 5140 100 0 1 {name=l512 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 100 0 0 {name=MONF
-l=0.13u
-w=8u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-T {As MOPF, for GN} 5260 70 0 0 0.25 0.25 {}
-N 5020 270 5140 270 {lab=ZN}
-C {lab_pin.sym} 5140 270 0 1 {name=l513 sig_type=std_logic lab=ZN}
-N 4980 300 4940 300 {lab=P}
-C {lab_pin.sym} 4940 300 0 0 {name=l514 sig_type=std_logic lab=P}
-N 5020 330 5140 330 {lab=VSS}
-C {lab_pin.sym} 5140 330 0 1 {name=l515 sig_type=std_logic lab=VSS}
-N 5020 300 5140 300 {lab=VDD}
-C {lab_pin.sym} 5140 300 0 1 {name=l516 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 300 0 0 {name=MONS
-l=0.13u
-w=8u
-ng=4
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-T {As MOPS, for GN} 5260 270 0 0 0.25 0.25 {}
-N 5020 470 5140 470 {lab=VLO}
-C {lab_pin.sym} 5140 470 0 1 {name=l517 sig_type=std_logic lab=VLO}
-N 4980 500 4940 500 {lab=VB}
-C {lab_pin.sym} 4940 500 0 0 {name=l518 sig_type=std_logic lab=VB}
-N 5020 530 5140 530 {lab=VB}
-C {lab_pin.sym} 5140 530 0 1 {name=l519 sig_type=std_logic lab=VB}
-N 5020 500 5140 500 {lab=VDD}
-C {lab_pin.sym} 5140 500 0 1 {name=l520 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 500 0 0 {name=MPR
-l=0.13u
-w=1.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-T {Replica of MOPF with its source at VLO. At ten times MOPF's\ndensity it leaves MOPF nearly off once the gate is at VLO.} 5260 470 0 0 0.25 0.25 {}
-N 5020 670 5140 670 {lab=VB}
-C {lab_pin.sym} 5140 670 0 1 {name=l521 sig_type=std_logic lab=VB}
-N 4980 700 4940 700 {lab=VDD}
-C {lab_pin.sym} 4940 700 0 0 {name=l522 sig_type=std_logic lab=VDD}
-N 5020 730 5140 730 {lab=VSS}
-C {lab_pin.sym} 5140 730 0 1 {name=l523 sig_type=std_logic lab=VSS}
-N 5020 700 5140 700 {lab=VSS}
-C {lab_pin.sym} 5140 700 0 1 {name=l524 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 700 0 0 {name=MNR
+N 3320 -500 3440 -500 {lab=GP}
+C {lab_pin.sym} 3440 -500 0 1 {name=l93 sig_type=std_logic lab=GP}
+N 3280 -530 3240 -530 {lab=VSS}
+C {lab_pin.sym} 3240 -530 0 0 {name=l94 sig_type=std_logic lab=VSS}
+N 3320 -560 3440 -560 {lab=VDD}
+C {lab_pin.sym} 3440 -560 0 1 {name=l95 sig_type=std_logic lab=VDD}
+N 3320 -530 3440 -530 {lab=VDD}
+C {lab_pin.sym} 3440 -530 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -530 0 0 {name=MOPB
 l=10u
 w=0.15u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X}
-T {About 0.7 uA for MPR at typ} 5260 670 0 0 0.25 0.25 {}
+N 3720 -500 3840 -500 {lab=GN}
+C {lab_pin.sym} 3840 -500 0 1 {name=l97 sig_type=std_logic lab=GN}
+N 3680 -530 3640 -530 {lab=VSS}
+C {lab_pin.sym} 3640 -530 0 0 {name=l98 sig_type=std_logic lab=VSS}
+N 3720 -560 3840 -560 {lab=VDD}
+C {lab_pin.sym} 3840 -560 0 1 {name=l99 sig_type=std_logic lab=VDD}
+N 3720 -530 3840 -530 {lab=VDD}
+C {lab_pin.sym} 3840 -530 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -530 0 0 {name=MONB
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+T {Bleed of about 0.55 uA, long channel so that it barely loads the
+rising edge} 3300 -640 0 0 0.25 0.25 {}
+T {As MOPB, for GN} 3860 -560 0 0 0.25 0.25 {}

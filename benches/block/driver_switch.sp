@@ -24,32 +24,32 @@ XMS S   VBN VSS VSS sg13_lv_nmos w={weight*4.8u} l=2u   ng={weight*8}
 XMC T   VBC S   VSS sg13_lv_nmos w={weight*8u}   l=0.5u ng={weight*8}
 .ends
 
-.subckt cell16 D CLK OUTP OUTN VBN VBC VLO VDDD VSS
-XDRV D CLK GP GN VLO VDDD VSS copsteer_driver
+.subckt cell16 D CLK OUTP OUTN VBN VBC VDDD VSS
+XDRV D CLK GP GN VDDD VSS copsteer_driver
 XS   T GP GN OUTP OUTN VSS copsteer_switch units=16
 XT   T VBN VBC VSS tail weight=16
 .ends
 
-.subckt cell8 D CLK OUTP OUTN VBN VBC VLO VDD VSS
-XDRV D CLK GP GN VLO VDD VSS copsteer_driver
+.subckt cell8 D CLK OUTP OUTN VBN VBC VDD VSS
+XDRV D CLK GP GN VDD VSS copsteer_driver
 XS   T GP GN OUTP OUTN VSS copsteer_switch units=8
 XT   T VBN VBC VSS tail weight=8
 .ends
 
-.subckt cell4 D CLK OUTP OUTN VBN VBC VLO VDD VSS
-XDRV D CLK GP GN VLO VDD VSS copsteer_driver
+.subckt cell4 D CLK OUTP OUTN VBN VBC VDD VSS
+XDRV D CLK GP GN VDD VSS copsteer_driver
 XS   T GP GN OUTP OUTN VSS copsteer_switch units=4
 XT   T VBN VBC VSS tail weight=4
 .ends
 
-.subckt cell2 D CLK OUTP OUTN VBN VBC VLO VDD VSS
-XDRV D CLK GP GN VLO VDD VSS copsteer_driver
+.subckt cell2 D CLK OUTP OUTN VBN VBC VDD VSS
+XDRV D CLK GP GN VDD VSS copsteer_driver
 XS   T GP GN OUTP OUTN VSS copsteer_switch units=2
 XT   T VBN VBC VSS tail weight=2
 .ends
 
-.subckt cell1 D CLK OUTP OUTN VBN VBC VLO VDD VSS
-XDRV D CLK GP GN VLO VDD VSS copsteer_driver
+.subckt cell1 D CLK OUTP OUTN VBN VBC VDD VSS
+XDRV D CLK GP GN VDD VSS copsteer_driver
 XS   T GP GN OUTP OUTN VSS copsteer_switch units=1
 XT   T VBN VBC VSS tail weight=1
 .ends
@@ -72,8 +72,6 @@ XMRS   RS    VBN  VSS VSS sg13_lv_nmos w=76.8u l=2u   ng=128
 XMRC   VBN   VBC  RS  VSS sg13_lv_nmos w=128u  l=0.5u ng=128
 VBC    VBC   VSS  {vcasc}
 
-* shared low level of the drivers
-XLEVEL VBN   VBC  VLO VDD VSS copsteer_level
 
 * ------------------------------------------------------------------------------
 * Clock and data
@@ -98,25 +96,25 @@ XDB    DBUF DIN VDD VSS sg13g2_buf_1
 * ------------------------------------------------------------------------------
 * Cells: one switching unary cell, the other 18 parked on OUTN
 * ------------------------------------------------------------------------------
-XC0    DBUF CLKD OUTP OUTN VBN VBC VLO VDDD VSS cell16
-XC1    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC2    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC3    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC4    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC5    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC6    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC7    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC8    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC9    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC10   VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC11   VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC12   VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC13   VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XC14   VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell16
-XB3    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell8
-XB2    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell4
-XB1    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell2
-XB0    VSS  CLKD OUTP OUTN VBN VBC VLO VDD  VSS cell1
+XC0    DBUF CLKD OUTP OUTN VBN VBC VDDD VSS cell16
+XC1    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC2    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC3    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC4    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC5    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC6    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC7    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC8    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC9    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC10   VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC11   VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC12   VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC13   VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XC14   VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell16
+XB3    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell8
+XB2    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell4
+XB1    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell2
+XB0    VSS  CLKD OUTP OUTN VBN VBC VDD  VSS cell1
 
 * ------------------------------------------------------------------------------
 * Terminations and loads

@@ -29,9 +29,8 @@ IREF   VDD   VBN   {16*iunit}
 XMRS   RS    VBN   VSS VSS sg13_lv_nmos w=76.8u l=2u   ng=128
 XMRC   VBN   VBC   RS  VSS sg13_lv_nmos w=128u  l=0.5u ng=128
 VBC    VBC   VSS   {vcasc}
-XLEVEL VBN   VBC   VLO VDD VSS copsteer_level
 
-XDRV   DBUF  CLKD  GP GN VLO VDD VSS copsteer_driver
+XDRV   DBUF  CLKD  GP GN VDD VSS copsteer_driver
 XSW    T     GP    GN OUTP OUTN VSS copsteer_switch units=16
 XTAIL  T     VBN   VBC VSS tail weight=16
 XTERM  OUTP  OUTN  VDD VDD VSS copsteer_term
@@ -39,24 +38,24 @@ XCLP   OUTP  VSS   cap_cmim w=25.8u l=25.8u
 XCLN   OUTN  VSS   cap_cmim w=25.8u l=25.8u
 
 * the other 18 latches load CLKD with their own clock inputs
-XL1    VSS CLKD G1P  G1N VLO VDD VSS copsteer_driver
-XL2    VSS CLKD G2P  G2N VLO VDD VSS copsteer_driver
-XL3    VSS CLKD G3P  G3N VLO VDD VSS copsteer_driver
-XL4    VSS CLKD G4P  G4N VLO VDD VSS copsteer_driver
-XL5    VSS CLKD G5P  G5N VLO VDD VSS copsteer_driver
-XL6    VSS CLKD G6P  G6N VLO VDD VSS copsteer_driver
-XL7    VSS CLKD G7P  G7N VLO VDD VSS copsteer_driver
-XL8    VSS CLKD G8P  G8N VLO VDD VSS copsteer_driver
-XL9    VSS CLKD G9P  G9N VLO VDD VSS copsteer_driver
-XL10   VSS CLKD G10P G10N VLO VDD VSS copsteer_driver
-XL11   VSS CLKD G11P G11N VLO VDD VSS copsteer_driver
-XL12   VSS CLKD G12P G12N VLO VDD VSS copsteer_driver
-XL13   VSS CLKD G13P G13N VLO VDD VSS copsteer_driver
-XL14   VSS CLKD G14P G14N VLO VDD VSS copsteer_driver
-XL15   VSS CLKD G15P G15N VLO VDD VSS copsteer_driver
-XL16   VSS CLKD G16P G16N VLO VDD VSS copsteer_driver
-XL17   VSS CLKD G17P G17N VLO VDD VSS copsteer_driver
-XL18   VSS CLKD G18P G18N VLO VDD VSS copsteer_driver
+XL1    VSS CLKD G1P  G1N VDD VSS copsteer_driver
+XL2    VSS CLKD G2P  G2N VDD VSS copsteer_driver
+XL3    VSS CLKD G3P  G3N VDD VSS copsteer_driver
+XL4    VSS CLKD G4P  G4N VDD VSS copsteer_driver
+XL5    VSS CLKD G5P  G5N VDD VSS copsteer_driver
+XL6    VSS CLKD G6P  G6N VDD VSS copsteer_driver
+XL7    VSS CLKD G7P  G7N VDD VSS copsteer_driver
+XL8    VSS CLKD G8P  G8N VDD VSS copsteer_driver
+XL9    VSS CLKD G9P  G9N VDD VSS copsteer_driver
+XL10   VSS CLKD G10P G10N VDD VSS copsteer_driver
+XL11   VSS CLKD G11P G11N VDD VSS copsteer_driver
+XL12   VSS CLKD G12P G12N VDD VSS copsteer_driver
+XL13   VSS CLKD G13P G13N VDD VSS copsteer_driver
+XL14   VSS CLKD G14P G14N VDD VSS copsteer_driver
+XL15   VSS CLKD G15P G15N VDD VSS copsteer_driver
+XL16   VSS CLKD G16P G16N VDD VSS copsteer_driver
+XL17   VSS CLKD G17P G17N VDD VSS copsteer_driver
+XL18   VSS CLKD G18P G18N VDD VSS copsteer_driver
 
 * ------------------------------------------------------------------------------
 * Clock and data

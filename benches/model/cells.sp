@@ -20,32 +20,31 @@ rrange range_source range 50
 
 xbias  iref range vbn vbc vdd vss copsteer_bias
 xarray t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 vbn vbc vss copsteer_array
-xlevel vbn vbc vlo vdd vss copsteer_level
 
 * code 129: unary cells 0 to 7 and the 1-unit cell on OUTP, the rest on OUTN.
 * The latches are transparent with CLK low, so each driver holds its level.
 vclk  clk  0 0
 von   don  0 {vdd}
 voff  doff 0 0
-xdrv0  don  clk gp0  gn0 vlo vdd vss copsteer_driver
-xdrv1  don  clk gp1  gn1 vlo vdd vss copsteer_driver
-xdrv2  don  clk gp2  gn2 vlo vdd vss copsteer_driver
-xdrv3  don  clk gp3  gn3 vlo vdd vss copsteer_driver
-xdrv4  don  clk gp4  gn4 vlo vdd vss copsteer_driver
-xdrv5  don  clk gp5  gn5 vlo vdd vss copsteer_driver
-xdrv6  don  clk gp6  gn6 vlo vdd vss copsteer_driver
-xdrv7  don  clk gp7  gn7 vlo vdd vss copsteer_driver
-xdrv8  doff clk gp8  gn8 vlo vdd vss copsteer_driver
-xdrv9  doff clk gp9  gn9 vlo vdd vss copsteer_driver
-xdrv10 doff clk gp10 gn10 vlo vdd vss copsteer_driver
-xdrv11 doff clk gp11 gn11 vlo vdd vss copsteer_driver
-xdrv12 doff clk gp12 gn12 vlo vdd vss copsteer_driver
-xdrv13 doff clk gp13 gn13 vlo vdd vss copsteer_driver
-xdrv14 doff clk gp14 gn14 vlo vdd vss copsteer_driver
-xdrv15 don  clk gp15 gn15 vlo vdd vss copsteer_driver
-xdrv16 doff clk gp16 gn16 vlo vdd vss copsteer_driver
-xdrv17 doff clk gp17 gn17 vlo vdd vss copsteer_driver
-xdrv18 doff clk gp18 gn18 vlo vdd vss copsteer_driver
+xdrv0  don  clk gp0  gn0  vdd vss copsteer_driver
+xdrv1  don  clk gp1  gn1  vdd vss copsteer_driver
+xdrv2  don  clk gp2  gn2  vdd vss copsteer_driver
+xdrv3  don  clk gp3  gn3  vdd vss copsteer_driver
+xdrv4  don  clk gp4  gn4  vdd vss copsteer_driver
+xdrv5  don  clk gp5  gn5  vdd vss copsteer_driver
+xdrv6  don  clk gp6  gn6  vdd vss copsteer_driver
+xdrv7  don  clk gp7  gn7  vdd vss copsteer_driver
+xdrv8  doff clk gp8  gn8  vdd vss copsteer_driver
+xdrv9  doff clk gp9  gn9  vdd vss copsteer_driver
+xdrv10 doff clk gp10 gn10 vdd vss copsteer_driver
+xdrv11 doff clk gp11 gn11 vdd vss copsteer_driver
+xdrv12 doff clk gp12 gn12 vdd vss copsteer_driver
+xdrv13 doff clk gp13 gn13 vdd vss copsteer_driver
+xdrv14 doff clk gp14 gn14 vdd vss copsteer_driver
+xdrv15 don  clk gp15 gn15 vdd vss copsteer_driver
+xdrv16 doff clk gp16 gn16 vdd vss copsteer_driver
+xdrv17 doff clk gp17 gn17 vdd vss copsteer_driver
+xdrv18 doff clk gp18 gn18 vdd vss copsteer_driver
 
 * switches sized by cell weight
 xsw0  t0  gp0  gn0  outp outn vss copsteer_switch units=16

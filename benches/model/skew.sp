@@ -20,7 +20,6 @@ rrange range_source range 50
 
 xbias  iref range vbn vbc vdd vss copsteer_bias
 xarray t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 vbn vbc vss copsteer_array
-xlevel vbn vbc vlo vdd vss copsteer_level
 
 * clock through 50 ohm and the core's buffer, falling edges at 2, 6, 10 and 14 ns
 vclk  clk_source 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
@@ -36,25 +35,25 @@ vstep step_source 0 pwl(0 0 8.5n 0 8.55n {vdd} 12.5n {vdd} 12.55n 0)
 rstep step_source step 50
 xbstep dstep step vdd vss sg13g2_buf_1
 xboff  doff  vss  vdd vss sg13g2_buf_1
-xdrv0 dstep clkd gp0 gn0 vlo vdd vss copsteer_driver
-xdrv1 doff clkd gp1 gn1 vlo vdd vss copsteer_driver
-xdrv2 doff clkd gp2 gn2 vlo vdd vss copsteer_driver
-xdrv3 doff clkd gp3 gn3 vlo vdd vss copsteer_driver
-xdrv4 doff clkd gp4 gn4 vlo vdd vss copsteer_driver
-xdrv5 doff clkd gp5 gn5 vlo vdd vss copsteer_driver
-xdrv6 doff clkd gp6 gn6 vlo vdd vss copsteer_driver
-xdrv7 doff clkd gp7 gn7 vlo vdd vss copsteer_driver
-xdrv8 doff clkd gp8 gn8 vlo vdd vss copsteer_driver
-xdrv9 doff clkd gp9 gn9 vlo vdd vss copsteer_driver
-xdrv10 doff clkd gp10 gn10 vlo vdd vss copsteer_driver
-xdrv11 doff clkd gp11 gn11 vlo vdd vss copsteer_driver
-xdrv12 doff clkd gp12 gn12 vlo vdd vss copsteer_driver
-xdrv13 doff clkd gp13 gn13 vlo vdd vss copsteer_driver
-xdrv14 doff clkd gp14 gn14 vlo vdd vss copsteer_driver
-xdrv15 dstep clkd gp15 gn15 vlo vdd vss copsteer_driver
-xdrv16 dstep clkd gp16 gn16 vlo vdd vss copsteer_driver
-xdrv17 dstep clkd gp17 gn17 vlo vdd vss copsteer_driver
-xdrv18 dstep clkd gp18 gn18 vlo vdd vss copsteer_driver
+xdrv0 dstep clkd gp0 gn0 vdd vss copsteer_driver
+xdrv1 doff clkd gp1 gn1 vdd vss copsteer_driver
+xdrv2 doff clkd gp2 gn2 vdd vss copsteer_driver
+xdrv3 doff clkd gp3 gn3 vdd vss copsteer_driver
+xdrv4 doff clkd gp4 gn4 vdd vss copsteer_driver
+xdrv5 doff clkd gp5 gn5 vdd vss copsteer_driver
+xdrv6 doff clkd gp6 gn6 vdd vss copsteer_driver
+xdrv7 doff clkd gp7 gn7 vdd vss copsteer_driver
+xdrv8 doff clkd gp8 gn8 vdd vss copsteer_driver
+xdrv9 doff clkd gp9 gn9 vdd vss copsteer_driver
+xdrv10 doff clkd gp10 gn10 vdd vss copsteer_driver
+xdrv11 doff clkd gp11 gn11 vdd vss copsteer_driver
+xdrv12 doff clkd gp12 gn12 vdd vss copsteer_driver
+xdrv13 doff clkd gp13 gn13 vdd vss copsteer_driver
+xdrv14 doff clkd gp14 gn14 vdd vss copsteer_driver
+xdrv15 dstep clkd gp15 gn15 vdd vss copsteer_driver
+xdrv16 dstep clkd gp16 gn16 vdd vss copsteer_driver
+xdrv17 dstep clkd gp17 gn17 vdd vss copsteer_driver
+xdrv18 dstep clkd gp18 gn18 vdd vss copsteer_driver
 
 * switches sized by cell weight, each drain pair through its own ammeter
 xsw0 t0 gp0 gn0 outp0 outn0 vss copsteer_switch units=16

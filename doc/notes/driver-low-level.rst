@@ -198,3 +198,28 @@ two edges differ in shape and each step's error can depend on its size
 more than its sign. The next run should hold the two edges to the same
 shape, for example with the bulk path replaced by a plain pull-down in a
 scratch netlist, before the driver is changed again.
+
+7 Withdrawn from the design
+---------------------------
+
+The level cell and the drivers above were withdrawn, and the first drivers
+(PMOS pull-downs and bleeds, doc/notes/driver-leakage-low-level.rst) are back
+in copsteer_core. The reasons are listed below.
+
+- The static bench's DC sweeps no longer converged from point to point. A
+  sweep at typ needed dynamic gmin stepping at 118 points where the first
+  drivers need 16 (one cold start per nibble), and gmin and source stepping
+  failed outright 6 to 18 times a sweep. One sweep took about 15 minutes
+  against 60 to 90 s. The new bias with the first drivers runs a sweep in
+  about 90 s, so the output stages to VLO are the cause.
+- The 5-in-64 tone at the fast corner took 1065 to 1121 s of wall time in the
+  same CI run, against about 500 s.
+- With both, CI would have taken about 90 minutes against the 40 minutes of
+  its budget.
+- The 21-in-64 excess spur at typ, 4 mA was 3.7 dB worse than with the first
+  drivers (section 6), and gate_settle was still not met at typ and slow.
+
+The row gate_settle therefore stands in signoff/pending with the first
+drivers' figure, and the attempts above are the record of the low-impedance
+low level so far. A design that holds the low level with a low impedance must
+keep the static sweep converging from point to point before it returns.
