@@ -274,8 +274,11 @@ model fault moved to full_scale (2026-12-22 at 09:42 UTC) took 1794 s, with 430 
 ## 6 Open items and documents
 
 `signoff/pending` lists every row, block and planted fault not met or not built yet, and CI
-prints it. It is empty: every row of the specification is met in CI and every part is built. The
-documents are listed below.
+prints it. Every row of the specification is met in CI. Three of the project's own rows are
+open, each with its best figure and a note that records its attempts: gate_settle (the drivers'
+falling gate creeps, doc/notes/driver-low-level.rst), excess_spur_fu3 (the 21-in-64 tone's excess
+spur, same note) and model_dem_gain (DEM cannot lower the 8-bit code's own spur at typ and fast,
+doc/notes/dem-gain.rst). The documents are listed below.
 
 | Document | Holds |
 |---|---|
