@@ -77,6 +77,13 @@ Finding 10 came from the review of the first circuit, where the kick was
 measured on the settle bench and the sensitivities on the array at the slow
 corner with every cell on.
 
+The fixes of findings 1 and 2 describe the first DEM tree. The tree of
+finding 14 keeps both properties: a full node lights its single cell, no half
+receives more than k, and every node makes both of its choices. The logic
+bench checks the count of ones and the rule at every node for all 16 counts
+and 65536 words of random bits, and both choices at every node over 1000
+clocks.
+
 2 Repairs of the first circuit
 ==============================
 
