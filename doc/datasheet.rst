@@ -15,39 +15,42 @@ full scale, selected by the static pin RANGE, into two on-chip 25 ohm rppd
 terminations. It runs from one supply of 1.14 to 1.26 V over -40 to 85 C.
 
 The code is segmented 4+4. The four MSBs steer 15 unary cells of 16 units each
-through partial-randomization dynamic element matching (DEM), and the four
-LSBs steer binary cells of 1, 2, 4 and 8 units. Every unit is a cascoded NMOS
+through dynamic element matching (DEM) on a randomized tree, and the four LSBs
+steer binary cells of 1, 2, 4 and 8 units. Every unit is a cascoded NMOS
 current source in a common-centroid array of 255 units inside a ring of
 dummies. Each cell's current is steered by an NMOS switch pair, driven by a
 latched driver with a raised low level, so the switches stay saturated at the
-slow corner. A cascode range mirror biases the array from a 100 uA reference
-current. Every analog device is an sg13_lv transistor, an rppd resistor or a
-MIM capacitor of the kit.
+slow corner. A wide-swing cascode range mirror biases the array from a 100 uA
+reference current and holds each source at its VDSsat plus a margin. Every
+analog device is an sg13_lv transistor, an rppd resistor or a MIM capacitor of
+the kit.
 
 The main figures are summarized in the table below, all from the run R1 of
 section 7. Section 4 gives each one with its minimum, typical and maximum.
 
-+---------------------------------------+------------------+------------------+-----------+
-| Parameter                             | 2 mA range       | 4 mA range       | Source    |
-+=======================================+==================+==================+===========+
-| Resolution, update rate               | 8 bits, 250 MS/s | 8 bits, 250 MS/s | design    |
-+---------------------------------------+------------------+------------------+-----------+
-| Full-scale current, typical           | 2.012 mA         | 4.008 mA         | extracted |
-+---------------------------------------+------------------+------------------+-----------+
-| Full-scale error, worst corner        | 1.36 %           | 0.66 %           | extracted |
-+---------------------------------------+------------------+------------------+-----------+
-| INL, worst of the mismatch set        | 0.39 LSB         | 0.30 LSB         | extracted |
-+---------------------------------------+------------------+------------------+-----------+
-| DNL, worst of the mismatch set        | 0.33 LSB         | 0.25 LSB         | extracted |
-+---------------------------------------+------------------+------------------+-----------+
-| Settling to 0.5 LSB, worst corner     | not run          | 1.13 ns          | extracted |
-+---------------------------------------+------------------+------------------+-----------+
-| SFDR, DEM on, worst tone up to 83 MHz | 62.3 dBc         | 64.3 dBc         | model     |
-+---------------------------------------+------------------+------------------+-----------+
-| SNDR, worst tone up to 83 MHz         | 48.6 dB          | 48.9 dB          | model     |
-+---------------------------------------+------------------+------------------+-----------+
-| Power of the analog circuit, typical  | 3.00 mW          | 5.44 mW          | extracted |
-+---------------------------------------+------------------+------------------+-----------+
++---------------------------------------------------------+------------------+------------------+-----------+
+| Parameter                                               | 2 mA range       | 4 mA range       | Source    |
++=========================================================+==================+==================+===========+
+| Resolution, update rate                                 | 8 bits, 250 MS/s | 8 bits, 250 MS/s | design    |
++---------------------------------------------------------+------------------+------------------+-----------+
+| Full-scale current, typical                             | 1.995 mA         | 3.986 mA         | extracted |
++---------------------------------------------------------+------------------+------------------+-----------+
+| Full-scale error, worst corner                          | 0.42 %           | 0.51 %           | extracted |
++---------------------------------------------------------+------------------+------------------+-----------+
+| INL, worst of the mismatch set                          | 0.39 LSB         | 0.30 LSB         | extracted |
++---------------------------------------------------------+------------------+------------------+-----------+
+| DNL, worst of the mismatch set                          | 0.27 LSB         | 0.20 LSB         | extracted |
++---------------------------------------------------------+------------------+------------------+-----------+
+| Settling to 0.5 LSB, worst corner                       | not run          | 1.12 ns          | extracted |
++---------------------------------------------------------+------------------+------------------+-----------+
+| SFDR, DEM on, worst tone up to 83 MHz                   | 65.8 dBc         | 65.7 dBc         | model     |
++---------------------------------------------------------+------------------+------------------+-----------+
+| SNDR, worst tone up to 83 MHz                           | 48.8 dB          | 49.1 dB          | model     |
++---------------------------------------------------------+------------------+------------------+-----------+
+| Excess spur on the 21-in-64 tone (82 MHz), worst corner | -65.3 dBc        | -69.8 dBc        | extracted |
++---------------------------------------------------------+------------------+------------------+-----------+
+| Power of the analog circuit, typical                    | 3.08 mW          | 5.50 mW          | extracted |
++---------------------------------------------------------+------------------+------------------+-----------+
 
 2 Pins
 ======
@@ -93,7 +96,8 @@ each output swings below its supply by the same amount.
 
 The macro is characterized at the three corners in the table below. Each
 corner sets process, supply, temperature and the rppd and MIM corners
-together.
+together. The bias margins are also run at four crossed corners
+(doc/crossings.rst).
 
 +--------+-----+--------+-------------+------------+
 | Corner | MOS | VDD    | Temperature | rppd, MIM  |
@@ -122,10 +126,10 @@ The timing of the interface is given in the table below.
 | Latency, sampling edge of CLK to the     |        | 1.5    |        | clock periods | design            |
 | falling edge that switches the cells     |        |        |        |               |                   |
 +------------------------------------------+--------+--------+--------+---------------+-------------------+
-| CLK falling edge to switch gate          | 0.252  | 0.328  | 0.432  | ns            | R1 settle,        |
+| CLK falling edge to switch gate          | 0.252  | 0.326  | 0.429  | ns            | R1 settle,        |
 | crossing, 4 mA                           |        |        |        |               | extracted array   |
 +------------------------------------------+--------+--------+--------+---------------+-------------------+
-| Least time from a latch closing to a     | 182    | 193    | 211    | ps            | R1 tone,          |
+| Least time from a latch closing to a     | 182    | 193    | 210    | ps            | R1 tone,          |
 | change at its input                      |        |        |        |               | extracted array   |
 +------------------------------------------+--------+--------+--------+---------------+-------------------+
 
@@ -149,97 +153,119 @@ extracted array at the same corner.
 The static figures are given in the table below. The DC sweep of all 256 codes
 runs in the 2 mA range, where a unit's overdrive is smallest and its mismatch
 largest. Both ranges are covered by the INL and DNL computed from the 19 cell
-currents of the extracted array alone (bench cells of signoff/array.toml),
-which read within 0.001 LSB of the full sweep in the 2 mA range. INL is an
-endpoint figure, and nothing is trimmed.
+currents of the extracted array alone (bench cells of signoff/array.toml). INL
+is an endpoint figure, and nothing is trimmed.
 
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
 +================================+========+=========+=========+=========+=======+======================+
-| Full-scale current             | 2 mA   | 2.003   | 2.012   | 2.027   | mA    | fullscale, extracted |
+| Full-scale current             | 2 mA   | 1.992   | 1.995   | 1.998   | mA    | fullscale, extracted |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 3.995   | 4.008   | 4.026   | mA    | fullscale, extracted |
+|                                | 4 mA   | 3.980   | 3.986   | 3.986   | mA    | fullscale, extracted |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Full-scale error against       | 2 mA   | 0.14    | 0.59    | 1.36    | %     | fullscale, extracted |
+| Full-scale error against       | 2 mA   | 0.12    | 0.24    | 0.42    | %     | fullscale, extracted |
 | nominal                        |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 0.13    | 0.20    | 0.66    | %     | fullscale, extracted |
+|                                | 4 mA   | 0.35    | 0.35    | 0.51    | %     | fullscale, extracted |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| LSB current, over the mismatch | 2 mA   | 7.78    | 7.90    | 8.01    | uA    | cells, extracted     |
-| set                            |        |         |         |         |       |                      |
+| INL, DC sweep, DEM off         | 2 mA   | 0.128   | 0.204   | 0.395   | LSB   | static, extracted    |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 15.56   | 15.76   | 15.95   | uA    | cells, extracted     |
+| DNL, DC sweep, DEM off         | 2 mA   | 0.072   | 0.161   | 0.266   | LSB   | static, extracted    |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| INL, DC sweep, DEM off         | 2 mA   | 0.127   | 0.233   | 0.390   | LSB   | static, extracted    |
+| INL from the cell currents     | 2 mA   | 0.128   | 0.205   | 0.395   | LSB   | cells, extracted     |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| DNL, DC sweep, DEM off         | 2 mA   | 0.096   | 0.173   | 0.329   | LSB   | static, extracted    |
+|                                | 4 mA   | 0.099   | 0.161   | 0.298   | LSB   | cells, extracted     |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| INL from the cell currents     | 2 mA   | 0.127   | 0.234   | 0.391   | LSB   | cells, extracted     |
+| DNL from the cell currents     | 2 mA   | 0.072   | 0.162   | 0.266   | LSB   | cells, extracted     |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 0.092   | 0.179   | 0.301   | LSB   | cells, extracted     |
-+--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| DNL from the cell currents     | 2 mA   | 0.096   | 0.173   | 0.329   | LSB   | cells, extracted     |
-+--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 0.069   | 0.132   | 0.252   | LSB   | cells, extracted     |
+|                                | 4 mA   | 0.059   | 0.123   | 0.201   | LSB   | cells, extracted     |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Output low level at full scale | 2 mA   | 1.086   | 1.150   | 1.214   | V     | fullscale, extracted |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 1.032   | 1.100   | 1.168   | V     | fullscale, extracted |
+|                                | 4 mA   | 1.032   | 1.100   | 1.169   | V     | fullscale, extracted |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
-The worst INL, 0.390 LSB, is mismatch sample 7 at the slow corner, and the
-worst DNL, 0.329 LSB, is sample 9 at the same corner. The full-scale error is
-largest at the fast corner in the 2 mA range, where the reference cascode of
-copsteer_bias has the least headroom. The output low level is lowest at the
-slow corner in the 4 mA range, where the cells keep 1.03 V of headroom.
+The worst INL, 0.395 LSB, is slow sample 10 of the static sweep, and the worst
+DNL, 0.266 LSB, is slow sample 3. The full-scale error is largest at the fast
+corner in the 4 mA range (0.51 %), where the gate leakage of the VBC capacitor
+takes the most of the reference current. The output low level is lowest at the
+slow corner in the 4 mA range.
 
 4.2 Dynamic characteristics
 ---------------------------
 
-The tone figures come from the whole DAC on a coherent tone of 5 cycles in 64
-samples (19.53 MHz), full scale, measured from DC to fs/2 with no window. On
-these 64 codes an ideal 8-bit converter reads 54.92 dBc, so the SFDR of this
-tone shows only that the circuit adds nothing above that floor. The excess
-spur is the largest spur of the difference between the output and an ideal
-zero-order hold of the codes after a fitted gain, offset and delay, which
-shows what the circuit adds. The step figures come from full-scale steps in
-the 4 mA range. The figures are given in the table below.
+The tone figures come from the whole DAC on coherent tones of 5 cycles in 64
+samples (19.53 MHz) and 21 cycles in 64 samples (82.03 MHz, near fu/3), full
+scale, measured from DC to fs/2 with no window. On the 5-in-64 codes an ideal
+8-bit converter reads 54.92 dBc, so the SFDR of that tone shows only that the
+circuit adds nothing above that floor. The excess spur is the largest spur of
+the difference between the output and an ideal zero-order hold of the codes
+after a fitted gain, offset and delay, which shows what the circuit adds. The
+step figures come from full-scale steps and from steps across the major carry
+(127 to 128 and back) in the 4 mA range. The glitch impulse is the area of the
+largest lobe of the differential output outside the band between its old and
+new levels within the first period, worst direction. The figures are given in
+the table below.
 
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
 +================================+========+=========+=========+=========+=======+======================+
-| SFDR, 5-in-64 tone, DEM off    | 2 mA   | 54.92   | 54.93   | 54.93   | dBc   | tone, extracted      |
+| SFDR, 5-in-64 tone, DEM off    | 2 mA   | 54.92   | 54.94   | 54.94   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 54.94   | 54.94   | 54.94   | dBc   | tone, extracted      |
+|                                | 4 mA   | 54.94   | 54.95   | 54.95   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| SFDR, 5-in-64 tone, DEM on     | 4 mA   | 54.92   | 54.93   | 54.94   | dBc   | tone, extracted      |
+| SFDR, 5-in-64 tone, DEM on     | 4 mA   | 54.91   | 54.91   | 54.92   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Excess spur, DEM off           | 2 mA   | -78.7   | -74.6   | -74.6   | dBc   | tone, extracted      |
+| Excess spur, 5-in-64, DEM off  | 2 mA   | -78.7   | -74.8   | -74.8   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | -81.1   | -80.7   | -80.2   | dBc   | tone, extracted      |
+|                                | 4 mA   | -81.5   | -80.2   | -80.0   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Excess spur, DEM on            | 4 mA   | -76.1   | -73.7   | -73.1   | dBc   | tone, extracted      |
+| Excess spur, 5-in-64, DEM on   | 4 mA   | -76.6   | -74.3   | -73.6   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Sample error after gain and    | 2 mA   | 0.0078  | 0.0094  | 0.0104  | LSB   | tone, extracted      |
+| SFDR, 21-in-64 tone, DEM off   | 2 mA   | 53.92   | 54.05   | 54.05   | dBc   | tone_fu3, extracted  |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+|                                | 4 mA   | 53.88   | 53.96   | 53.96   | dBc   | tone_fu3, extracted  |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Excess spur, 21-in-64, DEM off | 2 mA   | -69.7   | -65.3   | -65.3   | dBc   | tone_fu3, extracted  |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+|                                | 4 mA   | -72.8   | -71.1   | -69.8   | dBc   | tone_fu3, extracted  |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Sample error after gain and    | 2 mA   | 0.0094  | 0.0109  | 0.0115  | LSB   | tone, extracted      |
 | offset fit, DEM off            |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 0.0055  | 0.0062  | 0.0074  | LSB   | tone, extracted      |
+|                                | 4 mA   | 0.0084  | 0.0086  | 0.0086  | LSB   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Settling to 0.5 LSB from the   | 4 mA   | 1.054   | 1.086   | 1.129   | ns    | settle, extracted    |
+| Settling to 0.5 LSB from the   | 4 mA   | 1.060   | 1.085   | 1.123   | ns    | settle, extracted    |
 | CLK falling edge               |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Spread of the 19 cells' gate   | 4 mA   | 0.62    | 1.63    | 2.17    | ps    | settle, extracted    |
-| crossings                      |        |         |         |         |       |                      |
+| Falling switch gate from its   | 4 mA   | 135.6   | 151.5   | 160.7   | mV    | settle, extracted    |
+| low level 1 ns after the edge  |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Peak VBN excursion after the   | 4 mA   | 34.1    | 36.1    | 49.6    | uV    | settle, extracted    |
+| Glitch impulse, full-scale     | 4 mA   | 1.60    | 2.40    | 3.34    | pV s  | settle, extracted    |
 | step                           |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Peak VBC excursion after the   | 4 mA   | 0.604   | 0.619   | 0.706   | mV    | settle, extracted    |
+| Glitch impulse, major carry    | 4 mA   | 0.023   | 0.026   | 0.029   | pV s  | settle, extracted    |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Spread of the 19 cells' gate   | 4 mA   | 0.59    | 1.66    | 2.25    | ps    | settle, extracted    |
+| crossings                      |        |         |         |         |       |                      |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Peak VBN excursion after the   | 4 mA   | 51.6    | 51.6    | 54.9    | uV    | settle, extracted    |
+| step                           |        |         |         |         |       |                      |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Peak VBC excursion after the   | 4 mA   | 0.437   | 0.437   | 0.468   | mV    | settle, extracted    |
 | step                           |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
-Settling is slowest at the slow corner and the bias kick is largest at the
-fast corner. The 2 mA range has no step run.
+Two of these figures miss the design's own limits and stand in
+signoff/pending. A falling gate should be within 10 mV of its low level 1 ns
+after the edge, and it is 151.5 mV off at typ and 135.6 mV at slow, because
+the drivers' PMOS pull-downs stop near their threshold and a small bleed holds
+the level, so a falling gate creeps for about 12 ns. A shared low level of low
+impedance was designed and withdrawn, because it stopped the static DC sweep
+converging from point to point. The excess spur of the 21-in-64 tone should be
+at most -70 dBc, and it reads up to -65.3 dBc (2 mA) and -69.8 dBc (4 mA), led
+by the alias of the second harmonic. doc/notes/driver-low-level.rst records
+the attempts. The 2 mA range has no step run.
 
 4.3 Spectral purity over frequency
 ----------------------------------
@@ -253,44 +279,45 @@ one corner, and minimum, typical and maximum are taken over the three corners.
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit     | Bench, source     |
 +================================+========+=========+=========+=========+==========+===================+
-| SFDR, DEM on                   | 2 mA   | 62.27   | 63.97   | 65.29   | dBc      | model             |
+| SFDR, DEM on                   | 2 mA   | 65.76   | 66.12   | 66.30   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 64.30   | 65.94   | 66.24   | dBc      | model             |
+|                                | 4 mA   | 65.73   | 66.12   | 66.39   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| SFDR, DEM off                  | 2 mA   | 64.79   | 66.22   | 66.39   | dBc      | model             |
+| SFDR, DEM off                  | 2 mA   | 64.78   | 66.22   | 66.39   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 |                                | 4 mA   | 65.84   | 66.21   | 66.47   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| SNDR, DEM on and off           | 2 mA   | 48.61   | 48.98   | 49.22   | dB       | model             |
+| SNDR, DEM on                   | 2 mA   | 48.82   | 49.11   | 49.30   | dB       | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 48.94   | 49.22   | 49.41   | dB       | model             |
+|                                | 4 mA   | 49.08   | 49.32   | 49.47   | dB       | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| Spur added by the cells'       | 2 mA   | -85.9   | -68.1   | -65.1   | dBc      | model             |
+| DEM's gain, worst SFDR on less | 2 mA   | -0.10   | -0.10   | 0.98    | dB       | model             |
+| off                            |        |         |         |         |          |                   |
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+|                                | 4 mA   | -0.11   | -0.09   | -0.08   | dB       | model             |
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+| Spur added by the cells'       | 2 mA   | -86.2   | -68.0   | -65.1   | dBc      | model             |
 | timing skew                    |        |         |         |         |          |                   |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | -82.0   | -72.5   | -68.9   | dBc      | model             |
+|                                | 4 mA   | -81.8   | -72.4   | -68.8   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| Output noise density,          | 2 mA   | 0.950   | 1.007   | 1.032   | nV/rtHz  | model block run   |
+| Output noise density,          | 2 mA   | 0.948   | 1.007   | 1.033   | nV/rtHz  | model block run   |
 | differential                   |        |         |         |         |          |                   |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 1.006   | 1.056   | 1.073   | nV/rtHz  | model block run   |
+|                                | 4 mA   | 1.004   | 1.056   | 1.075   | nV/rtHz  | model block run   |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 
-The worst SFDR and SNDR are at the slow corner in the 2 mA range. Note that
-under this mismatch draw DEM lowers the worst SFDR, by 0.2 to 2.5 dB at the
-six combinations of corner and range. The skew spur is the largest spur of the
-model with its measured switching instants less the same model with every cell
-at the mean instant. Over the sweep it exceeds a quarter of the -62 dBc
-circuit spur budget (about -74 dBc) at typ and slow in both ranges. On the
-5-in-64 tone it reads -79.3 dBc (2 mA) and -83.9 dBc (4 mA) at typ.
+Every level of the DEM tree is randomized, each single cell lit with chance
+v/(2k + 1), so every unary cell is used n/15 of the time on average. DEM's
+gain over both ranges is +0.95 dB at slow, -0.09 dB at typ and -0.09 dB at
+fast. At typ and fast the worst spur with DEM off is one of the 8-bit code
+itself, which DEM cannot lower and its spread error raises slightly, so the
+row model_dem_gain stands in signoff/pending (doc/notes/dem-gain.rst). The
+skew spur is the largest spur of the model with its measured switching
+instants less the same model with every cell at the mean instant.
 
 The noise density is an estimate. ngspice has no periodic noise analysis, so
-it comes from a .noise run of the cells at code 129 over 1 to 125 MHz. Against
-a full-scale sine at typ it is -151.0 dBc/Hz in the 2 mA range and -156.5
-dBc/Hz in the 4 mA range, more than 20 dB below the quantization floor of an
-ideal 8-bit converter at 250 MS/s (-130.9 dBc/Hz). These three dBc/Hz values
-are computed from the figures of the table and the full-scale currents of
-section 4.1, not printed by a bench.
+it comes from a .noise run of the cells at code 129 over 1 to 125 MHz.
 
 The model is compared with the transistors at typ on the 5-in-64 tone, DEM
 off, with no mismatch and no noise. The comparison is given in the table
@@ -301,14 +328,13 @@ below.
 |        |             | SFDR        |            | excess     | excess spur |            |
 |        |             |             |            | spur       |             |            |
 +========+=============+=============+============+============+=============+============+
-| 2 mA   | 54.917 dBc  | 54.930 dBc  | 0.014 dB   | -79.3 dBc  | -74.6 dBc   | 4.8 dB     |
+| 2 mA   | 54.916 dBc  | 54.944 dBc  | 0.027 dB   | -79.3 dBc  | -74.8 dBc   | 4.5 dB     |
 +--------+-------------+-------------+------------+------------+-------------+------------+
-| 4 mA   | 54.916 dBc  | 54.943 dBc  | 0.027 dB   | -83.9 dBc  | -80.7 dBc   | 3.2 dB     |
+| 4 mA   | 54.916 dBc  | 54.946 dBc  | 0.030 dB   | -83.8 dBc  | -80.2 dBc   | 3.6 dB     |
 +--------+-------------+-------------+------------+------------+-------------+------------+
 
-The SFDR agrees within the 3 dB limit in both ranges. The excess spur, which
-no limit bounds, is read 3.2 to 4.8 dB lower by the model than by the
-transistors.
+The SFDR agrees within the 3 dB limit in both ranges. The excess spur is
+bounded by no row yet.
 
 4.4 Power
 ---------
@@ -322,41 +348,68 @@ are given in the table below.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
 +================================+========+=========+=========+=========+=======+======================+
-| Analog circuit, DEM off        | 2 mA   | 2.82    | 3.00    | 3.21    | mW    | tone, extracted      |
+| Analog circuit, DEM off        | 2 mA   | 2.91    | 3.08    | 3.27    | mW    | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 5.13    | 5.44    | 5.78    | mW    | tone, extracted      |
+|                                | 4 mA   | 5.20    | 5.50    | 5.80    | mW    | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Analog circuit, DEM on         | 4 mA   | 5.19    | 5.51    | 5.86    | mW    | tone, extracted      |
+| Analog circuit, DEM on         | 4 mA   | 5.26    | 5.57    | 5.89    | mW    | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Logic, typical library (1.20   | both   |         | 1.20    |         | mW    | flow, routed logic   |
+| Logic, typical library (1.20   | both   |         | 2.55    |         | mW    | flow, routed logic   |
 | V, 25 C), input activity 0.5   |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
-4.5 Bias loop
--------------
+4.5 Bias loop, margins, start-up and range change
+-------------------------------------------------
 
-The range mirror closes one loop through VBN. Its loop gain is measured with
-the loop broken at VBN without moving the operating point, and copsteer_array
-as the gate load. The figures are given in the table below.
+The range mirror's loop is measured with the loop broken at VBN without moving
+the operating point, and copsteer_array as the gate load. The margins are VDS
+less the model's VDSsat (PSP's vdss) at full scale, of the unit source and
+cascode and of the reference source and cascode in copsteer_bias. The start-up
+run ramps the supply from 0 in 100 ns with the code at full scale and then
+toggles RANGE both ways. Settling counts to 0.5 LSB of the final or new range,
+staying there. The figures are given in the table below.
 
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
 +================================+========+=========+=========+=========+=======+======================+
-| Phase margin                   | 2 mA   | 88.3    | 88.6    | 88.7    | deg   | loop, extracted      |
+| Phase margin                   | 2 mA   | 69.2    | 69.7    | 69.7    | deg   | loop, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 87.1    | 88.1    | 88.4    | deg   | loop, extracted      |
+|                                | 4 mA   | 76.4    | 76.7    | 77.0    | deg   | loop, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Unity-gain frequency           | 2 mA   | 3.83    | 4.45    | 5.12    | MHz   | loop, extracted      |
+| Unity-gain frequency           | 2 mA   | 7.79    | 9.16    | 11.12   | MHz   | loop, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 2.82    | 3.30    | 3.77    | MHz   | loop, extracted      |
+|                                | 4 mA   | 6.39    | 7.50    | 9.15    | MHz   | loop, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Loop gain at 1 kHz             | 2 mA   | 40.4    | 47.3    | 51.2    | dB    | loop, extracted      |
+| Unit source margin             | 2 mA   | 164     | 176     | 190     | mV    | fullscale, extracted |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 42.0    | 49.0    | 51.6    | dB    | loop, extracted      |
+|                                | 4 mA   | 125     | 130     | 139     | mV    | fullscale, extracted |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Unit cascode margin            | 2 mA   | 232     | 294     | 356     | mV    | fullscale, extracted |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+|                                | 4 mA   | 187     | 244     | 300     | mV    | fullscale, extracted |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Reference source margin        | 2 mA   | 163     | 172     | 177     | mV    | fullscale, extracted |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+|                                | 4 mA   | 124     | 128     | 130     | mV    | fullscale, extracted |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Reference cascode margin       | 2 mA   | 104     | 197     | 213     | mV    | fullscale, extracted |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+|                                | 4 mA   | 113     | 185     | 185     | mV    | fullscale, extracted |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Full-scale overshoot at power- | 4 mA   | 0.000   | 0.001   | 0.002   | %     | startup, extracted   |
+| up                             |        |         |         |         |       |                      |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Start-up settling from the     | 4 mA   | 664     | 768     | 854     | ns    | startup, extracted   |
+| start of the ramp              |        |         |         |         |       |                      |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Range change settling, worse   | both   | 293     | 373     | 414     | ns    | startup, extracted   |
+| direction                      |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
-The smallest phase margin is at the fast corner in the 4 mA range. IREF comes
-from outside, so no block is self-biased.
+The limits are 100 mV on the unit source and 50 mV on every other margin, 10 %
+of overshoot and 1 us of range settling, and all are met at every corner. The
+slower range change is from 4 mA to 2 mA. IREF comes from outside, so no block
+is self-biased.
 
 5 Typical performance curves
 ============================
@@ -377,8 +430,8 @@ by ``make layout-image`` from the GDS of layout/copsteer_array.tcl.
 
 .. figure:: static_linearity.png
 
-   INL and DNL of the worst sample of the mismatch set (slow corner, sample 7,
-   2 mA, DEM off), from the DC sweep on the extracted array.
+   INL and DNL of one sample of the mismatch set, from the DC sweep on the
+   extracted array (the sample is named on the plot).
 
 .. figure:: settling_step.png
 
@@ -389,39 +442,36 @@ by ``make layout-image`` from the GDS of layout/copsteer_array.tcl.
 
    Layout of copsteer_array, 255 units on a 16 x 16 grid in a ring of dummies.
 
-6 Logic and layout
-==================
+6 Logic, layout and block areas
+===============================
 
 The DEM logic is placed and routed by the kit's stock OpenROAD flow and timed
 on the routed database at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40
 C) standard-cell libraries, with a 5 % derate. The array is the one drawn
-block. The figures of both are given in the table below.
+block. The area of the bias block is the sum of its devices' areas (gate area
+of each transistor, plate area of each capacitor), since it is not drawn. The
+figures are given in the table below.
 
 +-----------------------------------------------+--------------------------------+--------------------------------+
 | Figure                                        | Value                          | Source                         |
 +===============================================+================================+================================+
-| Logic area, placed cells                      | 4453 um2                       | flow, routed logic             |
-+-----------------------------------------------+--------------------------------+--------------------------------+
-| Logic cells                                   | 293                            | flow, routed logic             |
+| Logic area, placed cells                      | 9977 um2                       | flow, routed logic             |
 +-----------------------------------------------+--------------------------------+--------------------------------+
 | Routing violations                            | 0                              | flow, routed logic             |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Setup and hold slack, slow library            | 0.906 ns, 0.147 ns             | flow, routed logic             |
+| Setup and hold slack, slow library            | 0.229 ns, 0.057 ns             | flow, routed logic             |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Setup and hold slack, fast library            | 1.330 ns, 0.108 ns             | flow, routed logic             |
+| Setup and hold slack, fast library            | 1.284 ns, 0.065 ns             | flow, routed logic             |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Failed checks of the logic's testbenches in   | 0 of 8192                      | logic, RTL                     |
+| Failed checks of the logic's testbenches in   | 0                              | logic, RTL                     |
 | Icarus                                        |                                |                                |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Unknown outputs after reset                   | 0                              | logic, RTL                     |
+| Bias block, decoupling included               | 2795 um2                       | fullscale, device sum          |
 +-----------------------------------------------+--------------------------------+--------------------------------+
 | Array area, dummies included                  | 32410 um2                      | array configuration, layout    |
 +-----------------------------------------------+--------------------------------+--------------------------------+
 | Array DRC and LVS                             | no violation, 648 devices and  | array configuration, layout    |
 |                                               | 22 ports match                 |                                |
-+-----------------------------------------------+--------------------------------+--------------------------------+
-| Array wiring capacitance                      | 7546 fF                        | array configuration,           |
-|                                               |                                | extraction                     |
 +-----------------------------------------------+--------------------------------+--------------------------------+
 
 The bias block, switches, drivers and terminations are not drawn yet, so no
@@ -435,17 +485,15 @@ The runs behind the figures are listed in the table below.
 +------+--------------------------------------------------+------------------+--------------------------+
 | Run  | Command                                          | Date             | Result                   |
 +======+==================================================+==================+==========================+
-| R1   | bash .ci/run in a clean clone of commit 359f33f  | 2026-12-22,      | SIGNOFF PASS on both     |
-|      | with an empty HOME, which runs make test,        | 16:22 to 16:48   | configurations           |
+| R1   | bash .ci/run in a clean clone of commit 78fec8e  | 2026-12-22,      | see the README, section  |
+|      | with an empty HOME, which runs make test,        | 21:51 to 22:25   | 2                        |
 |      | signoff run signoff/copsteer.toml and signoff    | UTC              |                          |
 |      | run signoff/array.toml                           |                  |                          |
 +------+--------------------------------------------------+------------------+--------------------------+
 | R2   | make plots RUNS=build/signoff/copsteer in the    | 2026-12-22       | the four plots of        |
 |      | folder of R1                                     |                  | section 5 but the layout |
 +------+--------------------------------------------------+------------------+--------------------------+
-| R3   | make layout-image                                | 2026-12-22       | the layout plot, byte    |
-|      |                                                  |                  | for byte the same as the |
-|      |                                                  |                  | one committed before     |
+| R3   | make layout-image                                | 2026-12-22       | the layout plot          |
 +------+--------------------------------------------------+------------------+--------------------------+
 
 8 Not characterized
@@ -453,10 +501,8 @@ The runs behind the figures are listed in the table below.
 
 The items below have not been run, and no figure is given for them.
 
-- Glitch impulse on the full-scale step and at the major carry.
-- Power-up with a supply ramp, and settling after a change of RANGE.
-- The transistor circuit on a tone near fu/3. Above 19.53 MHz every spectral
-  figure is the model's.
-- Settling and bias kick in the 2 mA range.
+- Settling, glitch and bias kick in the 2 mA range.
+- The transistor circuit on tones other than 5 and 21 in 64. Between and
+  beyond them every spectral figure is the model's.
 - Noise by any means other than the .noise estimate of section 4.3.
 - Two-tone intermodulation.

@@ -12,9 +12,11 @@ copsteer design review
 The plan was broken by concrete cases before design work began, and each case
 below was fixed in the plan. The table gives the failing case, its severity, the
 fix, the run that covers it, and its status. CI is the run of ``bash .ci/run``
-in a clean clone on 2026-12-22 from 16:22 to 16:48 UTC, which ran
-``signoff run`` on signoff/copsteer.toml and signoff/array.toml and ended in
-SIGNOFF PASS on both. Its figures are in the README and in the datasheet.
+in a clean clone of commit 78fec8e on 2026-12-22 from 21:51 to 22:25 UTC,
+which ran ``signoff run`` on signoff/copsteer.toml and signoff/array.toml and
+ended in SIGNOFF OPEN on the first (every row met but the three open rows of
+signoff/pending) and SIGNOFF PASS on the second. Its figures are in the README
+and in the datasheet.
 
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | #     | Failing case                                 | Severity   | Fix                                          | Covered by                               | Status                 |
@@ -124,4 +126,50 @@ finding of the plan.
 |       | flow maps the logic's registers to           |            |                                              |                                          |                        |
 |       | sg13g2_dfrbpq_1 (105.8 ps), so               |            |                                              |                                          |                        |
 |       | hold_margin_ps read 13 ps high.              |            |                                              |                                          |                        |
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+
+3 Repairs of the drawn design
+=============================
+
+The review of the drawn array, the model and the logic reran them on cases
+that the project did not hold. Findings 11 to 14 and 16 are repaired below,
+each with the run that covers it, which is the CI run named in section 1.
+Findings 15 and 17, on the model's transient and the flow's slack reader, are
+not taken up yet.
+
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+| #     | Failing case                                 | Severity   | Fix                                          | Covered by                               | Status                 |
++=======+==============================================+============+==============================================+==========================================+========================+
+| 11    | The bias decoupling took 25,000 um2 of MIM,  | medium     | VBN has no decoupling of its own, and VBC    | CI: settle bench, rows kick_vbn and      | met; kick_vbn 51.6 to  |
+|       | 77% of the array's area, for a kick that is  |            | one thin-oxide NMOS capacitor of 2400 um2    | kick_vbc at every corner; fullscale      | 54.9 uV, kick_vbc 0.44 |
+|       | a blip of nearly zero net charge.            |            | (about 20 pF), which also sets the loop's    | bench (bias_area_um2)                    | to 0.47 mV; bias block |
+|       |                                              |            | crossing. The fullscale bench prints the     |                                          | 2795 um2               |
+|       |                                              |            | bias block's area from its devices.          |                                          |                        |
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+| 12    | The cascode bias tracked VTH, so the unit    | high       | A wide-swing bias: an amplifier holds the    | CI: fullscale bench, rows src_margin,    | met; margins 125 to    |
+|       | source kept 17.5 mV over VDSsat at ff, 85 C, |            | reference's MID at the sources' VDSsat plus  | cas_margin, ref_src_margin,              | 190, 187 to 356, 124   |
+|       | 1.14 V, and the reference cascode sat below  |            | a margin that follows RANGE, and the         | ref_cas_margin, full_scale and           | to 177 and 104 to 213  |
+|       | saturation, which made the 1.36% full-scale  |            | reference cascode's gate is its own drain    | full_scale_budget at every corner in     | mV; full scale within  |
+|       | error at fast.                               |            | through a small resistor.                    | both ranges; make crossings              | 0.51%                  |
+|       |                                              |            |                                              | (doc/crossings.rst)                      |                        |
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+| 13    | The driver's low level crept for 12 ns       | high       | The settle bench prints gate_settle_mv and   | CI: settle bench (gate_settle_mv,        | open; gate_settle      |
+|       | behind a PMOS pull-down near its threshold,  |            | the glitch impulses, and a 21-in-64 tone     | glitch_fs_pvs, glitch_carry_pvs) at      | 135.6 to 160.7 mV,     |
+|       | and the switches' feedthrough was not        |            | prints the excess spur near fu/3. A shared   | every corner; tone_fu3 bench in both     | excess_spur_fu3 up to  |
+|       | measured.                                    |            | low level from a replica on-switch was       | ranges at every corner                   | -65.3 dBc, in          |
+|       |                                              |            | designed and withdrawn, because it stopped   |                                          | signoff/pending;       |
+|       |                                              |            | the static sweep converging                  |                                          | glitch 1.60 to 3.34 pV |
+|       |                                              |            | (doc/notes/driver-low-level.rst), so the     |                                          | s (full scale), 0.023  |
+|       |                                              |            | drivers keep their PMOS pull-downs.          |                                          | to 0.029 pV s (carry)  |
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+| 14    | DEM lit a randomized node's single cell with | high       | Every level of the tree is randomized: the   | CI: logic bench (every node input        | open at typ and fast;  |
+|       | chance one half at every v, so the cells'    |            | single cell is lit with chance v/(2k + 1)    | exhaustively, average use), tests of the | DEM's gain +0.95 dB    |
+|       | average use was not linear in n and DEM      |            | from a threshold word, from a 37-bit LFSR    | model's table against the RTL's; model   | (slow), -0.09 (typ),   |
+|       | lowered the worst SFDR.                      |            | advanced 36 shifts a clock, so every cell is | bench (sfdr_dem_off_dbc, dem_gain_db) at | -0.09 (fast), in       |
+|       |                                              |            | used n/15 of the time within 0.021.          | every corner                             | signoff/pending        |
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+| 16    | Power-up and a change of RANGE were never    | medium     | A start-up pull-down holds the amplifier's   | CI: startup bench at every corner, rows  | met; overshoot 0.000   |
+|       | run; a 100 ns supply ramp drove full scale   |            | target low until VBN carries current. A      | startup_overshoot and range_settle       | to 0.002 %, range      |
+|       | to 2.2 times its value.                      |            | startup bench ramps the supply and toggles   |                                          | settling 293 to 414 ns |
+|       |                                              |            | RANGE both ways.                             |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+

@@ -207,3 +207,12 @@ through the figures above. The registers are mapped to sg13g2_dfrbpq_1,
 whose clock-to-output in the fast library (105.8 ps rise, 106.0 ps fall at
 the smallest table entry) is the delay that d_cosim gives the logic's
 outputs in the transistor benches.
+
+6 Later runs
+============
+
+The tables above are from the logic with the first DEM tree. With every level
+of the tree randomized and the 37-bit LFSR, the CI run of 2026-12-22 from
+21:51 to 22:25 UTC reads 0 routing violations, setup and hold slack of 0.229
+and 0.057 ns at the slow library and 1.284 and 0.065 ns at the fast library,
+and the datasheet gives its area and power.

@@ -113,3 +113,12 @@ hi=1 -j 2` gave the figures below, each run taking about 48 CPU seconds.
 | fast   | 0.00 %    | 1763 ns        | 857 ns            | 746 ns            |
 +--------+-----------+----------------+-------------------+-------------------+
 
+
+Later runs
+==========
+
+The VBC capacitor was halved to 2400 um2 after the runs above, so that its
+gate leakage keeps full scale within 0.7%. In the CI run of 2026-12-22 from
+21:51 to 22:25 UTC the phase margin reads 69.2 deg (fast, 2 mA) to 77.0 deg
+(slow, 4 mA), and the range change settles in 293 to 414 ns. The README's
+section 2.1 and the datasheet give that run's figures.

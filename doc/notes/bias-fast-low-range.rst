@@ -39,3 +39,8 @@ the extracted array.
 Every full-scale error is within 0.5% but fast, 4 mA (0.75%, see
 doc/notes/bias-wide-swing.rst for the gate leakage behind it). The errors come mostly from the IREF source's
 2 Mohm and compliance at the IREF pin, which sits at VBC (0.63 V to 0.77 V).
+
+The table above is from the bias with its 4800 um2 VBC capacitor. With the
+2400 um2 capacitor the CI run of 2026-12-22 from 21:51 to 22:25 UTC reads a
+worst full-scale error of 0.51% (fast, 4 mA) and every margin of the table
+within a few mV of the values above (README, section 2.1).

@@ -95,86 +95,83 @@ total size, so the extraction simulates as fast as the schematic. The layout is 
 
 ### 2.1 Whole DAC
 
-Every figure in the table below is from the CI run of `signoff run signoff/copsteer.toml` on
-2026-12-22 from 16:22 to 16:48 UTC (`bash .ci/run` in a clean clone of commit 359f33f with an
-empty HOME), which ended in SIGNOFF PASS. In that configuration copsteer_array is simulated from
-its extraction (layout/copsteer_array.tcl through Magic, fingers merged) and the other blocks from
-their schematics, with estimated wire loads and the kit's device models. So every simulated row
-below is on the extracted array: function_typ, function, inl, dnl, full_scale, settling, sfdr,
-power, bias_stability, kick_vbn and kick_vbc. The logic rows are RTL simulations in Icarus.
-`signoff` prints "met on the schematic" for every row of this configuration, as it is of kind
-models; its run log names each block that was simulated from its SPICE netlist, and
-copsteer_array is not among them. Where a row runs at several corners or conditions, the worst
-value is given with where it occurred. The datasheet, doc/datasheet.rst, gives the same run's
-figures with their minimum, typical and maximum in both ranges.
+Every figure in this section is from the CI run of `bash .ci/run` in a clean clone of commit 78fec8e with an empty HOME on 2026-12-22 from 21:51 to 22:25 UTC (2006 s of wall time, 13385 CPU seconds), which ended in SIGNOFF OPEN on signoff/copsteer.toml (every row met but the three open rows of signoff/pending) and SIGNOFF PASS on signoff/array.toml, with exit 0. In that configuration copsteer_array
+is simulated from its extraction (layout/copsteer_array.tcl through Magic, fingers merged) and the
+other blocks from their schematics, with estimated wire loads and the kit's device models. So
+every simulated row below is on the extracted array. The logic rows are RTL simulations in
+Icarus, and the flow rows come from the routed logic. `signoff` prints "met on the schematic"
+for every row of this configuration, as it is of kind models; its run log names each block that
+was simulated from its SPICE netlist, and copsteer_array is not among them. Where a row runs at
+several corners or conditions, the worst value is given with where it occurred. The datasheet,
+doc/datasheet.rst, gives the same run's figures with their minimum, typical and maximum in both
+ranges.
 
-| Row | Limit | Result | Worst at | Array | Status |
-|---|---|---|---|---|---|
-| function_typ, sample error after gain and offset fit | 2 LSB | 0.0062 LSB | typ, 4 mA, DEM off | extracted | met |
-| function, the same at every corner, DEM off and on | 2 LSB | 0.0074 LSB | fast, 4 mA, DEM off | extracted | met |
-| sfdr, 5-in-64 tone, DC to fs/2 | 50 dBc | 54.92 dBc | fast, 2 mA (ideal converter 54.92 dBc) | extracted | met |
-| power, supply power during the tone | 12 mW | 5.51 mW | typ, 4 mA, DEM on | extracted | met |
-| full_scale, error against 2 and 4 mA | 3 % | 1.36 % | fast, 2 mA | extracted | met |
-| settling to 0.5 LSB after a full-scale step | 3 ns | 1.13 ns | slow, 4 mA | extracted | met |
-| kick_vbn, peak VBN excursion after the step | 90 uV | 49.6 uV | fast, 4 mA | extracted | met |
-| kick_vbc, peak VBC excursion after the step | 3.8 mV | 0.71 mV | fast, 4 mA | extracted | met |
-| inl, endpoint, DEM off, 2 mA, 12 samples at each corner | 1 LSB | 0.390 LSB | slow, mismatch sample 7 | extracted | met |
-| dnl, same sweeps | 0.5 LSB | 0.329 LSB | slow, mismatch sample 9 | extracted | met |
-| bias_stability, phase margin of the range mirror's loop | 60 deg | 87.1 deg | fast, 4 mA | extracted | met |
-| model_agreement, model against transistor SFDR, 5-in-64 tone | 3 dB | 0.027 dB | typ, 4 mA (2 mA: 0.014 dB) | model; extracted | met |
-| model_sfdr_dem (stretch), DEM on, worst 4096-sample tone up to fu/3 | 58 dBc | 62.27 dBc | slow, 2 mA, fixed-seed mismatch | model | met |
-| model_sndr (stretch), worst tone up to fu/3, both ranges | 47 dB | 48.61 dB | slow, 2 mA | model | met |
-| logic_bench, failed checks in Icarus | 0 | 0 of 8192 | | none (RTL) | met |
-| logic_reset, unknown outputs after reset | 0 | 0 | | none (RTL) | met |
-| flow_violations, after detailed routing | 0 | 0 | | routed logic | met |
-| setup and hold slack, slow library, 5% derate | 0 ns | 0.906, 0.147 ns | | routed logic | met |
-| setup and hold slack, fast library, 5% derate | 0 ns | 1.330, 0.108 ns | | routed logic | met |
+| Row | Status | Result, as signoff reports it |
+|---|---|---|
+| function_typ | pass | 0.0086002 LSB (at most 2) at typ dem=0 hi=1 |
+| function | pass | 0.0086002 LSB (at most 2) at typ dem=0 hi=1; 6 values from 0.0082615 to 0.0086002 |
+| inl | pass | 0.394751 LSB (at most 1) at slow sample 10; 36 values from 0.128 to 0.39475 |
+| dnl | pass | 0.265882 LSB (at most 0.5) at slow sample 3; 36 values from 0.071946 to 0.26588 |
+| full_scale | pass | 0.506652 % (at most 3) at fast hi=1; 6 values from 0.12087 to 0.50665 |
+| settling | pass | 1.12273 ns (at most 3) at slow hi=1; 3 values from 1.0599 to 1.1227 |
+| sfdr | pass | 54.9192 dBc (at least 50) at fast dem=0 hi=0; 6 values from 54.919 to 54.946 |
+| power | pass | 5.56899 mW (at most 12) at typ dem=1 hi=1 |
+| bias_stability | pass | 69.2481 deg (at least 60) at fast hi=0; 6 values from 69.248 to 76.998 |
+| model_agreement | pass | 0.0304292 dB (at most 3) at typ hi=1; 2 values from 0.02741 to 0.030429 |
+| logic_bench | pass | 0 (at most 0) at typ |
+| logic_reset | pass | 0 (at most 0) at typ |
+| flow_violations | pass | 0 (at most 0) at typ |
+| setup_slack_slow | pass | 0.2293 ns (at least 0) at typ |
+| hold_slack_slow | pass | 0.0574 ns (at least 0) at typ |
+| setup_slack_fast | pass | 1.2843 ns (at least 0) at typ |
+| hold_slack_fast | pass | 0.0649 ns (at least 0) at typ |
+| kick_vbn | pass | 54.8704 uV (at most 90) at fast hi=1; 3 values from 51.635 to 54.87 |
+| kick_vbc | pass | 0.468019 mV (at most 3.8) at fast hi=1; 3 values from 0.43675 to 0.46802 |
+| gate_settle | open, in signoff/pending | 160.72 mV (at most 10) at fast hi=1; 3 values from 135.64 to 160.72, 3 outside |
+| excess_spur_fu3 | open, in signoff/pending | -65.2799 dBc (at most -70) at typ hi=0; 6 values from -72.816 to -65.28, 4 outside |
+| model_dem_gain | open, in signoff/pending | -0.0918473 dB (at least 0) at typ; 3 values from -0.091847 to 0.94867, 2 outside |
+| src_margin | pass | 124.702 mV (at least 100) at slow hi=1; 6 values from 124.7 to 189.9 |
+| cas_margin | pass | 187.092 mV (at least 50) at slow hi=1; 6 values from 187.09 to 356.23 |
+| ref_src_margin | pass | 124.054 mV (at least 50) at slow hi=1; 6 values from 124.05 to 177.42 |
+| ref_cas_margin | pass | 103.81 mV (at least 50) at fast hi=0; 6 values from 103.81 to 212.95 |
+| full_scale_budget | pass | 0.506652 % (at most 0.7) at fast hi=1; 6 values from 0.12087 to 0.50665 |
+| startup_overshoot | pass | 0.00242608 % (at most 10) at slow hi=1; 3 values from 7.5382e-08 to 0.0024261 |
+| range_settle | pass | 413.874 ns (at most 1000) at fast hi=1; 3 values from 293.11 to 413.87 |
 
-All 36 static sweeps of that run converged: each log holds its 16 cold starts (one gmin stepping at
-the start of each nibble's sweep) and no convergence message.
-
-The three planted faults of this configuration were caught in that run, as listed below.
-
-| Fault | Slip | Patch | Caught by |
-|---|---|---|---|
-| fault_range_mirror | half B of copsteer_bias's reference source drawn with 41 fingers in place of 51 | tests/faults/range_mirror_fingers.patch | full_scale, 12.0 % at fast, 2 mA |
-| fault_logic | the PRDEM full-node rule off by one | tests/faults/prdem_full_node.patch | logic_bench, 3288 and 5027 failed checks in its two runs |
-| fault_model_circuit | the OUTP termination typed with l=16.55u in place of l=1.655u | tests/faults/termination_length.patch | full_scale, 6.39 % at slow, 4 mA |
-
-The last slip moves the model's R_L on OUTP from 25.0 to 218.5 ohm at typ (`make model RANGE=hi
-FIN=30e6 DEM=off` on a patched copy, 2026-12-22). It replaced a switch drain wire load typed as
-units*60f in place of units*0.6f, which settling caught (3.55 ns at slow in the CI run of
-2026-12-22 at 09:42 UTC) but whose three settle runs took 428 s, where the six fullscale runs of
-the new slip take 105 s.
-
-The model bench also prints the excess spur of the tone over an ideal hold fitted in gain, offset
-and delay. At typ the transistors read -74.6 dBc (2 mA) and -80.7 dBc (4 mA), the model -79.3 and
--83.9 dBc, so the excess agreement is 4.8 and 3.2 dB; no row bounds it. The model's own figures
-and parameters are in doc/model.rst, the flow's in doc/flow.rst.
-
-The tone and settle benches also print the figures that the plan's review asked for. They are
-listed below per corner, all on the extracted array and all from the CI run named above. The
-ideal 8-bit converter reads 54.92 dBc on the same codes, so SFDR on this short tone shows that
-nothing is added above that floor, not how much is added.
+The tone, settle, fullscale, startup, loop and model benches also print the figures below per
+corner, from the same run. The ideal 8-bit converter reads 54.92 dBc on the 5-in-64 codes, so
+SFDR on that short tone shows only that nothing is added above that floor. The excess spur is the
+largest spur of the output less an ideal hold fitted in gain, offset and delay.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| sfdr_dbc, 2 mA and 4 mA, DEM off | 54.93, 54.94 dBc | 54.93, 54.94 dBc | 54.92, 54.94 dBc |
-| hold_margin_ps, latch closing to the next change at its input, worst of the three tones | 193 ps | 210 ps | 182 ps |
-| excess_spur_dbc, 2 mA and 4 mA, DEM off | -74.6, -80.7 dBc | -78.7, -81.1 dBc | -75.7, -80.2 dBc |
-| excess_spur_dbc, 4 mA, DEM on | -73.7 dBc | -76.1 dBc | -73.1 dBc |
-| cell_skew_ps, spread of the 19 gate crossings, 4 mA | 1.6 ps | 0.62 ps | 2.2 ps |
-| out_low_v, lowest output level during the 4 mA tone | 1.099 V | 1.031 V | 1.167 V |
-| power_mw, 4 mA tone with DEM off | 5.44 mW | 5.13 mW | 5.78 mW |
-| settling_ns, 4 mA | 1.086 ns | 1.129 ns | 1.054 ns |
-| kick_vbn_uv, kick_vbc_mv | 36.1 uV, 0.62 mV | 34.1 uV, 0.60 mV | 49.6 uV, 0.71 mV |
-| inl, dnl, worst of 12 samples | 0.329, 0.275 LSB | 0.390, 0.329 LSB | 0.285, 0.236 LSB |
+| sfdr_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | 54.94, 54.95 dBc | 54.94, 54.94 dBc | 54.92, 54.94 dBc |
+| excess_spur_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | -74.8, -80.2 dBc | -78.7, -81.5 dBc | -75.5, -80.0 dBc |
+| excess_spur_dbc, 5-in-64 tone, 4 mA, DEM on | -74.3 dBc | -76.6 dBc | -73.6 dBc |
+| excess_spur_dbc, 21-in-64 tone, 2 mA and 4 mA, DEM off | -65.3, -71.1 dBc | -69.7, -72.8 dBc | -65.3, -69.8 dBc |
+| sfdr_dbc, 21-in-64 tone, 2 mA and 4 mA | 54.05, 53.96 dBc | 53.92, 53.88 dBc | 53.99, 53.95 dBc |
+| hold_margin_ps, worst of the three 5-in-64 tones | 193 ps | 210 ps | 182 ps |
+| power_mw, 4 mA tone, DEM off | 5.50 mW | 5.20 mW | 5.80 mW |
+| settle_ns, 4 mA | 1.085 ns | 1.123 ns | 1.060 ns |
+| gate_settle_mv, falling gate 1 ns after the edge, 4 mA | 151.5 mV | 135.6 mV | 160.7 mV |
+| glitch_fs_pvs, glitch_carry_pvs, 4 mA | 2.401, 0.026 pV s | 1.596, 0.029 pV s | 3.345, 0.023 pV s |
+| kick_vbn_uv, kick_vbc_mv | 51.6 uV, 0.44 mV | 51.9 uV, 0.45 mV | 54.9 uV, 0.47 mV |
+| cell_skew_ps, spread of the 19 gate crossings, 4 mA | 1.66 ps | 0.59 ps | 2.25 ps |
+| src_margin_mv, unit source VDS over VDSsat, 2 mA and 4 mA | 176, 130 mV | 164, 125 mV | 190, 139 mV |
+| cas_margin_mv, unit cascode VDS over VDSsat, 2 mA and 4 mA | 294, 244 mV | 232, 187 mV | 356, 300 mV |
+| ref_src_margin_mv, reference source VDS over VDSsat, 2 mA and 4 mA | 172, 128 mV | 163, 124 mV | 177, 130 mV |
+| ref_cas_margin_mv, reference cascode VDS over VDSsat, 2 mA and 4 mA | 197, 185 mV | 213, 172 mV | 104, 113 mV |
+| fs_error_pct, 2 mA and 4 mA | 0.24, 0.35 % | 0.42, 0.49 % | 0.12, 0.51 % |
+| out_low_v, output low level at full scale, 4 mA | 1.100 V | 1.032 V | 1.169 V |
+| startup_overshoot_pct, startup_settle_ns, range_settle_ns | 0.001 %, 768 ns, 373 ns | 0.002 %, 664 ns, 293 ns | 0.000 %, 854 ns, 414 ns |
+| phase_margin_deg, 2 mA and 4 mA | 69.7, 76.7 deg | 69.5, 77.0 deg | 69.2, 76.4 deg |
+| inl, dnl, worst of 12 samples, 2 mA | 0.330, 0.221 LSB | 0.395, 0.266 LSB | 0.285, 0.189 LSB |
+| model sfdr_dem_dbc, sfdr_dem_off_dbc, both ranges | 66.12, 66.21 dBc | 65.73, 64.78 dBc | 66.30, 66.39 dBc |
+| model dem_gain_db, sndr_db | -0.09 dB, 49.11 dB | +0.95 dB, 48.82 dB | -0.09 dB, 49.30 dB |
+| bias_area_um2, copsteer_bias with its decoupling | 2795 um2 | 2795 um2 | 2795 um2 |
 
 The static bench sweeps the low range, where a unit's overdrive is smallest and its mismatch
-largest; `make static RANGE=hi` sweeps the high range. INL and DNL are endpoint figures. Two
-other mismatch draws at the slow corner (`--seed 2`, `--seed 7`) read 0.491 and 0.365 LSB of INL
-and 0.304 and 0.231 LSB of DNL, every sweep converged; they are recorded in
-`doc/notes/static-dc-convergence.rst`.
+largest; `make static RANGE=hi` sweeps the high range. INL and DNL are endpoint figures.
 
 ### 2.2 Drawn array
 
@@ -186,8 +183,8 @@ judges copsteer_array alone from its layout. It ended in SIGNOFF PASS.
 | DRC, the kit's KLayout decks | 0 errors | 0 errors | met |
 | LVS, extraction against build/xschem/copsteer_array.spice | match | 648 devices and 22 ports match | met |
 | pex, Magic's extraction of wiring capacitance | extracted | 7546 fF of wiring, no resistors | met |
-| array_inl, untrimmed INL from the 19 cell currents, 12 samples, typ, both ranges | 1 LSB | 0.329 LSB (2 mA, sample 9) | met, extracted |
-| array_inl_corners, the same at slow and fast | 1 LSB | 0.391 LSB (slow, 2 mA, sample 7) | met, extracted |
+| array_inl, untrimmed INL from the 19 cell currents, 12 samples, typ, both ranges | 1 LSB | 0.331 LSB (2 mA, sample 10) | met, extracted |
+| array_inl_corners, the same at slow and fast | 1 LSB | 0.395 LSB (slow, 2 mA, sample 10) | met, extracted |
 | fault_layout, one unit's cascode gate on VBN (tests/faults/layout_cascode_gate.patch) | lvs fails | lvs failed, VBN and VBC shorted | caught |
 | area of the array | none | 32410 um2 | printed |
 
@@ -246,30 +243,29 @@ on or off.
 
 The times below are from the CI run named in section 2.1, on the 8 cores of this machine, one
 ngspice thread a run, all on the extracted array. A run's time is the wall time from its deck to
-its last log line. Each ngspice run has one thread, so this bounds its CPU time from above. The
-model bench prints its own CPU time (cpu_s), which counts its block runs.
+its last file in the run folder. Each ngspice run has one thread, so this bounds its CPU time
+from above.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| tone, 307 ns of transient | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 372 to 549 s |
-| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 53 to 94 s, 2468 s for the 36 |
-| settle, full-scale steps at 4 mA | 3 | 226 to 308 s |
-| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 4 to 9 s |
-| loop, two .ac runs | 6 (3 corners x 2 ranges) | 4 to 6 s |
-| logic, two Icarus benches | 1 | 9 s |
-| model at typ with the transistor tone of one range | 2 | 566 and 614 s (cpu_s 565 and 609 s) |
-| model, block runs and the 4096-sample sweep | 3 (typ, slow, fast) | 69 to 101 s (cpu_s 106 to 135 s) |
-| flow, stock flow and timing at three libraries | 1 | 113 s |
-| fault_model_circuit, fullscale on the patched copy | 6 | 105 s for the six, build included |
-| fault_range_mirror, fullscale on the patched copy | 6 | 26 s for the six, build included |
-| fault_logic, logic bench on the patched copy | 1 | 7 s, build included |
-| array.toml, DRC, LVS, extraction, 72 cells runs (3 corners x 2 ranges x 12 samples) and fault_layout | 1 | about 80 s |
+| tone, 5-in-64 tone | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 369 to 548 s |
+| tone_fu3, 21-in-64 tone, DEM off | 6 (3 corners x 2 ranges) | 385 to 468 s |
+| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 57 to 206 s, 3349 s for the 36 |
+| settle, full-scale steps and the major carry at 4 mA | 3 | 339 to 407 s |
+| startup, supply ramp and both range changes | 3 | 36 to 47 s |
+| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 4 to 12 s |
+| loop, two .ac runs | 6 (3 corners x 2 ranges) | 5 to 10 s |
+| logic, two Icarus benches | 1 | 86 s |
+| model, at typ with the transistor tones, and at slow and fast | 5 | 105 to 1586 s, 3423 s for the five |
+| flow, stock flow and timing at three libraries | 1 | 186 s |
+| faults of copsteer.toml, three | 1 group | 81 s |
+| cells of array.toml, with DRC, LVS and extraction | 72 cells runs | 2 to 5 s |
 
-The whole CI run took 1545 s of wall time and 9662 CPU seconds (`/usr/bin/time` around `bash
-.ci/run`). The tests took 78 s, the spec group of copsteer.toml 1300 s, its tail being the
-model's two typ runs with their transistor tones, and the faults 106 s. The nine tone runs (about
-4060 s) and the 36 static sweeps (about 2470 s) take most of the CPU time. The CI run before the
-model fault moved to full_scale (2026-12-22 at 09:42 UTC) took 1794 s, with 430 s of faults.
+The whole CI run took 2006 s of wall time (`CI wall time` of `.ci/run`) and 13286 s of user
+and 99 s of system CPU time (`/usr/bin/time` around `bash .ci/run`), within the 40 minutes of
+its budget. The tests took 172 s and the spec group of copsteer.toml 1704 s. The new benches are
+tone_fu3 (2544 s for its six runs), startup (126 s for three) and the carry steps of settle
+(1109 s for three, against 226 to 308 s a run before).
 
 ## 6 Open items and documents
 
