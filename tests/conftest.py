@@ -22,10 +22,10 @@ def write_table(path, columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-def run_module(module, folder, **environment):
+def run_module(module, folder, arguments=(), **environment):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), PYTHONPATH=ROOT)
     env.update({key: str(value) for key, value in environment.items()})
-    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     figures = {}
     for line in result.stdout.splitlines():

@@ -36,22 +36,21 @@ def test_logic_bench_passes(built, bench, expected):
         assert found[name] == value
 
 
-def test_rtl_tree_equals_the_model_on_every_node_input(built, tmp_path):
-    dump = tmp_path / "prdem_table.hex"
-    result = subprocess.run(["vvp", "-n", "build/rtl/tb_copsteer_prdem.vvp", f"+table={dump}"], cwd=ROOT,
+def dumped_words(bench, option, dump):
+    result = subprocess.run(["vvp", "-n", f"build/rtl/{bench}.vvp", f"+{option}={dump}"], cwd=ROOT,
                             capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
-    words = [int(line, 16) for line in dump.read_text().split()]
+    return [int(line, 16) for line in dump.read_text().split()]
+
+
+def test_rtl_tree_equals_the_model_on_every_node_input(built, tmp_path):
+    words = dumped_words("tb_copsteer_prdem", "table", tmp_path / "prdem_table.hex")
     assert len(words) == 16 * 65536
     assert np.array_equal(np.array(words).reshape(16, 65536), prdem.shuffle_table())
 
 
 def test_rtl_lfsr_equals_the_model(built, tmp_path):
-    dump = tmp_path / "lfsr_states.hex"
-    result = subprocess.run(["vvp", "-n", "build/rtl/tb_copsteer_logic.vvp", f"+states={dump}"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    states = [int(line, 16) for line in dump.read_text().split()]
+    states = dumped_words("tb_copsteer_logic", "states", tmp_path / "lfsr_states.hex")
     assert len(states) == 4096
     assert states == list(prdem.lfsr_states(4096))
 

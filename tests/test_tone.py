@@ -188,17 +188,7 @@ def test_grid_record_refuses_short_garbled_or_off_grid_files(tmp_path):
 
 
 def run_cycles(folder, cycles):
-    import subprocess
-    import sys
-    from conftest import ROOT
-    env = dict(__import__("os").environ, SIGNOFF_DIR=str(folder), PYTHONPATH=ROOT, SIGNOFF_VDD=str(VDD))
-    result = subprocess.run([sys.executable, "-m", "measure.tone", "--cycles", str(cycles)], cwd=ROOT, env=env,
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_module("measure.tone", folder, ["--cycles", str(cycles)], SIGNOFF_VDD=VDD)
 
 
 def test_ideal_fu3_tone_has_no_excess_spur(table_writer):
