@@ -11,10 +11,13 @@ T {clock and data inputs} -60 -460 0 0 0.35 0.35 {}
 T {Local CLK inverter for the NMOS side of the latch.
 Small because 19 CLK pins share one buffer.} 260 -330 0 0 0.25 0.25 {}
 T {Pairs with MCKP} 260 -130 0 0 0.25 0.25 {}
-T {Input inverter, about 4 fF on D for the kit buf_1} 260 70 0 0 0.25 0.25 {}
+T {Input inverter. With MI0P, about 8 fF on D for the kit buf_1} 260 70 0 0 0.25 0.25 {}
 T {Pairs with MI1P} 260 270 0 0 0.25 0.25 {}
-T {Second inverter. DP and DN drive X and Y
-through the open latch against the keeper.} 260 470 0 0 0.25 0.25 {}
+T {Second inverter, from DB and not from DN. DP and DN drive X and Y
+through the open latch against the keeper. Fed from DN, it passed the
+charge DN gives Y when the latch opens on to DP, so the P side lagged
+the N side by 4 to 9 ps and the current crossed 1 to 4 ps later in
+one direction than the other: an even-order error.} 260 470 0 0 0.25 0.25 {}
 T {Pairs with MI2P} 260 670 0 0 0.25 0.25 {}
 T {latch, open while CLK is low} 1040 -460 0 0 0.35 0.35 {}
 T {Turned on directly by the falling CLK, so the rising one
@@ -117,8 +120,8 @@ model=sg13_lv_nmos
 spiceprefix=X}
 N 20 470 140 470 {lab=VDD}
 C {lab_pin.sym} 140 470 0 1 {name=l17 sig_type=std_logic lab=VDD}
-N -20 500 -60 500 {lab=DN}
-C {lab_pin.sym} -60 500 0 0 {name=l18 sig_type=std_logic lab=DN}
+N -20 500 -60 500 {lab=DB}
+C {lab_pin.sym} -60 500 0 0 {name=l18 sig_type=std_logic lab=DB}
 N 20 530 140 530 {lab=DP}
 C {lab_pin.sym} 140 530 0 1 {name=l19 sig_type=std_logic lab=DP}
 N 20 500 140 500 {lab=VDD}
@@ -132,8 +135,8 @@ model=sg13_lv_pmos
 spiceprefix=X}
 N 20 670 140 670 {lab=DP}
 C {lab_pin.sym} 140 670 0 1 {name=l21 sig_type=std_logic lab=DP}
-N -20 700 -60 700 {lab=DN}
-C {lab_pin.sym} -60 700 0 0 {name=l22 sig_type=std_logic lab=DN}
+N -20 700 -60 700 {lab=DB}
+C {lab_pin.sym} -60 700 0 0 {name=l22 sig_type=std_logic lab=DB}
 N 20 730 140 730 {lab=VSS}
 C {lab_pin.sym} 140 730 0 1 {name=l23 sig_type=std_logic lab=VSS}
 N 20 700 140 700 {lab=VSS}
@@ -432,5 +435,40 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 T {Bleed of about 0.55 uA, long channel so that it barely loads the
-rising edge} 3300 -640 0 0 0.25 0.25 {}
+rising edge. A bleed of 20 to 70 uA lands the falling gate faster but
+stopped the static DC sweep continuing point to point at ff
+(doc/notes/driver-low-level.rst, section 8).} 3300 -640 0 0 0.25 0.25 {}
 T {As MOPB, for GN} 3860 -560 0 0 0.25 0.25 {}
+T {Inverter from D to DB for the second inverter alone, the size of
+MI1P, so that DP is driven like DN and neither sees the other's load} 260 870 0 0 0.25 0.25 {}
+T {Pairs with MI0P} 260 1070 0 0 0.25 0.25 {}
+N 20 870 140 870 {lab=VDD}
+C {lab_pin.sym} 140 870 0 1 {name=l101 sig_type=std_logic lab=VDD}
+N -20 900 -60 900 {lab=D}
+C {lab_pin.sym} -60 900 0 0 {name=l102 sig_type=std_logic lab=D}
+N 20 930 140 930 {lab=DB}
+C {lab_pin.sym} 140 930 0 1 {name=l103 sig_type=std_logic lab=DB}
+N 20 900 140 900 {lab=VDD}
+C {lab_pin.sym} 140 900 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MI0P
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 20 1070 140 1070 {lab=DB}
+C {lab_pin.sym} 140 1070 0 1 {name=l105 sig_type=std_logic lab=DB}
+N -20 1100 -60 1100 {lab=D}
+C {lab_pin.sym} -60 1100 0 0 {name=l106 sig_type=std_logic lab=D}
+N 20 1130 140 1130 {lab=VSS}
+C {lab_pin.sym} 140 1130 0 1 {name=l107 sig_type=std_logic lab=VSS}
+N 20 1100 140 1100 {lab=VSS}
+C {lab_pin.sym} 140 1100 0 1 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1100 0 0 {name=MI0N
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}

@@ -202,6 +202,8 @@ if t_steady_dn < t_steady_up
 end
 let delay_up_ns       = (tx_up - tck8)*1e9
 let delay_dn_ns       = (tx_dn - tck12)*1e9
+* the same edge in the two directions: an unequal crossing is an even-order error
+let crossing_skew_ps  = (tx_up - tck8 - tx_dn + tck12)*1e12
 let settle_up_ns      = (ts_up - tck8)*1e9
 let settle_dn_ns      = (ts_dn - tck12)*1e9
 let settle_up_clk_ns  = (ts_up - tin8)*1e9
@@ -226,6 +228,7 @@ echo "t_min_transition_v  = $&t_min_transition"
 echo "t_min_steady_v      = $&t_min_steady"
 echo "delay_up_ns         = $&delay_up_ns"
 echo "delay_dn_ns         = $&delay_dn_ns"
+echo "crossing_skew_ps    = $&crossing_skew_ps"
 echo "settle_up_ns        = $&settle_up_ns"
 echo "settle_dn_ns        = $&settle_dn_ns"
 echo "settle_up_clk_in_ns = $&settle_up_clk_ns"

@@ -223,3 +223,63 @@ The row gate_settle therefore stands in signoff/pending with the first
 drivers' figure, and the attempts above are the record of the low-impedance
 low level so far. A design that holds the low level with a low impedance must
 keep the static sweep converging from point to point before it returns.
+
+8 A stronger bleed on the first drivers
+---------------------------------------
+
+The first drivers' falling gate lands through a PMOS follower to VSS, and its
+last 100 mV follow the follower's gm, which the 0.55 uA bleed set. A larger
+bleed from VDD gives that follower more current and so a faster landing, with
+no new node: the level stays local to each driver. A fit of the 21-in-64
+tone's excess error, period by period, against the step and the code put the
+third harmonic's image (bin 1) within the 0.5 ns before each current step,
+where a cell's gate starts from a level that depends on how long it has been
+off. The runs below used ``signoff sim signoff/copsteer.toml settle --corner
+CORNER --at hi=1`` and ``... tone_fu3 --corner CORNER --at hi=0``, one run a
+folder. The first two rows keep the second inverter fed from DN; the others
+carry the fix of doc/notes/driver-side-skew.rst.
+
+==========================================  ============  ============  ==============  ==============
+Bleed (each side)                           gate typ      gate slow     fu3 2 mA typ    fu3 2 mA fast
+==========================================  ============  ============  ==============  ==============
+0.15u/10u, about 0.55 uA (CI run)            151.5 mV      135.6 mV      -65.28 dBc      -65.34 dBc
+0.3u/1u, about 10 uA                         57.0 mV       not run       -65.31 dBc      not run
+0.6u/1u, about 20 uA                         38.0 mV       not run       -66.38 dBc      not run
+0.15u/10u, side skew fixed                   150.3 mV      not run       -67.16 dBc      -66.49 dBc
+0.6u/1u, side skew fixed                     37.3 mV       not run       -71.02 dBc      -70.70 dBc
+1u/0.5u, about 50 uA, side skew fixed        10.7 mV       15.7 mV       -72.06 dBc      -71.34 dBc
+1.5u/0.5u, about 70 uA, side skew fixed      5.65 mV       9.35 mV       see below       see below
+==========================================  ============  ============  ==============  ==============
+
+Without the side skew fixed, bin 22 (the second harmonic's image) stays near
+-65.3 dBc whatever the bleed, while bin 1 falls from -67.6 dBc to -72.8 dBc
+with the 0.6u/1u bleed. With both, the largest bin at typ is bin 1 again, at
+-71.0 dBc (0.6u/1u) and -72.1 dBc (1u/0.5u).
+
+The static bench's sweeps lost their point-to-point continuation with every
+larger bleed. At typ, with the second inverter still fed from DN, 2 (0.6u/1u)
+and 4 (0.3u/1u) of 12 mismatch samples had a sweep restarted from zero. With
+the side skew fixed, 0.6u/1u converged in all 12 samples at typ and slow but
+restarted in every sample run at fast (11 of 11 before the run was
+stopped), and 1.5u/0.5u converged at typ and restarted in 7 of 12 samples at
+fast (``signoff sim signoff/copsteer.toml static --corner CORNER --at hi=1``).
+Each restart came as a unary cell turned on. On one failing sweep (fast,
+sample 2, nibble 0, 1.5u/0.5u), itl2 of 400, the turning cell's input moved
+through half of VDD in an unrecorded point, and pull-downs of 12u that lower
+the level from 0.68 V to 0.55 V each moved the first restart to a later point
+but did not remove it. With the skew fixed and the first bleed, all 12 samples converge at fast, so
+a larger bleed would cost the static rows at fast, and the design keeps the
+0.55 uA bleed. gate_settle and excess_spur_fu3 stay open, with 1.5u/0.5u as
+the best figures: 5.65 mV (typ), 9.35 mV (slow) and 3.07 mV (fast) for the
+falling gate, and -72.06 dBc (typ) and -71.34 dBc (fast, 1u/0.5u) for the
+21-in-64 spur at 2 mA. The way left open is a bleed that the static sweep can
+follow, which needs the reason a strong low level stops Newton's method when
+a cell turns on.
+
+The driver_switch bench read, with 1.5u/0.5u, 71 uA a driver at typ with
+only the clock running (about 1.6 mW for the 19 drivers against the 0.4 mW
+that the plan gives latches and drivers), a low level of 0.727 V (typ),
+0.776 V (ss, -40 C) and 0.635 V (ff, 85 C, 1.14 V), and 15 to 61 nA of
+off-side leakage for a 250 uA unary cell
+(``signoff sim benches/crossings.toml driver_switch --corner
+typ,slow_cold,fast_hot_low``).
