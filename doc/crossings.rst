@@ -145,6 +145,34 @@ decoupled, gave the same full-scale errors and margins to within 0.01% and
 0.1 mV, phase margins of 84.7 deg to 87.4 deg, and a unit impedance of 451
 kohm to 533 kohm.
 
+2.3 Drivers with their own second-inverter input
+-------------------------------------------------
+
+The drivers' second inverter now takes its input from an inverter of its own
+instead of from DN (doc/notes/driver-side-skew.rst). The figures below are
+from one run of ``signoff sim benches/crossings.toml driver_switch --corner
+slow_cold,fast_hot_low,fast_wcs,slow_bcs -j 1`` on 2026-12-23, at commit
+42a14c9, schematic blocks. crossing_skew_ps is the delay of the switch gates'
+crossing from the clock edge in the up step less that in the down step. The
+settling rows are the specification's settling limit applied to this
+testbench, and both are met at every crossing.
+
++-------------------------------------+--------+-----------+--------------+----------+----------+
+| Figure                              | Limit  | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
++=====================================+========+===========+==============+==========+==========+
+| gate crossing, up less down step    |        | -0.01 ps  | -0.09 ps     | 0.13 ps  | 0.06 ps  |
++-------------------------------------+--------+-----------+--------------+----------+----------+
+| switch gate low level               |        | 0.558 V   | 0.346 V      | 0.365 V  | 0.558 V  |
++-------------------------------------+--------+-----------+--------------+----------+----------+
+| lowest tail voltage while switching |        | 0.575 V   | 0.701 V      | 0.808 V  | 0.576 V  |
++-------------------------------------+--------+-----------+--------------+----------+----------+
+| settling to 0.5 LSB, cell on        | 3 ns   | 0.43 ns   | 0.35 ns      | 0.34 ns  | 0.40 ns  |
++-------------------------------------+--------+-----------+--------------+----------+----------+
+| settling to 0.5 LSB, cell off       | 3 ns   | 0.45 ns   | 0.36 ns      | 0.36 ns  | 0.41 ns  |
++-------------------------------------+--------+-----------+--------------+----------+----------+
+
+The same bench at typ read 2.32 ps before the change and 0.27 ps after it.
+
 3 Findings
 ==========
 

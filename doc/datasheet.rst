@@ -37,17 +37,17 @@ section 7. Section 4 gives each one with its minimum, typical and maximum.
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Full-scale error, worst corner                          | 0.42 %           | 0.51 %           | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| INL, worst of the mismatch set                          | 0.39 LSB         | 0.30 LSB         | extracted |
+| INL, worst of the mismatch set                          | 0.40 LSB         | 0.30 LSB         | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
 | DNL, worst of the mismatch set                          | 0.27 LSB         | 0.20 LSB         | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| Settling to 0.5 LSB, worst corner                       | not run          | 1.12 ns          | extracted |
+| Settling to 0.5 LSB, worst corner                       | not run          | 1.11 ns          | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| SFDR, DEM on, worst tone up to 83 MHz                   | 65.8 dBc         | 65.7 dBc         | model     |
+| SFDR, DEM on, worst tone up to 83 MHz                   | 65.7 dBc         | 65.7 dBc         | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| SNDR, worst tone up to 83 MHz                           | 48.8 dB          | 49.1 dB          | model     |
+| SNDR, worst tone up to 83 MHz                           | 48.9 dB          | 49.1 dB          | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| Excess spur on the 21-in-64 tone (82 MHz), worst corner | -65.3 dBc        | -69.8 dBc        | extracted |
+| Excess spur on the 21-in-64 tone (82 MHz), worst corner | -66.5 dBc        | -69.7 dBc        | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Power of the analog circuit, typical                    | 3.08 mW          | 5.50 mW          | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
@@ -126,10 +126,10 @@ The timing of the interface is given in the table below.
 | Latency, sampling edge of CLK to the     |        | 1.5    |        | clock periods | design            |
 | falling edge that switches the cells     |        |        |        |               |                   |
 +------------------------------------------+--------+--------+--------+---------------+-------------------+
-| CLK falling edge to switch gate          | 0.252  | 0.326  | 0.429  | ns            | R1 settle,        |
+| CLK falling edge to switch gate          | 0.252  | 0.325  | 0.427  | ns            | R1 settle,        |
 | crossing, 4 mA                           |        |        |        |               | extracted array   |
 +------------------------------------------+--------+--------+--------+---------------+-------------------+
-| Least time from a latch closing to a     | 182    | 193    | 210    | ps            | R1 tone,          |
+| Least time from a latch closing to a     | 192    | 207    | 226    | ps            | R1 tone,          |
 | change at its input                      |        |        |        |               | extracted array   |
 +------------------------------------------+--------+--------+--------+---------------+-------------------+
 
@@ -168,7 +168,7 @@ is an endpoint figure, and nothing is trimmed.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 |                                | 4 mA   | 0.35    | 0.35    | 0.51    | %     | fullscale, extracted |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| INL, DC sweep, DEM off         | 2 mA   | 0.128   | 0.204   | 0.395   | LSB   | static, extracted    |
+| INL, DC sweep, DEM off         | 2 mA   | 0.128   | 0.205   | 0.395   | LSB   | static, extracted    |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | DNL, DC sweep, DEM off         | 2 mA   | 0.072   | 0.161   | 0.266   | LSB   | static, extracted    |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
@@ -210,62 +210,67 @@ the table below.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
 +================================+========+=========+=========+=========+=======+======================+
-| SFDR, 5-in-64 tone, DEM off    | 2 mA   | 54.92   | 54.94   | 54.94   | dBc   | tone, extracted      |
+| SFDR, 5-in-64 tone, DEM off    | 2 mA   | 54.92   | 54.96   | 54.96   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 54.94   | 54.95   | 54.95   | dBc   | tone, extracted      |
+|                                | 4 mA   | 54.91   | 54.92   | 54.92   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| SFDR, 5-in-64 tone, DEM on     | 4 mA   | 54.91   | 54.91   | 54.92   | dBc   | tone, extracted      |
+| SFDR, 5-in-64 tone, DEM on     | 4 mA   | 54.95   | 54.99   | 54.99   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Excess spur, 5-in-64, DEM off  | 2 mA   | -78.7   | -74.8   | -74.8   | dBc   | tone, extracted      |
+| Excess spur, 5-in-64, DEM off  | 2 mA   | -80.6   | -79.9   | -77.9   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | -81.5   | -80.2   | -80.0   | dBc   | tone, extracted      |
+|                                | 4 mA   | -81.8   | -80.5   | -80.2   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Excess spur, 5-in-64, DEM on   | 4 mA   | -76.6   | -74.3   | -73.6   | dBc   | tone, extracted      |
+| Excess spur, 5-in-64, DEM on   | 4 mA   | -76.1   | -76.1   | -75.9   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| SFDR, 21-in-64 tone, DEM off   | 2 mA   | 53.92   | 54.05   | 54.05   | dBc   | tone_fu3, extracted  |
+| SFDR, 21-in-64 tone, DEM off   | 2 mA   | 53.96   | 54.09   | 54.09   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 53.88   | 53.96   | 53.96   | dBc   | tone_fu3, extracted  |
+|                                | 4 mA   | 53.88   | 53.91   | 54.02   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Excess spur, 21-in-64, DEM off | 2 mA   | -69.7   | -65.3   | -65.3   | dBc   | tone_fu3, extracted  |
+| Excess spur, 21-in-64, DEM off | 2 mA   | -70.6   | -67.2   | -66.5   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | -72.8   | -71.1   | -69.8   | dBc   | tone_fu3, extracted  |
+|                                | 4 mA   | -72.1   | -70.2   | -69.7   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Sample error after gain and    | 2 mA   | 0.0094  | 0.0109  | 0.0115  | LSB   | tone, extracted      |
 | offset fit, DEM off            |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 |                                | 4 mA   | 0.0084  | 0.0086  | 0.0086  | LSB   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Settling to 0.5 LSB from the   | 4 mA   | 1.060   | 1.085   | 1.123   | ns    | settle, extracted    |
+| Settling to 0.5 LSB from the   | 4 mA   | 1.055   | 1.078   | 1.113   | ns    | settle, extracted    |
 | CLK falling edge               |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Falling switch gate from its   | 4 mA   | 135.6   | 151.5   | 160.7   | mV    | settle, extracted    |
+| Falling switch gate from its   | 4 mA   | 133.7   | 150.3   | 160.0   | mV    | settle, extracted    |
 | low level 1 ns after the edge  |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Glitch impulse, full-scale     | 4 mA   | 1.60    | 2.40    | 3.34    | pV s  | settle, extracted    |
+| Glitch impulse, full-scale     | 4 mA   | 1.58    | 2.39    | 3.34    | pV s  | settle, extracted    |
 | step                           |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Glitch impulse, major carry    | 4 mA   | 0.023   | 0.026   | 0.029   | pV s  | settle, extracted    |
+| Glitch impulse, major carry    | 4 mA   | 0.020   | 0.027   | 0.032   | pV s  | settle, extracted    |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Spread of the 19 cells' gate   | 4 mA   | 0.59    | 1.66    | 2.25    | ps    | settle, extracted    |
+| Spread of the 19 cells' gate   | 4 mA   | 0.20    | 1.67    | 2.13    | ps    | settle, extracted    |
 | crossings                      |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Peak VBN excursion after the   | 4 mA   | 51.6    | 51.6    | 54.9    | uV    | settle, extracted    |
+| Peak VBN excursion after the   | 4 mA   | 50.0    | 50.0    | 54.8    | uV    | settle, extracted    |
 | step                           |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Peak VBC excursion after the   | 4 mA   | 0.437   | 0.437   | 0.468   | mV    | settle, extracted    |
+| Peak VBC excursion after the   | 4 mA   | 0.424   | 0.424   | 0.467   | mV    | settle, extracted    |
 | step                           |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
 Two of these figures miss the design's own limits and stand in
 signoff/pending. A falling gate should be within 10 mV of its low level 1 ns
-after the edge, and it is 151.5 mV off at typ and 135.6 mV at slow, because
+after the edge, and it is 150.3 mV off at typ and 133.7 mV at slow, because
 the drivers' PMOS pull-downs stop near their threshold and a small bleed holds
 the level, so a falling gate creeps for about 12 ns. A shared low level of low
-impedance was designed and withdrawn, because it stopped the static DC sweep
-converging from point to point. The excess spur of the 21-in-64 tone should be
-at most -70 dBc, and it reads up to -65.3 dBc (2 mA) and -69.8 dBc (4 mA), led
-by the alias of the second harmonic. doc/notes/driver-low-level.rst records
-the attempts. The 2 mA range has no step run.
+impedance, and bleeds of 20 and 70 uA, were designed and withdrawn, because
+they stopped the static DC sweep converging from point to point. The excess
+spur of the 21-in-64 tone should be at most -70 dBc, and it reads up to -66.5
+dBc (2 mA) and -69.7 dBc (4 mA), led by the image of the third harmonic, which
+a faster low level lowers, so that it comes mostly from the same creeping
+gate. The image of the second harmonic came from
+the P side of each driver running 4 to 9 ps behind the N side; the second
+inverter now has its own input inverter, and that image is gone
+(doc/notes/driver-side-skew.rst). doc/notes/driver-low-level.rst records the
+attempts on the low level. The 2 mA range has no step run.
 
 4.3 Spectral purity over frequency
 ----------------------------------
@@ -279,27 +284,27 @@ one corner, and minimum, typical and maximum are taken over the three corners.
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit     | Bench, source     |
 +================================+========+=========+=========+=========+==========+===================+
-| SFDR, DEM on                   | 2 mA   | 65.76   | 66.12   | 66.30   | dBc      | model             |
+| SFDR, DEM on                   | 2 mA   | 65.74   | 66.12   | 66.30   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 65.73   | 66.12   | 66.39   | dBc      | model             |
+|                                | 4 mA   | 65.71   | 66.11   | 66.37   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| SFDR, DEM off                  | 2 mA   | 64.78   | 66.22   | 66.39   | dBc      | model             |
+| SFDR, DEM off                  | 2 mA   | 65.90   | 66.22   | 66.39   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 65.84   | 66.21   | 66.47   | dBc      | model             |
+|                                | 4 mA   | 65.06   | 66.22   | 66.47   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| SNDR, DEM on                   | 2 mA   | 48.82   | 49.11   | 49.30   | dB       | model             |
+| SNDR, DEM on                   | 2 mA   | 48.87   | 49.14   | 49.28   | dB       | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 49.08   | 49.32   | 49.47   | dB       | model             |
+|                                | 4 mA   | 49.08   | 49.33   | 49.45   | dB       | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| DEM's gain, worst SFDR on less | 2 mA   | -0.10   | -0.10   | 0.98    | dB       | model             |
+| DEM's gain, worst SFDR on less | 2 mA   | -0.17   | -0.10   | -0.09   | dB       | model             |
 | off                            |        |         |         |         |          |                   |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | -0.11   | -0.09   | -0.08   | dB       | model             |
+|                                | 4 mA   | -0.11   | -0.11   | 0.65    | dB       | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| Spur added by the cells'       | 2 mA   | -86.2   | -68.0   | -65.1   | dBc      | model             |
+| Spur added by the cells'       | 2 mA   | -79.7   | -79.7   | -70.9   | dBc      | model             |
 | timing skew                    |        |         |         |         |          |                   |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | -81.8   | -72.4   | -68.8   | dBc      | model             |
+|                                | 4 mA   | -77.9   | -77.9   | -68.4   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 | Output noise density,          | 2 mA   | 0.948   | 1.007   | 1.033   | nV/rtHz  | model block run   |
 | differential                   |        |         |         |         |          |                   |
@@ -309,7 +314,7 @@ one corner, and minimum, typical and maximum are taken over the three corners.
 
 Every level of the DEM tree is randomized, each single cell lit with chance
 v/(2k + 1), so every unary cell is used n/15 of the time on average. DEM's
-gain over both ranges is +0.95 dB at slow, -0.09 dB at typ and -0.09 dB at
+gain over both ranges is +0.65 dB at slow, -0.11 dB at typ and -0.09 dB at
 fast. At typ and fast the worst spur with DEM off is one of the 8-bit code
 itself, which DEM cannot lower and its spread error raises slightly, so the
 row model_dem_gain stands in signoff/pending (doc/notes/dem-gain.rst). The
@@ -328,9 +333,9 @@ below.
 |        |             | SFDR        |            | excess     | excess spur |            |
 |        |             |             |            | spur       |             |            |
 +========+=============+=============+============+============+=============+============+
-| 2 mA   | 54.916 dBc  | 54.944 dBc  | 0.027 dB   | -79.3 dBc  | -74.8 dBc   | 4.5 dB     |
+| 2 mA   | 54.916 dBc  | 54.958 dBc  | 0.042 dB   | -91.3 dBc  | -79.9 dBc   | 11.5 dB    |
 +--------+-------------+-------------+------------+------------+-------------+------------+
-| 4 mA   | 54.916 dBc  | 54.946 dBc  | 0.030 dB   | -83.8 dBc  | -80.2 dBc   | 3.6 dB     |
+| 4 mA   | 54.915 dBc  | 54.922 dBc  | 0.007 dB   | -89.2 dBc  | -80.5 dBc   | 8.7 dB     |
 +--------+-------------+-------------+------------+------------+-------------+------------+
 
 The SFDR agrees within the 3 dB limit in both ranges. The excess spur is
@@ -348,11 +353,11 @@ are given in the table below.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
 +================================+========+=========+=========+=========+=======+======================+
-| Analog circuit, DEM off        | 2 mA   | 2.91    | 3.08    | 3.27    | mW    | tone, extracted      |
+| Analog circuit, DEM off        | 2 mA   | 2.91    | 3.08    | 3.28    | mW    | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 5.20    | 5.50    | 5.80    | mW    | tone, extracted      |
+|                                | 4 mA   | 5.20    | 5.50    | 5.81    | mW    | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Analog circuit, DEM on         | 4 mA   | 5.26    | 5.57    | 5.89    | mW    | tone, extracted      |
+| Analog circuit, DEM on         | 4 mA   | 5.27    | 5.57    | 5.89    | mW    | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Logic, typical library (1.20   | both   |         | 2.55    |         | mW    | flow, routed logic   |
 | V, 25 C), input activity 0.5   |        |         |         |         |       |                      |
@@ -396,13 +401,13 @@ staying there. The figures are given in the table below.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 |                                | 4 mA   | 113     | 185     | 185     | mV    | fullscale, extracted |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Full-scale overshoot at power- | 4 mA   | 0.000   | 0.001   | 0.002   | %     | startup, extracted   |
+| Full-scale overshoot at power- | 4 mA   | 0.000   | 0.002   | 0.002   | %     | startup, extracted   |
 | up                             |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Start-up settling from the     | 4 mA   | 664     | 768     | 854     | ns    | startup, extracted   |
+| Start-up settling from the     | 4 mA   | 663     | 769     | 854     | ns    | startup, extracted   |
 | start of the ramp              |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Range change settling, worse   | both   | 293     | 373     | 414     | ns    | startup, extracted   |
+| Range change settling, worse   | both   | 294     | 371     | 414     | ns    | startup, extracted   |
 | direction                      |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
@@ -485,8 +490,8 @@ The runs behind the figures are listed in the table below.
 +------+--------------------------------------------------+------------------+--------------------------+
 | Run  | Command                                          | Date             | Result                   |
 +======+==================================================+==================+==========================+
-| R1   | bash .ci/run in a clean clone of commit 78fec8e  | 2026-12-22,      | see the README, section  |
-|      | with an empty HOME, which runs make test,        | 21:51 to 22:25   | 2                        |
+| R1   | bash .ci/run in a clean clone of commit 42a14c9  | 2026-12-23,      | see the README, section  |
+|      | with an empty HOME, which runs make test,        | 01:24 to 02:00   | 2                        |
 |      | signoff run signoff/copsteer.toml and signoff    | UTC              |                          |
 |      | run signoff/array.toml                           |                  |                          |
 +------+--------------------------------------------------+------------------+--------------------------+

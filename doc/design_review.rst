@@ -12,7 +12,7 @@ copsteer design review
 The plan was broken by concrete cases before design work began, and each case
 below was fixed in the plan. The table gives the failing case, its severity, the
 fix, the run that covers it, and its status. CI is the run of ``bash .ci/run``
-in a clean clone of commit 78fec8e on 2026-12-22 from 21:51 to 22:25 UTC,
+in a clean clone of commit 42a14c9 on 2026-12-23 from 01:24 to 02:00 UTC,
 which ran ``signoff run`` on signoff/copsteer.toml and signoff/array.toml and
 ended in SIGNOFF OPEN on the first (every row met but the three open rows of
 signoff/pending) and SIGNOFF PASS on the second. Its figures are in the README
@@ -140,8 +140,8 @@ not taken up yet.
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | #     | Failing case                                 | Severity   | Fix                                          | Covered by                               | Status                 |
 +=======+==============================================+============+==============================================+==========================================+========================+
-| 11    | The bias decoupling took 25,000 um2 of MIM,  | medium     | VBN has no decoupling of its own, and VBC    | CI: settle bench, rows kick_vbn and      | met; kick_vbn 51.6 to  |
-|       | 77% of the array's area, for a kick that is  |            | one thin-oxide NMOS capacitor of 2400 um2    | kick_vbc at every corner; fullscale      | 54.9 uV, kick_vbc 0.44 |
+| 11    | The bias decoupling took 25,000 um2 of MIM,  | medium     | VBN has no decoupling of its own, and VBC    | CI: settle bench, rows kick_vbn and      | met; kick_vbn 50.0 to  |
+|       | 77% of the array's area, for a kick that is  |            | one thin-oxide NMOS capacitor of 2400 um2    | kick_vbc at every corner; fullscale      | 54.8 uV, kick_vbc 0.42 |
 |       | a blip of nearly zero net charge.            |            | (about 20 pF), which also sets the loop's    | bench (bias_area_um2)                    | to 0.47 mV; bias block |
 |       |                                              |            | crossing. The fullscale bench prints the     |                                          | 2795 um2               |
 |       |                                              |            | bias block's area from its devices.          |                                          |                        |
@@ -154,22 +154,29 @@ not taken up yet.
 |       |                                              |            |                                              | (doc/crossings.rst)                      |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 13    | The driver's low level crept for 12 ns       | high       | The settle bench prints gate_settle_mv and   | CI: settle bench (gate_settle_mv,        | open; gate_settle      |
-|       | behind a PMOS pull-down near its threshold,  |            | the glitch impulses, and a 21-in-64 tone     | glitch_fs_pvs, glitch_carry_pvs) at      | 135.6 to 160.7 mV,     |
+|       | behind a PMOS pull-down near its threshold,  |            | the glitch impulses, and a 21-in-64 tone     | glitch_fs_pvs, glitch_carry_pvs) at      | 133.7 to 160.0 mV,     |
 |       | and the switches' feedthrough was not        |            | prints the excess spur near fu/3. A shared   | every corner; tone_fu3 bench in both     | excess_spur_fu3 up to  |
-|       | measured.                                    |            | low level from a replica on-switch was       | ranges at every corner                   | -65.3 dBc, in          |
-|       |                                              |            | designed and withdrawn, because it stopped   |                                          | signoff/pending;       |
-|       |                                              |            | the static sweep converging                  |                                          | glitch 1.60 to 3.34 pV |
-|       |                                              |            | (doc/notes/driver-low-level.rst), so the     |                                          | s (full scale), 0.023  |
-|       |                                              |            | drivers keep their PMOS pull-downs.          |                                          | to 0.029 pV s (carry)  |
+|       | measured.                                    |            | low level from a replica on-switch and later | ranges at every corner                   | -66.5 dBc, in          |
+|       |                                              |            | bleeds of 20 to 70 uA (70 uA met gate_settle |                                          | signoff/pending;       |
+|       |                                              |            | at every corner) were withdrawn, because the |                                          | glitch 1.58 to 3.34 pV |
+|       |                                              |            | level and the 20 and 70 uA bleeds stopped    |                                          | s (full scale), 0.020  |
+|       |                                              |            | the static sweep converging                  |                                          | to 0.032 pV s (carry)  |
+|       |                                              |            | (doc/notes/driver-low-level.rst), so the     |                                          |                        |
+|       |                                              |            | drivers keep their PMOS pull-downs and small |                                          |                        |
+|       |                                              |            | bleeds. The second harmonic of the 21-in-64  |                                          |                        |
+|       |                                              |            | tone came from the P side of each driver     |                                          |                        |
+|       |                                              |            | lagging the N side; the second inverter now  |                                          |                        |
+|       |                                              |            | has its own input inverter                   |                                          |                        |
+|       |                                              |            | (doc/notes/driver-side-skew.rst).            |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 14    | DEM lit a randomized node's single cell with | high       | Every level of the tree is randomized: the   | CI: logic bench (every node input        | open at typ and fast;  |
-|       | chance one half at every v, so the cells'    |            | single cell is lit with chance v/(2k + 1)    | exhaustively, average use), tests of the | DEM's gain +0.95 dB    |
-|       | average use was not linear in n and DEM      |            | from a threshold word, from a 37-bit LFSR    | model's table against the RTL's; model   | (slow), -0.09 (typ),   |
+|       | chance one half at every v, so the cells'    |            | single cell is lit with chance v/(2k + 1)    | exhaustively, average use), tests of the | DEM's gain +0.65 dB    |
+|       | average use was not linear in n and DEM      |            | from a threshold word, from a 37-bit LFSR    | model's table against the RTL's; model   | (slow), -0.11 (typ),   |
 |       | lowered the worst SFDR.                      |            | advanced 36 shifts a clock, so every cell is | bench (sfdr_dem_off_dbc, dem_gain_db) at | -0.09 (fast), in       |
 |       |                                              |            | used n/15 of the time within 0.021.          | every corner                             | signoff/pending        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 16    | Power-up and a change of RANGE were never    | medium     | A start-up pull-down holds the amplifier's   | CI: startup bench at every corner, rows  | met; overshoot 0.000   |
 |       | run; a 100 ns supply ramp drove full scale   |            | target low until VBN carries current. A      | startup_overshoot and range_settle       | to 0.002 %, range      |
-|       | to 2.2 times its value.                      |            | startup bench ramps the supply and toggles   |                                          | settling 293 to 414 ns |
+|       | to 2.2 times its value.                      |            | startup bench ramps the supply and toggles   |                                          | settling 294 to 414 ns |
 |       |                                              |            | RANGE both ways.                             |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+

@@ -166,3 +166,13 @@ give the same DEM-off figures.
      - 59.57 dBc
      - 65.33 dBc
      - 65.59 dBc
+
+Later run
+---------
+
+The CI run of 2026-12-23 (commit 42a14c9, whose drivers' second inverter has
+its own input inverter, doc/notes/driver-side-skew.rst) re-derives the
+model's parameters from its own block runs and reads dem_gain_db of -0.109 dB
+(typ), +0.653 dB (slow) and -0.095 dB (fast). The worst spur with DEM off at
+typ and fast is again one of the 8-bit code, so the row stays open with no
+further attempt.

@@ -55,3 +55,24 @@ With the fix alone, the tone bench at typ, 2 mA, read -67.16 dBc with bin 22
 below -86 dBc; the largest bin is then bin 1, the image of the third
 harmonic. That bin comes from the falling gate's slow low level and is the
 subject of doc/notes/driver-low-level.rst, section 8.
+
+Whole DAC
+---------
+
+The CI run of 2026-12-23 (commit 42a14c9, ``bash .ci/run`` on a clean clone)
+reads the 21-in-64 excess spur below, in dBc, with the run before the fix
+(2026-12-22, commit 78fec8e) beside it. Read from the CI run's folders,
+bin 22 lies at -84.1 dBc (typ, 4 mA) to -97.5 dBc (slow, 2 mA) in the six
+runs, and bin 1 leads in each.
+
+===========  ====================  ====================
+Corner       2 mA, before / after  4 mA, before / after
+===========  ====================  ====================
+typ          -65.3 / -67.2         -71.1 / -70.2
+slow         -69.7 / -70.6         -72.8 / -72.1
+fast         -65.3 / -66.5         -69.8 / -69.7
+===========  ====================  ====================
+
+At 4 mA the second harmonic had partly offset the third's image at typ, so
+removing it left bin 1 at -70.2 dBc against -71.1 dBc for the largest bin
+before. The row excess_spur_fu3 stays open (signoff/pending).

@@ -95,7 +95,7 @@ total size, so the extraction simulates as fast as the schematic. The layout is 
 
 ### 2.1 Whole DAC
 
-Every figure in this section is from the CI run of `bash .ci/run` in a clean clone of commit 78fec8e with an empty HOME on 2026-12-22 from 21:51 to 22:25 UTC (2006 s of wall time, 13385 CPU seconds), which ended in SIGNOFF OPEN on signoff/copsteer.toml (every row met but the three open rows of signoff/pending) and SIGNOFF PASS on signoff/array.toml, with exit 0. In that configuration copsteer_array
+Every figure in this section is from the CI run of `bash .ci/run` in a clean clone of commit 42a14c9 with an empty HOME on 2026-12-23 from 01:24 to 02:00 UTC (2188 s of wall time; the benches' own ngspice and tool times sum to 16207 CPU seconds), which ended in SIGNOFF OPEN on signoff/copsteer.toml (every row met but the three open rows of signoff/pending) and SIGNOFF PASS on signoff/array.toml, with exit 0. In that configuration copsteer_array
 is simulated from its extraction (layout/copsteer_array.tcl through Magic, fingers merged) and the
 other blocks from their schematics, with estimated wire loads and the kit's device models. So
 every simulated row below is on the extracted array. The logic rows are RTL simulations in
@@ -108,16 +108,16 @@ ranges.
 
 | Row | Status | Result, as signoff reports it |
 |---|---|---|
-| function_typ | pass | 0.0086002 LSB (at most 2) at typ dem=0 hi=1 |
-| function | pass | 0.0086002 LSB (at most 2) at typ dem=0 hi=1; 6 values from 0.0082615 to 0.0086002 |
-| inl | pass | 0.394751 LSB (at most 1) at slow sample 10; 36 values from 0.128 to 0.39475 |
-| dnl | pass | 0.265882 LSB (at most 0.5) at slow sample 3; 36 values from 0.071946 to 0.26588 |
+| function_typ | pass | 0.00860405 LSB (at most 2) at typ dem=0 hi=1 |
+| function | pass | 0.00860405 LSB (at most 2) at typ dem=0 hi=1; 6 values from 0.0082622 to 0.0086041 |
+| inl | pass | 0.395212 LSB (at most 1) at slow sample 10; 36 values from 0.12833 to 0.39521 |
+| dnl | pass | 0.265658 LSB (at most 0.5) at slow sample 3; 36 values from 0.07193 to 0.26566 |
 | full_scale | pass | 0.506652 % (at most 3) at fast hi=1; 6 values from 0.12087 to 0.50665 |
-| settling | pass | 1.12273 ns (at most 3) at slow hi=1; 3 values from 1.0599 to 1.1227 |
-| sfdr | pass | 54.9192 dBc (at least 50) at fast dem=0 hi=0; 6 values from 54.919 to 54.946 |
-| power | pass | 5.56899 mW (at most 12) at typ dem=1 hi=1 |
+| settling | pass | 1.11301 ns (at most 3) at slow hi=1; 3 values from 1.0553 to 1.113 |
+| sfdr | pass | 54.9113 dBc (at least 50) at slow dem=0 hi=1; 6 values from 54.911 to 54.961 |
+| power | pass | 5.56883 mW (at most 12) at typ dem=1 hi=1 |
 | bias_stability | pass | 69.2481 deg (at least 60) at fast hi=0; 6 values from 69.248 to 76.998 |
-| model_agreement | pass | 0.0304292 dB (at most 3) at typ hi=1; 2 values from 0.02741 to 0.030429 |
+| model_agreement | pass | 0.0424873 dB (at most 3) at typ hi=0; 2 values from 0.0070029 to 0.042487 |
 | logic_bench | pass | 0 (at most 0) at typ |
 | logic_reset | pass | 0 (at most 0) at typ |
 | flow_violations | pass | 0 (at most 0) at typ |
@@ -125,18 +125,18 @@ ranges.
 | hold_slack_slow | pass | 0.0574 ns (at least 0) at typ |
 | setup_slack_fast | pass | 1.2843 ns (at least 0) at typ |
 | hold_slack_fast | pass | 0.0649 ns (at least 0) at typ |
-| kick_vbn | pass | 54.8704 uV (at most 90) at fast hi=1; 3 values from 51.635 to 54.87 |
-| kick_vbc | pass | 0.468019 mV (at most 3.8) at fast hi=1; 3 values from 0.43675 to 0.46802 |
-| gate_settle | open, in signoff/pending | 160.72 mV (at most 10) at fast hi=1; 3 values from 135.64 to 160.72, 3 outside |
-| excess_spur_fu3 | open, in signoff/pending | -65.2799 dBc (at most -70) at typ hi=0; 6 values from -72.816 to -65.28, 4 outside |
-| model_dem_gain | open, in signoff/pending | -0.0918473 dB (at least 0) at typ; 3 values from -0.091847 to 0.94867, 2 outside |
+| kick_vbn | pass | 54.7616 uV (at most 90) at fast hi=1; 3 values from 50.006 to 54.762 |
+| kick_vbc | pass | 0.466913 mV (at most 3.8) at fast hi=1; 3 values from 0.42362 to 0.46691 |
+| gate_settle | open, in signoff/pending | 160.005 mV (at most 10) at fast hi=1; 3 values from 133.66 to 160, 3 outside |
+| excess_spur_fu3 | open, in signoff/pending | -66.4943 dBc (at most -70) at fast hi=0; 6 values from -72.067 to -66.494, 3 outside |
+| model_dem_gain | open, in signoff/pending | -0.108894 dB (at least 0) at typ; 3 values from -0.10889 to 0.65265, 2 outside |
 | src_margin | pass | 124.702 mV (at least 100) at slow hi=1; 6 values from 124.7 to 189.9 |
 | cas_margin | pass | 187.092 mV (at least 50) at slow hi=1; 6 values from 187.09 to 356.23 |
 | ref_src_margin | pass | 124.054 mV (at least 50) at slow hi=1; 6 values from 124.05 to 177.42 |
 | ref_cas_margin | pass | 103.81 mV (at least 50) at fast hi=0; 6 values from 103.81 to 212.95 |
 | full_scale_budget | pass | 0.506652 % (at most 0.7) at fast hi=1; 6 values from 0.12087 to 0.50665 |
-| startup_overshoot | pass | 0.00242608 % (at most 10) at slow hi=1; 3 values from 7.5382e-08 to 0.0024261 |
-| range_settle | pass | 413.874 ns (at most 1000) at fast hi=1; 3 values from 293.11 to 413.87 |
+| startup_overshoot | pass | 0.00230822 % (at most 10) at slow hi=1; 3 values from 9.5484e-08 to 0.0023082 |
+| range_settle | pass | 413.718 ns (at most 1000) at fast hi=1; 3 values from 293.54 to 413.72 |
 
 The tone, settle, fullscale, startup, loop and model benches also print the figures below per
 corner, from the same run. The ideal 8-bit converter reads 54.92 dBc on the 5-in-64 codes, so
@@ -145,29 +145,29 @@ largest spur of the output less an ideal hold fitted in gain, offset and delay.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| sfdr_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | 54.94, 54.95 dBc | 54.94, 54.94 dBc | 54.92, 54.94 dBc |
-| excess_spur_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | -74.8, -80.2 dBc | -78.7, -81.5 dBc | -75.5, -80.0 dBc |
-| excess_spur_dbc, 5-in-64 tone, 4 mA, DEM on | -74.3 dBc | -76.6 dBc | -73.6 dBc |
-| excess_spur_dbc, 21-in-64 tone, 2 mA and 4 mA, DEM off | -65.3, -71.1 dBc | -69.7, -72.8 dBc | -65.3, -69.8 dBc |
-| sfdr_dbc, 21-in-64 tone, 2 mA and 4 mA | 54.05, 53.96 dBc | 53.92, 53.88 dBc | 53.99, 53.95 dBc |
-| hold_margin_ps, worst of the three 5-in-64 tones | 193 ps | 210 ps | 182 ps |
-| power_mw, 4 mA tone, DEM off | 5.50 mW | 5.20 mW | 5.80 mW |
-| settle_ns, 4 mA | 1.085 ns | 1.123 ns | 1.060 ns |
-| gate_settle_mv, falling gate 1 ns after the edge, 4 mA | 151.5 mV | 135.6 mV | 160.7 mV |
-| glitch_fs_pvs, glitch_carry_pvs, 4 mA | 2.401, 0.026 pV s | 1.596, 0.029 pV s | 3.345, 0.023 pV s |
-| kick_vbn_uv, kick_vbc_mv | 51.6 uV, 0.44 mV | 51.9 uV, 0.45 mV | 54.9 uV, 0.47 mV |
-| cell_skew_ps, spread of the 19 gate crossings, 4 mA | 1.66 ps | 0.59 ps | 2.25 ps |
+| sfdr_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | 54.96, 54.92 dBc | 54.96, 54.91 dBc | 54.92, 54.92 dBc |
+| excess_spur_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | -79.9, -80.5 dBc | -80.6, -81.8 dBc | -77.9, -80.2 dBc |
+| excess_spur_dbc, 5-in-64 tone, 4 mA, DEM on | -76.1 dBc | -75.9 dBc | -76.0 dBc |
+| excess_spur_dbc, 21-in-64 tone, 2 mA and 4 mA, DEM off | -67.2, -70.2 dBc | -70.6, -72.1 dBc | -66.5, -69.7 dBc |
+| sfdr_dbc, 21-in-64 tone, 2 mA and 4 mA | 54.09, 53.91 dBc | 53.96, 53.88 dBc | 54.04, 54.02 dBc |
+| hold_margin_ps, worst of the three 5-in-64 tones | 207 ps | 226 ps | 192 ps |
+| power_mw, 4 mA tone, DEM off | 5.50 mW | 5.20 mW | 5.81 mW |
+| settle_ns, 4 mA | 1.078 ns | 1.113 ns | 1.055 ns |
+| gate_settle_mv, falling gate 1 ns after the edge, 4 mA | 150.3 mV | 133.7 mV | 160.0 mV |
+| glitch_fs_pvs, glitch_carry_pvs, 4 mA | 2.392, 0.027 pV s | 1.575, 0.032 pV s | 3.336, 0.020 pV s |
+| kick_vbn_uv, kick_vbc_mv | 50.0 uV, 0.42 mV | 51.5 uV, 0.45 mV | 54.8 uV, 0.47 mV |
+| cell_skew_ps, spread of the 19 gate crossings, 4 mA | 1.67 ps | 0.20 ps | 2.13 ps |
 | src_margin_mv, unit source VDS over VDSsat, 2 mA and 4 mA | 176, 130 mV | 164, 125 mV | 190, 139 mV |
 | cas_margin_mv, unit cascode VDS over VDSsat, 2 mA and 4 mA | 294, 244 mV | 232, 187 mV | 356, 300 mV |
 | ref_src_margin_mv, reference source VDS over VDSsat, 2 mA and 4 mA | 172, 128 mV | 163, 124 mV | 177, 130 mV |
 | ref_cas_margin_mv, reference cascode VDS over VDSsat, 2 mA and 4 mA | 197, 185 mV | 213, 172 mV | 104, 113 mV |
 | fs_error_pct, 2 mA and 4 mA | 0.24, 0.35 % | 0.42, 0.49 % | 0.12, 0.51 % |
 | out_low_v, output low level at full scale, 4 mA | 1.100 V | 1.032 V | 1.169 V |
-| startup_overshoot_pct, startup_settle_ns, range_settle_ns | 0.001 %, 768 ns, 373 ns | 0.002 %, 664 ns, 293 ns | 0.000 %, 854 ns, 414 ns |
+| startup_overshoot_pct, startup_settle_ns, range_settle_ns | 0.002 %, 769 ns, 371 ns | 0.002 %, 663 ns, 294 ns | 0.000 %, 854 ns, 414 ns |
 | phase_margin_deg, 2 mA and 4 mA | 69.7, 76.7 deg | 69.5, 77.0 deg | 69.2, 76.4 deg |
-| inl, dnl, worst of 12 samples, 2 mA | 0.330, 0.221 LSB | 0.395, 0.266 LSB | 0.285, 0.189 LSB |
-| model sfdr_dem_dbc, sfdr_dem_off_dbc, both ranges | 66.12, 66.21 dBc | 65.73, 64.78 dBc | 66.30, 66.39 dBc |
-| model dem_gain_db, sndr_db | -0.09 dB, 49.11 dB | +0.95 dB, 48.82 dB | -0.09 dB, 49.30 dB |
+| inl, dnl, worst of 12 samples, 2 mA | 0.331, 0.221 LSB | 0.395, 0.266 LSB | 0.285, 0.189 LSB |
+| model sfdr_dem_dbc, sfdr_dem_off_dbc, both ranges | 66.11, 66.22 dBc | 65.71, 65.06 dBc | 66.30, 66.39 dBc |
+| model dem_gain_db, sndr_db | -0.11 dB, 49.14 dB | +0.65 dB, 48.87 dB | -0.09 dB, 49.28 dB |
 | bias_area_um2, copsteer_bias with its decoupling | 2795 um2 | 2795 um2 | 2795 um2 |
 
 The static bench sweeps the low range, where a unit's overdrive is smallest and its mismatch
@@ -248,24 +248,25 @@ from above.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| tone, 5-in-64 tone | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 369 to 548 s |
-| tone_fu3, 21-in-64 tone, DEM off | 6 (3 corners x 2 ranges) | 385 to 468 s |
-| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 57 to 206 s, 3349 s for the 36 |
-| settle, full-scale steps and the major carry at 4 mA | 3 | 339 to 407 s |
-| startup, supply ramp and both range changes | 3 | 36 to 47 s |
-| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 4 to 12 s |
-| loop, two .ac runs | 6 (3 corners x 2 ranges) | 5 to 10 s |
-| logic, two Icarus benches | 1 | 86 s |
-| model, at typ with the transistor tones, and at slow and fast | 5 | 105 to 1586 s, 3423 s for the five |
-| flow, stock flow and timing at three libraries | 1 | 186 s |
-| faults of copsteer.toml, three | 1 group | 81 s |
+| tone, 5-in-64 tone | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 449 to 562 s |
+| tone_fu3, 21-in-64 tone, DEM off | 6 (3 corners x 2 ranges) | 375 to 476 s, 2562 s for the six |
+| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 62 to 164 s, 3554 s for the 36 |
+| settle, full-scale steps and the major carry at 4 mA | 3 | 322 to 382 s, 1032 s for the three |
+| startup, supply ramp and both range changes | 3 | 38 to 46 s, 124 s for the three |
+| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 5 to 10 s |
+| loop, two .ac runs | 6 (3 corners x 2 ranges) | 4 to 8 s |
+| logic, two Icarus benches | 1 | 83 s |
+| model, at typ with the transistor tones, and at slow and fast | 5 | 77 to 1724 s, 3707 s for the five |
+| flow, stock flow and timing at three libraries | 1 | 180 s |
+| faults of copsteer.toml, three | 1 group | 92 s |
 | cells of array.toml, with DRC, LVS and extraction | 72 cells runs | 2 to 5 s |
 
-The whole CI run took 2006 s of wall time (`CI wall time` of `.ci/run`) and 13286 s of user
-and 99 s of system CPU time (`/usr/bin/time` around `bash .ci/run`), within the 40 minutes of
-its budget. The tests took 172 s and the spec group of copsteer.toml 1704 s. The new benches are
-tone_fu3 (2544 s for its six runs), startup (126 s for three) and the carry steps of settle
-(1109 s for three, against 226 to 308 s a run before).
+The whole CI run took 2188 s of wall time (`CI wall time` of `.ci/run`), within the 40 minutes
+of its budget. Its CPU time was not measured with `/usr/bin/time` in this run; the runs above
+sum to 16207 s, an upper bound for the benches since each is a wall time. The tests took 220 s
+and the spec group of copsteer.toml 1823 s. The benches added for the margins, the glitch and the
+fu/3 tone are tone_fu3 (2562 s for its six runs), startup (124 s for three) and the carry steps
+of settle (1032 s for three, against 226 to 308 s a run before they were added).
 
 ## 6 Open items and documents
 
@@ -273,7 +274,7 @@ tone_fu3 (2544 s for its six runs), startup (126 s for three) and the carry step
 prints it. Every row of the specification is met in CI. Three of the project's own rows are
 open, each with its best figure and a note that records its attempts: gate_settle (the drivers'
 falling gate creeps, doc/notes/driver-low-level.rst), excess_spur_fu3 (the 21-in-64 tone's excess
-spur, same note) and model_dem_gain (DEM cannot lower the 8-bit code's own spur at typ and fast,
+spur at 2 mA, the same note and doc/notes/driver-side-skew.rst) and model_dem_gain (DEM cannot lower the 8-bit code's own spur at typ and fast,
 doc/notes/dem-gain.rst). The documents are listed below.
 
 | Document | Holds |
