@@ -203,7 +203,7 @@ end
 let delay_up_ns       = (tx_up - tck8)*1e9
 let delay_dn_ns       = (tx_dn - tck12)*1e9
 * the same edge in the two directions: an unequal crossing is an even-order error
-let crossing_skew_ps  = (tx_up - tck8 - tx_dn + tck12)*1e12
+let crossing_skew_ps  = (delay_up_ns - delay_dn_ns)*1e3
 let settle_up_ns      = (ts_up - tck8)*1e9
 let settle_dn_ns      = (ts_dn - tck12)*1e9
 let settle_up_clk_ns  = (ts_up - tin8)*1e9
