@@ -435,8 +435,9 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 T {Bleed of about 0.55 uA, long channel so that it barely loads the
-rising edge. A bleed of 20 to 70 uA lands the falling gate faster but
-stopped the static DC sweep continuing point to point at ff
+rising edge. Bleeds of 20 to 70 uA land the falling gate faster, and
+those of 20 and 70 uA stopped the static DC sweep continuing point to
+point at ff
 (doc/notes/driver-low-level.rst, section 8).} 3300 -640 0 0 0.25 0.25 {}
 T {As MOPB, for GN} 3860 -560 0 0 0.25 0.25 {}
 T {Inverter from D to DB for the second inverter alone, the size of

@@ -236,8 +236,8 @@ third harmonic's image (bin 1) within the 0.5 ns before each current step,
 where a cell's gate starts from a level that depends on how long it has been
 off. The runs below used ``signoff sim signoff/copsteer.toml settle --corner
 CORNER --at hi=1`` and ``... tone_fu3 --corner CORNER --at hi=0``, one run a
-folder. The first two rows keep the second inverter fed from DN; the others
-carry the fix of doc/notes/driver-side-skew.rst.
+folder. The first three rows keep the second inverter fed from DN; the
+others carry the fix of doc/notes/driver-side-skew.rst.
 
 ==========================================  ============  ============  ==============  ==============
 Bleed (each side)                           gate typ      gate slow     fu3 2 mA typ    fu3 2 mA fast
@@ -257,7 +257,7 @@ with the 0.6u/1u bleed. With both, the largest bin at typ is bin 1 again, at
 -71.0 dBc (0.6u/1u) and -72.1 dBc (1u/0.5u).
 
 The static bench's sweeps lost their point-to-point continuation with every
-larger bleed. At typ, with the second inverter still fed from DN, 2 (0.6u/1u)
+larger bleed that they were run with (1u/0.5u was not run on them). At typ, with the second inverter still fed from DN, 2 (0.6u/1u)
 and 4 (0.3u/1u) of 12 mismatch samples had a sweep restarted from zero. With
 the side skew fixed, 0.6u/1u converged in all 12 samples at typ and slow but
 restarted in every sample run at fast (11 of 11 before the run was
@@ -267,12 +267,12 @@ Each restart came as a unary cell turned on. On one failing sweep (fast,
 sample 2, nibble 0, 1.5u/0.5u), itl2 of 400, the turning cell's input moved
 through half of VDD in an unrecorded point, and pull-downs of 12u that lower
 the level from 0.68 V to 0.55 V each moved the first restart to a later point
-but did not remove it. With the skew fixed and the first bleed, all 12 samples converge at fast, so
-a larger bleed would cost the static rows at fast, and the design keeps the
-0.55 uA bleed. gate_settle and excess_spur_fu3 stay open, with 1.5u/0.5u as
-the best figures: 5.65 mV (typ), 9.35 mV (slow) and 3.07 mV (fast) for the
-falling gate, and -72.06 dBc (typ) and -71.34 dBc (fast, 1u/0.5u) for the
-21-in-64 spur at 2 mA. The way left open is a bleed that the static sweep can
+but did not remove it. With the skew fixed and the first bleed, all 12
+samples converge at fast, so a larger bleed would cost the static rows at fast, and the design keeps the
+0.55 uA bleed. gate_settle and excess_spur_fu3 stay open. The best figures are
+5.65 mV (typ), 9.35 mV (slow) and 3.07 mV (fast) for the falling gate with
+1.5u/0.5u, and -72.06 dBc (typ) and -71.34 dBc (fast) for the 21-in-64 spur
+at 2 mA with 1u/0.5u. The way left open is a bleed that the static sweep can
 follow, which needs the reason a strong low level stops Newton's method when
 a cell turns on.
 
