@@ -156,11 +156,15 @@ model: all
 # ------------------------------------------------------------------------------
 
 # RUNS lists the run folders to read, of signoff run or signoff sim, by
-# default the one that make signoff leaves.
-RUNS ?= build/signoff/copsteer
+# default the one that make signoff leaves. RUN_NAME is their name in the
+# datasheet's list of runs, for the plots' titles, and PLOTS may pick some
+# of the plots by name.
+RUNS     ?= build/signoff/copsteer
+RUN_NAME ?= R1
+PLOTS    ?=
 
 plots:
-	$(PYTHON) scripts/plot_datasheet.py $(RUNS) --out doc
+	$(PYTHON) scripts/plot_datasheet.py $(RUNS) --run "$(RUN_NAME)" $(if $(PLOTS),--only $(PLOTS)) --out doc
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -20,6 +20,11 @@ RECORD = 4096
 SAMPLE_RATE = 1.0 / schedule.PERIOD
 TONE_NYQUIST = schedule.TONE_SAMPLES // 2
 RANGES = {0: "lo", 1: "hi"}
+BITS = 8
+UNITS = 2 ** BITS - 1
+PAIR_SPACING_HZ = (1e6, 2e6)
+PAIR_COUNT = 64
+SWEEP_COLUMNS = ["hi", "dem", "tones", "cycles", "cycles_second", "frequency_hz", "sfdr_dbc", "sndr_db", "imd3_dbc"]
 
 
 def environment(name):
@@ -53,29 +58,68 @@ def largest_added_spur(record, reference, tone_bin, nyquist_bin):
     return 20.0 * np.log10(max(difference.max(), tone * 1e-15) / tone)
 
 
-def sweep(parameters, cycles_list):
-    """SFDR and SNDR of coherent 4096-sample tones, one value a period, DEM off and on."""
+def tone_pairs():
+    """The two-tone records' cycle counts, centres stepped up to fu/3."""
+    spacing = (int(np.ceil(PAIR_SPACING_HZ[0] * RECORD / SAMPLE_RATE)),
+               int(np.floor(PAIR_SPACING_HZ[1] * RECORD / SAMPLE_RATE)))
+    return spectra.tone_pairs(RECORD, RECORD // 3, spacing, PAIR_COUNT)
+
+
+def sweep(parameters, cycles_list, pairs):
+    """SFDR and SNDR of coherent 4096-sample tones and IMD3 of tone pairs, one value a period, DEM off and on."""
     rows = []
     model = Model(parameters, schedule.PERIOD)
     for dem in (0, 1):
         for cycles in cycles_list:
             record = model.period_means(full_scale_tone(cycles), dem=bool(dem))
-            rows.append({"dem": dem, "cycles": cycles, "frequency_hz": cycles * SAMPLE_RATE / RECORD,
+            rows.append({"dem": dem, "tones": 1, "cycles": cycles, "cycles_second": None,
+                         "frequency_hz": cycles * SAMPLE_RATE / RECORD,
                          "sfdr_dbc": sfdr_dbc(record, cycles, RECORD // 2),
-                         "sndr_db": spectra.sndr_db(record, cycles, RECORD // 2)})
+                         "sndr_db": spectra.sndr_db(record, cycles, RECORD // 2), "imd3_dbc": None})
+        for low, high in pairs:
+            record = model.period_means(spectra.two_tone_codes(RECORD, low, high), dem=bool(dem))
+            rows.append({"dem": dem, "tones": 2, "cycles": low, "cycles_second": high,
+                         "frequency_hz": 0.5 * (low + high) * SAMPLE_RATE / RECORD,
+                         "sfdr_dbc": None, "sndr_db": None, "imd3_dbc": spectra.imd3_dbc(record, low, high)})
     return rows
 
 
 def stretch_figures(rows):
-    """Worst SFDR with DEM on and off, DEM's gain on the worst SFDR, and worst SNDR, over the rows given."""
-    shuffled = [row["sfdr_dbc"] for row in rows if row["dem"]]
-    plain = [row["sfdr_dbc"] for row in rows if not row["dem"]]
+    """Worst SFDR with DEM on and off, DEM's gain on the worst SFDR, worst SNDR and worst IMD3, over the rows given."""
+    tones = [row for row in rows if row["tones"] == 1]
+    shuffled = [row["sfdr_dbc"] for row in tones if row["dem"]]
+    plain = [row["sfdr_dbc"] for row in tones if not row["dem"]]
     if not shuffled or not plain:
         raise MeasureError("the sweep holds no tone with DEM on or none with DEM off")
+    pairs = [row for row in rows if row["tones"] == 2]
+    if {row["dem"] for row in pairs} != {0, 1}:
+        raise MeasureError("the sweep lacks tone pairs with DEM on or off")
     return {"sfdr_dem_dbc": min(shuffled),
             "sfdr_dem_off_dbc": min(plain),
             "dem_gain_db": min(shuffled) - min(plain),
-            "sndr_db": min(row["sndr_db"] for row in rows)}
+            "sndr_db": min(row["sndr_db"] for row in tones),
+            "imd3_dbc": max(row["imd3_dbc"] for row in pairs)}
+
+
+def ideal_imd3_dbc(pairs):
+    """Worst IMD3 of the pairs' codes themselves, the ideal 8-bit converter's."""
+    return max(spectra.imd3_dbc(spectra.two_tone_codes(RECORD, low, high), low, high) for low, high in pairs)
+
+
+def full_scale_amplitude(parameters):
+    """Peak of v(OUTN) - v(OUTP) on a full-scale tone, 255 units through the mean load."""
+    return UNITS * parameters["i_unit"] * float(np.mean(parameters["r_load"]))
+
+
+def noise_figures(found):
+    """Noise density of each range against its full-scale tone, the worse of them, and the 8-bit floor."""
+    figures = {f"nsd_{RANGES[hi]}_dbc_hz": spectra.density_dbc_hz(parameters["noise_density"],
+                                                                   full_scale_amplitude(parameters))
+               for hi, parameters in found.items()}
+    if len(found) == 2:
+        figures["nsd_dbc_hz"] = max(figures.values())
+    figures["nsd_quantization_dbc_hz"] = spectra.quantization_density_dbc_hz(BITS, SAMPLE_RATE)
+    return figures
 
 
 def skew_cost(parameters, cycles_list):
@@ -126,12 +170,17 @@ def write_tone(folder, hi, record):
 
 
 def write_sweep(folder, rows):
+    """One line a record. A figure that a record does not give is left empty."""
+    def field(value, form):
+        return "" if value is None else format(value, form)
+
     with open(os.path.join(folder, "model_sweep.csv"), "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["hi", "dem", "cycles", "frequency_hz", "sfdr_dbc", "sndr_db"])
+        writer.writerow(SWEEP_COLUMNS)
         for row in rows:
-            writer.writerow([row["hi"], row["dem"], row["cycles"], f"{row['frequency_hz']:.6e}",
-                             f"{row['sfdr_dbc']:.3f}", f"{row['sndr_db']:.3f}"])
+            writer.writerow([row["hi"], row["dem"], row["tones"], row["cycles"], field(row["cycles_second"], "d"),
+                             f"{row['frequency_hz']:.6e}", field(row["sfdr_dbc"], ".3f"),
+                             field(row["sndr_db"], ".3f"), field(row["imd3_dbc"], ".3f")])
 
 
 def main():
@@ -184,9 +233,10 @@ def main():
         return
 
     cycles_list = spectra.odd_primes(RECORD // 3)
+    pairs = tone_pairs()
     rows = []
     for hi, parameters in found.items():
-        rows += [dict(row, hi=hi) for row in sweep(parameters, cycles_list)]
+        rows += [dict(row, hi=hi) for row in sweep(parameters, cycles_list, pairs)]
         short, worst = skew_cost(parameters, cycles_list)
         figures[f"skew_spur_tone_{RANGES[hi]}_dbc"] = short
         figures[f"skew_spur_sweep_{RANGES[hi]}_dbc"] = worst
@@ -197,6 +247,8 @@ def main():
                         for name, value in own.items()})
     if len(found) == 2:
         figures.update(stretch_figures(rows))
+    figures["imd3_ideal_dbc"] = ideal_imd3_dbc(pairs)
+    figures.update(noise_figures(found))
 
     finish(figures)
 

@@ -24,13 +24,17 @@ from measure.settling import BAND_LSB, final_value, settle_time, step_edges  # n
 from measure.spectrum import excess_spur_dbc, sfdr_dbc, spectrum_dbc  # noqa: E402
 from measure.tone import read_grid_record, tone_record  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
+from model.bench import SWEEP_COLUMNS  # noqa: E402
 
 DEFAULT_RUN = "build/signoff/copsteer"
 SIZE = (8, 5)
 DPI = 100
 SAMPLE_RATE = 1 / schedule.PERIOD
 NYQUIST = schedule.TONE_SAMPLES // 2
-SWEEP_COLUMNS = ["hi", "dem", "cycles", "frequency_hz", "sfdr_dbc", "sndr_db"]
+PLOTS = ["tone_spectrum", "static_linearity", "settling_step", "model_sweep", "noise_density"]
+CORNERS = ["typ", "slow", "fast"]
+RANGES = {0: "lo", 1: "hi"}
+FIGURE_LINE = re.compile(r"^\s*([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 # parameters that a deck sets itself when signoff leaves them out of the folder name
 DECK_DEFAULTS = {"hi": 1.0, "dem": 0.0}
@@ -77,11 +81,6 @@ def find_run(roots, bench, corner, **wanted):
     raise MeasureError(f"no {bench} run at {corner} {where} under {', '.join(roots)}")
 
 
-def run_root(folder):
-    """The run folder that holds spec/BENCH/RUN."""
-    return os.path.dirname(os.path.dirname(os.path.dirname(folder)))
-
-
 def deck_parameter(folder, name):
     with open(os.path.join(folder, "run.sp")) as handle:
         for line in handle:
@@ -89,6 +88,38 @@ def deck_parameter(folder, name):
             if match:
                 return float(match.group(1))
     raise MeasureError(f"{folder}/run.sp sets no {name}")
+
+
+def run_label(name):
+    """The run as the datasheet names it, for plot titles."""
+    return f"{'runs' if ',' in name else 'run'} {name}"
+
+
+def bench_figures(folder):
+    """Figures that a bench printed, from post.log of a deck or command.log of a command."""
+    for log in ("post.log", "command.log"):
+        path = os.path.join(folder, log)
+        if os.path.isfile(path):
+            break
+    else:
+        raise MeasureError(f"{folder} holds no post.log or command.log")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE_LINE.match(line)
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise MeasureError(f"{path}: {match.group(1)} is not a number") from None
+    return figures
+
+
+def printed(folder, name):
+    value = bench_figures(folder).get(name)
+    if value is None or not np.isfinite(value):
+        raise MeasureError(f"{folder} printed no {name}")
+    return value
 
 
 def array_source(folder):
@@ -126,14 +157,12 @@ def tone_figures(record):
     return f"SFDR {sfdr:.1f} dBc, excess spur {excess:.1f} dBc"
 
 
-def plot_spectrum(roots, path):
+def plot_spectrum(roots, name, path):
     figure, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     bins = np.arange(NYQUIST + 1)
     frequency = 1e-6 * bins * SAMPLE_RATE / schedule.TONE_SAMPLES
-    folders = []
     for axis, hi in zip(axes, (0, 1)):
         folder = find_run(roots, "tone", "typ", hi=hi, dem=0)
-        folders.append(folder)
         record = tone_record(read_table(os.path.join(folder, "tone.dat"), ["v(outp)", "v(outn)"]))
         level = spectrum_dbc(record, schedule.TONE_CYCLES, NYQUIST)
         axis.vlines(frequency[1:], -120, level[1:], color="tab:blue", linewidth=2)
@@ -157,7 +186,7 @@ def plot_spectrum(roots, path):
         axis.grid(alpha=0.3)
         axis.legend(loc="upper right", fontsize=6)
     axes[0].set_ylabel("Level (dBc)")
-    figure.suptitle(f"5-in-64 tone, {', '.join(sorted(set(run_root(folder) for folder in folders)))}", fontsize=9)
+    figure.suptitle(f"5-in-64 tone, {run_label(name)}", fontsize=9)
     figure.tight_layout()
     save(figure, path)
 
@@ -166,17 +195,28 @@ def plot_spectrum(roots, path):
 # Static linearity
 # ------------------------------------------------------------------------------
 
-def plot_linearity(roots, path):
+def binary_errors(transfer):
+    """Each binary cell's current against its weight in endpoint LSB, from codes 1, 2, 4 and 8."""
+    transfer = np.asarray(transfer, dtype=float)
+    lsb = (transfer[-1] - transfer[0]) / (transfer.size - 1)
+    return [(transfer[1 << bit] - transfer[0]) / ((1 << bit) * lsb) - 1.0 for bit in range(4)]
+
+
+def plot_linearity(roots, name, path):
     worst = None
     for folder, corner, conditions in runs(roots, "static"):
         transfer, _ = static_transfer(read_sweeps(folder), deck_parameter(folder, "vdd"))
         inl, dnl = inl_dnl(transfer)
         if worst is None or np.max(np.abs(inl)) > np.max(np.abs(worst[0])):
-            worst = (inl, dnl, folder, corner, conditions)
+            worst = (inl, dnl, transfer, folder, corner, conditions)
     if worst is None:
         raise MeasureError(f"no static run under {', '.join(roots)}")
-    inl, dnl, folder, corner, conditions = worst
+    inl, dnl, transfer, folder, corner, conditions = worst
+    sample = int(conditions.get("sample", 0))
     print(f"worst static run {folder}, INL {np.max(np.abs(inl)):.4f} LSB")
+    cells = ", ".join(f"B{bit} {100 * error:+.2f} %" for bit, error in enumerate(binary_errors(transfer)))
+    print(f"binary cells of {corner} sample {sample}: {cells}; DNL {dnl[1]:+.3f} LSB at code 2, "
+          f"{dnl[3]:+.3f} LSB at code 4")
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
     codes = np.arange(inl.size)
@@ -187,11 +227,10 @@ def plot_linearity(roots, path):
     lower.set_xlabel("Code")
     for axis in (upper, lower):
         axis.grid(alpha=0.3)
-    sample = int(conditions.get("sample", 0))
     upper.set_title(f"Endpoint INL {np.max(np.abs(inl)):.3f} LSB, DNL {np.max(np.abs(dnl)):.3f} LSB, "
                     f"{corner}, {range_label(deck_parameter(folder, 'hi'))}, DEM off, "
                     f"mismatch sample {sample}, {array_source(folder)}", fontsize=9)
-    figure.suptitle(folder, fontsize=8)
+    figure.suptitle(f"Worst INL of the static runs, {run_label(name)}", fontsize=8)
     figure.tight_layout()
     save(figure, path)
 
@@ -200,7 +239,7 @@ def plot_linearity(roots, path):
 # Settling
 # ------------------------------------------------------------------------------
 
-def plot_settling(roots, path):
+def plot_settling(roots, name, path):
     folder = find_run(roots, "settle", "slow", hi=1)
     table = read_table(os.path.join(folder, "settle.dat"), ["v(outp)", "v(outn)", "v(clk)"])
     time = table["time"]
@@ -227,7 +266,7 @@ def plot_settling(roots, path):
     for axis in (left, right):
         axis.set_xlabel("Time from CLK falling edge (ns)")
         axis.grid(alpha=0.3)
-    figure.suptitle(f"Settling, slow, 4 mA, DEM off, {array_source(folder)}, {folder}", fontsize=8)
+    figure.suptitle(f"Settling, slow, 4 mA, DEM off, {array_source(folder)}, {run_label(name)}", fontsize=8)
     figure.tight_layout()
     save(figure, path)
 
@@ -237,50 +276,132 @@ def plot_settling(roots, path):
 # ------------------------------------------------------------------------------
 
 def read_sweep(path):
+    """Rows of model_sweep.csv. A one-tone row gives SFDR and SNDR, a two-tone row IMD3."""
+    wanted = {1: {"sfdr_dbc", "sndr_db"}, 2: {"cycles_second", "imd3_dbc"}}
+    optional = set().union(*wanted.values())
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames != SWEEP_COLUMNS:
             raise MeasureError(f"{path}: header is not {','.join(SWEEP_COLUMNS)}")
-        try:
-            rows = [{key: float(value) for key, value in row.items()} for row in reader]
-        except (TypeError, ValueError):
-            raise MeasureError(f"{path}: a field is missing or not a number") from None
+        rows = []
+        for line, row in enumerate(reader, start=2):
+            try:
+                parsed = {key: None if value == "" and key in optional else float(value)
+                          for key, value in row.items()}
+            except (TypeError, ValueError):
+                raise MeasureError(f"{path}, line {line}: a field is missing or not a number") from None
+            tones = parsed["tones"]
+            given = {key for key in optional if parsed[key] is not None}
+            if tones not in wanted or given != wanted[tones] or parsed["hi"] not in (0, 1) or \
+                    parsed["dem"] not in (0, 1) or not all(np.isfinite(value) for value in parsed.values()
+                                                           if value is not None):
+                raise MeasureError(f"{path}, line {line}: fields do not fit a row of {tones:g} tones")
+            rows.append(parsed)
     if not rows:
         raise MeasureError(f"{path}: no rows")
     return rows
 
 
-def plot_model_sweep(roots, path):
-    figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
+def transistor_marks(roots, hi):
+    """(frequency in MHz, SFDR, tone over excess spur) of the tone and tone_fu3 runs at typ, DEM off."""
+    marks = []
+    for bench, cycles in (("tone", schedule.TONE_CYCLES), ("tone_fu3", schedule.FU3_CYCLES)):
+        try:
+            folder = find_run(roots, bench, "typ", hi=hi, dem=0)
+        except MeasureError:
+            print(f"{bench} at typ, {range_label(hi)}, absent from the run")
+            continue
+        marks.append((1e-6 * cycles * SAMPLE_RATE / schedule.TONE_SAMPLES,
+                      printed(folder, "sfdr_dbc"), -printed(folder, "excess_spur_dbc")))
+    return marks
+
+
+def plot_model_sweep(roots, name, path):
+    figure, axes = plt.subplots(1, 3, figsize=SIZE)
+    figures = (("sfdr_dbc", 1, "SFDR (dBc)"), ("sndr_db", 1, "SNDR (dB)"), ("imd3_dbc", 2, "IMD3 (dBc)"))
     sweep = model_file(roots, "model_sweep.csv")
+    absent = []
     if sweep:
         rows = read_sweep(sweep)
         for hi in (0, 1):
             for dem in (0, 1):
-                chosen = sorted((row for row in rows if row["hi"] == hi and row["dem"] == dem),
-                                key=lambda row: row["frequency_hz"])
-                if not chosen:
-                    continue
-                frequency = [1e-6 * row["frequency_hz"] for row in chosen]
-                style = dict(marker="o", markersize=3, linestyle="-" if dem else "--",
+                style = dict(marker="o", markersize=1.5, linewidth=0.8, linestyle="-" if dem else "--",
                              color="tab:blue" if hi else "tab:orange")
-                label = f"{range_label(hi)}, DEM {'on' if dem else 'off'}"
-                left.plot(frequency, [row["sfdr_dbc"] for row in chosen], label=label, **style)
-                right.plot(frequency, [row["sndr_db"] for row in chosen], label=label, **style)
-        title = f"Model, typ, 4096-sample tones, {os.path.dirname(sweep)}"
+                for axis, (key, tones, _) in zip(axes, figures):
+                    chosen = sorted((row for row in rows
+                                     if row["hi"] == hi and row["dem"] == dem and row["tones"] == tones),
+                                    key=lambda row: row["frequency_hz"])
+                    axis.plot([1e-6 * row["frequency_hz"] for row in chosen], [row[key] for row in chosen],
+                              label=f"model, {range_label(hi)}, DEM {'on' if dem else 'off'}", **style)
+            marks = transistor_marks(roots, hi)
+            if len(marks) < 2:
+                absent.append(range_label(hi))
+            for frequency, sfdr, excess in marks:
+                color = "tab:blue" if hi else "tab:orange"
+                axes[0].plot(frequency, sfdr, "s", color=color, markersize=6,
+                             label=f"transistors, {range_label(hi)}, 64-sample SFDR")
+                axes[0].plot(frequency, excess, "D", color=color, markersize=6, fillstyle="none",
+                             label=f"transistors, {range_label(hi)}, tone over excess spur")
+        if absent:
+            axes[0].text(0.5, 0.05, f"transistor tones of {' and '.join(absent)}\nabsent from the run",
+                         transform=axes[0].transAxes, ha="center", fontsize=7, color="tab:red")
+        title = f"Model at typ, 4096-sample records, {array_source(os.path.dirname(sweep))}, {run_label(name)}"
     else:
-        for axis in (left, right):
-            axis.text(0.5, 0.5, "model sweep absent from the run", transform=axis.transAxes,
+        for axis in axes:
+            axis.text(0.5, 0.5, "model sweep absent\nfrom the run", transform=axis.transAxes,
                       ha="center", color="tab:red")
         print("model_sweep.csv absent from the run")
-        title = "Model, typ, 4096-sample tones, absent from the runs read"
-    left.set_ylabel("SFDR (dBc)")
-    right.set_ylabel("SNDR (dB)")
-    for axis in (left, right):
-        axis.set_xlabel("Frequency (MHz)")
+        title = f"Model at typ, 4096-sample records, absent from {run_label(name)}"
+    for axis, (_, tones, label) in zip(axes, figures):
+        axis.set_ylabel(label)
+        axis.set_xlabel("Tone or pair centre (MHz)" if tones == 2 else "Tone (MHz)")
         axis.grid(alpha=0.3)
-        if axis.get_legend_handles_labels()[0]:
-            axis.legend(fontsize=8)
+    handles, labels = axes[0].get_legend_handles_labels()
+    if handles:
+        unique = dict(zip(labels, handles))
+        figure.legend(unique.values(), unique.keys(), loc="lower center", ncol=3, fontsize=6)
+    figure.suptitle(title, fontsize=8)
+    figure.tight_layout(rect=(0, 0.17, 1, 1))
+    save(figure, path)
+
+
+# ------------------------------------------------------------------------------
+# Noise density
+# ------------------------------------------------------------------------------
+
+def plot_noise_density(roots, name, path):
+    """Each corner's noise density in both ranges against the ideal 8-bit floor."""
+    found = [(corner, folder) for folder, corner, conditions in runs(roots, "model")
+             if "hi" not in conditions and corner in CORNERS]
+    found.sort(key=lambda item: CORNERS.index(item[0]))
+    figure, axis = plt.subplots(figsize=SIZE)
+    levels = []
+    for position, (corner, folder) in enumerate(found):
+        for hi, marker in ((0, "o"), (1, "s")):
+            level = printed(folder, f"nsd_{RANGES[hi]}_dbc_hz")
+            axis.plot(position + 0.1 * (2 * hi - 1), level, marker, markersize=8,
+                      color="tab:blue" if hi else "tab:orange", label=f"circuit (.noise), {range_label(hi)}")
+            levels.append(level)
+        floor = printed(folder, "nsd_quantization_dbc_hz")
+        levels.append(floor)
+    if found:
+        axis.axhline(floor, color="tab:red", linestyle="--", label=f"ideal 8-bit quantization, {floor:.1f} dBc/Hz")
+        axis.set_xticks(range(len(found)), [corner for corner, _ in found])
+        axis.set_xlim(-0.5, len(found) - 0.5)
+        axis.set_ylim(10 * np.floor(min(levels) / 10 - 1), 10 * np.ceil(max(levels) / 10 + 1))
+        handles, labels = axis.get_legend_handles_labels()
+        unique = dict(zip(labels, handles))
+        axis.legend(unique.values(), unique.keys(), fontsize=8, loc="center right")
+        title = (f"Output noise density against a full-scale tone, model block runs, "
+                 f"{array_source(found[0][1])}, {run_label(name)}")
+    else:
+        axis.text(0.5, 0.5, "model runs absent from the run", transform=axis.transAxes,
+                  ha="center", color="tab:red")
+        print("model runs without hi absent from the run")
+        title = f"Output noise density, absent from {run_label(name)}"
+    axis.set_xlabel("Corner")
+    axis.set_ylabel("Noise density (dBc/Hz)")
+    axis.grid(alpha=0.3)
     figure.suptitle(title, fontsize=8)
     figure.tight_layout()
     save(figure, path)
@@ -294,17 +415,24 @@ def main():
     parser = argparse.ArgumentParser(description="datasheet plots from sign-off runs")
     parser.add_argument("runs", nargs="*", default=[DEFAULT_RUN],
                         help=f"run folders of signoff run or signoff sim (default {DEFAULT_RUN})")
+    parser.add_argument("--run", required=True, help="the runs' name in the datasheet, such as R1")
+    parser.add_argument("--only", default=",".join(PLOTS), help=f"plots to make, of {','.join(PLOTS)}")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
     arguments = parser.parse_args()
+    chosen = [plot for plot in arguments.only.split(",") if plot]
+    unknown = set(chosen) - set(PLOTS)
+    if unknown or not chosen:
+        raise MeasureError(f"no plot named {', '.join(sorted(unknown)) or 'in --only'}")
     for folder in arguments.runs:
         if not os.path.isdir(os.path.join(folder, "spec")):
             raise MeasureError(f"{folder} is not a sign-off run folder (no spec/ in it)")
     os.makedirs(arguments.out, exist_ok=True)
 
-    plot_spectrum(arguments.runs, os.path.join(arguments.out, "tone_spectrum.png"))
-    plot_linearity(arguments.runs, os.path.join(arguments.out, "static_linearity.png"))
-    plot_settling(arguments.runs, os.path.join(arguments.out, "settling_step.png"))
-    plot_model_sweep(arguments.runs, os.path.join(arguments.out, "model_sweep.png"))
+    makers = {"tone_spectrum": plot_spectrum, "static_linearity": plot_linearity, "settling_step": plot_settling,
+              "model_sweep": plot_model_sweep, "noise_density": plot_noise_density}
+    for plot in PLOTS:
+        if plot in chosen:
+            makers[plot](arguments.runs, arguments.run, os.path.join(arguments.out, f"{plot}.png"))
 
 
 if __name__ == "__main__":

@@ -296,13 +296,16 @@ def test_primes_and_nearest_prime():
     assert spectra.nearest_prime(30e6 * 4096 / 250e6, 2047) == 491
 
 
+PAIRS = [{"dem": 0, "tones": 2, "imd3_dbc": -66.0}, {"dem": 1, "tones": 2, "imd3_dbc": -65.0}]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_stretch_figures_take_the_worst_in_either_order(order):
-    rows = [{"hi": 0, "dem": 1, "sfdr_dbc": 61.0, "sndr_db": 49.0},
-            {"hi": 1, "dem": 1, "sfdr_dbc": 59.5, "sndr_db": 48.2},
-            {"hi": 1, "dem": 0, "sfdr_dbc": 52.0, "sndr_db": 47.5},
-            {"hi": 0, "dem": 0, "sfdr_dbc": 63.0, "sndr_db": 48.5}][::order]
-    figures = bench.stretch_figures(rows)
+    rows = [{"hi": 0, "dem": 1, "tones": 1, "sfdr_dbc": 61.0, "sndr_db": 49.0},
+            {"hi": 1, "dem": 1, "tones": 1, "sfdr_dbc": 59.5, "sndr_db": 48.2},
+            {"hi": 1, "dem": 0, "tones": 1, "sfdr_dbc": 52.0, "sndr_db": 47.5},
+            {"hi": 0, "dem": 0, "tones": 1, "sfdr_dbc": 63.0, "sndr_db": 48.5}][::order]
+    figures = bench.stretch_figures(rows + PAIRS)
     assert figures["sfdr_dem_dbc"] == 59.5
     assert figures["sfdr_dem_off_dbc"] == 52.0
     assert figures["dem_gain_db"] == pytest.approx(7.5)
@@ -310,13 +313,14 @@ def test_stretch_figures_take_the_worst_in_either_order(order):
 
 
 def test_dem_gain_is_negative_when_dem_loses():
-    rows = [{"dem": 1, "sfdr_dbc": 64.0, "sndr_db": 49.0}, {"dem": 0, "sfdr_dbc": 66.2, "sndr_db": 49.0}]
-    assert bench.stretch_figures(rows)["dem_gain_db"] == pytest.approx(-2.2)
+    rows = [{"dem": 1, "tones": 1, "sfdr_dbc": 64.0, "sndr_db": 49.0},
+            {"dem": 0, "tones": 1, "sfdr_dbc": 66.2, "sndr_db": 49.0}]
+    assert bench.stretch_figures(rows + PAIRS)["dem_gain_db"] == pytest.approx(-2.2)
 
 
 @pytest.mark.parametrize("dem", [0, 1])
 def test_stretch_figures_need_both_settings_of_dem(dem):
     with pytest.raises(MeasureError):
-        bench.stretch_figures([{"dem": dem, "sfdr_dbc": 60.0, "sndr_db": 48.0}])
+        bench.stretch_figures([{"dem": dem, "tones": 1, "sfdr_dbc": 60.0, "sndr_db": 48.0}] + PAIRS)
     with pytest.raises(MeasureError):
         bench.stretch_figures([])
