@@ -26,7 +26,8 @@ analog device is an sg13_lv transistor, an rppd resistor or a MIM capacitor of
 the kit.
 
 The main figures are summarized in the table below, all from the run R1 of
-section 7. Section 4 gives each one with its minimum, typical and maximum.
+section 7 but IMD3 and the noise density, which are from R5. Section 4 gives
+each one with its minimum, typical and maximum.
 
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Parameter                                               | 2 mA range       | 4 mA range       | Source    |
@@ -46,6 +47,10 @@ section 7. Section 4 gives each one with its minimum, typical and maximum.
 | SFDR, DEM on, worst tone up to 83 MHz                   | 65.7 dBc         | 65.7 dBc         | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
 | SNDR, worst tone up to 83 MHz                           | 48.9 dB          | 49.1 dB          | model     |
++---------------------------------------------------------+------------------+------------------+-----------+
+| IMD3, two tones of -6 dBFS, worst pair up to 83 MHz     | -63.1 dBc        | -63.3 dBc        | model     |
++---------------------------------------------------------+------------------+------------------+-----------+
+| Output noise density, worst corner                      | -149.9 dBc/Hz    | -155.5 dBc/Hz    | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Excess spur on the 21-in-64 tone (82 MHz), worst corner | -66.5 dBc        | -69.7 dBc        | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
@@ -191,6 +196,16 @@ corner in the 4 mA range (0.51 %), where the gate leakage of the VBC capacitor
 takes the most of the reference current. The output low level is lowest at the
 slow corner in the 4 mA range.
 
+The static plot of section 5 shows slow sample 10, the worst INL of the set.
+Its INL carries a sawtooth that repeats every 16 codes, which is the random
+mismatch of the binary cells. In that sample they read B0 -2.61 %, B1 -0.69 %,
+B2 +1.06 % and B3 +0.34 % against their weights in endpoint LSB, so every
+step onto a code 16k + 4 or 16k + 12, where B2 takes over from B1 and B0,
+gains 0.082 LSB, and the step onto code 2 gains 0.012 LSB. The bow and the
+larger steps at multiples of 16, up to -0.184 LSB at code 128, are the unary
+cells'. These cell figures are from R4, whose slow sweeps read the same INL and
+DNL as those of R1.
+
 4.2 Dynamic characteristics
 ---------------------------
 
@@ -202,10 +217,8 @@ circuit adds nothing above that floor. The excess spur is the largest spur of
 the difference between the output and an ideal zero-order hold of the codes
 after a fitted gain, offset and delay, which shows what the circuit adds. The
 step figures come from full-scale steps and from steps across the major carry
-(127 to 128 and back) in the 4 mA range. The glitch impulse is the area of the
-largest lobe of the differential output outside the band between its old and
-new levels within the first period, worst direction. The figures are given in
-the table below.
+(127 to 128 and back) in the 4 mA range. The figures are given in the table
+below.
 
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
@@ -241,11 +254,6 @@ the table below.
 | Falling switch gate from its   | 4 mA   | 133.7   | 150.3   | 160.0   | mV    | settle, extracted    |
 | low level 1 ns after the edge  |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Glitch impulse, full-scale     | 4 mA   | 1.58    | 2.39    | 3.34    | pV s  | settle, extracted    |
-| step                           |        |         |         |         |       |                      |
-+--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Glitch impulse, major carry    | 4 mA   | 0.020   | 0.027   | 0.032   | pV s  | settle, extracted    |
-+--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Spread of the 19 cells' gate   | 4 mA   | 0.20    | 1.67    | 2.13    | ps    | settle, extracted    |
 | crossings                      |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
@@ -272,14 +280,48 @@ inverter now has its own input inverter, and that image is gone
 (doc/notes/driver-side-skew.rst). doc/notes/driver-low-level.rst records the
 attempts on the low level. The 2 mA range has no step run.
 
-4.3 Spectral purity over frequency
+4.3 Glitch impulse
+------------------
+
+The glitch impulse is the area of the largest lobe of the differential output
+outside the band between its old and new levels, within the first period
+after the edge. It is measured on the full-scale steps (0 to 255 and back) and
+across the major carry (127 to 128 and back) in the 4 mA range, and the worse
+direction is given. The figures are given in the table below, from the settle
+bench of R1 at every corner.
+
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
++================================+========+=========+=========+=========+=======+======================+
+| Glitch impulse, full-scale     | 4 mA   | 1.58    | 2.39    | 3.34    | pV s  | settle, extracted    |
+| step, worse direction          |        |         |         |         |       |                      |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Glitch impulse, major carry,   | 4 mA   | 0.020   | 0.027   | 0.032   | pV s  | settle, extracted    |
+| worse direction                |        |         |         |         |       |                      |
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+
+The full-scale glitch is mostly the switches' gate-drain feedthrough, which
+scales with the code step and so adds no distortion. A glitch that depends on
+the code, such as the carry's, gives odd harmonics of about 4 G f0 against the
+full-scale tone for a glitch G at each crossing of mid-scale. The worst carry
+glitch, 0.032 pV s at slow, is then about -80 dBc at 83 MHz, below the excess
+spur of the 21-in-64 tone in section 4.2. The 2 mA range has no step run.
+
+4.4 Spectral purity over frequency
 ----------------------------------
 
 The spectral figures up to fu/3 come from the error model, on coherent full-
 scale tones of 4096 samples with every odd prime cycle count from 3 to 1361
 (0.18 to 83.1 MHz), under one fixed-seed mismatch draw of the units and with
-thermal noise. Each figure in the table below is the worst over those tones at
-one corner, and minimum, typical and maximum are taken over the three corners.
+thermal noise. IMD3 comes from two equal tones of -6 dBFS each on records of
+the same length, with odd, coprime cycle counts 1.0 to 2.0 MHz apart and the
+pair's centre stepped in 64 steps from 1.28 to 83.31 MHz. No third-order
+product of a pair falls on DC, a tone or another product of second or third
+order. IMD3 is the larger of the products at 2 f1 - f2 and 2 f2 - f1, folded
+into the first Nyquist zone, against the weaker tone. Each figure in the table
+below is the worst over those tones or pairs at one corner, and minimum,
+typical and maximum are taken over the three corners. The SFDR, SNDR and skew
+figures are from R1, and IMD3 from R5.
 
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit     | Bench, source     |
@@ -306,10 +348,13 @@ one corner, and minimum, typical and maximum are taken over the three corners.
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 |                                | 4 mA   | -77.9   | -77.9   | -68.4   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| Output noise density,          | 2 mA   | 0.948   | 1.007   | 1.033   | nV/rtHz  | model block run   |
-| differential                   |        |         |         |         |          |                   |
+| IMD3, DEM on                   | 2 mA   | -63.46  | -63.42  | -63.35  | dBc      | model, R5         |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 1.004   | 1.056   | 1.075   | nV/rtHz  | model block run   |
+|                                | 4 mA   | -63.34  | -63.32  | -63.28  | dBc      | model, R5         |
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+| IMD3, DEM off                  | 2 mA   | -63.64  | -63.39  | -63.05  | dBc      | model, R5         |
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+|                                | 4 mA   | -64.19  | -63.99  | -63.72  | dBc      | model, R5         |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 
 Every level of the DEM tree is randomized, each single cell lit with chance
@@ -321,8 +366,14 @@ row model_dem_gain stands in signoff/pending (doc/notes/dem-gain.rst). The
 skew spur is the largest spur of the model with its measured switching
 instants less the same model with every cell at the mean instant.
 
-The noise density is an estimate. ngspice has no periodic noise analysis, so
-it comes from a .noise run of the cells at code 129 over 1 to 125 MHz.
+The codes of the tone pairs alone, through an ideal 8-bit converter, read
+-63.12 dBc of IMD3 at worst (imd3_ideal_dbc), on the pairs centred at 22.2 and
+40.3 MHz. The model's worst IMD3 lies between -64.19 and -63.05 dBc over the
+corners, ranges and settings of DEM, within 1.1 dB of that level, so it is
+set by the 8-bit code. With DEM on the worst pair is the code's own at 40.3
+MHz. With DEM off it is the pair at 70.3 MHz, which the code alone holds to
+-65.83 dBc, so there the cells' mismatch adds up to 2.8 dB. IMD3 has not been
+run on the transistor circuit.
 
 The model is compared with the transistors at typ on the 5-in-64 tone, DEM
 off, with no mismatch and no noise. The comparison is given in the table
@@ -341,7 +392,42 @@ below.
 The SFDR agrees within the 3 dB limit in both ranges. The excess spur is
 bounded by no row yet.
 
-4.4 Power
+4.5 Noise spectral density
+--------------------------
+
+The output noise density comes from a .noise run of the cells at code 129 in
+the model's own block run at each corner, taken over 1 to 125 MHz on the
+differential output. ngspice has no periodic noise analysis, so this is an
+estimate of the switched circuit's noise. It is given against a full-scale
+tone of the same range, whose peak is 255 I_unit R_L, beside the
+quantization noise of an ideal 8-bit converter at 250 MS/s spread evenly over
+the first Nyquist zone (6.02 x 8 + 1.76 dB below the tone over 125 MHz). The
+figures are given in the table below.
+
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+| Parameter                      | Range  | Min     | Typ     | Max     | Unit     | Bench, source     |
++================================+========+=========+=========+=========+==========+===================+
+| Output noise density,          | 2 mA   | 0.948   | 1.007   | 1.033   | nV/rtHz  | model block run,  |
+| differential                   |        |         |         |         |          | R1                |
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+|                                | 4 mA   | 1.004   | 1.056   | 1.075   | nV/rtHz  | model block run,  |
+|                                |        |         |         |         |          | R1                |
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+| Output noise density against a | 2 mA   | -152.1  | -150.9  | -149.9  | dBc/Hz   | model block run,  |
+| full-scale tone                |        |         |         |         |          | R5                |
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+|                                | 4 mA   | -157.6  | -156.5  | -155.5  | dBc/Hz   | model block run,  |
+|                                |        |         |         |         |          | R5                |
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+| Quantization noise of an ideal | both   |         | -130.9  |         | dBc/Hz   | computed          |
+| 8-bit converter                |        |         |         |         |          |                   |
++--------------------------------+--------+---------+---------+---------+----------+-------------------+
+
+The circuit's noise lies 19.0 to 26.7 dB below the quantization noise, so it
+costs less than 0.1 dB of SNDR. It is highest against the tone in the 2 mA
+range at fast, where the tone is smallest.
+
+4.6 Power
 ---------
 
 The supply power of the analog circuit is measured during the 5-in-64 tone,
@@ -363,16 +449,14 @@ are given in the table below.
 | V, 25 C), input activity 0.5   |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
-4.5 Bias loop, margins, start-up and range change
--------------------------------------------------
+4.7 Bias loop and margins
+-------------------------
 
 The range mirror's loop is measured with the loop broken at VBN without moving
 the operating point, and copsteer_array as the gate load. The margins are VDS
 less the model's VDSsat (PSP's vdss) at full scale, of the unit source and
-cascode and of the reference source and cascode in copsteer_bias. The start-up
-run ramps the supply from 0 in 100 ns with the code at full scale and then
-toggles RANGE both ways. Settling counts to 0.5 LSB of the final or new range,
-staying there. The figures are given in the table below.
+cascode and of the reference source and cascode in copsteer_bias. The figures
+at the three corners are given in the table below.
 
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
@@ -401,6 +485,52 @@ staying there. The figures are given in the table below.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 |                                | 4 mA   | 113     | 185     | 185     | mV    | fullscale, extracted |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
+
+The limits are 100 mV on the unit source and 50 mV on every other margin, and
+all are met at every corner. IREF comes from outside, so no block is
+self-biased.
+
+The same margins at the four crossed corners of doc/crossings.rst are given
+in the table below, from R6, with the least and greatest over the crossings
+and the crossing of the least.
+
++--------------------------------+--------+---------+---------+---------------------+-------+--------+
+| Parameter                      | Range  | Min     | Max     | Crossing of the min | Unit  | Limit  |
++================================+========+=========+=========+=====================+=======+========+
+| Unit source margin             | 2 mA   | 152     | 216     | slow_bcs            | mV    | 100    |
++--------------------------------+--------+---------+---------+---------------------+-------+--------+
+|                                | 4 mA   | 113     | 168     | slow_bcs            | mV    | 100    |
++--------------------------------+--------+---------+---------+---------------------+-------+--------+
+| Unit cascode margin            | 2 mA   | 219     | 343     | fast_hot_low        | mV    | 50     |
++--------------------------------+--------+---------+---------+---------------------+-------+--------+
+|                                | 4 mA   | 160     | 287     | fast_hot_low        | mV    | 50     |
++--------------------------------+--------+---------+---------+---------------------+-------+--------+
+| Reference source margin        | 2 mA   | 151     | 209     | slow_bcs            | mV    | 50     |
++--------------------------------+--------+---------+---------+---------------------+-------+--------+
+|                                | 4 mA   | 112     | 164     | slow_bcs            | mV    | 50     |
++--------------------------------+--------+---------+---------+---------------------+-------+--------+
+| Reference cascode margin       | 2 mA   | 94      | 224     | fast_hot_low        | mV    | 50     |
++--------------------------------+--------+---------+---------+---------------------+-------+--------+
+|                                | 4 mA   | 86      | 183     | fast_hot_low        | mV    | 50     |
++--------------------------------+--------+---------+---------+---------------------+-------+--------+
+
+Every margin is met at every crossing. The least room over a limit is the
+unit source's, 113 mV against 100 mV at slow_bcs in the 4 mA range, and the
+least margin is the reference cascode's, 86 mV against 50 mV at fast_hot_low
+in the 4 mA range.
+
+4.8 Start-up and range change
+-----------------------------
+
+The startup bench ramps the supply from 0 in 100 ns with the code at full
+scale in the 4 mA range, and then toggles RANGE both ways. Overshoot is the
+peak full-scale current over its final value, and settling counts to 0.5 LSB
+of the final or new range, staying there. The figures are given in the table
+below, from R1 at every corner.
+
++--------------------------------+--------+---------+---------+---------+-------+----------------------+
+| Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
++================================+========+=========+=========+=========+=======+======================+
 | Full-scale overshoot at power- | 4 mA   | 0.000   | 0.002   | 0.002   | %     | startup, extracted   |
 | up                             |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
@@ -411,17 +541,18 @@ staying there. The figures are given in the table below.
 | direction                      |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
-The limits are 100 mV on the unit source and 50 mV on every other margin, 10 %
-of overshoot and 1 us of range settling, and all are met at every corner. The
-slower range change is from 4 mA to 2 mA. IREF comes from outside, so no block
-is self-biased.
+The limits are 10 % of overshoot and 1 us of range settling, and both are met
+at every corner. The slower range change is from 4 mA to 2 mA.
 
 5 Typical performance curves
 ============================
 
-The plots below are made by ``make plots RUNS=build/signoff/copsteer``
-(scripts/plot_datasheet.py) from the run folder of R1. The layout plot is made
-by ``make layout-image`` from the GDS of layout/copsteer_array.tcl.
+The plots below are made by ``make plots RUNS=... RUN_NAME=...``
+(scripts/plot_datasheet.py) from the run folders of signoff, and each names
+its run in its title. The tone spectrum and the settling step are from R1
+(made by R2), the static plot from R4, and the model sweep and noise density
+from R5 (both made by R7). The layout plot is made by ``make layout-image``
+from the GDS of layout/copsteer_array.tcl.
 
 .. figure:: tone_spectrum.png
 
@@ -430,13 +561,25 @@ by ``make layout-image`` from the GDS of layout/copsteer_array.tcl.
 
 .. figure:: model_sweep.png
 
-   Model SFDR and SNDR against output frequency at typ, 4096-sample tones,
-   DEM on and off, both ranges, under the fixed-seed mismatch draw.
+   Model SFDR, SNDR and IMD3 against output frequency at typ, 4096-sample
+   records, DEM on and off, both ranges, under the fixed-seed mismatch draw.
+   IMD3 is plotted at the centre of each tone pair. Where the run holds the
+   tone and tone_fu3 benches at typ, the transistor tones at 5 and 21 in 64 are
+   marked on the SFDR plot, squares for their 64-sample SFDR, which the 8-bit
+   code holds near 54.9 dBc, and open diamonds for the tone over the excess
+   spur. R5 holds no tone bench, so the plot says that they are absent.
+
+.. figure:: noise_density.png
+
+   Output noise density against a full-scale tone of the same range at each
+   corner, from the model's block runs on the extracted array, beside the
+   quantization noise of an ideal 8-bit converter at 250 MS/s.
 
 .. figure:: static_linearity.png
 
-   INL and DNL of one sample of the mismatch set, from the DC sweep on the
-   extracted array (the sample is named on the plot).
+   INL and DNL of the sample with the worst INL over every corner and sample
+   of the runs read, from the DC sweep on the extracted array. In R4 this is
+   slow sample 10, 2 mA, as in R1.
 
 .. figure:: settling_step.png
 
@@ -454,29 +597,38 @@ The DEM logic is placed and routed by the kit's stock OpenROAD flow and timed
 on the routed database at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40
 C) standard-cell libraries, with a 5 % derate. The array is the one drawn
 block. The area of the bias block is the sum of its devices' areas (gate area
-of each transistor, plate area of each capacitor), since it is not drawn. The
-figures are given in the table below.
+of each transistor, plate area of each capacitor), printed by the fullscale
+bench, since it is not drawn. The areas are given in the table below.
+
++----------------------------------------+---------+---------+---------+-------+----------------------------------+
+| Figure                                 | Min     | Typ     | Max     | Unit  | Bench, source                    |
++========================================+=========+=========+=========+=======+==================================+
+| Bias block, decoupling included        | 2795    | 2795    | 2795    | um2   | fullscale, device sum, R1        |
++----------------------------------------+---------+---------+---------+-------+----------------------------------+
+| Logic, placed cells                    |         | 9977    |         | um2   | flow, routed logic, R1           |
++----------------------------------------+---------+---------+---------+-------+----------------------------------+
+| Array, dummies included                |         | 32410   |         | um2   | array configuration, layout, R1  |
++----------------------------------------+---------+---------+---------+-------+----------------------------------+
+
+The bias block's area is the same at every corner, as it is a sum of device
+sizes. The flow runs once, so the logic's area has no minimum or maximum. Its
+power, from the same run at the typical library, is given in section 4.6. The
+timing and checks of the logic and the array are given in the table below.
 
 +-----------------------------------------------+--------------------------------+--------------------------------+
 | Figure                                        | Value                          | Source                         |
 +===============================================+================================+================================+
-| Logic area, placed cells                      | 9977 um2                       | flow, routed logic             |
+| Routing violations                            | 0                              | flow, routed logic, R1         |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Routing violations                            | 0                              | flow, routed logic             |
+| Setup and hold slack, slow library            | 0.229 ns, 0.057 ns             | flow, routed logic, R1         |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Setup and hold slack, slow library            | 0.229 ns, 0.057 ns             | flow, routed logic             |
+| Setup and hold slack, fast library            | 1.284 ns, 0.065 ns             | flow, routed logic, R1         |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Setup and hold slack, fast library            | 1.284 ns, 0.065 ns             | flow, routed logic             |
-+-----------------------------------------------+--------------------------------+--------------------------------+
-| Failed checks of the logic's testbenches in   | 0                              | logic, RTL                     |
+| Failed checks of the logic's testbenches in   | 0                              | logic, RTL, R1                 |
 | Icarus                                        |                                |                                |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Bias block, decoupling included               | 2795 um2                       | fullscale, device sum          |
-+-----------------------------------------------+--------------------------------+--------------------------------+
-| Array area, dummies included                  | 32410 um2                      | array configuration, layout    |
-+-----------------------------------------------+--------------------------------+--------------------------------+
-| Array DRC and LVS                             | no violation, 648 devices and  | array configuration, layout    |
-|                                               | 22 ports match                 |                                |
+| Array DRC and LVS                             | no violation, 648 devices and  | array configuration, layout,   |
+|                                               | 22 ports match                 | R1                             |
 +-----------------------------------------------+--------------------------------+--------------------------------+
 
 The bias block, switches, drivers and terminations are not drawn yet, so no
@@ -495,10 +647,31 @@ The runs behind the figures are listed in the table below.
 |      | signoff run signoff/copsteer.toml and signoff    | UTC              |                          |
 |      | run signoff/array.toml                           |                  |                          |
 +------+--------------------------------------------------+------------------+--------------------------+
-| R2   | make plots RUNS=build/signoff/copsteer in the    | 2026-12-22       | the four plots of        |
-|      | folder of R1                                     |                  | section 5 but the layout |
+| R2   | make plots RUNS=build/signoff/copsteer in the    | 2026-12-23       | the tone spectrum and    |
+|      | folder of R1                                     |                  | settling plots           |
 +------+--------------------------------------------------+------------------+--------------------------+
 | R3   | make layout-image                                | 2026-12-22       | the layout plot          |
++------+--------------------------------------------------+------------------+--------------------------+
+| R4   | signoff sim signoff/copsteer.toml static         | 2026-12-23,      | the 12 slow sweeps on    |
+|      | --corner slow --samples 12 -j 2, on commit       | 05:36 to 05:51   | the extracted array,     |
+|      | bfc39ad, which holds the circuit of R1           | UTC              | with the INL and DNL of  |
+|      |                                                  |                  | R1's slow sweeps         |
++------+--------------------------------------------------+------------------+--------------------------+
+| R5   | signoff sim signoff/copsteer.toml model --corner | 2026-12-23,      | the model's block runs   |
+|      | CORNER -j 1, for slow, fast and typ in turn,     | 05:52 to 06:21   | and sweep at each corner |
+|      | with the model bench of commit 3eb9de6 and the   | UTC              | on the extracted array,  |
+|      | circuit of R1                                    |                  | and at typ its           |
+|      |                                                  |                  | transistor tones         |
++------+--------------------------------------------------+------------------+--------------------------+
+| R6   | signoff sim benches/crossings.toml fullscale     | 2026-12-23,      | the margins at the       |
+|      | --corner                                         | 06:21 UTC        | crossings, on the        |
+|      | slow_cold,fast_hot_low,fast_wcs,slow_bcs --at    |                  | extracted array          |
+|      | hi=0,1 -j 2                                      |                  |                          |
++------+--------------------------------------------------+------------------+--------------------------+
+| R7   | make plots RUNS=<folder of R4> RUN_NAME=R4       | 2026-12-23       | the static, model sweep  |
+|      | PLOTS=static_linearity, and make plots           |                  | and noise density plots  |
+|      | RUNS=<folders of R5> RUN_NAME=R5                 |                  |                          |
+|      | PLOTS=model_sweep,noise_density                  |                  |                          |
 +------+--------------------------------------------------+------------------+--------------------------+
 
 8 Not characterized
@@ -509,5 +682,6 @@ The items below have not been run, and no figure is given for them.
 - Settling, glitch and bias kick in the 2 mA range.
 - The transistor circuit on tones other than 5 and 21 in 64. Between and
   beyond them every spectral figure is the model's.
-- Noise by any means other than the .noise estimate of section 4.3.
-- Two-tone intermodulation.
+- Noise by any means other than the .noise estimate of section 4.5.
+- Two-tone intermodulation of the transistor circuit. The IMD3 of section 4.4
+  is the model's.

@@ -132,10 +132,11 @@ finding of the plan.
 =============================
 
 The review of the drawn array, the model and the logic reran them on cases
-that the project did not hold. Findings 11 to 14 and 16 are repaired below,
-each with the run that covers it, which is the CI run named in section 1.
-Findings 15 and 17, on the model's transient and the flow's slack reader, are
-not taken up yet.
+that the project did not hold. Findings 11 to 17 are repaired below, each
+with the run that covers it. For findings 11 to 14 and 16 that is the CI run
+named in section 1. Findings 15 and 17, on the model's transient and the
+flow's slack reader, were repaired after that run, and the README names the
+run of their figures.
 
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | #     | Failing case                                 | Severity   | Fix                                          | Covered by                               | Status                 |
@@ -175,8 +176,25 @@ not taken up yet.
 |       | lowered the worst SFDR.                      |            | advanced 36 shifts a clock, so every cell is | bench (sfdr_dem_off_dbc, dem_gain_db) at | -0.09 (fast), in       |
 |       |                                              |            | used n/15 of the time within 0.021.          | every corner                             | signoff/pending        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+| 15    | The model took the relative step error only  | medium     | The model takes the in-period transient x(t) | CI: model bench at typ in both ranges    | row excess_agreement;  |
+|       | at the period's end and gave each cell one   |            | = x_f + e^(At) (x_0 - x_f) of each cell's    | against the transistor tones at 5 and 21 | its figure is in the   |
+|       | output pole, so the transients of the tail   |            | tail and cascode nodes on the grid and in    | in 64 (excess_agreement_5_db,            | README                 |
+|       | and cascode nodes, which make the output     |            | the period mean, carries the switches'       | excess_agreement_21_db), row             |                        |
+|       | impedance depend on the code, were absent.   |            | feedthrough as a term of its own, and is     | excess_agreement                         |                        |
+|       | Its whole excess spur came from a 3.8 ps gap |            | compared with the transistors bin by bin     |                                          |                        |
+|       | between the unary cell's up and down delays, |            | (doc/model.rst).                             |                                          |                        |
+|       | while the transient of its own state space   |            |                                              |                                          |                        |
+|       | reads -80.2 dBc at typ, 2 mA.                |            |                                              |                                          |                        |
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 16    | Power-up and a change of RANGE were never    | medium     | A start-up pull-down holds the amplifier's   | CI: startup bench at every corner, rows  | met; overshoot 0.000   |
 |       | run; a 100 ns supply ramp drove full scale   |            | target low until VBN carries current. A      | startup_overshoot and range_settle       | to 0.002 %, range      |
 |       | to 2.2 times its value.                      |            | startup bench ramps the supply and toggles   |                                          | settling 294 to 414 ns |
 |       |                                              |            | RANGE both ways.                             |                                          |                        |
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+| 17    | The flow's slack reader required the setup   | low        | A report without the outputs' falling-edge   | CI: flow bench, rows setup_slack_slow,   | slack in the README    |
+|       | and hold sections but not the outputs' path  |            | path group fails the reader, and the clock's | setup_slack_fast, hold_slack_slow and    |                        |
+|       | group captured on the falling edge, which    |            | jitter and duty-cycle error enter as setup   | hold_slack_fast; the reader's test on a  |                        |
+|       | OpenSTA once dropped silently, and no clock  |            | uncertainty on the half-period path          | report without that path group           |                        |
+|       | uncertainty covered jitter or duty-cycle     |            | (doc/flow.rst).                              | (tests/test_flow.py)                     |                        |
+|       | error on that half-period path.              |            |                                              |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+

@@ -5,6 +5,7 @@
 
 import argparse
 import csv
+import io
 import os
 import re
 import sys
@@ -14,6 +15,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+from PIL import Image, PngImagePlugin  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -133,9 +135,15 @@ def range_label(hi):
 
 
 def save(figure, path):
-    figure.savefig(path, dpi=DPI, metadata={"Software": "scripts/plot_datasheet.py",
-                                            "Description": "Generated file: rerun make plots to remake it."})
+    """The figure as a PNG of a 64-colour palette, which keeps the jagged sweeps small."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
+    buffer.seek(0)
+    notes = PngImagePlugin.PngInfo()
+    notes.add_text("Software", "scripts/plot_datasheet.py")
+    notes.add_text("Description", "Generated file: rerun make plots to remake it.")
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(path, optimize=True, pnginfo=notes)
     print(f"wrote {path}")
 
 
@@ -325,8 +333,7 @@ def plot_model_sweep(roots, name, path):
         rows = read_sweep(sweep)
         for hi in (0, 1):
             for dem in (0, 1):
-                style = dict(marker="o", markersize=1.5, linewidth=0.8, linestyle="-" if dem else "--",
-                             color="tab:blue" if hi else "tab:orange")
+                style = dict(linewidth=0.7, linestyle="-" if dem else "--", color="tab:blue" if hi else "tab:orange")
                 for axis, (key, tones, _) in zip(axes, figures):
                     chosen = sorted((row for row in rows
                                      if row["hi"] == hi and row["dem"] == dem and row["tones"] == tones),
@@ -343,8 +350,8 @@ def plot_model_sweep(roots, name, path):
                 axes[0].plot(frequency, excess, "D", color=color, markersize=6, fillstyle="none",
                              label=f"transistors, {range_label(hi)}, tone over excess spur")
         if absent:
-            axes[0].text(0.5, 0.05, f"transistor tones of {' and '.join(absent)}\nabsent from the run",
-                         transform=axes[0].transAxes, ha="center", fontsize=7, color="tab:red")
+            axes[0].set_title(f"transistor tones of {' and '.join(absent)}\nabsent from the run", fontsize=7,
+                              color="tab:red")
         title = f"Model at typ, 4096-sample records, {array_source(os.path.dirname(sweep))}, {run_label(name)}"
     else:
         for axis in axes:

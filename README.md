@@ -118,6 +118,7 @@ ranges.
 | power | pass | 5.56883 mW (at most 12) at typ dem=1 hi=1 |
 | bias_stability | pass | 69.2481 deg (at least 60) at fast hi=0; 6 values from 69.248 to 76.998 |
 | model_agreement | pass | 0.0424873 dB (at most 3) at typ hi=0; 2 values from 0.0070029 to 0.042487 |
+| excess_agreement | not in this run | added after it; the model bench's excess_agreement_db at typ in both ranges |
 | logic_bench | pass | 0 (at most 0) at typ |
 | logic_reset | pass | 0 (at most 0) at typ |
 | flow_violations | pass | 0 (at most 0) at typ |
@@ -168,10 +169,20 @@ largest spur of the output less an ideal hold fitted in gain, offset and delay.
 | inl, dnl, worst of 12 samples, 2 mA | 0.331, 0.221 LSB | 0.395, 0.266 LSB | 0.285, 0.189 LSB |
 | model sfdr_dem_dbc, sfdr_dem_off_dbc, both ranges | 66.11, 66.22 dBc | 65.71, 65.06 dBc | 66.30, 66.39 dBc |
 | model dem_gain_db, sndr_db | -0.11 dB, 49.14 dB | +0.65 dB, 48.87 dB | -0.09 dB, 49.28 dB |
+| model imd3_dbc, two tones of -6 dBFS up to fu/3, both ranges, DEM on and off | -63.32 dBc | -63.05 dBc | -63.28 dBc |
+| model nsd_lo_dbc_hz, nsd_hi_dbc_hz, against a full-scale tone | -150.9, -156.5 dBc/Hz | -152.1, -157.6 dBc/Hz | -149.9, -155.5 dBc/Hz |
+| model nsd_quantization_dbc_hz, ideal 8-bit converter at 250 MS/s | -130.9 dBc/Hz | -130.9 dBc/Hz | -130.9 dBc/Hz |
 | bias_area_um2, copsteer_bias with its decoupling | 2795 um2 | 2795 um2 | 2795 um2 |
 
 The static bench sweeps the low range, where a unit's overdrive is smallest and its mismatch
 largest; `make static RANGE=hi` sweeps the high range. INL and DNL are endpoint figures.
+
+The model bench printed no IMD3 or noise density against the tone in that run. The three model
+rows of IMD3 and noise density above are from `signoff sim signoff/copsteer.toml model --corner
+CORNER -j 1` at each corner on 2026-12-23 (05:52 to 06:21 UTC), with the model bench of commit
+3eb9de6 and the same circuit, its block runs on the extracted array. IMD3 is the larger
+third-order product of two equal tones against the weaker of them, on 4096-sample records, and the
+ideal 8-bit converter reads -63.12 dBc on the same pairs (imd3_ideal_dbc).
 
 ### 2.2 Drawn array
 
@@ -237,7 +248,7 @@ on or off.
 | `make signoff` | `signoff run signoff/copsteer.toml` |
 | `make model RANGE=lo FIN=30e6 DEM=on` | SFDR and SNDR of the error model for one coherent 4096-sample tone at typ, with its own block runs (about 40 s); it prints case_sfdr_dbc and case_sndr_db, and signoff's lines about the model's rows, which get no figure in this case |
 | `make flow` | the logic through the kit's stock OpenROAD flow, then its timing at slow and fast, area and power |
-| `make plots RUNS=...` | the datasheet's PNGs in doc/ from the run folders of signoff |
+| `make plots RUNS=... RUN_NAME=R1` | the datasheet's PNGs in doc/ from the run folders of signoff, each titled with RUN_NAME, the runs' name in the datasheet; PLOTS=model_sweep,noise_density makes only those |
 
 ## 5 Simulation time
 
@@ -280,7 +291,7 @@ doc/notes/dem-gain.rst). The documents are listed below.
 | Document | Holds |
 |---|---|
 | doc/datasheet.rst | the user's datasheet, both ranges, minimum, typical and maximum over the corners and the mismatch set |
-| doc/tone_spectrum.png, doc/model_sweep.png, doc/static_linearity.png, doc/settling_step.png | the datasheet's plots, written by `make plots` from the CI run's folder |
+| doc/tone_spectrum.png, doc/model_sweep.png, doc/noise_density.png, doc/static_linearity.png, doc/settling_step.png | the datasheet's plots, written by `make plots`; the datasheet names the run of each |
 | doc/design_review.rst | the plan's review findings and the repairs of the first circuit, each with the run that covers it |
 | doc/stability.rst | the bias loop's phase margin at every corner, and which blocks are self-biased (none) |
 | doc/crossings.rst | each block's shortest bench at the crossed corners |
