@@ -105,3 +105,71 @@ def spectrum_dbc(record, tone_bin, nyquist_bin):
         raise MeasureError("no tone")
     with np.errstate(divide="ignore"):
         return 20.0 * np.log10(magnitude / magnitude[tone_bin])
+
+
+# ------------------------------------------------------------------------------
+# Grid interval means and bin-by-bin comparison
+# ------------------------------------------------------------------------------
+
+def interval_means(time, value, start, period, periods, points):
+    """Mean of a piecewise-linear waveform over each of points intervals per period.
+
+    Unlike point samples, the means keep the edges' content above the grid's
+    Nyquist frequency out of the low bins.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a non-number")
+    if np.any(np.diff(time) <= 0.0):
+        raise MeasureError("time does not rise")
+    edges = start + period * np.arange(periods * points + 1) / points
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise MeasureError("record does not cover the window")
+
+    # integral up to each time point, then exactly to each edge inside its segment
+    widths = np.diff(time)
+    running = np.concatenate([[0.0], np.cumsum(widths * (value[1:] + value[:-1]) / 2.0)])
+    segment = np.clip(np.searchsorted(time, edges, side="right") - 1, 0, time.size - 2)
+    into = edges - time[segment]
+    slope = (value[segment + 1] - value[segment]) / widths[segment]
+    integral = running[segment] + value[segment] * into + slope * into ** 2 / 2.0
+    return np.diff(integral) * points / period
+
+
+def excess_spectrum_dbc(record, codes, tone_bin, nyquist_bin, points):
+    """Bins 0 to nyquist_bin of record less its fitted ideal hold, in dB of the record's tone.
+
+    DC and the tone bin, which the fit sets, are left out as NaN. A bin with
+    nothing in it reads 300 dB below the tone.
+    """
+    if not 0 < tone_bin <= nyquist_bin:
+        raise MeasureError("tone bin out of range")
+    _, _, _, remainder = fit_zero_order_hold(record, codes, nyquist_bin, points)
+    tone = np.abs(np.fft.rfft(np.asarray(record, dtype=float))[tone_bin])
+    if tone == 0.0:
+        raise MeasureError("no tone in the record")
+    levels = 20.0 * np.log10(np.maximum(np.abs(remainder), tone * 1e-15) / tone)
+    levels[[0, tone_bin]] = np.nan
+    return levels
+
+
+def excess_agreement_db(record, reference, codes, tone_bin, nyquist_bin, points, window_db=10.0):
+    """Largest difference in dB between the excess spectra of record and reference,
+    over the bins where the reference lies within window_db of its own largest spur.
+
+    Returns the difference and the bins compared.
+    """
+    record = np.asarray(record, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if record.shape != reference.shape:
+        raise MeasureError("records differ in length")
+    measured = excess_spectrum_dbc(record, codes, tone_bin, nyquist_bin, points)
+    expected = excess_spectrum_dbc(reference, codes, tone_bin, nyquist_bin, points)
+    largest = np.nanmax(expected)
+    if largest <= -290.0:
+        raise MeasureError("reference has no excess spur")
+    bins = np.flatnonzero(expected >= largest - window_db)
+    return float(np.max(np.abs(measured[bins] - expected[bins]))), bins

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from measure import schedule
-from measure.spectrum import excess_spur_dbc, sfdr_dbc
+from measure.spectrum import excess_agreement_db, excess_spur_dbc, sfdr_dbc
 from measure.waveform import MeasureError, report, run_dir
 from model import blocks, spectra, statespace
 from model.dac import Model
@@ -33,12 +33,12 @@ def full_scale_tone(cycles, samples=RECORD):
     return schedule.tone_codes(samples=samples, cycles=cycles)
 
 
-def short_tone(model):
-    """The model's 5-in-64 tone on the tone bench's grid."""
-    codes = schedule.tone_codes()
+def short_tone(model, cycles=schedule.TONE_CYCLES):
+    """The model's tone of cycles in 64 on the tone bench's grid."""
+    codes = schedule.tone_codes(cycles=cycles)
     record = model.waveform(codes, schedule.GRID_POINTS)
-    return codes, record, sfdr_dbc(record, schedule.TONE_CYCLES, TONE_NYQUIST), \
-        excess_spur_dbc(record, codes, schedule.TONE_CYCLES, TONE_NYQUIST, schedule.GRID_POINTS)
+    return codes, record, sfdr_dbc(record, cycles, TONE_NYQUIST), \
+        excess_spur_dbc(record, codes, cycles, TONE_NYQUIST, schedule.GRID_POINTS)
 
 
 def largest_added_spur(record, reference, tone_bin, nyquist_bin):
@@ -94,6 +94,8 @@ def skew_cost(parameters, cycles_list):
 
 def parameter_figures(hi, parameters):
     p, name = parameters, RANGES[hi]
+    delays = np.array([p["delay_up"], p["delay_down"]]).reshape(2, len(p["delay_up"]), len(p["delay_holds"]))
+    long_hold = delays[:, :, -1]
     return {
         f"i_unit_{name}_ua": 1e6 * p["i_unit"],
         f"r_unit_{name}_mohm": 1e-6 * statespace_unit_resistance(p),
@@ -103,8 +105,10 @@ def parameter_figures(hi, parameters):
         f"c_tail_unary_{name}_ff": 1e15 * p["c_tail"][0],
         f"c_mid_{name}_ff": 1e15 * p["c_mid"],
         f"sigma_u_{name}_pct": 100.0 * p["sigma_u"],
-        f"delay_unary_{name}_ps": 1e12 * 0.5 * (p["delay_up"][0] + p["delay_down"][0]),
-        f"skew_{name}_ps": 1e12 * (max(p["delay_up"] + p["delay_down"]) - min(p["delay_up"] + p["delay_down"])),
+        f"delay_unary_{name}_ps": 1e12 * 0.5 * (long_hold[0, 0] + long_hold[1, 0]),
+        f"skew_{name}_ps": 1e12 * np.ptp(long_hold),
+        f"hold_shift_unary_{name}_ps": 1e12 * np.mean(delays[:, 0, -1] - delays[:, 0, 0]),
+        f"feedthrough_fs_{name}_pvs": 1e12 * p["r_load"][0] * sum(p["feedthrough_on"] + p["feedthrough_off"]) / 2,
         f"noise_density_{name}_nv_rthz": 1e9 * np.sqrt(p["noise_density"]),
         f"rppd_noise_ratio_{name}": p["rppd_noise_ratio"],
     }
@@ -179,7 +183,7 @@ def main():
         figures[f"model_excess_spur_{RANGES[hi]}_dbc"] = excess
 
     if compare:
-        figures.update(agreement(folder, header, netlist, ranges[0], figures))
+        figures.update(agreement(folder, header, netlist, ranges[0], figures, found[ranges[0]]))
         finish(figures)
         return
 
@@ -201,18 +205,46 @@ def main():
     finish(figures)
 
 
-def agreement(folder, header, netlist, hi, figures):
-    """The transistor tone of range hi against the model's, DEM off."""
-    from model.tone import transistor_tone
-    transistor, _ = transistor_tone(folder, header, netlist, hi)
-    model_sfdr = figures[f"model_sfdr_{RANGES[hi]}_dbc"]
-    model_excess = figures[f"model_excess_spur_{RANGES[hi]}_dbc"]
-    return {
+def agreement(folder, header, netlist, hi, figures, parameters):
+    """The transistor tones of range hi against the model's, DEM off.
+
+    agreement_db compares SFDR on the 5-in-64 tone. excess_agreement_db
+    compares the excess error's spectra bin by bin on the 5-in-64 and
+    21-in-64 tones, over the bins within 10 dB of the transistors' largest
+    excess spur.
+    """
+    from model.tone import transistor_tones
+    tones = transistor_tones(folder, header, netlist, hi)
+    nominal = Model(parameters, schedule.PERIOD, mismatch=False, noise=False)
+    name = RANGES[hi]
+
+    found = {}
+    for cycles, (transistor, measured) in tones.items():
+        codes, record, _, excess = short_tone(nominal, cycles)
+        difference, bins = excess_agreement_db(record, measured, codes, cycles, TONE_NYQUIST, schedule.GRID_POINTS)
+        write_grid_record(os.path.join(folder, f"transistor_tone_{cycles}_hi{hi}.csv"), measured)
+        write_grid_record(os.path.join(folder, f"model_tone_{cycles}_hi{hi}.csv"), record)
+        found[f"model_excess_spur_{cycles}_{name}_dbc"] = excess
+        found[f"transistor_excess_spur_{cycles}_dbc"] = transistor["excess_spur_dbc"]
+        found[f"excess_agreement_{cycles}_db"] = difference
+        found[f"excess_agreement_{cycles}_bins"] = len(bins)
+
+    transistor = tones[schedule.TONE_CYCLES][0]
+    found.update({
         "transistor_sfdr_dbc": transistor["sfdr_dbc"],
         "transistor_excess_spur_dbc": transistor["excess_spur_dbc"],
-        "agreement_db": abs(model_sfdr - transistor["sfdr_dbc"]),
-        "excess_agreement_db": abs(model_excess - transistor["excess_spur_dbc"]),
-    }
+        "agreement_db": abs(figures[f"model_sfdr_{name}_dbc"] - transistor["sfdr_dbc"]),
+        "excess_agreement_db": max(found[f"excess_agreement_{cycles}_db"] for cycles in tones),
+    })
+    return found
+
+
+def write_grid_record(path, record):
+    time = schedule.PERIOD * np.arange(len(record)) / schedule.GRID_POINTS
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["time_s", "differential_v"])
+        writer.writerows((f"{t:.6e}", f"{v:.9e}") for t, v in zip(time, record))
 
 
 def finish(figures):

@@ -8,7 +8,9 @@ import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
-from measure.waveform import MeasureError
+import numpy as np
+
+from measure.waveform import MeasureError, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BOLTZMANN = 1.380649e-23
@@ -25,8 +27,20 @@ CELLS_FIGURES = [
     "noise_total_v", "noise_check_v",
 ]
 WEIGHTS = [16, 1, 2, 4, 8]
-SKEW_FIGURES = [f"{kind}_{units}_{unit}" for units in WEIGHTS
-                for kind, unit in (("delay_up", "ps"), ("delay_down", "ps"), ("current", "ua"))]
+
+# skew.sp: the switch that carries each weight, and its steps as (falling
+# clock edge of the clock source, direction, periods since the last step).
+# The first step leaves the operating point and stands for the longest hold.
+SKEW_CELLS = {16: 0, 1: 15, 2: 16, 4: 17, 8: 18}
+HOLDS = [1, 2, 3, 8]
+SKEW_STEPS = [(10.025e-9 + 4e-9 * edge, direction, hold) for edge, direction, hold in
+              [(0, "up", 8), (1, "down", 1), (2, "up", 1), (4, "down", 2), (6, "up", 2),
+               (9, "down", 3), (12, "up", 3), (20, "down", 8)]]
+SKEW_WINDOW = (-0.125e-9, 3.875e-9)
+SKEW_FIGURES = [f"delay_{direction}_{units}_h{hold}_ps" for units in WEIGHTS for direction in ("up", "down")
+                for hold in HOLDS]
+SKEW_FIGURES += [f"{kind}_{units}_{unit}" for units in WEIGHTS
+                 for kind, unit in (("feedthrough_on", "fc"), ("feedthrough_off", "fc"), ("current", "ua"))]
 
 # Every line that makes a run worthless. A failed measure keeps an old value,
 # and a transient fallback leaves latches unsettled.
@@ -60,6 +74,63 @@ def parse(text, names, source):
     missing = [name for name in names if name not in found]
     if missing:
         raise MeasureError(f"{source}: no value for {', '.join(missing)}")
+    return found
+
+
+def window_integral(time, value, start, end):
+    """Integral of a piecewise-linear waveform from start to end."""
+    inside = (time > start) & (time < end)
+    points = np.concatenate([[start], time[inside], [end]])
+    values = np.interp(points, time, value)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2.0))
+
+
+def equal_area_delay(time, current, start, end):
+    """Instant d of the ideal step from I(start) to I(end) that has the current's area.
+
+    Over the window the step's area is I_a (d - a) + I_b (b - d), so
+    d = (I_b b - I_a a - Q) / (I_b - I_a).
+    """
+    before, after = np.interp([start, end], time, current)
+    if abs(after - before) < 1e-3 * max(abs(before), abs(after), 1e-12):
+        raise MeasureError("the current does not step inside the window")
+    return (after * end - before * start - window_integral(time, current, start, end)) / (after - before)
+
+
+def cell_timing(table, units):
+    """Delays, feedthrough charges and current of one cell weight from skew.sp's table.
+
+    Each delay is the mean of the equal-area delays of the two channel
+    currents, counted from the clock edge, for each direction and hold. The
+    drain's current less its channel current is the charge fed through from
+    the gates, counted positive against the step, on the side that the cell
+    joins (on) and on the one it leaves (off), each the mean over the steps.
+    """
+    cell = SKEW_CELLS[units]
+    time = table["time"]
+    channel = {"p": table[f"cp{cell}"], "n": table[f"cn{cell}"]}
+    drain = {"p": table[f"dp{cell}"], "n": table[f"dn{cell}"]}
+    found, on, off = {}, [], []
+    for edge, direction, hold in SKEW_STEPS:
+        start, end = edge + SKEW_WINDOW[0], edge + SKEW_WINDOW[1]
+        join, leave = ("p", "n") if direction == "up" else ("n", "p")
+        on.append(window_integral(time, channel[join] - drain[join], start, end))
+        off.append(window_integral(time, drain[leave] - channel[leave], start, end))
+        delays = [equal_area_delay(time, channel[side], start, end) for side in "pn"]
+        found[f"delay_{direction}_{units}_h{hold}_ps"] = 1e12 * (np.mean(delays) - edge)
+    found[f"feedthrough_on_{units}_fc"] = 1e15 * np.mean(on)
+    found[f"feedthrough_off_{units}_fc"] = 1e15 * np.mean(off)
+    on_time = SKEW_STEPS[0][0] + SKEW_WINDOW[1]
+    found[f"current_{units}_ua"] = 1e6 * float(np.interp(on_time, time, channel["p"]))
+    return found
+
+
+def skew_figures(path):
+    columns = [f"{kind}{SKEW_CELLS[units]}" for units in WEIGHTS for kind in ("cp", "cn", "dp", "dn")]
+    table = read_table(path, columns)
+    found = {}
+    for units in WEIGHTS:
+        found.update(cell_timing(table, units))
     return found
 
 
@@ -172,10 +243,11 @@ def parameters(cells, skew, vdd, temperature, area, mismatch):
     def switch(prefix, units):
         return {key: cells[f"{prefix}_{key}_s"] / units for key in ("gm", "gmb", "gds")}
 
-    delay_up, delay_down = [], []
-    for units in [16] * 15 + [1, 2, 4, 8]:
-        delay_up.append(1e-12 * skew[f"delay_up_{units}_ps"])
-        delay_down.append(1e-12 * skew[f"delay_down_{units}_ps"])
+    weights = [16] * 15 + [1, 2, 4, 8]
+    delay_up = [[1e-12 * skew[f"delay_up_{units}_h{hold}_ps"] for hold in HOLDS] for units in weights]
+    delay_down = [[1e-12 * skew[f"delay_down_{units}_h{hold}_ps"] for hold in HOLDS] for units in weights]
+    feedthrough_on = [1e-15 * skew[f"feedthrough_on_{units}_fc"] for units in weights]
+    feedthrough_off = [1e-15 * skew[f"feedthrough_off_{units}_fc"] for units in weights]
 
     return {
         "i_unit": i_unit,
@@ -187,8 +259,11 @@ def parameters(cells, skew, vdd, temperature, area, mismatch):
         "c_tail": [cells["c_t0_f"]] * 15 + [cells["c_t15_f"], cells["c_t16_f"], cells["c_t17_f"], cells["c_t18_f"]],
         "switch_unary": switch("sw16", 16),
         "switch_binary": switch("sw1", 1),
+        "delay_holds": HOLDS,
         "delay_up": delay_up,
         "delay_down": delay_down,
+        "feedthrough_on": feedthrough_on,
+        "feedthrough_off": feedthrough_off,
         "sigma_u": sigma_unit(cells["src_gm_s"] / cells["src_id_a"], area[0], area[1], mismatch),
         "noise_density": cells["noise_total_v"] ** 2 / (NOISE_BAND[1] - NOISE_BAND[0]),
         "rppd_noise_ratio": check_ratio,
@@ -205,13 +280,18 @@ def block_runs(folder, header, netlist_path, ranges, vdd, temperature, pdk_root)
     mismatch = kit_mismatch(pdk_root)
     jobs, names = [], []
     for hi in ranges:
-        for template, figures in (("cells.sp", CELLS_FIGURES), ("skew.sp", SKEW_FIGURES)):
+        for template in ("cells.sp", "skew.sp"):
             name = f"{template[:-3]}_hi{hi}.sp"
-            jobs.append((deck(template, folder, name, header, netlist_path, hi, tokens), folder))
-            names.append((hi, template, name, figures))
+            data = os.path.join(folder, f"{template[:-3]}_hi{hi}.dat")
+            if os.path.exists(data):
+                os.remove(data)
+            jobs.append((deck(template, folder, name, header, netlist_path, hi,
+                              dict(tokens, **{"@DATA@": os.path.basename(data)})), folder))
+            names.append((hi, template, name, data))
     logs = run_all(jobs)
     results = {}
-    for (hi, template, name, figures), text in zip(names, logs):
-        results.setdefault(hi, {})[template] = parse(text, figures, name)
+    for (hi, template, name, data), text in zip(names, logs):
+        found = parse(text, CELLS_FIGURES, name) if template == "cells.sp" else skew_figures(data)
+        results.setdefault(hi, {})[template] = found
     return {hi: parameters(found["cells.sp"], found["skew.sp"], vdd, temperature, area, mismatch)
             for hi, found in results.items()}

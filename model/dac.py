@@ -35,31 +35,56 @@ def cell_currents(i_unit, deltas):
     return np.array([i_unit * np.sum(1.0 + deltas[edges[j]:edges[j + 1]]) for j in range(CELLS)])
 
 
+def periods_since_step(flags):
+    """Periods from each cell's last step to each of its steps, over a periodic record."""
+    moved = flags != np.roll(flags, 1, axis=0)
+    since = np.zeros(flags.shape)
+    for j in range(flags.shape[1]):
+        steps = np.flatnonzero(moved[:, j])
+        since[steps, j] = (steps - np.roll(steps, 1) - 1) % len(flags) + 1
+    return since
+
+
 def settle_fraction(time, delay, tau):
-    """h(t - d) of a single pole, zero before the step and a plain step where tau is 0."""
+    """g(t - d) of a single pole, zero before the step and a plain step where tau is 0."""
+    elapsed = np.maximum(time - delay, 0.0)
+    safe = np.maximum(tau, 1e-30)
+    return np.where(time >= delay, np.where(tau > 0.0, 1.0 - np.exp(-elapsed / safe), 1.0), 0.0)
+
+
+def settle_integral(time, delay, tau):
+    """Integral of g(s - d) from 0 to t, for d >= 0."""
+    elapsed = np.maximum(time - delay, 0.0)
+    safe = np.maximum(tau, 1e-30)
+    return elapsed - np.where(tau > 0.0, safe * (1.0 - np.exp(-elapsed / safe)), 0.0)
+
+
+def kick_integral(time, delay, tau):
+    """Integral of k(s - d) = e^(-(s - d) / tau) / tau from 0 to t, a unit step where tau is 0."""
     elapsed = np.maximum(time - delay, 0.0)
     safe = np.maximum(tau, 1e-30)
     return np.where(time >= delay, np.where(tau > 0.0, 1.0 - np.exp(-elapsed / safe), 1.0), 0.0)
 
 
 def mean_fraction(period, delay, tau):
-    """(1/T) integral over the period of h(t - d)."""
-    left = np.maximum(period - delay, 0.0)
-    safe = np.maximum(tau, 1e-30)
-    return (left - np.where(tau > 0.0, safe * (1.0 - np.exp(-left / safe)), 0.0)) / period
+    """(1/T) integral over the period of g(t - d)."""
+    return settle_integral(period, delay, tau) / period
 
 
 class Model:
-    """Y(n) = Y(n-1) + [Y_X(n) - Y(n-1)] [1 - e_rel(X(n), X(n-1))], eq. (3.63), on each side.
+    """Y(n) = Y(n-1) + [Y_X(n) - Y(n-1)] [1 - e_rel(X(n), X(n-1))], eq. (3.63), on each side,
+    with the state-space transient, each cell's own delay and the switches' feedthrough
+    inside the period (doc/model.rst).
 
     parameters holds the block-run figures of one range (see model.blocks).
     """
 
     def __init__(self, parameters, period, mismatch=True, noise=True, skew=True, dynamic=True,
-                 seed=MISMATCH_SEED_MODEL):
+                 feedthrough=True, seed=MISMATCH_SEED_MODEL):
         self.parameters = parameters
         self.period = period
         self.noise = noise
+        self.dynamic = dynamic
         p = parameters
         self.deltas = unit_deltas(p["sigma_u"], seed) if mismatch else np.zeros(UNITS)
         self.i_cells = cell_currents(p["i_unit"], self.deltas)
@@ -68,15 +93,27 @@ class Model:
         self.r_load = np.array(p["r_load"], dtype=float)
         self.c_out = np.array(p["c_out"], dtype=float) if dynamic else np.zeros(2)
 
-        delays = np.array([p["delay_up"], p["delay_down"]], dtype=float)
+        # delays[direction, cell, hold], each hold the periods since the cell's last step
+        self.holds = np.array(p["delay_holds"], dtype=float)
+        delays = np.array([p["delay_up"], p["delay_down"]], dtype=float).reshape(2, CELLS, len(self.holds))
         self.delays = delays if skew else np.full_like(delays, delays.mean())
+        self.common = float(np.mean(self.delays))
+        charges = np.array([p["feedthrough_on"], p["feedthrough_off"]], dtype=float)
+        self.charges = charges if feedthrough else np.zeros_like(charges)
 
+        # departures of each side's drop Y from Y_X(n) in the state space, where Y = -v
+        codes = UNITS + 1
+        self.integrals = {}
         if dynamic:
-            tables, _ = statespace.relative_step_errors(self.cells, patterns(np.arange(UNITS + 1)),
-                                                        self.r_load, self.c_out, period)
-            self.e_rel = tables
+            self.systems, self.offsets, output = statespace.side_systems(
+                self.cells, patterns(np.arange(codes)), self.r_load, self.c_out)
+            ends = statespace.transient_ends(self.systems, self.offsets, period - self.common)
+            self.e_rel = statespace.step_errors(self.offsets, ends, output)
+            self.start = -np.array([[self.offsets[side][code][-1] for code in range(codes)] for side in range(2)])
+            self.end = -ends
         else:
-            self.e_rel = np.zeros((2, UNITS + 1, UNITS + 1))
+            self.e_rel = np.zeros((2, codes, codes))
+            self.start = self.end = np.zeros((2, codes, codes))
 
     def cell(self, j):
         p, units = self.parameters, CELL_UNITS[j]
@@ -119,33 +156,51 @@ class Model:
         return flags, values, resistance
 
     def steps(self, codes, dem=False):
-        """Each cell's share of each side's step, its delay, the side's time constant, and Y(n)."""
+        """Each cell's share of each side's step, its delay and feedthrough term, the side's
+        time constant, Y(n), and each sample's (code, previous code)."""
+        codes = np.asarray(codes, dtype=int)
         flags, values, resistance = self.samples(codes, dem)
         moved = flags.astype(float) - np.roll(flags, 1, axis=0).astype(float)
-        delay = np.where(moved > 0, self.delays[0], self.delays[1])
+        since = periods_since_step(flags)
+        delay = np.zeros(moved.shape)
+        for j in range(CELLS):
+            for direction, sign in ((0, 1.0), (1, -1.0)):
+                rows = moved[:, j] == sign
+                delay[rows, j] = np.interp(since[rows, j], self.holds, self.delays[direction, j])
         shares = np.array([moved * self.i_cells * resistance[0][:, None],
                            -moved * self.i_cells * resistance[1][:, None]])
+        # Q R_X against each side's step: a cell joining a side lowers its drop
+        kicks = np.array([np.where(share > 0, -self.charges[0], self.charges[1]) * (share != 0)
+                          * resistance[side][:, None] for side, share in enumerate(shares)])
         tau = self.c_out[:, None] * resistance
-        return shares, delay, tau, values
-
-    def residual(self, shares, delay, tau, values):
-        """What the cells' shares leave of Y(n) - Y(n-1) at the period's end."""
-        reached = np.array([np.sum(shares[side] * settle_fraction(self.period, delay, tau[side][:, None]), axis=1)
-                            for side in range(2)])
-        return (values - np.roll(values, 1, axis=1)) - reached
+        return shares, delay, kicks, tau, values, (codes, np.roll(codes, 1))
 
     def waveform(self, codes, points, dem=False):
-        """v(OUTN) - v(OUTP) on points grid points per period from each update edge."""
-        shares, delay, tau, values = self.steps(codes, dem)
-        rest = self.residual(shares, delay, tau, values)
-        common = float(np.mean(self.delays))
-        time = self.period * np.arange(points) / points
+        """v(OUTN) - v(OUTP) on points grid intervals per period from each update edge,
+        each value the mean over its interval."""
+        shares, delay, kicks, tau, values, pair = self.steps(codes, dem)
+        width = self.period / points
+        edges = width * np.arange(points + 1)
+        transient = np.diff(self.transient_integrals(points), axis=-1) / width
         sides = []
         for side in range(2):
-            shape = settle_fraction(time[None, None, :], delay[:, :, None], tau[side][:, None, None])
-            level = np.roll(values[side], 1)[:, None] + np.einsum("nj,njk->nk", shares[side], shape)
-            end = settle_fraction(self.period, common, tau[side])
-            level += (rest[side] / np.where(end > 0, end, 1.0))[:, None] * settle_fraction(time[None, :], common, tau[side][:, None])
+            rate = tau[side][:, None, None]
+
+            def interval(integral, delay, rate):
+                return np.diff(integral(edges, delay, rate), axis=-1) / width
+
+            cells = interval(settle_integral, delay[:, :, None], rate)
+            charges = interval(kick_integral, delay[:, :, None], rate)
+            common = interval(settle_integral, self.common, tau[side][:, None])
+            level = np.roll(values[side], 1)[:, None] + np.einsum("nj,njk->nk", shares[side], cells) \
+                + np.einsum("nj,njk->nk", kicks[side], charges)
+
+            # the state space less the single pole of its own step, both from the common instant
+            level += transient[side][pair] - self.start[side][pair][:, None] * (1.0 - common)
+
+            rest = self.rest(side, shares, delay, kicks, tau, values, pair)
+            end = settle_fraction(self.period, self.common, tau[side])
+            level += (rest / np.where(end > 0, end, 1.0))[:, None] * common
             sides.append(level)
         record = sides[0] - sides[1]
         if self.noise:
@@ -154,19 +209,28 @@ class Model:
 
     def period_means(self, codes, dem=False):
         """v(OUTN) - v(OUTP) averaged over each period, one value a sample."""
-        shares, delay, tau, values = self.steps(codes, dem)
-        rest = self.residual(shares, delay, tau, values)
-        common = float(np.mean(self.delays))
-        sides = []
-        for side in range(2):
-            level = np.roll(values[side], 1) + np.sum(shares[side] * mean_fraction(self.period, delay, tau[side][:, None]), axis=1)
-            end = settle_fraction(self.period, common, tau[side])
-            level += rest[side] / np.where(end > 0, end, 1.0) * mean_fraction(self.period, common, tau[side])
-            sides.append(level)
-        record = sides[0] - sides[1]
-        if self.noise:
-            record = record + self.noise_samples(len(codes))
-        return record
+        return self.waveform(codes, 1, dem)
+
+    def rest(self, side, shares, delay, kicks, tau, values, pair):
+        """What the terms leave of Y(n) - Y(n-1) at the period's end, to be spread on the common pole."""
+        rate = tau[side][:, None]
+        after = np.maximum(self.period - delay, 0.0)
+        decay = np.where(rate > 0.0, np.exp(-after / np.maximum(rate, 1e-30)) / np.maximum(rate, 1e-30), 0.0)
+        reached = np.sum(shares[side] * settle_fraction(self.period, delay, rate), axis=1) \
+            + np.sum(kicks[side] * decay, axis=1) \
+            + self.end[side][pair] - self.start[side][pair] * (1.0 - settle_fraction(self.period, self.common, tau[side]))
+        return (values[side] - np.roll(values[side], 1)) - reached
+
+    def transient_integrals(self, points):
+        """F of the state-space departures at the grid's edges, made once per grid."""
+        if points not in self.integrals:
+            if self.dynamic:
+                integral = -statespace.transient_integrals(self.systems, self.offsets, self.period,
+                                                           self.common, points)
+            else:
+                integral = np.zeros((2, UNITS + 1, UNITS + 1, points + 1))
+            self.integrals[points] = integral
+        return self.integrals[points]
 
     def noise_samples(self, count):
         """White noise of the .noise density over the first Nyquist zone, one draw a sample."""

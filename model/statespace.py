@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import numpy as np
+from scipy.linalg import expm
 
 # State-space model of one output during an update period, after the thesis's
 # section 3.4.1, with a cascoded source and a saturated switch in place of its
@@ -58,15 +59,15 @@ def settled(conductance, current):
 
 def propagator(conductance, capacitance, period):
     """exp(A T) with A = C^-1 G."""
-    values, vectors = np.linalg.eig(conductance / capacitance[:, None])
-    return np.real(vectors @ np.diag(np.exp(values * period)) @ np.linalg.inv(vectors))
+    return expm(conductance / capacitance[:, None] * period)
 
 
-def relative_step_errors(cells, patterns, r_loads, c_outs, period):
-    """e_rel[side][X(n), X(n-1)] for side 0 (OUTP, cells flagged on) and side 1 (OUTN).
+def side_systems(cells, patterns, r_loads, c_outs):
+    """Each side's system at every code and the settled state it leaves behind.
 
-    patterns[X] flags the cells on OUTP at code X. Also returns the settled
-    drop R_L I of each side, Y_X, for every code.
+    Returns systems[side][code] = (members, G, C, settled x) and the initial
+    offsets x_0 - x_f of every side, code and previous code, one column per
+    previous code.
     """
     codes, count = len(patterns), len(cells)
     nominal = np.array([cell["units"] * cell["i_unit"] for cell in cells])
@@ -85,16 +86,87 @@ def relative_step_errors(cells, patterns, r_loads, c_outs, period):
             output[side, code] = state[-1]
             systems[side][code] = (members, conductance, capacitance, state)
 
-    tables = np.zeros((2, codes, codes))
+    offsets = [[None] * codes for _ in range(2)]
     for side in range(2):
         for code in range(codes):
-            members, conductance, capacitance, final = systems[side][code]
+            members, _, _, final = systems[side][code]
             initial = np.empty((len(final), codes))
             for slot, index in enumerate(members):
                 initial[2 * slot:2 * slot + 2] = cell_state[:, index].T
             initial[-1] = output[side]
-            reached = final[:, None] + propagator(conductance, capacitance, period) @ (initial - final[:, None])
-            step = final[-1] - initial[-1]
+            offsets[side][code] = initial - final[:, None]
+    return systems, offsets, output
+
+
+def relative_step_errors(cells, patterns, r_loads, c_outs, period):
+    """e_rel[side][X(n), X(n-1)] for side 0 (OUTP, cells flagged on) and side 1 (OUTN).
+
+    patterns[X] flags the cells on OUTP at code X. Also returns the settled
+    drop R_L I of each side, Y_X, for every code.
+    """
+    systems, offsets, output = side_systems(cells, patterns, r_loads, c_outs)
+    return step_errors(offsets, transient_ends(systems, offsets, period), output), -output
+
+
+def step_errors(offsets, ends, output):
+    """e_rel = (v_f - v(T)) / (v_f - v_0) from the departures left at the period's end."""
+    codes = len(offsets[0])
+    tables = np.zeros((2, codes, codes))
+    for side in range(2):
+        for code in range(codes):
+            step = -offsets[side][code][-1]
             moved = np.abs(step) > 1e-12 * np.max(np.abs(output[side]))
-            tables[side, code, moved] = (final[-1] - reached[-1, moved]) / step[moved]
-    return tables, -output
+            tables[side, code, moved] = ends[side, code, moved] / offsets[side][code][-1][moved]
+    return tables
+
+
+# ------------------------------------------------------------------------------
+# Transient inside the period
+# ------------------------------------------------------------------------------
+
+# From the common switching instant d the output of a side follows
+#
+#   v(t) = v_f + c^T e^(A (t - d)) (x_0 - x_f),   c^T picking the output,
+#
+# and before d it holds v_0. Its departure from v_f integrates to
+#
+#   F(t) = min(t, d) (x_0 - x_f)_out + c^T A^-1 (e^(A (t - d)) - I) (x_0 - x_f),   t > d,
+#
+# so the mean over the period is F(T) / T, and over a grid interval the
+# difference of F at its two ends over the interval.
+
+
+def transient_ends(systems, offsets, elapsed):
+    """end[side, code, previous] of the output's departure from v_f after elapsed."""
+    codes = len(systems[0])
+    ends = np.zeros((2, codes, codes))
+    for side in range(2):
+        for code in range(codes):
+            _, conductance, capacitance, _ = systems[side][code]
+            ends[side, code] = propagator(conductance, capacitance, elapsed)[-1] @ offsets[side][code]
+    return ends
+
+
+def transient_integrals(systems, offsets, period, delay, points):
+    """F[side, code, previous, k] at t = k T / points, k = 0 to points."""
+    codes = len(systems[0])
+    times = period * np.arange(points + 1) / points
+    held = np.minimum(times, delay)
+    after = np.flatnonzero(times > delay)
+    integrals = np.zeros((2, codes, codes, points + 1))
+    for side in range(2):
+        for code in range(codes):
+            _, conductance, capacitance, _ = systems[side][code]
+            offset = offsets[side][code]
+            matrix = conductance / capacitance[:, None]
+            first = np.linalg.solve(matrix.T, np.eye(len(matrix))[-1])
+            rows = np.zeros((points + 1, len(matrix)))
+            if after.size:
+                # c^T A^-1 e^(A (t - d)) from the first point after d, then one grid step at a time
+                row = first @ expm(matrix * (times[after[0]] - delay))
+                step = expm(matrix * period / points)
+                for k in after:
+                    rows[k] = row - first
+                    row = row @ step
+            integrals[side, code] = (rows @ offset).T + held * offset[-1][:, None]
+    return integrals

@@ -6,7 +6,11 @@ import os
 import subprocess
 import sys
 
-import numpy as np
+# one BLAS thread, as model/__init__.py sets for the bench, before numpy loads
+for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(name, "1")
+
+import numpy as np  # noqa: E402
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

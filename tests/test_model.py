@@ -9,7 +9,7 @@ from measure import schedule
 from measure.spectrum import sfdr_dbc, zero_order_hold
 from measure.waveform import MeasureError
 from model import bench, prdem, spectra, statespace
-from model.dac import CELL_UNITS, Model, patterns
+from model.dac import CELL_UNITS, Model, patterns, periods_since_step
 
 PERIOD = schedule.PERIOD
 RECORD = 4096
@@ -22,7 +22,8 @@ def parameters(**changes):
         "i_unit": 15.686e-6, "r_load": [25.0, 25.0], "c_out": [0.0, 0.0],
         "gm_cas": 3e-4, "gmb_cas": 3e-5, "gds_cas": 0.0, "gds_src": 0.0, "c_mid": 0.0,
         "c_tail": [0.0] * 19, "switch_unary": dict(switch), "switch_binary": dict(switch),
-        "delay_up": [0.0] * 19, "delay_down": [0.0] * 19, "sigma_u": 0.0, "noise_density": 0.0,
+        "delay_holds": [1], "delay_up": [0.0] * 19, "delay_down": [0.0] * 19, "feedthrough_on": [0.0] * 19,
+        "feedthrough_off": [0.0] * 19, "sigma_u": 0.0, "noise_density": 0.0,
     }
     base.update(changes)
     return base
@@ -111,9 +112,38 @@ def test_a_late_cell_loses_step_area_in_proportion(late):
     assert means[1] == pytest.approx(low + step * (1 - late / PERIOD), rel=1e-9)
     assert means[2] == pytest.approx(low + step - step * (1 - late / PERIOD), rel=1e-9)
 
+    # each grid value is its interval's mean, so the step lands partly in one
+    width = PERIOD / 64
     grid = model.waveform(codes, 64).reshape(len(codes), 64)
-    moved = np.flatnonzero(np.diff(grid[1]) > 1e-6)
-    assert moved[0] + 1 == int(np.ceil(late / PERIOD * 64))
+    first = int(late // width)
+    assert np.all(grid[1, :first] == pytest.approx(low, rel=1e-12))
+    assert grid[1, first] == pytest.approx(low + step * ((first + 1) * width - late) / width, rel=1e-9)
+    assert np.all(grid[1, first + 1:] == pytest.approx(low + step, rel=1e-12))
+
+
+def test_periods_since_each_step_wrap_round_the_record():
+    # steps at 0 (from the record's end), 1, 3 and 6 of seven samples
+    flags = np.array([0, 1, 1, 0, 0, 0, 1], dtype=bool)[:, None]
+    since = periods_since_step(flags)[:, 0]
+    assert list(since[[0, 1, 3, 6]]) == [1, 1, 2, 3]
+    assert np.all(since[[2, 4, 5]] == 0)
+
+
+@pytest.mark.parametrize("direction", ["delay_up", "delay_down"])
+def test_a_step_takes_the_delay_of_its_hold(direction):
+    # The 8-unit cell steps at 1, 4 and 10, after holds of 1, 2 and 5 periods,
+    # and back in between. The table has 100 ps at a hold of 1 and 300 ps at 3.
+    delays = {"delay_up": [[0.0, 0.0]] * 19, "delay_down": [[0.0, 0.0]] * 19}
+    delays[direction] = [[0.0, 0.0]] * 18 + [[100e-12, 300e-12]]
+    model = Model(parameters(delay_holds=[1, 3], **delays), PERIOD, mismatch=False, noise=False, dynamic=False)
+    flags = np.array([0, 1, 0, 0, 1, 0, 0, 0, 0, 0, 1, 1])
+    rise = direction == "delay_up"
+    codes = 8 * (flags if rise else 1 - flags)
+    means = model.period_means(codes)
+    start = model.period_means(np.full(2, codes[0]))[0]
+    step = (8 if rise else -8) * 25.0 * 15.686e-6 * 2
+    for index, delay in ((1, 100e-12), (4, 200e-12), (10, 300e-12)):
+        assert means[index] - start == pytest.approx(step * (1 - delay / PERIOD), rel=1e-9)
 
 
 def test_output_pole_shapes_the_step_and_sets_e_rel():
@@ -121,15 +151,111 @@ def test_output_pole_shapes_the_step_and_sets_e_rel():
     p = parameters(c_out=[1.6e-12, 1.6e-12], **tiny)
     model = Model(p, PERIOD, mismatch=False, noise=False)
     tau = 25.0 * 1.6e-12
+    width = PERIOD / 64
     codes = np.array([0, 255] * 4)
     grid = model.waveform(codes, 64).reshape(len(codes), 64)
     swing = grid[1, -1] - grid[0, -1]
     fraction = (grid[1, 1] - grid[0, -1]) / swing
-    assert fraction == pytest.approx(1 - np.exp(-(PERIOD / 64) / tau), rel=1e-3)
+    # mean of 1 - e^(-t / tau) from one grid step to two
+    expected = 1 - tau / width * (np.exp(-width / tau) - np.exp(-2 * width / tau))
+    assert fraction == pytest.approx(expected, rel=1e-3)
     assert np.max(np.abs(model.e_rel)) < 1e-9
 
     slow = Model(parameters(c_out=[PERIOD / 25.0, PERIOD / 25.0], **tiny), PERIOD, mismatch=False, noise=False)
     assert slow.e_rel[0, 255, 0] == pytest.approx(np.exp(-1.0), rel=1e-6)
+
+
+def test_period_means_are_the_means_of_the_grid():
+    delays = [300e-12 + 2e-12 * index for index in range(19)]
+    p = parameters(c_out=[1.6e-12, 1.7e-12], c_mid=2e-14, c_tail=[3e-13] * 15 + [3e-14] * 4,
+                   delay_up=delays, delay_down=delays[::-1], feedthrough_on=[1e-15] * 19,
+                   feedthrough_off=[2e-15] * 19, switch_unary={"gm": 2e-4, "gmb": 2e-5, "gds": 2e-6})
+    model = Model(p, PERIOD, mismatch=True, noise=False)
+    codes = schedule.tone_codes(cycles=21)
+    grid = model.waveform(codes, 64).reshape(len(codes), 64)
+    assert np.allclose(grid.mean(axis=1), model.period_means(codes), rtol=0, atol=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# State-space transient inside the period
+# ------------------------------------------------------------------------------
+
+def hand_system(first, second, coupling, offset):
+    """x1' = -a x1, x2' = b x1 - c x2 with the output x2, as one side at one code."""
+    conductance = np.array([[-first, 0.0], [coupling, -second]])
+    return [[(None, conductance, np.ones(2), None)]] * 2, [[np.array(offset, dtype=float)[:, None]]] * 2
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.7e-9])
+def test_two_state_transient_and_its_mean_match_the_closed_form(delay):
+    # x2(s) = x20 e^(-c s) + b x10 (e^(-a s) - e^(-c s)) / (c - a), s = t - d
+    a, c, b = 1 / 90e-12, 1 / 40e-12, 3e9
+    x10, x20 = 2e-3, -5e-3
+    systems, offsets = hand_system(a, c, b, [x10, x20])
+
+    def output(s):
+        return x20 * np.exp(-c * s) + b * x10 * (np.exp(-a * s) - np.exp(-c * s)) / (c - a)
+
+    def integral(s):
+        return x20 * (1 - np.exp(-c * s)) / c + b * x10 / (c - a) * ((1 - np.exp(-a * s)) / a - (1 - np.exp(-c * s)) / c)
+
+    points = 64
+    times = PERIOD * np.arange(points + 1) / points
+    found = statespace.transient_integrals(systems, offsets, PERIOD, delay, points)[0, 0, 0]
+    expected = np.minimum(times, delay) * x20 + np.where(times > delay, integral(np.maximum(times - delay, 0)), 0)
+    assert np.allclose(found, expected, rtol=1e-9, atol=1e-24)
+    mean = statespace.transient_integrals(systems, offsets, PERIOD, delay, 1)[0, 0, 0, 1] / PERIOD
+    assert mean == pytest.approx((delay * x20 + integral(PERIOD - delay)) / PERIOD, rel=1e-9)
+    end = statespace.transient_ends(systems, offsets, 0.2e-9)[0, 0, 0]
+    assert end == pytest.approx(output(0.2e-9), rel=1e-9)
+
+
+def test_tail_charge_adds_its_area_on_the_side_a_cell_joins():
+    # With ideal cascodes, integrating C_out dv/dt and each tail's C_T dt/dt
+    # over the transient gives the output's area
+    #   integral (v - v_f) = R_L C_out (v_0 - v_f) - R_L sum_j C_T,j (t_f,j - t_0,j)
+    # over the side's cells, where t = g_ds,sw v / (g_m,sw + g_mb,sw + g_ds,sw) settled.
+    switch = {"gm": 2e-4, "gmb": 2e-5, "gds": 5e-6}
+    p = parameters(c_out=[1.6e-12, 1.6e-12], c_mid=1e-18, c_tail=[3e-13] * 15 + [2e-14, 4e-14, 8e-14, 1.6e-13],
+                   switch_unary=switch, switch_binary=switch)
+    model = Model(p, PERIOD, mismatch=False, noise=False)
+    ratio = 5e-6 / (2e-4 + 2e-5 + 5e-6)
+    flags = patterns(np.arange(256))
+    areas = statespace.transient_integrals(model.systems, model.offsets, PERIOD, 0.0, 1)[..., 1]
+    for code, previous in ((200, 40), (40, 200), (17, 18), (128, 127)):
+        v = -model.static(flags[[code, previous]])[0]
+        for side in range(2):
+            members = flags[code] if side == 0 else ~flags[code]
+            before = np.where(flags[previous] == members, v[side, 1], v[1 - side, 1])
+            pole = 25.0 * 1.6e-12 * (v[side, 1] - v[side, 0])
+            tails = 25.0 * np.sum(np.array(p["c_tail"])[members] * ratio * (v[side, 0] - before[members]))
+            assert areas[side, code, previous] == pytest.approx(pole - tails, rel=1e-6)
+            if (code, previous) == (200, 40):
+                # large enough against the pole's area for rel=1e-6 to catch a factor of 2
+                assert abs(tails) > 1e-3 * abs(pole)
+
+
+@pytest.mark.parametrize("on, off", [(1e-15, 0.0), (0.0, 3e-15), (2e-15, 1e-15)])
+def test_feedthrough_charge_puts_q_r_load_against_each_step(on, off):
+    # A charge Q into the output's R_L || C_out leaves the area Q R_L, against
+    # the step on the side the cell joins (on) and on the side it leaves (off).
+    charges = dict(feedthrough_on=[0.0] * 18 + [on], feedthrough_off=[0.0] * 18 + [off])
+    tiny = {"c_mid": 1e-18, "c_tail": [1e-18] * 19, "c_out": [1.6e-12, 1.6e-12]}
+    delays = [0.4e-9] * 19
+    kicked = Model(parameters(delay_up=delays, delay_down=delays, **tiny, **charges), PERIOD,
+                   mismatch=False, noise=False)
+    plain = Model(parameters(delay_up=delays, delay_down=delays, **tiny, **charges), PERIOD,
+                  mismatch=False, noise=False, feedthrough=False)
+    codes = np.array([0, 8] * 4)
+    added = kicked.period_means(codes) - plain.period_means(codes)
+    area = 25.0 * (on + off) * (1 - np.exp(-(PERIOD - 0.4e-9) / (25.0 * 1.6e-12)))
+    assert added[1] == pytest.approx(-area / PERIOD, rel=1e-6)
+    assert added[2] == pytest.approx(area / PERIOD, rel=1e-6)
+
+    width = PERIOD / 64
+    grid = (kicked.waveform(codes, 64) - plain.waveform(codes, 64)).reshape(len(codes), 64)
+    assert np.sum(grid[1]) * width == pytest.approx(-area, rel=1e-6)
+    assert np.all(grid[1, :int(0.4e-9 // width)] == 0.0)
 
 
 # ------------------------------------------------------------------------------

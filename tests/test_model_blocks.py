@@ -6,9 +6,10 @@ import math
 import os
 import stat
 
+import numpy as np
 import pytest
 
-from conftest import run_module
+from conftest import run_module, write_table
 from measure.waveform import MeasureError
 from model import blocks
 
@@ -89,7 +90,8 @@ def test_parameters_from_block_figures():
                               {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9})
     assert found["i_unit"] == pytest.approx(4e-3 / 255)
     assert found["r_load"][0] == pytest.approx(0.05 / 2e-3)
-    assert found["delay_up"][0] == pytest.approx(300e-12)
+    assert found["delay_up"][0] == pytest.approx([300e-12] * len(blocks.HOLDS))
+    assert found["delay_holds"] == blocks.HOLDS
     assert found["rppd_noise_ratio"] == pytest.approx(1.0, rel=1e-6)
 
 
@@ -118,3 +120,101 @@ def test_bench_fails_on_garbled_block_runs(tmp_path, output):
     assert code != 0
     assert "model:" in error
     assert "sfdr_dem_dbc" not in figures
+
+
+# ------------------------------------------------------------------------------
+# Equal-area delay and feedthrough charge of skew.sp
+# ------------------------------------------------------------------------------
+
+TIME = np.arange(0.0, 93.9e-9 + 1e-15, 0.5e-12)
+
+
+def ramp(start, width, low, high):
+    return low + (high - low) * np.clip((TIME - start) / width, 0.0, 1.0)
+
+
+def exponential(start, tau, low, high):
+    return high + (low - high) * np.exp(-np.maximum(TIME - start, 0.0) / tau)
+
+
+def pulse(start, area):
+    """A triangle 20 ps wide of the given area."""
+    return area / 10e-12 * np.clip(1.0 - np.abs(TIME - start - 10e-12) / 10e-12, 0.0, None)
+
+
+@pytest.mark.parametrize("kind", ["ramp", "exponential"])
+@pytest.mark.parametrize("direction", [1, -1])
+def test_equal_area_delay_of_a_known_step(kind, direction):
+    # a ramp from t0 over r has its area's step at t0 + r / 2, and
+    # 1 - e^(-(t - t0) / tau) at t0 + tau
+    low, high = (0.0, 250e-6)[::direction]
+    if kind == "ramp":
+        current, expected = ramp(10.3e-9, 80e-12, low, high), 10.3e-9 + 40e-12
+    else:
+        current, expected = exponential(10.3e-9, 30e-12, low, high), 10.3e-9 + 30e-12
+    assert blocks.equal_area_delay(TIME, current, 9e-9, 13.9e-9) == pytest.approx(expected, abs=1e-15)
+
+
+def test_equal_area_delay_refuses_a_current_that_does_not_step():
+    with pytest.raises(MeasureError):
+        blocks.equal_area_delay(TIME, np.full_like(TIME, 250e-6), 9e-9, 13.9e-9)
+
+
+HOLD_SHIFT = {1: -3e-12, 2: -2e-12, 3: -1e-12, 8: 0.0}
+
+
+def skew_table(path, on=3e-15, off=1e-15):
+    """The steps of skew.sp, each 375 ps after its clock edge, less HOLD_SHIFT of
+    its hold and 0.5 ps more for a step down, the 16-unit cell 6 ps later. The
+    P channel steps by a 60 ps ramp and the N channel by a 20 ps exponential."""
+    columns = {"time": TIME}
+    for units, cell in blocks.SKEW_CELLS.items():
+        current = units * 15.6e-6
+        p_side, n_side = np.zeros_like(TIME), np.full_like(TIME, current)
+        p_kick, n_kick = np.zeros_like(TIME), np.zeros_like(TIME)
+        for edge, direction, hold in blocks.SKEW_STEPS:
+            sign = 1.0 if direction == "up" else -1.0
+            start = edge + 375e-12 + (6e-12 if units == 16 else 0.0) + HOLD_SHIFT[hold]
+            start -= 0.5e-12 if direction == "down" else 0.0
+            p_side += sign * ramp(start, 60e-12, 0.0, current)
+            n_side -= sign * exponential(start, 20e-12, 0.0, current)
+            # against the step: the joining side's drain loses charge, the leaving side's gains
+            joining, leaving = (p_kick, n_kick) if direction == "up" else (n_kick, p_kick)
+            joining -= pulse(start, units * on)
+            leaving += pulse(start, units * off)
+        columns.update({f"cp{cell}": p_side, f"cn{cell}": n_side,
+                        f"dp{cell}": p_side + p_kick, f"dn{cell}": n_side + n_kick})
+    write_table(path, columns)
+    return path
+
+
+def test_cell_timing_reads_delays_and_charges_of_known_steps(tmp_path):
+    found = blocks.skew_figures(skew_table(tmp_path / "skew.dat"))
+    # the ramp's area steps 30 ps after its start and the exponential's 20 ps
+    for hold in blocks.HOLDS:
+        expected = 375 + 25 + 1e12 * HOLD_SHIFT[hold]
+        assert found[f"delay_up_1_h{hold}_ps"] == pytest.approx(expected, abs=1e-3)
+        assert found[f"delay_down_1_h{hold}_ps"] == pytest.approx(expected - 0.5, abs=1e-3)
+        assert found[f"delay_up_16_h{hold}_ps"] - found[f"delay_up_1_h{hold}_ps"] == pytest.approx(6.0, abs=1e-3)
+    assert found["feedthrough_on_8_fc"] == pytest.approx(24.0, rel=1e-6)
+    assert found["feedthrough_off_8_fc"] == pytest.approx(8.0, rel=1e-6)
+    assert found["current_4_ua"] == pytest.approx(62.4, rel=1e-9)
+    assert set(found) == set(blocks.SKEW_FIGURES)
+
+
+def test_cell_timing_sees_charges_on_the_wrong_side(tmp_path):
+    found = blocks.skew_figures(skew_table(tmp_path / "skew.dat", on=-3e-15, off=-1e-15))
+    assert found["feedthrough_on_2_fc"] == pytest.approx(-6.0, rel=1e-6)
+    assert found["feedthrough_off_2_fc"] == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_skew_table_without_a_cell_fails(tmp_path):
+    path = skew_table(tmp_path / "skew.dat")
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if name != "cn15"]
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    with pytest.raises(MeasureError, match="cn15"):
+        blocks.skew_figures(path)
+    with pytest.raises(MeasureError):
+        blocks.skew_figures(tmp_path / "absent.dat")

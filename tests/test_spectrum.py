@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from measure import schedule
-from measure.spectrum import excess_spur_dbc, sfdr_dbc, spectrum_dbc, uniform, zero_order_hold
+from measure.spectrum import (excess_agreement_db, excess_spectrum_dbc, excess_spur_dbc, interval_means, sfdr_dbc,
+                              spectrum_dbc, uniform, zero_order_hold)
 from measure.waveform import MeasureError
 
 POINTS = 4096
@@ -132,3 +133,90 @@ def test_spectrum_gives_each_bin_in_dbc_of_the_tone():
     assert level[7] < -200
     with pytest.raises(MeasureError):
         spectrum_dbc(record, 40, 32)
+
+
+# ------------------------------------------------------------------------------
+# Interval means and bin-by-bin agreement
+# ------------------------------------------------------------------------------
+
+def test_interval_means_integrate_the_piecewise_linear_waveform():
+    # a ramp's interval means are its values at the intervals' centres, and a
+    # parabola through points at every 0.1 ns is integrated as straight pieces
+    time = np.linspace(0.0, 10e-9, 101)
+    assert interval_means(time, 3e8 * time, 1e-9, 2e-9, 2, 4) == pytest.approx(3e8 * (1.25e-9 + 0.5e-9 * np.arange(8)))
+    square = interval_means(time, (time / 1e-9) ** 2, 0.0, 1e-9, 1, 1)
+    assert square[0] == pytest.approx(1 / 3 + 0.1 ** 2 / 6, rel=1e-9)
+
+
+def test_interval_means_keep_a_short_pulse_area_that_point_samples_miss():
+    time = np.array([0.0, 1.00e-9, 1.01e-9, 1.03e-9, 1.04e-9, 4e-9])
+    value = np.array([0.0, 0.0, 1.0, 1.0, 0.0, 0.0])
+    means = interval_means(time, value, 0.0, 4e-9, 1, 64)
+    assert np.sum(means) * 4e-9 / 64 == pytest.approx(30e-12, rel=1e-9)
+    assert np.all(uniform(time, value, 0.0, 4e-9, 1, 64) == 0.0)
+
+
+@pytest.mark.parametrize("time, value", [
+    (np.array([0.0, 1e-9]), np.array([0.0, 1.0])),
+    (np.array([0.0, 2e-9, 1e-9, 5e-9]), np.zeros(4)),
+    (np.linspace(0.0, 5e-9, 11), np.where(np.arange(11) == 4, np.nan, 0.0)),
+    (np.linspace(0.0, 5e-9, 11), np.zeros(10)),
+])
+def test_interval_means_refuse_short_unordered_or_garbled_waveforms(time, value):
+    with pytest.raises(MeasureError):
+        interval_means(time, value, 0.5e-9, 1e-9, 3, 4)
+
+
+def test_excess_spectrum_reads_each_bin_and_leaves_out_dc_and_the_tone():
+    record = HOLD + spur(3, 2e-2) + spur(20, 2e-3) + 0.3
+    levels = excess_spectrum_dbc(record, CODES, 5, 32, schedule.GRID_POINTS)
+    assert levels.size == 33
+    assert np.isnan(levels[0]) and np.isnan(levels[5])
+    assert levels[3] == pytest.approx(level_dbc(record, 2e-2), abs=0.05)
+    assert levels[20] == pytest.approx(level_dbc(record, 2e-3), abs=0.05)
+    assert levels[11] < -100
+
+
+SPURS = [(3, 1e-2), (20, 5e-3), (11, 1e-4)]
+
+
+def with_spurs(gains):
+    return HOLD + sum(spur(bin_, amplitude * gain) for (bin_, amplitude), gain in zip(SPURS, gains))
+
+
+@pytest.mark.parametrize("gains, expected", [((10 ** (1 / 20), 10 ** (-2.5 / 20), 1.0), 2.5),
+                                             ((10 ** (-2.5 / 20), 10 ** (1 / 20), 1.0), 2.5),
+                                             ((1.0, 1.0, 100.0), 0.0)])
+def test_agreement_is_the_worst_bin_within_10_db_of_the_largest_spur(gains, expected):
+    # bins 3 and 20 lie 6 dB apart, bin 11 40 dB below, so bin 11 is not compared
+    difference, bins = excess_agreement_db(with_spurs(gains), with_spurs((1, 1, 1)), CODES, 5, 32,
+                                           schedule.GRID_POINTS)
+    assert list(bins) == [3, 20]
+    assert difference == pytest.approx(expected, abs=0.05)
+
+
+def test_agreement_is_not_symmetric_in_its_bins():
+    # the reference picks the bins: swapped, bin 11 (40 dB down in the other) is compared
+    model, reference = with_spurs((1, 1, 1)), with_spurs((1, 1, 1000))
+    difference, bins = excess_agreement_db(model, reference, CODES, 5, 32, schedule.GRID_POINTS)
+    assert 11 in bins
+    assert difference == pytest.approx(60.0, abs=0.1)
+
+
+def test_agreement_fails_on_a_missing_bin_or_garbled_record():
+    reference = with_spurs((1, 1, 1))
+    with pytest.raises(MeasureError):
+        excess_agreement_db(reference[:-64], reference, CODES, 5, 32, schedule.GRID_POINTS)
+    with pytest.raises(MeasureError):
+        excess_agreement_db(reference[:-64], reference[:-64], CODES, 5, 32, schedule.GRID_POINTS)
+    garbled = reference.copy()
+    garbled[77] = np.inf
+    with pytest.raises(MeasureError):
+        excess_agreement_db(garbled, reference, CODES, 5, 32, schedule.GRID_POINTS)
+    with pytest.raises(MeasureError, match="no excess spur"):
+        excess_agreement_db(reference, HOLD, CODES, 5, 32, schedule.GRID_POINTS)
+
+
+def test_a_model_without_the_spur_is_far_from_agreement():
+    difference, _ = excess_agreement_db(HOLD, with_spurs((1, 1, 1)), CODES, 5, 32, schedule.GRID_POINTS)
+    assert difference > 100

@@ -1,14 +1,12 @@
 copsteer model skew bench
 * ------------------------------------------------------------------------------
-* skew.sp  switching instant of each cell weight
+* skew.sp  delay and feedthrough charge of each cell weight
 * ------------------------------------------------------------------------------
 
 .param hi=1
 
 * supplies
 vdd   vdd   0 {vdd}
-vddop vddop 0 {vdd}
-vddon vddon 0 {vdd}
 vss   vss   0 0
 
 * reference and range pin as on the tone bench
@@ -21,17 +19,23 @@ rrange range_source range 50
 xbias  iref range vbn vbc vdd vss copsteer_bias
 xarray t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 vbn vbc vss copsteer_array
 
-* clock through 50 ohm and the core's buffer, falling edges at 2, 6, 10 and 14 ns
+* clock through 50 ohm and the core's buffer, falling edges at 2 + 4k ns
 vclk  clk_source 0 pulse(0 {vdd} 0 50p 50p 1.95n 4n)
 rclk  clk_source clk 50
 xclk1 clki clk  vdd vss sg13g2_buf_4
 xclk2 clkd clki vdd vss sg13g2_buf_16
 xclkwire clkd vss cparasitic C=40f
 
-* Unary cell 0 and the four binary cells step up at the third falling edge
-* and down at the fourth, and the data move 0.5 ns after each rising edge, as
-* the logic's outputs would. The other unary cells stay on OUTN.
-vstep step_source 0 pwl(0 0 8.5n 0 8.55n {vdd} 12.5n {vdd} 12.55n 0)
+* Unary cell 0 and the four binary cells step together, the other unary cells
+* staying on OUTN. A switch's falling gate lands slowly, so a cell's delay
+* depends on the periods since its last step. The steps come at the falling
+* clock edges 10 + 4k ns, up at k = 0, 2, 6 and 12 and down at k = 1, 4, 9
+* and 20, so each direction is seen after holds of 1, 2, 3 and 8 periods, the
+* first step up leaving the operating point. The data move 0.5 ns after each
+* rising edge, as the logic's outputs would.
+vstep step_source 0 pwl(0 0 8.5n 0 8.55n {vdd} 12.5n {vdd} 12.55n 0 16.5n 0 16.55n {vdd}
++ 24.5n {vdd} 24.55n 0 32.5n 0 32.55n {vdd} 44.5n {vdd} 44.55n 0 56.5n 0 56.55n {vdd}
++ 88.5n {vdd} 88.55n 0)
 rstep step_source step 50
 xbstep dstep step vdd vss sg13g2_buf_1
 xboff  doff  vss  vdd vss sg13g2_buf_1
@@ -55,7 +59,7 @@ xdrv16 dstep clkd gp16 gn16 vdd vss copsteer_driver
 xdrv17 dstep clkd gp17 gn17 vdd vss copsteer_driver
 xdrv18 dstep clkd gp18 gn18 vdd vss copsteer_driver
 
-* switches sized by cell weight, each drain pair through its own ammeter
+* switches sized by cell weight, each drain through its own ammeter
 xsw0 t0 gp0 gn0 outp0 outn0 vss copsteer_switch units=16
 xsw1 t1 gp1 gn1 outp1 outn1 vss copsteer_switch units=16
 xsw2 t2 gp2 gn2 outp2 outn2 vss copsteer_switch units=16
@@ -114,83 +118,50 @@ vmn17 outn outn17 0
 vmp18 outp outp18 0
 vmn18 outn outn18 0
 
-* terminations and 1 pF MIM loads
-xterm  outp outn vddop vddon vss copsteer_term
-xloadp outp vss cap_cmim w=25.82u l=25.82u
-xloadn outn vss cap_cmim w=25.82u l=25.82u
+* Both outputs are held at the mid-scale level of a 25 ohm termination, so
+* that a cell's tail returns to the same voltage on either side and the step
+* areas below hold no tail charge. The model adds that from its state space.
+vop outp 0 {vdd - (1 + hi) * 25m}
+von outn 0 {vdd - (1 + hi) * 25m}
 
+* The delays are read to a tenth of a picosecond, so the time step has a
+* 20 ps ceiling. With 100 ps they moved by up to 3 ps at typ and 2 mA, and
+* their change with the hold by 0.4 ps.
 .options method=gear reltol=1e-3
 
 .control
-save i(vmp0) i(vmn0) i(vmp15) i(vmn15) i(vmp16) i(vmn16) i(vmp17) i(vmn17) i(vmp18) i(vmn18)
-tran 5p 15.5n 0 50p
+save i(vmp0) i(vmn0) i(vmp15) i(vmn15) i(vmp16) i(vmn16)
++ i(vmp17) i(vmn17) i(vmp18) i(vmn18)
++ @n.xsw0.xmsp.nsg13_lv_nmos[ids] @n.xsw0.xmsn.nsg13_lv_nmos[ids]
++ @n.xsw15.xmsp.nsg13_lv_nmos[ids] @n.xsw15.xmsn.nsg13_lv_nmos[ids]
++ @n.xsw16.xmsp.nsg13_lv_nmos[ids] @n.xsw16.xmsn.nsg13_lv_nmos[ids]
++ @n.xsw17.xmsp.nsg13_lv_nmos[ids] @n.xsw17.xmsn.nsg13_lv_nmos[ids]
++ @n.xsw18.xmsp.nsg13_lv_nmos[ids] @n.xsw18.xmsn.nsg13_lv_nmos[ids]
+tran 5p 93.9n 0 20p
 
-* Each delay runs from the clock source's falling edge (10.025 ns up, 14.025 ns
-* down) to the mean of the two drains' half-current crossings.
-meas tran on0 find i(vmp0) at=13.9n
-let half0 = on0 / 2
-meas tran tpu0 when i(vmp0)=$&half0 rise=1 from=9n to=13n
-meas tran tnu0 when i(vmn0)=$&half0 fall=1 from=9n to=13n
-meas tran tpd0 when i(vmp0)=$&half0 fall=1 from=13n to=15.5n
-meas tran tnd0 when i(vmn0)=$&half0 rise=1 from=13n to=15.5n
-let up0 = ((tpu0 + tnu0) / 2 - 10.025n) * 1e12
-let down0 = ((tpd0 + tnd0) / 2 - 14.025n) * 1e12
-let cell0 = on0 * 1e6
-echo "delay_up_16_ps = $&up0"
-echo "delay_down_16_ps = $&down0"
-echo "current_16_ua = $&cell0"
-
-meas tran on18 find i(vmp18) at=13.9n
-let half18 = on18 / 2
-meas tran tpu18 when i(vmp18)=$&half18 rise=1 from=9n to=13n
-meas tran tnu18 when i(vmn18)=$&half18 fall=1 from=9n to=13n
-meas tran tpd18 when i(vmp18)=$&half18 fall=1 from=13n to=15.5n
-meas tran tnd18 when i(vmn18)=$&half18 rise=1 from=13n to=15.5n
-let up18 = ((tpu18 + tnu18) / 2 - 10.025n) * 1e12
-let down18 = ((tpd18 + tnd18) / 2 - 14.025n) * 1e12
-let cell18 = on18 * 1e6
-echo "delay_up_8_ps = $&up18"
-echo "delay_down_8_ps = $&down18"
-echo "current_8_ua = $&cell18"
-
-meas tran on17 find i(vmp17) at=13.9n
-let half17 = on17 / 2
-meas tran tpu17 when i(vmp17)=$&half17 rise=1 from=9n to=13n
-meas tran tnu17 when i(vmn17)=$&half17 fall=1 from=9n to=13n
-meas tran tpd17 when i(vmp17)=$&half17 fall=1 from=13n to=15.5n
-meas tran tnd17 when i(vmn17)=$&half17 rise=1 from=13n to=15.5n
-let up17 = ((tpu17 + tnu17) / 2 - 10.025n) * 1e12
-let down17 = ((tpd17 + tnd17) / 2 - 14.025n) * 1e12
-let cell17 = on17 * 1e6
-echo "delay_up_4_ps = $&up17"
-echo "delay_down_4_ps = $&down17"
-echo "current_4_ua = $&cell17"
-
-meas tran on16 find i(vmp16) at=13.9n
-let half16 = on16 / 2
-meas tran tpu16 when i(vmp16)=$&half16 rise=1 from=9n to=13n
-meas tran tnu16 when i(vmn16)=$&half16 fall=1 from=9n to=13n
-meas tran tpd16 when i(vmp16)=$&half16 fall=1 from=13n to=15.5n
-meas tran tnd16 when i(vmn16)=$&half16 rise=1 from=13n to=15.5n
-let up16 = ((tpu16 + tnu16) / 2 - 10.025n) * 1e12
-let down16 = ((tpd16 + tnd16) / 2 - 14.025n) * 1e12
-let cell16 = on16 * 1e6
-echo "delay_up_2_ps = $&up16"
-echo "delay_down_2_ps = $&down16"
-echo "current_2_ua = $&cell16"
-
-meas tran on15 find i(vmp15) at=13.9n
-let half15 = on15 / 2
-meas tran tpu15 when i(vmp15)=$&half15 rise=1 from=9n to=13n
-meas tran tnu15 when i(vmn15)=$&half15 fall=1 from=9n to=13n
-meas tran tpd15 when i(vmp15)=$&half15 fall=1 from=13n to=15.5n
-meas tran tnd15 when i(vmn15)=$&half15 rise=1 from=13n to=15.5n
-let up15 = ((tpu15 + tnu15) / 2 - 10.025n) * 1e12
-let down15 = ((tpd15 + tnd15) / 2 - 14.025n) * 1e12
-let cell15 = on15 * 1e6
-echo "delay_up_1_ps = $&up15"
-echo "delay_down_1_ps = $&down15"
-echo "current_1_ua = $&cell15"
-
+* channel and drain currents of each switch, for model.blocks.cell_timing
+let cp0 = @n.xsw0.xmsp.nsg13_lv_nmos[ids]
+let cn0 = @n.xsw0.xmsn.nsg13_lv_nmos[ids]
+let dp0 = i(vmp0)
+let dn0 = i(vmn0)
+let cp15 = @n.xsw15.xmsp.nsg13_lv_nmos[ids]
+let cn15 = @n.xsw15.xmsn.nsg13_lv_nmos[ids]
+let dp15 = i(vmp15)
+let dn15 = i(vmn15)
+let cp16 = @n.xsw16.xmsp.nsg13_lv_nmos[ids]
+let cn16 = @n.xsw16.xmsn.nsg13_lv_nmos[ids]
+let dp16 = i(vmp16)
+let dn16 = i(vmn16)
+let cp17 = @n.xsw17.xmsp.nsg13_lv_nmos[ids]
+let cn17 = @n.xsw17.xmsn.nsg13_lv_nmos[ids]
+let dp17 = i(vmp17)
+let dn17 = i(vmn17)
+let cp18 = @n.xsw18.xmsp.nsg13_lv_nmos[ids]
+let cn18 = @n.xsw18.xmsn.nsg13_lv_nmos[ids]
+let dp18 = i(vmp18)
+let dn18 = i(vmn18)
+set wr_singlescale
+set wr_vecnames
+wrdata @DATA@ cp0 cn0 dp0 dn0 cp15 cn15 dp15 dn15 cp16 cn16 dp16 dn16 cp17 cn17 dp17 dn17 cp18 cn18 dp18 dn18
 quit
 .endc
