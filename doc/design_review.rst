@@ -175,6 +175,13 @@ not taken up yet.
 |       | lowered the worst SFDR.                      |            | advanced 36 shifts a clock, so every cell is | bench (sfdr_dem_off_dbc, dem_gain_db) at | -0.09 (fast), in       |
 |       |                                              |            | used n/15 of the time within 0.021.          | every corner                             | signoff/pending        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+| 15    | The model took the tail and cascode          | medium     | Each side follows x_f + e^(At) (x_0 - x_f)   | model bench at typ in both ranges,       | met; 0.98 dB (4 mA),   |
+|       | transients only at the period's end (1.4e-9) |            | inside the period, on the grid and in the    | against the 5-in-64 and 21-in-64         | 2.41 dB (2 mA), run of |
+|       | and gave each cell one output pole, so its   |            | period mean; skew.sp reads equal-area delays | transistor tones (row excess_agreement)  | 2026-12-23 in          |
+|       | whole excess spur came from a 3.8 ps gap     |            | after holds of 1 to 8 periods and the gates' |                                          | doc/model.rst          |
+|       | between the unary cell's two delays.         |            | feedthrough charge; the excess error is      |                                          |                        |
+|       |                                              |            | compared bin by bin (doc/model.rst).         |                                          |                        |
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 16    | Power-up and a change of RANGE were never    | medium     | A start-up pull-down holds the amplifier's   | CI: startup bench at every corner, rows  | met; overshoot 0.000   |
 |       | run; a 100 ns supply ramp drove full scale   |            | target low until VBN carries current. A      | startup_overshoot and range_settle       | to 0.002 %, range      |
 |       | to 2.2 times its value.                      |            | startup bench ramps the supply and toggles   |                                          | settling 294 to 414 ns |

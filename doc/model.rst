@@ -44,15 +44,86 @@ side has its output node, loaded by R_L and C_out. Every cell sits on exactly
 one side, so its settled state after sample n-1 is its initial state at
 sample n, as in the thesis's algorithm.
 
-Inside each period every cell's share of the step starts at that cell's own
-switching instant (its skew) and rises through the output pole
-tau = C_out R_L / (1 + R_L G_X). The model gives this waveform on the tone
-bench's grid (``measure.schedule.GRID_POINTS`` points per period from each
-update edge), so the same ``measure.spectrum.sfdr_dbc`` and
-``measure.spectrum.excess_spur_dbc`` measure model and transistors. Records
-of 4096 samples use one value per period, the mean of that period's
-waveform, so a skew counts by the area of its glitch and the hold's sinc
-droop is left out of tone and spurs alike.
+The recursion sets each side's level at the period's end. Inside the period
+the model follows the same state space, with each cell switching at its own
+instant and the switches' gates feeding charge to the outputs. On side s,
+with t counted from the update edge (0 <= t < T), the drop is
+
+.. math::
+
+   Y_s(t) = Y_s(n-1) + \sum_j a_{s,j}\, g_s(t - d_j)
+            - \sum_j \sigma_{s,j}\, q_{s,j} R_{X,s}\, k_s(t - d_j)
+            + c_s(t - \bar d) + \rho_s \frac{g_s(t - \bar d)}{g_s(T - \bar d)}
+
+with the output pole of the side at code X(n)
+
+.. math::
+
+   g_s(t) = 1 - e^{-t/\tau_s}, \qquad k_s(t) = \frac{e^{-t/\tau_s}}{\tau_s}, \qquad
+   \tau_s = C_{out} R_{X,s}, \qquad R_{X,s} = \frac{R_L}{1 + R_L G_X}
+
+where g_s and k_s are zero before t = 0. The terms are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Meaning
+   * - a_{s,j}
+     - cell j's share of the step, +I_j R_{X,s} on the side it joins,
+       -I_j R_{X,s} on the side it leaves, 0 if it stays
+   * - d_j
+     - the cell's equal-area delay (section 2) for the direction of its step
+       and for h, the periods since its own last step, linear in h between
+       the holds 1, 2, 3 and 8 and held beyond 8
+   * - sigma_{s,j} q_{s,j}
+     - the charge that the switch's gates feed to side s, against the step:
+       sigma = +1 and q_on on the side the cell joins, sigma = -1 and q_off
+       on the side it leaves. It leaves the area q R_{X,s} on the drop.
+   * - c_s
+     - the state space's transient less the single pole of the same step,
+       started at the mean delay d-bar
+   * - rho_s
+     - what the other terms leave of Y(n) - Y(n-1) at T, mostly the change of
+       R_X under the cells that stay
+
+The state-space term is
+
+.. math::
+
+   c_s(t) = -c^T e^{A t} (x_0 - x_f) - (Y_{s,0} - Y_{s,f}) \left[1 - g_s(t)\right],
+   \qquad t \ge 0
+
+where A = C^-1 G is the side's matrix at X(n), x_f its settled state there,
+x_0 the output's and each cell's settled state at X(n-1) on whichever side
+the cell then served, and c^T picks the output node. The minus sign turns
+v = V_out - VDD into the drop. The system is linear in each cell's step, and
+its output pole is that of g_s, so a cell that switches d_j - d-bar early or
+late moves its own share through that pole, which the second term carries.
+The tail and cascode transients that c_s adds start at d-bar, since the
+cells' delays lie within 5 ps of each other while the other time constants
+of A lie between 60 and 220 ps (typ, both ranges).
+
+On the record's grid each value is the mean of Y over its interval, from the
+terms' integrals in closed form. For the state space
+
+.. math::
+
+   \int_0^t c^T e^{A u} (x_0 - x_f)\, du = c^T A^{-1} \left(e^{A t} - I\right) (x_0 - x_f)
+
+so the period's mean is A^-1 (e^(A (T - d-bar)) - I) / T applied to
+x_0 - x_f, with the output held at its initial level up to d-bar. These
+integrals are tabulated for each side at every pair of code and previous
+code and at every grid edge, so a record costs table look-ups. The
+transistor tones that the model is compared with are read the same way
+(``measure.spectrum.interval_means``), so both records hold the mean of the
+continuous waveform over each interval. Point samples fold the edges' content
+above the grid's Nyquist frequency (8 GHz) into the low bins, and on the
+model's own 5-in-64 tone they move single bins of the excess error by up to
+5 dB. Records of 4096 samples use one value per period, the period's mean,
+so a skew counts by the area of its glitch and the hold's sinc droop is left
+out of tone and spurs alike.
 
 DEM follows the logic bit for bit (``model/prdem.py``). Every node of the
 partial-randomization tree of ``rtl/copsteer_prdem.sv`` is randomized, the
@@ -133,10 +204,30 @@ extracted array and the schematics of the other cells:
   .noise run gives the noise density, and a lone termination with 1 mA checks
   that rppd makes noise (the ratio to 4kTR is printed and must lie between
   0.5 and 2).
-- ``skew.sp`` switches the unary cell and the four binary cells through the
-  clock buffer, latches and switches, and each cell's switching instant is the
-  mean of its two drains' half-current crossings after the clock's falling
-  edge.
+- ``skew.sp`` steps the unary cell and the four binary cells through the
+  clock buffer, latches and switches, with both outputs held at the
+  mid-scale level of a 25 ohm termination, so that a cell's tail returns to
+  the same voltage on either side and the state space alone carries the
+  tail's charge. ``model.blocks.cell_timing`` reads its table. A cell's delay
+  is the instant of the ideal step that has the area of the switch's channel
+  current (the device's ids, which leaves out the charge at its terminals)
+  over the step's 4 ns window from a to b,
+
+  .. math::
+
+     d = \frac{I_b\, b - I_a\, a - \int_a^b i_{ds}\, dt}{I_b - I_a}
+
+  taken on both switches of the cell, averaged, and counted from the clock's
+  falling edge. A switch's falling gate lands slowly, so a gate that fell a
+  period ago starts its next rise nearer the threshold and the cell switches
+  earlier. The bench therefore steps each direction after holds of 1, 2, 3
+  and 8 periods. The feedthrough charge is the integral of each drain's own
+  current less its channel current over the window, on the side the cell
+  joins (q_on) and on the side it leaves (q_off), averaged over the eight
+  steps. The half-current crossings that the bench read before left both the
+  hold and the shape of the step out, so they put a gap of 1.1 to 3.8 ps
+  between the two directions that the transistor tones do not show
+  (doc/notes/model-step-timing.rst).
 - sigma_u comes from the source transistor's gm/Id in ``cells.sp`` and the
   kit's Pelgrom terms in ``sg13g2_moslv_mismatch.lib``.
 
@@ -244,42 +335,67 @@ cells as schematics, and with the switches' dummy gate load.
 3 Results
 =========
 
-The agreement row compares the model's 5-in-64 tone (DEM off, no mismatch and
-no noise, as on the tone bench) with the transistor tone that the model bench
-runs itself from ``benches/tone.sp`` at typ. Both are measured by
-``measure.spectrum.sfdr_dbc`` on the same grid. The results are given in the
-table below, from the CI run named in section 2.
+At typ with the range set, the model bench runs the transistor tones itself,
+the 5-in-64 tone of ``benches/tone.sp`` and the 21-in-64 tone of
+``benches/tone_fu3.sp``, DEM off, and the model's own tones on the same grid
+with no mismatch and no noise, as on the tone benches. Row model_agreement
+compares their SFDR on the 5-in-64 tone (``measure.spectrum.sfdr_dbc``,
+point samples of the transistors' output as on the tone bench). Row
+excess_agreement compares the spectra of the excess error, the output less
+its fitted ideal hold (the remainder of
+``measure.spectrum.fit_zero_order_hold``), bin by bin. Over the bins in which
+the transistors' excess error lies within 10 dB of its own largest spur, the
+largest difference in dB between model and transistors is
+excess_agreement_5_db and excess_agreement_21_db for the two tones, and
+excess_agreement_db is the worse of the two. Both records are interval means
+for this comparison (section 1).
+
+The results are given in the table below, from
+``signoff sim signoff/copsteer.toml model --corner typ -j 1`` on 2026-12-23
+from 06:29 to 07:00 UTC. The model's figures come from parameters of the
+extracted array's block runs, the transistors' from the whole DAC with the
+extracted array.
 
 .. list-table::
    :header-rows: 1
 
-   * - Range
-     - Model SFDR
-     - Transistor SFDR
-     - agreement_db (limit 3 dB)
-     - Model excess spur
-     - Transistor excess spur
-     - excess_agreement_db
-   * - 4 mA
-     - 54.916 dBc
-     - 54.943 dBc
-     - 0.027 dB, met
-     - -83.9 dBc
-     - -80.7 dBc
-     - 3.2 dB
-   * - 2 mA
-     - 54.917 dBc
-     - 54.930 dBc
+   * - Figure
+     - 4 mA
+     - 2 mA
+   * - SFDR, 5-in-64, model and transistors
+     - 54.942, 54.931 dBc
+     - 54.940, 54.953 dBc
+   * - agreement_db (model_agreement, limit 3 dB)
+     - 0.011 dB, met
      - 0.014 dB, met
-     - -79.3 dBc
-     - -74.6 dBc
-     - 4.8 dB
+   * - excess spur, 5-in-64, model and transistors
+     - -79.7, -80.5 dBc
+     - -77.1, -79.8 dBc
+   * - excess spur, 21-in-64, model and transistors
+     - -70.7, -70.2 dBc
+     - -68.6, -67.2 dBc
+   * - excess_agreement_5_db, bins compared
+     - 0.98 dB, bin 15
+     - 2.41 dB, bins 15, 27, 29 and 31
+   * - excess_agreement_21_db, bins compared
+     - 0.02 dB, bin 1
+     - 0.74 dB, bin 1
+   * - excess_agreement_db (excess_agreement, limit 3 dB)
+     - 0.98 dB, met
+     - 2.41 dB, met
 
-Both SFDR figures sit on the ideal 8-bit converter's 54.92 dBc for these codes,
-so the agreement row shows only that neither adds a spur above that floor. The
-excess spur (the output less the fitted ideal hold) is the closer comparison.
-The model reads it 3.2 dB (4 mA) and 4.8 dB (2 mA) lower than the
-transistors, and no row bounds that difference.
+Both SFDR figures sit on the ideal 8-bit converter's 54.92 dBc for these
+codes, so model_agreement shows only that neither adds a spur above that
+floor. The excess spurs above are those of each bench's own measure, on
+point samples for the transistors, and the worst bin at 2 mA is bin 15 of
+the 5-in-64 tone, the model 2.41 dB above the transistors. The largest bins
+are the third harmonic (bin 15) and its image on the 21-in-64 tone (bin 1),
+which come from the state-space term, and the bins near Nyquist at 2 mA,
+which come from the binary cells' feedthrough. doc/notes/model-step-timing.rst
+gives each term's share and the attempts. Before this model the excess
+spurs alone, not at the same bin, differed by 3.2 dB (4 mA) and 4.8 dB
+(2 mA), and the whole excess spur of the model came from a gap between the
+unary cell's two delays.
 
 The stretch rows use coherent full-scale tones of 4096 samples with odd prime
 cycle counts up to 1365 (fu/3). The number 2 is left out because it shares a

@@ -184,18 +184,20 @@ class Model:
         transient = np.diff(self.transient_integrals(points), axis=-1) / width
         sides = []
         for side in range(2):
-            rate = tau[side][:, None, None]
 
             def interval(integral, delay, rate):
                 return np.diff(integral(edges, delay, rate), axis=-1) / width
 
-            cells = interval(settle_integral, delay[:, :, None], rate)
-            charges = interval(kick_integral, delay[:, :, None], rate)
-            common = interval(settle_integral, self.common, tau[side][:, None])
-            level = np.roll(values[side], 1)[:, None] + np.einsum("nj,njk->nk", shares[side], cells) \
-                + np.einsum("nj,njk->nk", kicks[side], charges)
+            # the cells that move, each through its side's pole from its own delay
+            rows, cells = np.nonzero(shares[side])
+            start, rate = delay[rows, cells][:, None], tau[side][rows][:, None]
+            moves = shares[side][rows, cells][:, None] * interval(settle_integral, start, rate) \
+                + kicks[side][rows, cells][:, None] * interval(kick_integral, start, rate)
+            level = np.repeat(np.roll(values[side], 1)[:, None], points, axis=1)
+            np.add.at(level, rows, moves)
 
             # the state space less the single pole of its own step, both from the common instant
+            common = interval(settle_integral, self.common, tau[side][:, None])
             level += transient[side][pair] - self.start[side][pair][:, None] * (1.0 - common)
 
             rest = self.rest(side, shares, delay, kicks, tau, values, pair)
@@ -213,11 +215,13 @@ class Model:
 
     def rest(self, side, shares, delay, kicks, tau, values, pair):
         """What the terms leave of Y(n) - Y(n-1) at the period's end, to be spread on the common pole."""
-        rate = tau[side][:, None]
-        after = np.maximum(self.period - delay, 0.0)
-        decay = np.where(rate > 0.0, np.exp(-after / np.maximum(rate, 1e-30)) / np.maximum(rate, 1e-30), 0.0)
-        reached = np.sum(shares[side] * settle_fraction(self.period, delay, rate), axis=1) \
-            + np.sum(kicks[side] * decay, axis=1) \
+        rows, cells = np.nonzero(shares[side])
+        rate = np.maximum(tau[side][rows], 1e-30)
+        after = np.maximum(self.period - delay[rows, cells], 0.0)
+        decay = np.where(tau[side][rows] > 0.0, np.exp(-after / rate) / rate, 0.0)
+        moved = shares[side][rows, cells] * settle_fraction(self.period, delay[rows, cells], tau[side][rows]) \
+            + kicks[side][rows, cells] * decay
+        reached = np.bincount(rows, weights=moved, minlength=len(values[side])) \
             + self.end[side][pair] - self.start[side][pair] * (1.0 - settle_fraction(self.period, self.common, tau[side]))
         return (values[side] - np.roll(values[side], 1)) - reached
 
