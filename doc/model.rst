@@ -42,7 +42,10 @@ this design in place of the thesis's resistive switch. Each cell on a side has
 a state at its tail T and at the node M between source and cascode, and the
 side has its output node, loaded by R_L and C_out. Every cell sits on exactly
 one side, so its settled state after sample n-1 is its initial state at
-sample n, as in the thesis's algorithm.
+sample n, as in the thesis's algorithm. e_rel is taken T - d-bar after the
+cells' mean delay d-bar, where it is at most 3.1e-8 (fast, 2 mA), so the
+recursion carries almost nothing from one period to the next and the
+transient inside the period is what the state space adds.
 
 The recursion sets each side's level at the period's end. Inside the period
 the model follows the same state space, with each cell switching at its own
@@ -102,7 +105,7 @@ v = V_out - VDD into the drop. The system is linear in each cell's step, and
 its output pole is that of g_s, so a cell that switches d_j - d-bar early or
 late moves its own share through that pole, which the second term carries.
 The tail and cascode transients that c_s adds start at d-bar, since the
-cells' delays lie within 5 ps of each other while the other time constants
+cells' delays lie within 6 ps of each other while the other time constants
 of A lie between 60 and 220 ps (typ, both ranges).
 
 On the record's grid each value is the mean of Y over its interval, from the
@@ -119,11 +122,12 @@ code and at every grid edge, so a record costs table look-ups. The
 transistor tones that the model is compared with are read the same way
 (``measure.spectrum.interval_means``), so both records hold the mean of the
 continuous waveform over each interval. Point samples fold the edges' content
-above the grid's Nyquist frequency (8 GHz) into the low bins, and on the
-model's own 5-in-64 tone they move single bins of the excess error by up to
-5 dB. Records of 4096 samples use one value per period, the period's mean,
-so a skew counts by the area of its glitch and the hold's sinc droop is left
-out of tone and spurs alike.
+above the grid's Nyquist frequency (8 GHz) into the low bins. On the model's
+own tones, with the parameters of the run in section 3, they move the largest
+bin of the excess error, bin 1 of the 21-in-64 tone at 2 mA, from -68.6 dBc
+to -63.0 dBc. Records of 4096 samples use one value per period, the
+period's mean, so a skew counts by the area of its glitch and the hold's sinc
+droop is left out of tone and spurs alike.
 
 DEM follows the logic bit for bit (``model/prdem.py``). Every node of the
 partial-randomization tree of ``rtl/copsteer_prdem.sv`` is randomized, the
@@ -232,10 +236,11 @@ extracted array and the schematics of the other cells:
   kit's Pelgrom terms in ``sg13g2_moslv_mismatch.lib``.
 
 The parameters per corner are given in the table below, from the model
-bench's block runs at typ, slow and fast in the CI run of 2026-12-22 from
-16:22 to 16:48 UTC (``bash .ci/run``, folders spec/model/typ, slow and fast
-of build/signoff/copsteer). All are from the extracted array with the other
-cells as schematics, and with the switches' dummy gate load.
+bench's block runs in ``signoff sim signoff/copsteer.toml model --corner
+CORNER -j 1`` at typ, slow and fast on 2026-12-23 (folders spec/model/typ,
+slow and fast of build/signoff/copsteer.sim.model). All are from the
+extracted array with the other cells as schematics. The delays are counted
+from the clock source's falling edge, so they include the clock buffer.
 
 .. list-table::
    :header-rows: 1
@@ -248,79 +253,93 @@ cells as schematics, and with the switches' dummy gate load.
      - fast, 4 mA
      - fast, 2 mA
    * - I_unit (uA)
-     - 15.72
-     - 7.89
-     - 15.67
-     - 7.85
-     - 15.79
-     - 7.95
+     - 15.63
+     - 7.82
+     - 15.61
+     - 7.81
+     - 15.61
+     - 7.83
    * - R_L, OUTP (ohm)
      - 25.00
-     - 25.00
+     - 25.01
      - 27.15
      - 27.15
      - 22.88
      - 22.88
    * - R_unit behind a 1-unit switch (Mohm)
-     - 109
+     - 110
      - 175
-     - 119
-     - 192
-     - 81
-     - 150
+     - 117
+     - 194
+     - 108
+     - 172
    * - C_out, OUTP (pF)
      - 1.619
      - 1.615
-     - 1.725
-     - 1.719
-     - 1.516
-     - 1.512
+     - 1.723
+     - 1.718
+     - 1.517
+     - 1.513
    * - C at T, 1-unit cell (fF)
      - 28.3
-     - 27.3
-     - 28.8
-     - 27.9
-     - 28.0
-     - 26.9
+     - 27.4
+     - 28.5
+     - 27.8
+     - 28.1
+     - 27.1
    * - C at T, unary cell (fF)
-     - 286
-     - 296
-     - 274
-     - 292
-     - 298
-     - 299
+     - 287
+     - 297
+     - 270
+     - 291
+     - 301
+     - 303
    * - C at M, one unit (fF)
      - 22.6
-     - 19.0
-     - 24.2
-     - 21.0
-     - 22.9
-     - 18.6
+     - 19.2
+     - 23.7
+     - 20.6
+     - 22.1
+     - 18.5
    * - sigma_u (%)
      - 1.17
      - 1.53
      - 1.40
      - 1.83
-     - 1.00
-     - 1.30
-   * - unary cell switching instant (ps)
-     - 346
-     - 346
-     - 448
-     - 445
-     - 275
-     - 279
-   * - spread of all switching instants (ps)
-     - 4.38
-     - 7.51
-     - 5.09
-     - 8.62
-     - 3.40
-     - 7.53
+     - 1.02
+     - 1.32
+   * - unary cell's delay, hold of 8 periods (ps)
+     - 308.8
+     - 294.9
+     - 409.9
+     - 392.1
+     - 237.1
+     - 226.7
+   * - unary cell's delay, hold of 8 less hold of 1 (ps)
+     - 0.52
+     - 1.42
+     - 0.29
+     - 0.83
+     - 0.74
+     - 1.75
+   * - spread of all delays, hold of 8 periods (ps)
+     - 4.69
+     - 1.03
+     - 6.00
+     - 2.59
+     - 3.92
+     - 1.48
+   * - feedthrough of a full-scale step, a side (pV s)
+     - 6.32
+     - 5.57
+     - 5.54
+     - 4.83
+     - 6.93
+     - 6.14
    * - noise density, differential (nV/sqrt(Hz))
      - 1.06
      - 1.01
-     - 1.01
+     - 1.00
      - 0.95
      - 1.07
      - 1.03
@@ -331,6 +350,11 @@ cells as schematics, and with the switches' dummy gate load.
      - 1.001
      - 1.000
      - 1.000
+
+The feedthrough is the sum over the 19 cells of the mean of q_on and q_off,
+times R_L. It acts on both sides against the step, so most of it reads as a
+common delay of the tone, and what it adds to the excess error comes from
+the binary cells' larger charge per unit (doc/notes/model-step-timing.rst).
 
 3 Results
 =========
@@ -352,7 +376,7 @@ for this comparison (section 1).
 
 The results are given in the table below, from
 ``signoff sim signoff/copsteer.toml model --corner typ -j 1`` on 2026-12-23
-from 06:29 to 07:00 UTC. The model's figures come from parameters of the
+from 06:29 to 06:58 UTC. The model's figures come from parameters of the
 extracted array's block runs, the transistors' from the whole DAC with the
 extracted array.
 
@@ -400,8 +424,7 @@ unary cell's two delays.
 The stretch rows use coherent full-scale tones of 4096 samples with odd prime
 cycle counts up to 1365 (fu/3). The number 2 is left out because it shares a
 factor with 4096. The worst figures over both ranges are given in the table
-below, from ``signoff sim signoff/copsteer.toml model --corner CORNER`` with
-every level of the DEM tree randomized (2026-12-22).
+below, from the runs named in section 2, each with the range it occurred in.
 
 .. list-table::
    :header-rows: 1
@@ -413,36 +436,37 @@ every level of the DEM tree randomized (2026-12-22).
      - Limit
      - Status
    * - sfdr_dem_dbc, DEM on, fixed-seed mismatch
-     - 66.12 dBc (4 mA)
-     - 65.73 dBc (4 mA)
-     - 66.31 dBc (2 mA)
+     - 65.93 dBc (2 mA)
+     - 65.61 dBc (2 mA)
+     - 66.07 dBc (2 mA)
      - 58 dBc
      - met
    * - sndr_db, DEM on and off
-     - 49.12 dB (2 mA)
-     - 48.82 dB (2 mA)
-     - 49.31 dB (2 mA)
+     - 49.01 dB (2 mA)
+     - 48.78 dB (2 mA)
+     - 49.14 dB (2 mA)
      - 47 dB
      - met
    * - sfdr_dem_off_dbc, DEM off, same mismatch draw
-     - 66.21 dBc (4 mA)
-     - 64.79 dBc (2 mA)
-     - 66.39 dBc (2 mA)
+     - 63.49 dBc (2 mA)
+     - 63.15 dBc (2 mA)
+     - 63.73 dBc (2 mA)
      - none
      - printed
    * - dem_gain_db, sfdr_dem_dbc less sfdr_dem_off_dbc
-     - -0.091 dB
-     - +0.942 dB
-     - -0.087 dB
+     - +2.44 dB
+     - +2.46 dB
+     - +2.34 dB
      - 0 dB (model_dem_gain)
-     - met at slow only
+     - met
 
-At typ and fast the worst spur with DEM off is a spur of the 8-bit code
-itself, which the model's mismatch does not raise, and DEM's spread mismatch
-error adds 0.09 dB to it. At slow it is a mismatch harmonic that DEM
-removes. With eight other mismatch draws at slow the worst DEM-on figure is
-64.88 dBc. ``doc/notes/dem-gain.rst`` gives the spurs, the attempts at the
-row and those draws.
+With DEM off the worst tones now lie near fu/3 at 2 mA (1319 cycles,
+80.5 MHz, at typ and slow), where the third harmonic that the cells' tail
+and cascode transients make grows with the frequency, as the 21-in-64
+transistor tone shows (section 3). DEM moves other cells at every sample, so
+that error spreads and the worst spur with DEM on is the 8-bit code's own,
+as before. At 4 mA DEM still loses 0.09 to 0.12 dB on the code's own spur
+(doc/notes/dem-gain.rst), but the row takes the worst over both ranges.
 
 4 Cell skew
 ===========
@@ -451,40 +475,41 @@ The unary cells' switches are 16 times larger than the 1-unit cell's, and
 every driver carries the load of a 16-unit switch, the smaller switches
 making up the difference with dummy gate fingers. The spur that the remaining
 skew adds is the largest bin (DC and tone bin left out) of the model with its
-measured skews less the model with every cell at the mean instant, with no
+measured delays less the model with every cell at the mean delay, with no
 mismatch and no noise. The figures are given in the table below, from the
-same run.
+runs named in section 2.
 
 .. list-table::
    :header-rows: 1
 
-   * - Skews from
+   * - Delays from
      - 5-in-64 tone, 4 mA
      - 5-in-64 tone, 2 mA
      - worst 4096-sample tone, 4 mA
      - worst 4096-sample tone, 2 mA
    * - typ block run
-     - -83.9 dBc
-     - -79.3 dBc
-     - -72.5 dBc
-     - -68.1 dBc
+     - -95.3 dBc
+     - -97.5 dBc
+     - -88.4 dBc
+     - -79.5 dBc
    * - slow block run
-     - -84.6 dBc
-     - -81.3 dBc
-     - -68.9 dBc
-     - -65.1 dBc
+     - -95.4 dBc
+     - -100.1 dBc
+     - -91.8 dBc
+     - -82.9 dBc
    * - fast block run
-     - -95.9 dBc
-     - -98.3 dBc
-     - -82.0 dBc
-     - -85.9 dBc
+     - -94.9 dBc
+     - -95.4 dBc
+     - -84.9 dBc
+     - -77.8 dBc
 
-A quarter of the -62 dBc circuit spur budget is about -74 dBc. On the
-5-in-64 tone the skew stays below it at every corner. Over the 4096-sample
-sweep it exceeds it at typ and slow in both ranges, where the spread of the
-switching instants is 4.4 to 8.6 ps. Note that skew.sp measures each instant
-at the drains' half-current crossing, so this spread is not the cell_skew_ps
-of the settle bench, which compares gate crossings.
+A quarter of the -62 dBc circuit spur budget is about -74 dBc, and the skew
+stays below it at every corner, on the short tone and over the sweep. The
+delays that the bench read before, at the drains' half-current crossings,
+held a gap of up to 3.8 ps between the two directions that came from the
+hold (doc/notes/model-step-timing.rst), and gave -68.1 dBc over the sweep at
+typ, 2 mA. The spread of the delays is not the cell_skew_ps of the settle
+bench, which compares gate crossings.
 
 5 Commands and run time
 =======================
@@ -494,6 +519,33 @@ SFDR and SNDR of one 4096-sample tone, with the odd prime cycle count nearest
 FIN x 4096 / 250 MHz (case_cycles, case_frequency_mhz).
 
 A run without hi takes the block runs of both ranges and the 4096-sample
-sweep. In the CI run it took 130, 135 and 106 CPU seconds at typ, slow and
-fast (cpu_s). A run at typ with hi adds the transistor tone of that range and
-leaves out the sweep. Those runs took 609 CPU seconds (2 mA) and 565 (4 mA).
+sweep. A run at typ with hi adds the two transistor tones of that range,
+run side by side, and leaves out the sweep. The CPU times (cpu_s, the
+bench's own and its ngspice runs') are given in the table below. The runs
+before are ``signoff sim signoff/copsteer.toml model --corner slow -j 1`` at
+commit bfc39ad and the CI run of 2026-12-22 (typ with hi). After, slow is
+the same command on 2026-12-23 at 07:22 UTC, and typ and fast are the runs
+of section 2, made before the model's integrals were limited to the cells
+that move, which halved the sweep's time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - slow, both ranges and the sweep
+     - 145 s
+     - 332 s
+   * - typ and fast, both ranges and the sweep
+     - 130 s, 106 s (CI)
+     - 401 s, 379 s
+   * - typ, one range with its transistor tones
+     - 609 s (2 mA), 565 s (4 mA), one tone
+     - 1238 s (2 mA), 1258 s (4 mA), two tones
+
+Most of the rise is ``skew.sp``, whose 94 ns at a 20 ps time step take about
+two CPU minutes a range. The model's tables take under a second a range, and
+each tone of the sweep about 35 ms. The slow run with both ranges took
+3 min 15 s of wall time, with two ngspice runs at a time and the two
+``skew.sp`` runs started first.

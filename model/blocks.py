@@ -278,9 +278,10 @@ def block_runs(folder, header, netlist_path, ranges, vdd, temperature, pdk_root)
     tokens = unit_names(netlist)
     area = source_area(netlist)
     mismatch = kit_mismatch(pdk_root)
+    # the long skew runs first, so that the short cells runs fill in behind them
     jobs, names = [], []
-    for hi in ranges:
-        for template in ("cells.sp", "skew.sp"):
+    for template in ("skew.sp", "cells.sp"):
+        for hi in ranges:
             name = f"{template[:-3]}_hi{hi}.sp"
             data = os.path.join(folder, f"{template[:-3]}_hi{hi}.dat")
             if os.path.exists(data):

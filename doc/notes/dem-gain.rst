@@ -176,3 +176,19 @@ model's parameters from its own block runs and reads dem_gain_db of -0.109 dB
 (typ), +0.653 dB (slow) and -0.095 dB (fast). The worst spur with DEM off at
 typ and fast is again one of the 8-bit code, so the row stays open with no
 further attempt.
+
+Model with its in-period transient
+----------------------------------
+
+The model of doc/model.rst, section 1, adds the cells' tail and cascode
+transients, delays that follow each cell's hold, and the switches'
+feedthrough (doc/notes/model-step-timing.rst). With DEM off the worst tone
+is now at 2 mA near fu/3 (1319 cycles), where the third harmonic's image
+(bin 139) reads -63.6 dBc at typ without noise. The mismatch draw's own third
+harmonic (-70.6 dBc alone), the state-space term's (-73.0 dBc alone) and the
+unary cells' hold-dependent delays (-79.9 dBc alone) add there within 60
+degrees of each other. DEM moves other cells at every sample and spreads
+that error, and dem_gain_db reads +2.44 dB (typ), +2.46 dB (slow) and
++2.34 dB (fast) in ``signoff sim signoff/copsteer.toml model --corner CORNER
+-j 1`` of 2026-12-23, so the row is met at every corner. In the 4 mA range
+alone DEM still loses 0.09 to 0.12 dB to the 8-bit code's own spur.
