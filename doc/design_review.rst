@@ -176,15 +176,12 @@ run of their figures.
 |       | lowered the worst SFDR.                      |            | advanced 36 shifts a clock, so every cell is | bench (sfdr_dem_off_dbc, dem_gain_db) at | -0.09 (fast), in       |
 |       |                                              |            | used n/15 of the time within 0.021.          | every corner                             | signoff/pending        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
-| 15    | The model took the relative step error only  | medium     | The model takes the in-period transient x(t) | CI: model bench at typ in both ranges    | row excess_agreement;  |
-|       | at the period's end and gave each cell one   |            | = x_f + e^(At) (x_0 - x_f) of each cell's    | against the transistor tones at 5 and 21 | its figure is in the   |
-|       | output pole, so the transients of the tail   |            | tail and cascode nodes on the grid and in    | in 64 (excess_agreement_5_db,            | README                 |
-|       | and cascode nodes, which make the output     |            | the period mean, carries the switches'       | excess_agreement_21_db), row             |                        |
-|       | impedance depend on the code, were absent.   |            | feedthrough as a term of its own, and is     | excess_agreement                         |                        |
-|       | Its whole excess spur came from a 3.8 ps gap |            | compared with the transistors bin by bin     |                                          |                        |
-|       | between the unary cell's up and down delays, |            | (doc/model.rst).                             |                                          |                        |
-|       | while the transient of its own state space   |            |                                              |                                          |                        |
-|       | reads -80.2 dBc at typ, 2 mA.                |            |                                              |                                          |                        |
+| 15    | The model took the tail and cascode          | medium     | Each side follows x_f + e^(At) (x_0 - x_f)   | CI: model bench at typ in both ranges,   | met; 0.98 dB (4 mA),   |
+|       | transients only at the period's end (1.4e-9) |            | inside the period, on the grid and in the    | against the 5-in-64 and 21-in-64         | 2.41 dB (2 mA), run of |
+|       | and gave each cell one output pole, so its   |            | period mean; skew.sp reads equal-area delays | transistor tones (row excess_agreement)  | 2026-12-23 in          |
+|       | whole excess spur came from a 3.8 ps gap     |            | after holds of 1 to 8 periods and the gates' |                                          | doc/model.rst          |
+|       | between the unary cell's two delays.         |            | feedthrough charge; the excess error is      |                                          |                        |
+|       |                                              |            | compared bin by bin (doc/model.rst).         |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 16    | Power-up and a change of RANGE were never    | medium     | A start-up pull-down holds the amplifier's   | CI: startup bench at every corner, rows  | met; overshoot 0.000   |
 |       | run; a 100 ns supply ramp drove full scale   |            | target low until VBN carries current. A      | startup_overshoot and range_settle       | to 0.002 %, range      |
