@@ -228,7 +228,8 @@ def test_ideal_sweep_reads_the_codes_own_imd3():
         "gm_cas": 3e-4, "gmb_cas": 3e-5, "gds_cas": 0.0, "gds_src": 0.0, "c_mid": 1e-18,
         "c_tail": [1e-18] * 19, "switch_unary": {"gm": 2e-4, "gmb": 2e-5, "gds": 0.0},
         "switch_binary": {"gm": 2e-4, "gmb": 2e-5, "gds": 0.0},
-        "delay_up": [0.0] * 19, "delay_down": [0.0] * 19, "sigma_u": 0.0, "noise_density": 0.0,
+        "delay_holds": [1], "delay_up": [0.0] * 19, "delay_down": [0.0] * 19,
+        "feedthrough_on": [0.0] * 19, "feedthrough_off": [0.0] * 19, "sigma_u": 0.0, "noise_density": 0.0,
     }
     pairs = [(101, 121), (1349, 1381)]
     rows = bench.sweep(parameters, [1021], pairs)
