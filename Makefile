@@ -140,14 +140,16 @@ crossings: all
 	  --corner $(CROSSINGS) -j 2
 
 # One tone of the error model at typ, with its own block runs. The cycle
-# count is the odd prime nearest FIN x 4096 / 250 MHz. signoff sim exits 1
-# because the model's rows get no figure in this case, so success is the
-# printed case_sfdr_dbc.
+# count is the odd prime nearest FIN x 4096 / 250 MHz, and a FIN outside
+# 0 < FIN < 125 MHz stops the target before any simulation. signoff sim
+# exits 1 because the model's rows get no figure in this case, so success is
+# the printed case_sfdr_dbc.
 FIN ?= 30e6
 
 model: all
+	@$(PYTHON) -m model.case '$(FIN)'
 	@mkdir -p build
-	MODEL_CASE_FIN=$(FIN) MODEL_CASE_RANGE=$(RANGE) MODEL_CASE_DEM=$(DEM) \
+	MODEL_CASE_FIN='$(FIN)' MODEL_CASE_RANGE=$(RANGE) MODEL_CASE_DEM=$(DEM) \
 	  signoff sim $(CONFIG) model --corner typ --at hi=$(range_bit) | tee build/model_case.log
 	@grep -q 'case_sfdr_dbc=' build/model_case.log
 

@@ -149,6 +149,8 @@ def main():
     # one case of make model
     case = os.environ.get("MODEL_CASE_FIN", "")
     if case:
+        from model.case import case_cycles
+        cycles = case_cycles(case)
         ranges = [{"lo": 0, "hi": 1}[os.environ.get("MODEL_CASE_RANGE", "hi")]]
 
     found = blocks.block_runs(folder, header, netlist, ranges, vdd, temperature, pdk_root)
@@ -162,7 +164,6 @@ def main():
     if case:
         hi = ranges[0]
         dem = os.environ.get("MODEL_CASE_DEM", "off") == "on"
-        cycles = spectra.nearest_prime(float(case) * RECORD / SAMPLE_RATE, RECORD // 2 - 1)
         record = Model(found[hi], schedule.PERIOD).period_means(full_scale_tone(cycles), dem=dem)
         figures.update({"case_frequency_mhz": 1e-6 * cycles * SAMPLE_RATE / RECORD, "case_cycles": cycles,
                         "case_sfdr_dbc": sfdr_dbc(record, cycles, RECORD // 2),
