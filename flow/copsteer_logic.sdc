@@ -14,6 +14,19 @@ set clk_period 4.0
 create_clock -name clkd -period $clk_period [get_ports clk]
 set_driving_cell -lib_cell sg13g2_buf_16 [get_ports clk]
 
+# Host clock jitter, budgeted as 2 ps rms an edge, counts against every
+# setup check, over a whole period or half of one.
+set clock_jitter 0.02
+set_clock_uncertainty -setup $clock_jitter [get_clocks clkd]
+
+# The outputs have from a rising edge to the next falling one, which the
+# duty-cycle error of the host clock and of the clock buffer shortens as
+# well. The inter-clock value replaces the one above on that path alone.
+set source_duty_error 0.08
+set buffer_duty_error 0.02
+set_clock_uncertainty -setup -rise_from [get_clocks clkd] -fall_to [get_clocks clkd] \
+  [expr {$clock_jitter + $source_duty_error + $buffer_duty_error}]
+
 # ------------------------------------------------------------------------------
 # Output path to the driver latches (ns)
 # ------------------------------------------------------------------------------

@@ -14,6 +14,9 @@ ROUTE_DONE = "[INFO DRT-0198] Complete detail routing."
 DRC_ENTRY = re.compile(r"^violation type:", re.M)
 WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
 PATH_SLACK = re.compile(r"^\s*(\S+)\s+slack \((?:MET|VIOLATED)\)\s*$", re.M)
+PATH_GROUP = re.compile(r"^Path Group: (\S+)\s*$", re.M)
+CLOCK_EDGE = re.compile(r"^\s*\S+\s+\S+\s+clock (\S+) \((rise|fall) edge\)\s*$", re.M)
+UNCERTAINTY = re.compile(r"^\s*(\S+)\s+\S+\s+(?:inter-)?clock uncertainty\s*$", re.M)
 DESIGN_AREA = re.compile(r"^Design area (\S+) um\^2 ", re.M)
 CELL_ROW = re.compile(r"^\s+(Fill cell|Total)\s+(\d+)\s+\S+\s*$", re.M)
 POWER_TOTAL = re.compile(r"^Total\s+\S+\s+\S+\s+\S+\s+(\S+)\s+100\.0%\s*$", re.M)
@@ -98,11 +101,43 @@ def worst_slack(body, check):
     return worst
 
 
+# The latches take the outputs on the falling edge and close on the rising
+# one. OpenSTA once dropped the falling-edge check without a word, so each
+# section must show the outputs' path on its own edge, and the setup path
+# must carry the clock's jitter and duty-cycle error.
+OUTPUT_EDGE = {"setup": "fall", "hold": "rise"}
+
+
+def output_path(body, check):
+    paths = [path for path in re.split(r"^Startpoint:", body, flags=re.M)[1:]
+             if PATH_GROUP.findall(path) == ["outputs"]]
+    if len(paths) != 1:
+        raise ReportError(f"{check} section lists {len(paths)} paths of the outputs group, expected one")
+    path = paths[0]
+    edges = CLOCK_EDGE.findall(path)
+    if len(edges) != 2:
+        raise ReportError(f"{check} path of the outputs names {len(edges)} clock edges, expected two")
+    _, capture = edges[1]
+    if capture != OUTPUT_EDGE[check]:
+        raise ReportError(f"{check} path of the outputs is captured on the {capture} edge, "
+                          f"not the {OUTPUT_EDGE[check]} edge")
+    if check == "setup":
+        uncertainty = [number(value, "clock uncertainty") for value in UNCERTAINTY.findall(path)]
+        if len(uncertainty) != 1 or uncertainty[0] >= 0.0:
+            raise ReportError("setup path of the outputs carries no clock uncertainty")
+    return path
+
+
 def corner_slacks(text, corner):
     if not re.search(rf"^corner {corner}\s*$", text, re.M):
         raise ReportError(f"report is not of the {corner} corner")
     parts = sections(text)
-    return {check: worst_slack(section(parts, check), check) for check in ("setup", "hold")}
+    slacks = {}
+    for check in ("setup", "hold"):
+        body = section(parts, check)
+        output_path(body, check)
+        slacks[check] = worst_slack(body, check)
+    return slacks
 
 
 def area_and_power(text):

@@ -57,35 +57,72 @@ def test_route_refuses_a_log_without_counts():
 
 def test_slacks_of_the_known_report():
     slacks = figures.corner_slacks(case("sta_slow.log"), "slow")
-    assert slacks == {"setup": 0.9517, "hold": 0.1624}
+    assert slacks == {"setup": 0.3338, "hold": 0.1259}
 
 
-@pytest.mark.parametrize("first, second", [("1.9016", "0.9517"), ("0.9517", "1.9016")])
+@pytest.mark.parametrize("first, second", [("0.7862", "0.3338"), ("0.3338", "0.7862")])
 def test_setup_pick_in_both_orders(first, second):
     text = case("sta_slow.log")
-    text = text.replace("1.9016   slack", "FIRST   slack").replace("0.9517   slack", "SECOND   slack")
+    text = text.replace("0.7862   slack", "FIRST   slack").replace("0.3338   slack", "SECOND   slack")
     text = text.replace("FIRST", first).replace("SECOND", second)
-    assert figures.corner_slacks(text, "slow")["setup"] == 0.9517
+    assert figures.corner_slacks(text, "slow")["setup"] == 0.3338
 
 
 def test_negative_slack_is_kept():
-    text = case("sta_slow.log").replace("0.1624", "-0.0200")
+    text = case("sta_slow.log").replace("0.1259", "-0.0200")
     text = text.replace("-0.0200   slack (MET)", "-0.0200   slack (VIOLATED)")
     assert figures.corner_slacks(text, "slow")["hold"] == -0.02
 
 
 @pytest.mark.parametrize("old, new", [
-    ("worst slack max 0.9517", "worst slack max 0.95x7"),
-    ("worst slack max 0.9517", "worst slack max 0.4517"),
+    ("worst slack max 0.3338", "worst slack max 0.33x8"),
+    ("worst slack max 0.3338", "worst slack max 0.8338"),
     ("== hold\n", ""),
     ("corner slow", "corner fast"),
-    ("0.9517   slack (MET)", "0.9517   slack"),
+    ("0.3338   slack (MET)", "0.3338   slack"),
 ])
 def test_slacks_refuse_garbled_reports(old, new):
     text = case("sta_slow.log")
     assert old in text
     with pytest.raises(ReportError):
         figures.corner_slacks(text.replace(old, new, 1), "slow")
+
+
+def test_report_without_the_outputs_setup_path_fails():
+    with pytest.raises(ReportError, match="outputs group"):
+        figures.corner_slacks(case("sta_slow_no_outputs.log"), "slow")
+
+
+def output_paths(text):
+    """The report with the outputs' setup and hold paths marked."""
+    setup, hold = text.index("Path Group: outputs"), text.rindex("Path Group: outputs")
+    assert setup < text.index("== hold") < hold
+    return text, setup, hold
+
+
+def test_outputs_setup_path_on_the_rising_edge_fails():
+    text, setup, hold = output_paths(case("sta_slow.log"))
+    edited = text[:setup] + text[setup:hold].replace("clock clkd (fall edge)", "clock clkd (rise edge)") + text[hold:]
+    assert edited != text
+    with pytest.raises(ReportError, match="setup path of the outputs is captured on the rise edge"):
+        figures.corner_slacks(edited, "slow")
+
+
+def test_outputs_hold_path_on_the_falling_edge_fails():
+    text, setup, hold = output_paths(case("sta_slow.log"))
+    tail = text[hold:]
+    second = tail.index("clock clkd (rise edge)", tail.index("clock clkd (rise edge)") + 1)
+    edited = text[:hold] + tail[:second] + "clock clkd (fall edge)" + tail[second + len("clock clkd (rise edge)"):]
+    with pytest.raises(ReportError, match="hold path of the outputs is captured on the fall edge"):
+        figures.corner_slacks(edited, "slow")
+
+
+def test_outputs_setup_path_without_uncertainty_fails():
+    text = case("sta_slow.log")
+    line = "                      -0.1200    1.8800   inter-clock uncertainty\n"
+    assert text.count(line) == 1
+    with pytest.raises(ReportError, match="no clock uncertainty"):
+        figures.corner_slacks(text.replace(line, ""), "slow")
 
 
 def test_slack_report_without_paths_fails():
@@ -147,8 +184,8 @@ def test_run_folder_prints_every_figure(tmp_path):
     printed = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert printed == {
         "route_violations": "0",
-        "setup_slack_slow_ns": "0.9517", "hold_slack_slow_ns": "0.1624",
-        "setup_slack_fast_ns": "0.9517", "hold_slack_fast_ns": "0.1624",
+        "setup_slack_slow_ns": "0.3338", "hold_slack_slow_ns": "0.1259",
+        "setup_slack_fast_ns": "0.3338", "hold_slack_fast_ns": "0.1259",
         "logic_area_um2": "4453", "logic_cells": "293", "logic_power_mw": "1.1952",
     }
 
