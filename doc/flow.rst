@@ -68,6 +68,39 @@ The logic is clocked from CLKD, the output of the core's clock buffer
 (sg13g2_buf_16), at 250 MHz (4 ns). The same net clocks the 19 driver
 latches with no further buffering. The SDC is flow/copsteer_logic.sdc.
 
+Every setup check carries 0.02 ns of clock uncertainty for the jitter of
+the host clock. The outputs have only half a period, from the rising edge
+to the falling edge at the latches, and that half period is also shortened
+by any error in the duty cycle of the host clock and of the clock buffer.
+Their setup check therefore carries 0.12 ns, set with
+``set_clock_uncertainty -setup -rise_from clkd -fall_to clkd``, which
+OpenSTA applies in place of the clock's own uncertainty on that path. Hold
+checks carry none, because launch and capture share one edge. The terms
+are given in the table below.
+
++-------------------+---------+------------------------------------------------------------+
+| Term              | Value   | Source                                                     |
++===================+=========+============================================================+
+| clock_jitter      | 0.02 ns | budget of 2 ps rms on each edge of the host clock. Two     |
+|                   |         | independent edges bound a period or a half period, and 7   |
+|                   |         | sigma covers all but 1e-12 of them (2 ps x 1.41 x 7)       |
++-------------------+---------+------------------------------------------------------------+
+| source_duty_error | 0.08 ns | budget of a host clock duty cycle within 48 to 52 %        |
++-------------------+---------+------------------------------------------------------------+
+| buffer_duty_error | 0.02 ns | clock buffer, rounded up from the tone bench (below)       |
++-------------------+---------+------------------------------------------------------------+
+
+The clock buffer's part is read from the tone bench, whose CLK source is
+exactly 50 % with 50 ps edges through 50 ohm. ``python3 -m flow.clock_duty
+RUN_FOLDER VDD`` takes the shortest high phase of CLKD over the tone window.
+On the runs of ``signoff sim signoff/copsteer.toml tone --corner
+typ,slow,fast --at hi=0,1 --at dem=0`` of 2026-12-23, on the extracted
+array, CLKD's high phase falls short of 2 ns by 15.6 ps at slow, 12.0 ps at
+typ and 11.6 ps at fast.
+
+The host clock must therefore keep its duty cycle within 48 to 52 % and its
+edge jitter within 2 ps rms.
+
 2.2 Outputs
 -----------
 
@@ -103,8 +136,8 @@ The maximum output delay is buffer_slow + latch_setup + clock_skew = 0.36 ns
 before the falling edge. The minimum output delay is buffer_fast - latch_hold
 - clock_skew = 0.01 ns, which asks each output to change no earlier than
 0.01 ns after the rising edge at the clk port. The tone bench's
-hold_margin_ps (195 ps at fast on transistors) is the transistor view of the
-same path, with d_cosim's fixed clock-to-output and no clock tree.
+hold_margin_ps (192 ps at fast on the same runs) is the transistor view of
+the same path, with d_cosim's fixed clock-to-output and no clock tree.
 
 2.3 Inputs
 ----------
@@ -145,46 +178,47 @@ seconds (142 s of wall time) for both corners.
 4 Results
 =========
 
-The figures in the table below are from
-``signoff sim signoff/copsteer.toml flow`` on 2026-12-22, on the routed
-database with parasitics extracted by OpenRCX with the platform's rules.
-Wire resistance and capacitance are scaled by 1.1 with the slow library and
-0.9 with the fast one, because the rules hold one nominal corner. Cell and
-net delays carry a derate of 1.05 late and 0.95 early. Each corner is timed
-in its own session with its own library alone.
+The figures in the table below are from ``make -s flow`` at commit a5ae2d2
+on 2026-12-23, on the routed database with parasitics extracted by OpenRCX
+with the platform's rules. Wire resistance and capacitance are scaled by 1.1
+with the slow library and 0.9 with the fast one, because the rules hold one
+nominal corner. Cell and net delays carry a derate of 1.05 late and 0.95
+early. Each corner is timed in its own session with its own library alone.
 
 +---------------------+-------------+-----------+----------------------------------------+
 | Figure              | Result      | Limit     | Worst path                             |
 +=====================+=============+===========+========================================+
 | route_violations    | 0           | 0         |                                        |
 +---------------------+-------------+-----------+----------------------------------------+
-| setup_slack_slow_ns | 0.906 ns    | 0 ns      | b[1] register to output, falling edge  |
+| setup_slack_slow_ns | 0.334 ns    | 0 ns      | code_q[6] to u[9], register to         |
+|                     |             |           | register                               |
 +---------------------+-------------+-----------+----------------------------------------+
-| hold_slack_slow_ns  | 0.147 ns    | 0 ns      | rst_n removal at u[12]                 |
+| hold_slack_slow_ns  | 0.126 ns    | 0 ns      | rst_n removal at b[3]                  |
 +---------------------+-------------+-----------+----------------------------------------+
-| setup_slack_fast_ns | 1.330 ns    | 0 ns      | b[1] register to output, falling edge  |
+| setup_slack_fast_ns | 1.206 ns    | 0 ns      | u[3] register to output, falling edge  |
 +---------------------+-------------+-----------+----------------------------------------+
-| hold_slack_fast_ns  | 0.108 ns    | 0 ns      | rst_n removal at u[12]                 |
+| hold_slack_fast_ns  | 0.097 ns    | 0 ns      | rst_n removal at b[3]                  |
 +---------------------+-------------+-----------+----------------------------------------+
-| logic_area_um2      | 4453 um2    |           | 293 cells, fill cells not counted      |
+| logic_area_um2      | 9495 um2    |           | 665 cells, fill cells not counted      |
 +---------------------+-------------+-----------+----------------------------------------+
-| logic_cells         | 293         |           | 44 registers                           |
+| logic_cells         | 665         |           | 65 registers                           |
 +---------------------+-------------+-----------+----------------------------------------+
-| logic_power_mw      | 1.195 mW    |           | typical library                        |
+| logic_power_mw      | 2.219 mW    |           | typical library                        |
 +---------------------+-------------+-----------+----------------------------------------+
 
 The worst slack of each path group is listed in the table below, from the
-same run.
+same run. The outputs' setup slack is after the 0.12 ns of uncertainty of
+section 2.1, and the other setup slacks after 0.02 ns.
 
 +---------------------------+-----------+-----------+-----------+-----------+
 | Group                     | Setup     | Hold      | Setup     | Hold      |
 |                           | slow      | slow      | fast      | fast      |
 +===========================+===========+===========+===========+===========+
-| inputs, with rst_n        | 1.916 ns  | 0.147 ns  | 2.420 ns  | 0.108 ns  |
+| inputs, with rst_n        | 1.945 ns  | 0.126 ns  | 2.421 ns  | 0.097 ns  |
 +---------------------------+-----------+-----------+-----------+-----------+
-| outputs to the latches    | 0.906 ns  | 0.656 ns  | 1.330 ns  | 0.283 ns  |
+| outputs to the latches    | 0.786 ns  | 0.649 ns  | 1.206 ns  | 0.281 ns  |
 +---------------------------+-----------+-----------+-----------+-----------+
-| register to register      | 1.635 ns  | 0.267 ns  | 3.007 ns  | 0.113 ns  |
+| register to register      | 0.334 ns  | 0.264 ns  | 2.460 ns  | 0.112 ns  |
 +---------------------------+-----------+-----------+-----------+-----------+
 
 The power is from report_power at the typical library (1.20 V, 25 C). The
@@ -193,9 +227,13 @@ and dem_en and rst_n are held high, so the PRDEM tree and the LFSR switch on
 every clock. d_cosim draws no current, so this figure is not part of the
 tone bench's power_mw.
 
-That run took 96 s of wall time and 114 CPU seconds, with the three timing
-sessions. Three earlier runs of the same flow took 93 to 113 s of wall time
-and 109 to 130 CPU seconds.
+That run took 177 s of wall time and 229 CPU seconds, with the three timing
+sessions.
+
+flow/figures.py rejects a report in which either section lacks the path of
+the outputs group, in which the outputs' setup path is not captured on the
+falling edge or their hold path not on the rising edge, or in which the
+outputs' setup path carries no clock uncertainty.
 
 5 Not covered
 =============
@@ -207,12 +245,3 @@ through the figures above. The registers are mapped to sg13g2_dfrbpq_1,
 whose clock-to-output in the fast library (105.8 ps rise, 106.0 ps fall at
 the smallest table entry) is the delay that d_cosim gives the logic's
 outputs in the transistor benches.
-
-6 Later runs
-============
-
-The tables above are from the logic with the first DEM tree. With every level
-of the tree randomized and the 37-bit LFSR, the CI run of 2026-12-22 from
-21:51 to 22:25 UTC reads 0 routing violations, setup and hold slack of 0.229
-and 0.057 ns at the slow library and 1.284 and 0.065 ns at the fast library,
-and the datasheet gives its area and power.

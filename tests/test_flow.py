@@ -7,11 +7,14 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from conftest import ROOT
-from flow import figures
+from flow import clock_duty, figures
 from flow.figures import ReportError
+from measure import schedule
+from measure.waveform import MeasureError
 
 CASES = os.path.join(ROOT, "tests", "cases", "flow")
 
@@ -201,3 +204,57 @@ def test_run_folder_with_a_missing_report_fails(tmp_path, missing):
     result = run(folder)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Clock duty cycle
+# ------------------------------------------------------------------------------
+
+def clock_table(high, short_period=None, vdd=1.2, edge=50e-12):
+    """CLKD over the tone window with the given high time, one period shortened at its high phase."""
+    start, stop = schedule.tone_window()
+    first = start - 2 * schedule.PERIOD
+    count = int(round((stop - first) / schedule.PERIOD)) + 2
+    time, level = [], []
+    for index in range(count):
+        rise = first + index * schedule.PERIOD
+        width = short_period if short_period is not None and index == count // 2 else high
+        for moment, value in ((rise, 0.0), (rise + edge, vdd), (rise + width, vdd), (rise + width + edge, 0.0)):
+            time.append(moment)
+            level.append(value)
+    return {"time": np.array(time), "clkd": np.array(level)}
+
+
+def test_high_time_of_a_known_clock():
+    found = clock_duty.shortfall(clock_table(1.98e-9), 1.2)
+    assert found["clkd_high_min_ps"] == pytest.approx(1980.0, abs=0.01)
+    assert found["clkd_shortfall_ps"] == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("high, short", [(1.99e-9, 1.97e-9), (1.97e-9, 1.99e-9)])
+def test_shortest_high_phase_is_taken_in_either_order(high, short):
+    found = clock_duty.shortfall(clock_table(high, short), 1.2)
+    assert found["clkd_shortfall_ps"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_an_inverted_clock_reads_its_low_phase():
+    table = clock_table(1.98e-9)
+    table["clkd"] = 1.2 - table["clkd"]
+    assert clock_duty.shortfall(table, 1.2)["clkd_shortfall_ps"] == pytest.approx(-20.0, abs=0.01)
+
+
+def test_a_clock_that_stops_fails():
+    table = clock_table(1.98e-9)
+    table["clkd"][len(table["clkd"]) // 2:] = 0.0
+    with pytest.raises(MeasureError):
+        clock_duty.shortfall(table, 1.2)
+
+
+def test_duty_of_a_missing_or_garbled_run_fails(tmp_path):
+    missing = subprocess.run([sys.executable, "-m", "flow.clock_duty", str(tmp_path), "1.2"], cwd=ROOT,
+                             capture_output=True, text=True)
+    assert missing.returncode == 1 and missing.stdout == ""
+    (tmp_path / "tone.dat").write_text("time clkd\n0 0\n1e-9 x\n2e-9 1.2\n")
+    garbled = subprocess.run([sys.executable, "-m", "flow.clock_duty", str(tmp_path), "1.2"], cwd=ROOT,
+                             capture_output=True, text=True)
+    assert garbled.returncode == 1 and garbled.stdout == ""
