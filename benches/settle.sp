@@ -36,8 +36,9 @@ xloadp outp vss cap_cmim w=25.82u l=25.82u
 xloadn outn vss cap_cmim w=25.82u l=25.82u
 
 * 0.5 LSB is 0.4 mV on a 200 mV step. A 20 ps ceiling and reltol 1e-4
-* read the same settling time as 5 ps and 1e-5 to within 5 ps at typ.
-.options method=gear reltol=1e-4
+* read the same settling time as 5 ps and 1e-5 to within 5 ps at typ. KLU
+* factors the matrix in a quarter of SPARSE's time.
+.options method=gear reltol=1e-4 klu
 .tran 2p {tstop} 0 20p
 
 .control
@@ -55,7 +56,7 @@ save v(outp) v(outn) v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbc)
 + v(xdut.xcore.gn12) v(xdut.xcore.gn13) v(xdut.xcore.gn14) v(xdut.xcore.gn15)
 + v(xdut.xcore.gn16) v(xdut.xcore.gn17) v(xdut.xcore.gn18)
 run
-rusage totcputime
+rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(outp) v(outn) v(clk) v(xdut.xcore.vbn) v(xdut.xcore.vbc)

@@ -37,8 +37,11 @@ xloadn outn vss cap_cmim w=25.82u l=25.82u
 
 * Edges set the time step, so a 100 ps ceiling costs little between them.
 * reltol 1e-3 reads the same SFDR as 1e-4 to within 0.02 dB at typ, in half
-* the time.
-.options method=gear reltol=1e-3
+* the time. KLU factors the matrix five times faster than SPARSE. Looser
+* step control, by the trapezoidal rule or by xtrtol, moves the 21-in-64
+* spur and the hold margin, so gear stays with the trtol of 1 that ngspice
+* sets for XSPICE devices (doc/notes/tone-run-time.rst).
+.options method=gear reltol=1e-3 klu
 .tran 10p {tstop} 0 100p
 
 .control
@@ -50,7 +53,7 @@ save v(outp) v(outn) v(xdut.clkd) i(vdd) i(vddop) i(vddon)
 + v(xdut.xcore.dl12) v(xdut.xcore.dl13) v(xdut.xcore.dl14) v(xdut.xcore.dl15)
 + v(xdut.xcore.dl16) v(xdut.xcore.dl17) v(xdut.xcore.dl18)
 run
-rusage totcputime
+rusage all
 let clkd = v(xdut.clkd)
 let dl0 = v(xdut.xcore.dl0)
 let dl1 = v(xdut.xcore.dl1)

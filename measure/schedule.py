@@ -17,7 +17,9 @@ RESET_RELEASE = 1.25 * PERIOD
 TONE_CYCLES = 5
 FU3_CYCLES = 21
 TONE_SAMPLES = 64
-TONE_LEAD = 8
+# The output settles within 1.2 ns and a bias kick leaves under 1 uV on VBN
+# 4 ns later, so two samples ahead of the window make the record periodic.
+TONE_LEAD = 2
 SAMPLE_POINT = 0.9 * PERIOD
 GRID_POINTS = 64
 
