@@ -84,16 +84,7 @@ def excess_spur_dbc(record, codes, tone_bin, nyquist_bin, points):
     In dBc of the record's own tone, so a circuit spur 72 dB below the tone
     reads -72. The tone bin is left out.
     """
-    if not 0 < tone_bin <= nyquist_bin:
-        raise MeasureError("tone bin out of range")
-    _, _, _, remainder = fit_zero_order_hold(record, codes, nyquist_bin, points)
-    tone = np.abs(np.fft.rfft(np.asarray(record, dtype=float))[tone_bin])
-    if tone == 0.0:
-        raise MeasureError("no tone in the record")
-
-    spurs = np.abs(np.delete(remainder, tone_bin))
-    worst = max(spurs.max(), tone * 1e-15)
-    return 20.0 * np.log10(worst / tone)
+    return float(np.nanmax(excess_spectrum_dbc(record, codes, tone_bin, nyquist_bin, points)))
 
 
 def spectrum_dbc(record, tone_bin, nyquist_bin):
