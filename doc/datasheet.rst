@@ -26,8 +26,7 @@ analog device is an sg13_lv transistor, an rppd resistor or a MIM capacitor of
 the kit.
 
 The main figures are summarized in the table below, all from the run R1 of
-section 7 but IMD3 and the noise density, which are from R5. Section 4 gives
-each one with its minimum, typical and maximum.
+section 7. Section 4 gives each one with its minimum, typical and maximum.
 
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Parameter                                               | 2 mA range       | 4 mA range       | Source    |
@@ -44,15 +43,15 @@ each one with its minimum, typical and maximum.
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Settling to 0.5 LSB, worst corner                       | not run          | 1.11 ns          | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| SFDR, DEM on, worst tone up to 83 MHz                   | 65.7 dBc         | 65.7 dBc         | model     |
+| SFDR, DEM on, worst tone up to 83 MHz                   | 65.6 dBc         | 65.7 dBc         | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| SNDR, worst tone up to 83 MHz                           | 48.9 dB          | 49.1 dB          | model     |
+| SNDR, worst tone up to 83 MHz                           | 48.8 dB          | 49.1 dB          | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| IMD3, two tones of -6 dBFS, worst pair up to 83 MHz     | -63.1 dBc        | -63.3 dBc        | model     |
+| IMD3, two tones of -6 dBFS, worst pair up to 83 MHz     | -62.7 dBc        | -62.6 dBc        | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Output noise density, worst corner                      | -149.9 dBc/Hz    | -155.5 dBc/Hz    | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| Excess spur on the 21-in-64 tone (82 MHz), worst corner | -66.5 dBc        | -69.7 dBc        | extracted |
+| Excess spur on the 21-in-64 tone (82 MHz), worst corner | -66.3 dBc        | -69.7 dBc        | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Power of the analog circuit, typical                    | 3.08 mW          | 5.50 mW          | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
@@ -203,8 +202,7 @@ B2 +1.06 % and B3 +0.34 % against their weights in endpoint LSB, so every
 step onto a code 16k + 4 or 16k + 12, where B2 takes over from B1 and B0,
 gains 0.082 LSB, and the step onto code 2 gains 0.012 LSB. The bow and the
 larger steps at multiples of 16, up to -0.184 LSB at code 128, are the unary
-cells'. These cell figures are from R4, whose slow sweeps read the same INL and
-DNL as those of R1.
+cells'. These cell figures were printed by R2 from the slow sweeps of R1.
 
 4.2 Dynamic characteristics
 ---------------------------
@@ -223,30 +221,30 @@ below.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
 +================================+========+=========+=========+=========+=======+======================+
-| SFDR, 5-in-64 tone, DEM off    | 2 mA   | 54.92   | 54.96   | 54.96   | dBc   | tone, extracted      |
+| SFDR, 5-in-64 tone, DEM off    | 2 mA   | 54.92   | 54.95   | 54.96   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 54.91   | 54.92   | 54.92   | dBc   | tone, extracted      |
+|                                | 4 mA   | 54.91   | 54.91   | 54.93   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| SFDR, 5-in-64 tone, DEM on     | 4 mA   | 54.95   | 54.99   | 54.99   | dBc   | tone, extracted      |
+| SFDR, 5-in-64 tone, DEM on     | 4 mA   | 54.98   | 54.98   | 55.02   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Excess spur, 5-in-64, DEM off  | 2 mA   | -80.6   | -79.9   | -77.9   | dBc   | tone, extracted      |
+| Excess spur, 5-in-64, DEM off  | 2 mA   | -80.6   | -79.5   | -77.9   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | -81.8   | -80.5   | -80.2   | dBc   | tone, extracted      |
+|                                | 4 mA   | -81.4   | -80.7   | -79.9   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Excess spur, 5-in-64, DEM on   | 4 mA   | -76.1   | -76.1   | -75.9   | dBc   | tone, extracted      |
+| Excess spur, 5-in-64, DEM on   | 4 mA   | -76.3   | -76.3   | -75.9   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| SFDR, 21-in-64 tone, DEM off   | 2 mA   | 53.96   | 54.09   | 54.09   | dBc   | tone_fu3, extracted  |
+| SFDR, 21-in-64 tone, DEM off   | 2 mA   | 54.03   | 54.03   | 54.08   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 53.88   | 53.91   | 54.02   | dBc   | tone_fu3, extracted  |
+|                                | 4 mA   | 53.85   | 53.96   | 53.98   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Excess spur, 21-in-64, DEM off | 2 mA   | -70.6   | -67.2   | -66.5   | dBc   | tone_fu3, extracted  |
+| Excess spur, 21-in-64, DEM off | 2 mA   | -70.7   | -67.1   | -66.3   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | -72.1   | -70.2   | -69.7   | dBc   | tone_fu3, extracted  |
+|                                | 4 mA   | -72.1   | -70.0   | -69.7   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Sample error after gain and    | 2 mA   | 0.0094  | 0.0109  | 0.0115  | LSB   | tone, extracted      |
+| Sample error after gain and    | 2 mA   | 0.0096  | 0.0110  | 0.0115  | LSB   | tone, extracted      |
 | offset fit, DEM off            |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 0.0084  | 0.0086  | 0.0086  | LSB   | tone, extracted      |
+|                                | 4 mA   | 0.0080  | 0.0084  | 0.0084  | LSB   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Settling to 0.5 LSB from the   | 4 mA   | 1.055   | 1.078   | 1.113   | ns    | settle, extracted    |
 | CLK falling edge               |        |         |         |         |       |                      |
@@ -260,7 +258,7 @@ below.
 | Peak VBN excursion after the   | 4 mA   | 50.0    | 50.0    | 54.8    | uV    | settle, extracted    |
 | step                           |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Peak VBC excursion after the   | 4 mA   | 0.424   | 0.424   | 0.467   | mV    | settle, extracted    |
+| Peak VBC excursion after the   | 4 mA   | 0.423   | 0.423   | 0.467   | mV    | settle, extracted    |
 | step                           |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
@@ -271,7 +269,7 @@ the drivers' PMOS pull-downs stop near their threshold and a small bleed holds
 the level, so a falling gate creeps for about 12 ns. A shared low level of low
 impedance, and bleeds of 20 and 70 uA, were designed and withdrawn, because
 they stopped the static DC sweep converging from point to point. The excess
-spur of the 21-in-64 tone should be at most -70 dBc, and it reads up to -66.5
+spur of the 21-in-64 tone should be at most -70 dBc, and it reads up to -66.3
 dBc (2 mA) and -69.7 dBc (4 mA), led by the image of the third harmonic, which
 a faster low level lowers, so that it comes mostly from the same creeping
 gate. The image of the second harmonic came from
@@ -320,77 +318,86 @@ product of a pair falls on DC, a tone or another product of second or third
 order. IMD3 is the larger of the products at 2 f1 - f2 and 2 f2 - f1, folded
 into the first Nyquist zone, against the weaker tone. Each figure in the table
 below is the worst over those tones or pairs at one corner, and minimum,
-typical and maximum are taken over the three corners. The SFDR, SNDR and skew
-figures are from R1, and IMD3 from R5.
+typical and maximum are taken over the three corners.
 
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit     | Bench, source     |
 +================================+========+=========+=========+=========+==========+===================+
-| SFDR, DEM on                   | 2 mA   | 65.74   | 66.12   | 66.30   | dBc      | model             |
+| SFDR, DEM on                   | 2 mA   | 65.61   | 65.93   | 66.07   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 65.71   | 66.11   | 66.37   | dBc      | model             |
+|                                | 4 mA   | 65.67   | 66.02   | 66.26   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| SFDR, DEM off                  | 2 mA   | 65.90   | 66.22   | 66.39   | dBc      | model             |
+| SFDR, DEM off                  | 2 mA   | 63.15   | 63.49   | 63.73   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 65.06   | 66.22   | 66.47   | dBc      | model             |
+|                                | 4 mA   | 65.80   | 66.13   | 66.35   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| SNDR, DEM on                   | 2 mA   | 48.87   | 49.14   | 49.28   | dB       | model             |
+| SNDR, DEM on                   | 2 mA   | 48.78   | 49.01   | 49.14   | dB       | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | 49.08   | 49.33   | 49.45   | dB       | model             |
+|                                | 4 mA   | 49.07   | 49.27   | 49.39   | dB       | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| DEM's gain, worst SFDR on less | 2 mA   | -0.17   | -0.10   | -0.09   | dB       | model             |
+| DEM's gain, worst SFDR on less | 2 mA   | 2.34    | 2.44    | 2.46    | dB       | model             |
 | off                            |        |         |         |         |          |                   |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | -0.11   | -0.11   | 0.65    | dB       | model             |
+|                                | 4 mA   | -0.12   | -0.10   | -0.09   | dB       | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| Spur added by the cells'       | 2 mA   | -79.7   | -79.7   | -70.9   | dBc      | model             |
+| Spur added by the cells'       | 2 mA   | -82.9   | -79.5   | -77.8   | dBc      | model             |
 | timing skew                    |        |         |         |         |          |                   |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | -77.9   | -77.9   | -68.4   | dBc      | model             |
+|                                | 4 mA   | -91.8   | -88.4   | -84.9   | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| IMD3, DEM on                   | 2 mA   | -63.46  | -63.42  | -63.35  | dBc      | model, R5         |
+| IMD3, DEM on                   | 2 mA   | -62.70  | -62.66  | -62.66  | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | -63.34  | -63.32  | -63.28  | dBc      | model, R5         |
+|                                | 4 mA   | -62.73  | -62.66  | -62.62  | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-| IMD3, DEM off                  | 2 mA   | -63.64  | -63.39  | -63.05  | dBc      | model, R5         |
+| IMD3, DEM off                  | 2 mA   | -63.53  | -63.27  | -62.90  | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
-|                                | 4 mA   | -64.19  | -63.99  | -63.72  | dBc      | model, R5         |
+|                                | 4 mA   | -64.12  | -63.90  | -63.60  | dBc      | model             |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 
 Every level of the DEM tree is randomized, each single cell lit with chance
 v/(2k + 1), so every unary cell is used n/15 of the time on average. DEM's
-gain over both ranges is +0.65 dB at slow, -0.11 dB at typ and -0.09 dB at
-fast. At typ and fast the worst spur with DEM off is one of the 8-bit code
-itself, which DEM cannot lower and its spread error raises slightly, so the
-row model_dem_gain stands in signoff/pending (doc/notes/dem-gain.rst). The
-skew spur is the largest spur of the model with its measured switching
-instants less the same model with every cell at the mean instant.
+gain over both ranges (row model_dem_gain) is +2.34 dB at fast, +2.44 dB at
+typ and +2.46 dB at slow. In the 2 mA range the worst spur with DEM off is the
+code-dependent transient of the cells near fu/3 (80.5 MHz), which DEM spreads
+into noise. In the 4 mA range the worst spur is one of the 8-bit code itself,
+which DEM cannot lower, so its gain there is -0.1 dB
+(doc/notes/dem-gain.rst). The skew spur is the largest spur of the model with
+its measured switching instants less the same model with every cell at the
+mean instant.
 
 The codes of the tone pairs alone, through an ideal 8-bit converter, read
--63.12 dBc of IMD3 at worst (imd3_ideal_dbc), on the pairs centred at 22.2 and
-40.3 MHz. The model's worst IMD3 lies between -64.19 and -63.05 dBc over the
-corners, ranges and settings of DEM, within 1.1 dB of that level, so it is
-set by the 8-bit code. With DEM on the worst pair is the code's own at 40.3
-MHz. With DEM off it is the pair at 70.3 MHz, which the code alone holds to
--65.83 dBc, so there the cells' mismatch adds up to 2.8 dB. IMD3 has not been
-run on the transistor circuit.
+-63.12 dBc of IMD3 at worst (imd3_ideal_dbc). The model's worst IMD3 lies
+between -64.12 and -62.62 dBc over the corners, ranges and settings of DEM,
+within 0.5 dB of that level, so it is mostly set by the 8-bit code. With DEM
+on the worst pair is centred at 76.8 MHz at every corner, and with DEM off at
+50.8 MHz. IMD3 has not been run on the transistor circuit.
 
-The model is compared with the transistors at typ on the 5-in-64 tone, DEM
-off, with no mismatch and no noise. The comparison is given in the table
-below.
+The model is compared with the transistors at typ on the 5-in-64 and
+21-in-64 tones, DEM off, with no mismatch and no noise. The excess agreement
+is the largest difference between model and transistors over the bins of the
+excess error's spectrum that lie within 10 dB of the transistors' largest
+spur (row excess_agreement, at most 3 dB). The comparison is given in the
+table below.
 
-+--------+-------------+-------------+------------+------------+-------------+------------+
-| Range  | Model SFDR  | Transistor  | Difference | Model      | Transistor  | Difference |
-|        |             | SFDR        |            | excess     | excess spur |            |
-|        |             |             |            | spur       |             |            |
-+========+=============+=============+============+============+=============+============+
-| 2 mA   | 54.916 dBc  | 54.958 dBc  | 0.042 dB   | -91.3 dBc  | -79.9 dBc   | 11.5 dB    |
-+--------+-------------+-------------+------------+------------+-------------+------------+
-| 4 mA   | 54.915 dBc  | 54.922 dBc  | 0.007 dB   | -89.2 dBc  | -80.5 dBc   | 8.7 dB     |
-+--------+-------------+-------------+------------+------------+-------------+------------+
++--------+-------+-------------+-------------+------------+-------------+-------------+---------------+
+| Range  | Tone  | Model SFDR  | Transistor  | Difference | Model       | Transistor  | Excess        |
+|        |       |             | SFDR        |            | excess spur | excess spur | agreement     |
++========+=======+=============+=============+============+=============+=============+===============+
+| 2 mA   | 5/64  | 54.940 dBc  | 54.949 dBc  | 0.009 dB   | -77.1 dBc   | -79.5 dBc   | 2.20 dB,      |
+|        |       |             |             |            |             |             | 4 bins        |
++--------+-------+-------------+-------------+------------+-------------+-------------+---------------+
+| 2 mA   | 21/64 |             |             |            | -68.6 dBc   | -67.1 dBc   | 0.75 dB,      |
+|        |       |             |             |            |             |             | 1 bin         |
++--------+-------+-------------+-------------+------------+-------------+-------------+---------------+
+| 4 mA   | 5/64  | 54.942 dBc  | 54.912 dBc  | 0.030 dB   | -79.7 dBc   | -80.7 dBc   | 1.08 dB,      |
+|        |       |             |             |            |             |             | 1 bin         |
++--------+-------+-------------+-------------+------------+-------------+-------------+---------------+
+| 4 mA   | 21/64 |             |             |            | -70.7 dBc   | -70.0 dBc   | 0.12 dB,      |
+|        |       |             |             |            |             |             | 1 bin         |
++--------+-------+-------------+-------------+------------+-------------+-------------+---------------+
 
-The SFDR agrees within the 3 dB limit in both ranges. The excess spur is
-bounded by no row yet.
+The SFDR agrees within the 3 dB limit in both ranges, and the excess error's
+spectrum within 2.2 dB on both tones.
 
 4.5 Noise spectral density
 --------------------------
@@ -414,10 +421,10 @@ figures are given in the table below.
 |                                |        |         |         |         |          | R1                |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 | Output noise density against a | 2 mA   | -152.1  | -150.9  | -149.9  | dBc/Hz   | model block run,  |
-| full-scale tone                |        |         |         |         |          | R5                |
+| full-scale tone                |        |         |         |         |          | R1                |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 |                                | 4 mA   | -157.6  | -156.5  | -155.5  | dBc/Hz   | model block run,  |
-|                                |        |         |         |         |          | R5                |
+|                                |        |         |         |         |          | R1                |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 | Quantization noise of an ideal | both   |         | -130.9  |         | dBc/Hz   | computed          |
 | 8-bit converter                |        |         |         |         |          |                   |
@@ -443,9 +450,9 @@ are given in the table below.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 |                                | 4 mA   | 5.20    | 5.50    | 5.81    | mW    | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Analog circuit, DEM on         | 4 mA   | 5.27    | 5.57    | 5.89    | mW    | tone, extracted      |
+| Analog circuit, DEM on         | 4 mA   | 5.28    | 5.58    | 5.91    | mW    | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Logic, typical library (1.20   | both   |         | 2.55    |         | mW    | flow, routed logic   |
+| Logic, typical library (1.20   | both   |         | 2.22    |         | mW    | flow, routed logic   |
 | V, 25 C), input activity 0.5   |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
@@ -491,7 +498,7 @@ all are met at every corner. IREF comes from outside, so no block is
 self-biased.
 
 The same margins at the four crossed corners of doc/crossings.rst are given
-in the table below, from R6, with the least and greatest over the crossings
+in the table below, from R4, with the least and greatest over the crossings
 and the crossing of the least.
 
 +--------------------------------+--------+---------+---------+---------------------+-------+--------+
@@ -549,10 +556,9 @@ at every corner. The slower range change is from 4 mA to 2 mA.
 
 The plots below are made by ``make plots RUNS=... RUN_NAME=...``
 (scripts/plot_datasheet.py) from the run folders of signoff, and each names
-its run in its title. The tone spectrum and the settling step are from R1
-(made by R2), the static plot from R4, and the model sweep and noise density
-from R5 (both made by R7). The layout plot is made by ``make layout-image``
-from the GDS of layout/copsteer_array.tcl.
+its run in its title. Every plot but the layout is from R1, made by R2. The
+layout plot is made by ``make layout-image`` (R3) from the GDS of
+layout/copsteer_array.tcl.
 
 .. figure:: tone_spectrum.png
 
@@ -567,7 +573,7 @@ from the GDS of layout/copsteer_array.tcl.
    tone and tone_fu3 benches at typ, the transistor tones at 5 and 21 in 64 are
    marked on the SFDR plot, squares for their 64-sample SFDR, which the 8-bit
    code holds near 54.9 dBc, and open diamonds for the tone over the excess
-   spur. R5 holds no tone bench, so the plot says that they are absent.
+   spur.
 
 .. figure:: noise_density.png
 
@@ -578,8 +584,8 @@ from the GDS of layout/copsteer_array.tcl.
 .. figure:: static_linearity.png
 
    INL and DNL of the sample with the worst INL over every corner and sample
-   of the runs read, from the DC sweep on the extracted array. In R4 this is
-   slow sample 10, 2 mA, as in R1.
+   of the runs read, from the DC sweep on the extracted array. In R1 this is
+   slow sample 10, 2 mA.
 
 .. figure:: settling_step.png
 
@@ -605,7 +611,7 @@ bench, since it is not drawn. The areas are given in the table below.
 +========================================+=========+=========+=========+=======+==================================+
 | Bias block, decoupling included        | 2795    | 2795    | 2795    | um2   | fullscale, device sum, R1        |
 +----------------------------------------+---------+---------+---------+-------+----------------------------------+
-| Logic, placed cells                    |         | 9977    |         | um2   | flow, routed logic, R1           |
+| Logic, placed cells                    |         | 9495    |         | um2   | flow, routed logic, R1           |
 +----------------------------------------+---------+---------+---------+-------+----------------------------------+
 | Array, dummies included                |         | 32410   |         | um2   | array configuration, layout, R1  |
 +----------------------------------------+---------+---------+---------+-------+----------------------------------+
@@ -620,9 +626,9 @@ timing and checks of the logic and the array are given in the table below.
 +===============================================+================================+================================+
 | Routing violations                            | 0                              | flow, routed logic, R1         |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Setup and hold slack, slow library            | 0.229 ns, 0.057 ns             | flow, routed logic, R1         |
+| Setup and hold slack, slow library            | 0.334 ns, 0.126 ns             | flow, routed logic, R1         |
 +-----------------------------------------------+--------------------------------+--------------------------------+
-| Setup and hold slack, fast library            | 1.284 ns, 0.065 ns             | flow, routed logic, R1         |
+| Setup and hold slack, fast library            | 1.206 ns, 0.097 ns             | flow, routed logic, R1         |
 +-----------------------------------------------+--------------------------------+--------------------------------+
 | Failed checks of the logic's testbenches in   | 0                              | logic, RTL, R1                 |
 | Icarus                                        |                                |                                |
@@ -642,36 +648,20 @@ The runs behind the figures are listed in the table below.
 +------+--------------------------------------------------+------------------+--------------------------+
 | Run  | Command                                          | Date             | Result                   |
 +======+==================================================+==================+==========================+
-| R1   | bash .ci/run in a clean clone of commit 42a14c9  | 2026-12-23,      | see the README, section  |
-|      | with an empty HOME, which runs make test,        | 01:24 to 02:00   | 2                        |
-|      | signoff run signoff/copsteer.toml and signoff    | UTC              |                          |
-|      | run signoff/array.toml                           |                  |                          |
+| R1   | bash .ci/run in a clean clone of commit e66bdc4  | 2026-12-23,      | see the README, section  |
+|      | with an empty HOME, which runs make test,        | 10:35 to 11:04   | 2                        |
+|      | signoff run signoff/array.toml and signoff run   | UTC              |                          |
+|      | signoff/copsteer.toml                            |                  |                          |
 +------+--------------------------------------------------+------------------+--------------------------+
-| R2   | make plots RUNS=build/signoff/copsteer in the    | 2026-12-23       | the tone spectrum and    |
-|      | folder of R1                                     |                  | settling plots           |
+| R2   | make plots RUNS=<folder of R1> RUN_NAME=R1, with | 2026-12-23       | every plot but the       |
+|      | the folder build/signoff/copsteer of R1's clone  |                  | layout                   |
 +------+--------------------------------------------------+------------------+--------------------------+
 | R3   | make layout-image                                | 2026-12-22       | the layout plot          |
 +------+--------------------------------------------------+------------------+--------------------------+
-| R4   | signoff sim signoff/copsteer.toml static         | 2026-12-23,      | the 12 slow sweeps on    |
-|      | --corner slow --samples 12 -j 2, on commit       | 05:36 to 05:51   | the extracted array,     |
-|      | bfc39ad, which holds the circuit of R1           | UTC              | with the INL and DNL of  |
-|      |                                                  |                  | R1's slow sweeps         |
-+------+--------------------------------------------------+------------------+--------------------------+
-| R5   | signoff sim signoff/copsteer.toml model --corner | 2026-12-23,      | the model's block runs   |
-|      | CORNER -j 1, for slow, fast and typ in turn,     | 05:52 to 06:21   | and sweep at each corner |
-|      | with the model bench of commit 3eb9de6 and the   | UTC              | on the extracted array,  |
-|      | circuit of R1                                    |                  | and at typ its           |
-|      |                                                  |                  | transistor tones         |
-+------+--------------------------------------------------+------------------+--------------------------+
-| R6   | signoff sim benches/crossings.toml fullscale     | 2026-12-23,      | the margins at the       |
+| R4   | signoff sim benches/crossings.toml fullscale     | 2026-12-23,      | the margins at the       |
 |      | --corner                                         | 06:21 UTC        | crossings, on the        |
-|      | slow_cold,fast_hot_low,fast_wcs,slow_bcs --at    |                  | extracted array          |
-|      | hi=0,1 -j 2                                      |                  |                          |
-+------+--------------------------------------------------+------------------+--------------------------+
-| R7   | make plots RUNS=<folder of R4> RUN_NAME=R4       | 2026-12-23       | the static, model sweep  |
-|      | PLOTS=static_linearity, and make plots           |                  | and noise density plots  |
-|      | RUNS=<folders of R5> RUN_NAME=R5                 |                  |                          |
-|      | PLOTS=model_sweep,noise_density                  |                  |                          |
+|      | slow_cold,fast_hot_low,fast_wcs,slow_bcs --at    |                  | extracted array, with    |
+|      | hi=0,1 -j 2, on the circuit of R1                |                  | the circuit of R1        |
 +------+--------------------------------------------------+------------------+--------------------------+
 
 8 Not characterized

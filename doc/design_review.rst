@@ -12,10 +12,10 @@ copsteer design review
 The plan was broken by concrete cases before design work began, and each case
 below was fixed in the plan. The table gives the failing case, its severity, the
 fix, the run that covers it, and its status. CI is the run of ``bash .ci/run``
-in a clean clone of commit 42a14c9 on 2026-12-23 from 01:24 to 02:00 UTC,
-which ran ``signoff run`` on signoff/copsteer.toml and signoff/array.toml and
-ended in SIGNOFF OPEN on the first (every row met but the three open rows of
-signoff/pending) and SIGNOFF PASS on the second. Its figures are in the README
+in a clean clone of commit e66bdc4 on 2026-12-23 from 10:35 to 11:04 UTC
+(run R1 of the datasheet), which ran ``signoff run`` on signoff/array.toml
+and signoff/copsteer.toml and ended in SIGNOFF PASS on the first and SIGNOFF
+OPEN on the second (every row met but the two open rows of signoff/pending). Its figures are in the README
 and in the datasheet.
 
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
@@ -157,7 +157,7 @@ run of their figures.
 | 13    | The driver's low level crept for 12 ns       | high       | The settle bench prints gate_settle_mv and   | CI: settle bench (gate_settle_mv,        | open; gate_settle      |
 |       | behind a PMOS pull-down near its threshold,  |            | the glitch impulses, and a 21-in-64 tone     | glitch_fs_pvs, glitch_carry_pvs) at      | 133.7 to 160.0 mV,     |
 |       | and the switches' feedthrough was not        |            | prints the excess spur near fu/3. A shared   | every corner; tone_fu3 bench in both     | excess_spur_fu3 up to  |
-|       | measured.                                    |            | low level from a replica on-switch and later | ranges at every corner                   | -66.5 dBc, in          |
+|       | measured.                                    |            | low level from a replica on-switch and later | ranges at every corner                   | -66.3 dBc, in          |
 |       |                                              |            | bleeds of 20 to 70 uA (70 uA met gate_settle |                                          | signoff/pending;       |
 |       |                                              |            | at every corner) were withdrawn, because the |                                          | glitch 1.58 to 3.34 pV |
 |       |                                              |            | level and the 20 and 70 uA bleeds stopped    |                                          | s (full scale), 0.020  |
@@ -170,16 +170,16 @@ run of their figures.
 |       |                                              |            | has its own input inverter                   |                                          |                        |
 |       |                                              |            | (doc/notes/driver-side-skew.rst).            |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
-| 14    | DEM lit a randomized node's single cell with | high       | Every level of the tree is randomized: the   | CI: logic bench (every node input        | open at typ and fast;  |
-|       | chance one half at every v, so the cells'    |            | single cell is lit with chance v/(2k + 1)    | exhaustively, average use), tests of the | DEM's gain +0.65 dB    |
-|       | average use was not linear in n and DEM      |            | from a threshold word, from a 37-bit LFSR    | model's table against the RTL's; model   | (slow), -0.11 (typ),   |
-|       | lowered the worst SFDR.                      |            | advanced 36 shifts a clock, so every cell is | bench (sfdr_dem_off_dbc, dem_gain_db) at | -0.09 (fast), in       |
-|       |                                              |            | used n/15 of the time within 0.021.          | every corner                             | signoff/pending        |
+| 14    | DEM lit a randomized node's single cell with | high       | Every level of the tree is randomized: the   | CI: logic bench (every node input        | met; DEM's gain +2.34  |
+|       | chance one half at every v, so the cells'    |            | single cell is lit with chance v/(2k + 1)    | exhaustively, average use), tests of the | dB (fast), +2.44 (typ) |
+|       | average use was not linear in n and DEM      |            | from a threshold word, from a 37-bit LFSR    | model's table against the RTL's; model   | and +2.46 (slow)       |
+|       | lowered the worst SFDR.                      |            | advanced 36 shifts a clock, so every cell is | bench (sfdr_dem_off_dbc, dem_gain_db) at |                        |
+|       |                                              |            | used n/15 of the time within 0.021.          | every corner                             |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
-| 15    | The model took the tail and cascode          | medium     | Each side follows x_f + e^(At) (x_0 - x_f)   | CI: model bench at typ in both ranges,   | met; 0.98 dB (4 mA),   |
-|       | transients only at the period's end (1.4e-9) |            | inside the period, on the grid and in the    | against the 5-in-64 and 21-in-64         | 2.41 dB (2 mA), run of |
-|       | and gave each cell one output pole, so its   |            | period mean; skew.sp reads equal-area delays | transistor tones (row excess_agreement)  | 2026-12-23 in          |
-|       | whole excess spur came from a 3.8 ps gap     |            | after holds of 1 to 8 periods and the gates' |                                          | doc/model.rst          |
+| 15    | The model took the tail and cascode          | medium     | Each side follows x_f + e^(At) (x_0 - x_f)   | CI: model bench at typ in both ranges,   | met; 1.08 dB (4 mA),   |
+|       | transients only at the period's end (1.4e-9) |            | inside the period, on the grid and in the    | against the 5-in-64 and 21-in-64         | 2.20 dB (2 mA), CI, in |
+|       | and gave each cell one output pole, so its   |            | period mean; skew.sp reads equal-area delays | transistor tones (row excess_agreement)  | doc/model.rst          |
+|       | whole excess spur came from a 3.8 ps gap     |            | after holds of 1 to 8 periods and the gates' |                                          |                        |
 |       | between the unary cell's two delays.         |            | feedthrough charge; the excess error is      |                                          |                        |
 |       |                                              |            | compared bin by bin (doc/model.rst).         |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
@@ -188,9 +188,9 @@ run of their figures.
 |       | to 2.2 times its value.                      |            | startup bench ramps the supply and toggles   |                                          | settling 294 to 414 ns |
 |       |                                              |            | RANGE both ways.                             |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
-| 17    | The flow's slack reader required the setup   | low        | A report without the outputs' falling-edge   | CI: flow bench, rows setup_slack_slow,   | slack in the README    |
-|       | and hold sections but not the outputs' path  |            | path group fails the reader, and the clock's | setup_slack_fast, hold_slack_slow and    |                        |
-|       | group captured on the falling edge, which    |            | jitter and duty-cycle error enter as setup   | hold_slack_fast; the reader's test on a  |                        |
+| 17    | The flow's slack reader required the setup   | low        | A report without the outputs' falling-edge   | CI: flow bench, rows setup_slack_slow,   | met; slack 0.334 and   |
+|       | and hold sections but not the outputs' path  |            | path group fails the reader, and the clock's | setup_slack_fast, hold_slack_slow and    | 0.126 ns (slow), 1.206 |
+|       | group captured on the falling edge, which    |            | jitter and duty-cycle error enter as setup   | hold_slack_fast; the reader's test on a  | and 0.097 ns (fast)    |
 |       | OpenSTA once dropped silently, and no clock  |            | uncertainty on the half-period path          | report without that path group           |                        |
 |       | uncertainty covered jitter or duty-cycle     |            | (doc/flow.rst).                              | (tests/test_flow.py)                     |                        |
 |       | error on that half-period path.              |            |                                              |                                          |                        |

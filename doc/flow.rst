@@ -179,7 +179,9 @@ seconds (142 s of wall time) for both corners.
 =========
 
 The figures in the table below are from ``make -s flow`` at commit a5ae2d2
-on 2026-12-23, on the routed database with parasitics extracted by OpenRCX
+on 2026-12-23, and the flow bench of the CI run R1 of the datasheet (commit
+e66bdc4, the same logic) read the same slacks, area and power. They are taken
+on the routed database with parasitics extracted by OpenRCX
 with the platform's rules. Wire resistance and capacitance are scaled by 1.1
 with the slow library and 0.9 with the fast one, because the rules hold one
 nominal corner. Cell and net delays carry a derate of 1.05 late and 0.95

@@ -236,9 +236,9 @@ extracted array and the schematics of the other cells:
   kit's Pelgrom terms in ``sg13g2_moslv_mismatch.lib``.
 
 The parameters per corner are given in the table below, from the model
-bench's block runs in ``signoff sim signoff/copsteer.toml model --corner
-CORNER -j 1`` at typ, slow and fast on 2026-12-23 (folders spec/model/typ,
-slow and fast of build/signoff/copsteer.sim.model). All are from the
+bench's block runs at typ, slow and fast in the CI run R1 of section 3
+(folders spec/model/typ, slow and fast of build/signoff/copsteer). All are
+from the
 extracted array with the other cells as schematics. The delays are counted
 from the clock source's falling edge, so they include the clock buffer.
 
@@ -374,11 +374,11 @@ excess_agreement_5_db and excess_agreement_21_db for the two tones, and
 excess_agreement_db is the worse of the two. Both records are interval means
 for this comparison (section 1).
 
-The results are given in the table below, from
-``signoff sim signoff/copsteer.toml model --corner typ -j 1`` on 2026-12-23
-from 06:29 to 06:58 UTC. The model's figures come from parameters of the
-extracted array's block runs, the transistors' from the whole DAC with the
-extracted array.
+The results are given in the table below, from the model bench at typ in the
+CI run R1 of the datasheet (``bash .ci/run`` in a clean clone of commit
+e66bdc4, 2026-12-23, 10:35 to 11:04 UTC). The model's figures come from
+parameters of the extracted array's block runs, the transistors' from the
+whole DAC with the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -387,32 +387,32 @@ extracted array.
      - 4 mA
      - 2 mA
    * - SFDR, 5-in-64, model and transistors
-     - 54.942, 54.931 dBc
-     - 54.940, 54.953 dBc
+     - 54.942, 54.912 dBc
+     - 54.940, 54.949 dBc
    * - agreement_db (model_agreement, limit 3 dB)
-     - 0.011 dB, met
-     - 0.014 dB, met
+     - 0.030 dB, met
+     - 0.009 dB, met
    * - excess spur, 5-in-64, model and transistors
-     - -79.7, -80.5 dBc
-     - -77.1, -79.8 dBc
+     - -79.7, -80.7 dBc
+     - -77.1, -79.5 dBc
    * - excess spur, 21-in-64, model and transistors
-     - -70.7, -70.2 dBc
-     - -68.6, -67.2 dBc
+     - -70.7, -70.0 dBc
+     - -68.6, -67.1 dBc
    * - excess_agreement_5_db, bins compared
-     - 0.98 dB, bin 15
-     - 2.41 dB, bins 15, 27, 29 and 31
+     - 1.08 dB, bin 15
+     - 2.20 dB, bins 15, 27, 29 and 31
    * - excess_agreement_21_db, bins compared
-     - 0.02 dB, bin 1
-     - 0.74 dB, bin 1
+     - 0.12 dB, bin 1
+     - 0.75 dB, bin 1
    * - excess_agreement_db (excess_agreement, limit 3 dB)
-     - 0.98 dB, met
-     - 2.41 dB, met
+     - 1.08 dB, met
+     - 2.20 dB, met
 
 Both SFDR figures sit on the ideal 8-bit converter's 54.92 dBc for these
 codes, so model_agreement shows only that neither adds a spur above that
 floor. The excess spurs above are those of each bench's own measure, on
 point samples for the transistors, and the worst bin at 2 mA is bin 15 of
-the 5-in-64 tone, the model 2.41 dB above the transistors. The largest bins
+the 5-in-64 tone, the model 2.20 dB above the transistors. The largest bins
 are the third harmonic (bin 15) and its image on the 21-in-64 tone (bin 1),
 which come from the state-space term, and the bins near Nyquist at 2 mA,
 which come from the binary cells' feedthrough. doc/notes/model-step-timing.rst
@@ -516,17 +516,18 @@ bench, which compares gate crossings.
 
 ``make model RANGE=lo FIN=30e6 DEM=on`` runs the block runs at typ and prints
 SFDR and SNDR of one 4096-sample tone, with the odd prime cycle count nearest
-FIN x 4096 / 250 MHz (case_cycles, case_frequency_mhz).
+FIN x 4096 / 250 MHz (case_cycles, case_frequency_mhz), and says which tone
+it runs. A FIN outside 0 < FIN < 125 MHz, or one that is not a number, stops
+the target with an error before any simulation (``model/case.py``).
 
 A run without hi takes the block runs of both ranges and the 4096-sample
 sweep. A run at typ with hi adds the two transistor tones of that range,
 run side by side, and leaves out the sweep. The CPU times (cpu_s, the
 bench's own and its ngspice runs') are given in the table below. The runs
 before are ``signoff sim signoff/copsteer.toml model --corner slow -j 1`` at
-commit bfc39ad and the CI run of 2026-12-22 (typ with hi). After, slow is
-the same command on 2026-12-23 at 07:22 UTC, and typ and fast are the runs
-of section 2, made before the model's integrals were limited to the cells
-that move, which halved the sweep's time.
+commit bfc39ad and the CI run of 2026-12-22 (typ with hi). After are the
+model runs of the CI run R1 of section 3, with eight runs of CI at a time on
+eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -536,16 +537,17 @@ that move, which halved the sweep's time.
      - After
    * - slow, both ranges and the sweep
      - 145 s
-     - 332 s
+     - 299 s
    * - typ and fast, both ranges and the sweep
      - 130 s, 106 s (CI)
-     - 401 s, 379 s
+     - 289 s, 272 s
    * - typ, one range with its transistor tones
      - 609 s (2 mA), 565 s (4 mA), one tone
-     - 1238 s (2 mA), 1258 s (4 mA), two tones
+     - 719 s (2 mA), 727 s (4 mA), two tones
 
 Most of the rise is ``skew.sp``, whose 94 ns at a 20 ps time step take about
 two CPU minutes a range. The model's tables take under a second a range, and
-each tone of the sweep about 35 ms. The slow run with both ranges took
-3 min 15 s of wall time, with two ngspice runs at a time and the two
-``skew.sp`` runs started first.
+each tone of the sweep about 35 ms. ngspice's own analysis time for each of
+the four transistor tones of R1 reads 412 to 422 s, more than cpu_s gives
+for a range's two tones together. The cause of that difference has not been
+traced, so cpu_s is taken as a lower bound.

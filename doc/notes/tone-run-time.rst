@@ -217,3 +217,26 @@ The lag of the adc_bridge could be taken out of hold_margin_ps by measuring
 from the first time point after each CLKD crossing instead of the crossing
 itself. With that, the hold margin would no longer bar looser steps, and the
 21-in-64 spur would remain the figure that sets the step control.
+
+In CI
+-----
+
+In the CI run R1 of the datasheet (commit e66bdc4, eight cores, with the
+other runs of CI sharing them) the nine 5-in-64 tone runs took 292 to 410
+CPU seconds of ngspice's analysis time, the six 21-in-64 runs 303 to 332 s
+and the three settle runs 283 to 381 s, against 449 to 562 s of wall time
+for the tone runs of the CI run at 42a14c9. The 5-in-64 runs at 2 mA are
+the slowest, 375 to 410 s. The 300 s aim stays open in signoff/pending.
+
+At the fast corner KLU does not reach the first operating point of the
+tone, 21-in-64 and settle decks by Newton's method, and gmin and source
+stepping fail too, so ngspice finds it by its transient operating point
+(``Transient op finished successfully`` in run.log), which signoff notes as
+a transient fallback. At typ and slow dynamic gmin stepping finds it. The
+transient operating point runs the circuit for 10 us with its sources held
+at their values at time zero, more than ten times the bias's start-up
+settling of section 4.8 of the datasheet, so the bias loop has settled. A latch
+left undecided there is written at its first transparent clock phase, in
+the lead samples before the record. The fast figures of R1 agree with those
+of the Sparse deck to 0.18 dB (excess_spur_fu3 at 2 mA: -66.32 against
+-66.49 dBc) and 0.1 % (settle_ns, gate_settle_mv).

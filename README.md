@@ -95,7 +95,7 @@ total size, so the extraction simulates as fast as the schematic. The layout is 
 
 ### 2.1 Whole DAC
 
-Every figure in this section is from the CI run of `bash .ci/run` in a clean clone of commit 42a14c9 with an empty HOME on 2026-12-23 from 01:24 to 02:00 UTC (2188 s of wall time; the benches' own ngspice and tool times sum to 16207 CPU seconds), which ended in SIGNOFF OPEN on signoff/copsteer.toml (every row met but the three open rows of signoff/pending) and SIGNOFF PASS on signoff/array.toml, with exit 0. In that configuration copsteer_array
+Every figure in this section is from the CI run R1 of `bash .ci/run` in a clean clone of commit e66bdc4 with an empty HOME on 2026-12-23 from 10:35 to 11:04 UTC (1814 s of wall time, and 11,602 CPU seconds of its processes as `times` printed them), which ended in SIGNOFF PASS on signoff/array.toml and SIGNOFF OPEN on signoff/copsteer.toml (every row met but the two open rows of signoff/pending), with exit 0. In that configuration copsteer_array
 is simulated from its extraction (layout/copsteer_array.tcl through Magic, fingers merged) and the
 other blocks from their schematics, with estimated wire loads and the kit's device models. So
 every simulated row below is on the extracted array. The logic rows are RTL simulations in
@@ -108,36 +108,38 @@ ranges.
 
 | Row | Status | Result, as signoff reports it |
 |---|---|---|
-| function_typ | pass | 0.00860405 LSB (at most 2) at typ dem=0 hi=1 |
-| function | pass | 0.00860405 LSB (at most 2) at typ dem=0 hi=1; 6 values from 0.0082622 to 0.0086041 |
-| inl | pass | 0.395212 LSB (at most 1) at slow sample 10; 36 values from 0.12833 to 0.39521 |
-| dnl | pass | 0.265658 LSB (at most 0.5) at slow sample 3; 36 values from 0.07193 to 0.26566 |
-| full_scale | pass | 0.506652 % (at most 3) at fast hi=1; 6 values from 0.12087 to 0.50665 |
-| settling | pass | 1.11301 ns (at most 3) at slow hi=1; 3 values from 1.0553 to 1.113 |
-| sfdr | pass | 54.9113 dBc (at least 50) at slow dem=0 hi=1; 6 values from 54.911 to 54.961 |
-| power | pass | 5.56883 mW (at most 12) at typ dem=1 hi=1 |
-| bias_stability | pass | 69.2481 deg (at least 60) at fast hi=0; 6 values from 69.248 to 76.998 |
-| model_agreement | pass | 0.0424873 dB (at most 3) at typ hi=0; 2 values from 0.0070029 to 0.042487 |
-| excess_agreement | not in this run | added after it; the model bench's excess_agreement_db at typ in both ranges |
+| function_typ | pass | 0.0083905 LSB (at most 2) at typ dem=0 hi=1 |
+| function | pass | 0.0084209 LSB (at most 2) at slow dem=0 hi=1; 6 values from 0.0073987 to 0.0084209 |
+| inl | pass | 0.39521 LSB (at most 1) at slow sample 10; 36 values from 0.12833 to 0.39521 |
+| dnl | pass | 0.26566 LSB (at most 0.5) at slow sample 3; 36 values from 0.07193 to 0.26566 |
+| full_scale | pass | 0.50665 % (at most 3) at fast hi=1; 6 values from 0.12087 to 0.50665 |
+| settling | pass | 1.1129 ns (at most 3) at slow hi=1; 3 values from 1.0553 to 1.1129 |
+| sfdr | pass | 54.907 dBc (at least 50) at slow dem=0 hi=1; 6 values from 54.907 to 54.956 |
+| power | pass | 5.5789 mW (at most 12) at typ dem=1 hi=1 |
+| bias_stability | pass | 69.248 deg (at least 60) at fast hi=0; 6 values from 69.248 to 76.998 |
+| model_agreement | pass | 0.02993 dB (at most 3) at typ hi=1; 2 values from 0.0091588 to 0.02993 |
+| model_sfdr_dem | pass, stretch | 65.614 dBc (at least 58) at slow; 3 values from 65.614 to 66.068 |
+| model_sndr | pass, stretch | 48.78 dB (at least 47) at slow; 3 values from 48.78 to 49.138 |
 | logic_bench | pass | 0 (at most 0) at typ |
 | logic_reset | pass | 0 (at most 0) at typ |
 | flow_violations | pass | 0 (at most 0) at typ |
-| setup_slack_slow | pass | 0.2293 ns (at least 0) at typ |
-| hold_slack_slow | pass | 0.0574 ns (at least 0) at typ |
-| setup_slack_fast | pass | 1.2843 ns (at least 0) at typ |
-| hold_slack_fast | pass | 0.0649 ns (at least 0) at typ |
-| kick_vbn | pass | 54.7616 uV (at most 90) at fast hi=1; 3 values from 50.006 to 54.762 |
-| kick_vbc | pass | 0.466913 mV (at most 3.8) at fast hi=1; 3 values from 0.42362 to 0.46691 |
-| gate_settle | open, in signoff/pending | 160.005 mV (at most 10) at fast hi=1; 3 values from 133.66 to 160, 3 outside |
-| excess_spur_fu3 | open, in signoff/pending | -66.4943 dBc (at most -70) at fast hi=0; 6 values from -72.067 to -66.494, 3 outside |
-| model_dem_gain | open, in signoff/pending | -0.108894 dB (at least 0) at typ; 3 values from -0.10889 to 0.65265, 2 outside |
-| src_margin | pass | 124.702 mV (at least 100) at slow hi=1; 6 values from 124.7 to 189.9 |
-| cas_margin | pass | 187.092 mV (at least 50) at slow hi=1; 6 values from 187.09 to 356.23 |
-| ref_src_margin | pass | 124.054 mV (at least 50) at slow hi=1; 6 values from 124.05 to 177.42 |
+| setup_slack_slow | pass | 0.3338 ns (at least 0) at typ |
+| hold_slack_slow | pass | 0.1259 ns (at least 0) at typ |
+| setup_slack_fast | pass | 1.2062 ns (at least 0) at typ |
+| hold_slack_fast | pass | 0.0968 ns (at least 0) at typ |
+| kick_vbn | pass | 54.762 uV (at most 90) at fast hi=1; 3 values from 49.992 to 54.762 |
+| kick_vbc | pass | 0.46691 mV (at most 3.8) at fast hi=1; 3 values from 0.42318 to 0.46691 |
+| gate_settle | open, in signoff/pending | 160 mV (at most 10) at fast hi=1; 3 values from 133.67 to 160, 3 outside |
+| excess_spur_fu3 | open, in signoff/pending | -66.318 dBc (at most -70) at fast hi=0; 6 values from -72.119 to -66.318, 3 outside |
+| excess_agreement | pass | 2.1955 dB (at most 3) at typ hi=0; 2 values from 1.0772 to 2.1955 |
+| model_dem_gain | pass | 2.3407 dB (at least 0) at fast; 3 values from 2.3407 to 2.4606 |
+| src_margin | pass | 124.7 mV (at least 100) at slow hi=1; 6 values from 124.7 to 189.9 |
+| cas_margin | pass | 187.09 mV (at least 50) at slow hi=1; 6 values from 187.09 to 356.23 |
+| ref_src_margin | pass | 124.05 mV (at least 50) at slow hi=1; 6 values from 124.05 to 177.42 |
 | ref_cas_margin | pass | 103.81 mV (at least 50) at fast hi=0; 6 values from 103.81 to 212.95 |
-| full_scale_budget | pass | 0.506652 % (at most 0.7) at fast hi=1; 6 values from 0.12087 to 0.50665 |
-| startup_overshoot | pass | 0.00230822 % (at most 10) at slow hi=1; 3 values from 9.5484e-08 to 0.0023082 |
-| range_settle | pass | 413.718 ns (at most 1000) at fast hi=1; 3 values from 293.54 to 413.72 |
+| full_scale_budget | pass | 0.50665 % (at most 0.7) at fast hi=1; 6 values from 0.12087 to 0.50665 |
+| startup_overshoot | pass | 0.0023082 % (at most 10) at slow hi=1; 3 values from 1.2312e-07 to 0.0023082 |
+| range_settle | pass | 413.72 ns (at most 1000) at fast hi=1; 3 values from 293.54 to 413.72 |
 
 The tone, settle, fullscale, startup, loop and model benches also print the figures below per
 corner, from the same run. The ideal 8-bit converter reads 54.92 dBc on the 5-in-64 codes, so
@@ -146,16 +148,16 @@ largest spur of the output less an ideal hold fitted in gain, offset and delay.
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| sfdr_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | 54.96, 54.92 dBc | 54.96, 54.91 dBc | 54.92, 54.92 dBc |
-| excess_spur_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | -79.9, -80.5 dBc | -80.6, -81.8 dBc | -77.9, -80.2 dBc |
-| excess_spur_dbc, 5-in-64 tone, 4 mA, DEM on | -76.1 dBc | -75.9 dBc | -76.0 dBc |
-| excess_spur_dbc, 21-in-64 tone, 2 mA and 4 mA, DEM off | -67.2, -70.2 dBc | -70.6, -72.1 dBc | -66.5, -69.7 dBc |
-| sfdr_dbc, 21-in-64 tone, 2 mA and 4 mA | 54.09, 53.91 dBc | 53.96, 53.88 dBc | 54.04, 54.02 dBc |
+| sfdr_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | 54.95, 54.91 dBc | 54.96, 54.91 dBc | 54.92, 54.93 dBc |
+| excess_spur_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | -79.5, -80.7 dBc | -80.6, -81.4 dBc | -77.9, -79.9 dBc |
+| excess_spur_dbc, 5-in-64 tone, 4 mA, DEM on | -76.3 dBc | -75.9 dBc | -76.3 dBc |
+| excess_spur_dbc, 21-in-64 tone, 2 mA and 4 mA, DEM off | -67.1, -70.0 dBc | -70.7, -72.1 dBc | -66.3, -69.7 dBc |
+| sfdr_dbc, 21-in-64 tone, 2 mA and 4 mA | 54.03, 53.96 dBc | 54.04, 53.85 dBc | 54.08, 53.98 dBc |
 | hold_margin_ps, worst of the three 5-in-64 tones | 207 ps | 226 ps | 192 ps |
 | power_mw, 4 mA tone, DEM off | 5.50 mW | 5.20 mW | 5.81 mW |
 | settle_ns, 4 mA | 1.078 ns | 1.113 ns | 1.055 ns |
 | gate_settle_mv, falling gate 1 ns after the edge, 4 mA | 150.3 mV | 133.7 mV | 160.0 mV |
-| glitch_fs_pvs, glitch_carry_pvs, 4 mA | 2.392, 0.027 pV s | 1.575, 0.032 pV s | 3.336, 0.020 pV s |
+| glitch_fs_pvs, glitch_carry_pvs, 4 mA | 2.392, 0.027 pV s | 1.572, 0.032 pV s | 3.336, 0.020 pV s |
 | kick_vbn_uv, kick_vbc_mv | 50.0 uV, 0.42 mV | 51.5 uV, 0.45 mV | 54.8 uV, 0.47 mV |
 | cell_skew_ps, spread of the 19 gate crossings, 4 mA | 1.67 ps | 0.20 ps | 2.13 ps |
 | src_margin_mv, unit source VDS over VDSsat, 2 mA and 4 mA | 176, 130 mV | 164, 125 mV | 190, 139 mV |
@@ -167,22 +169,19 @@ largest spur of the output less an ideal hold fitted in gain, offset and delay.
 | startup_overshoot_pct, startup_settle_ns, range_settle_ns | 0.002 %, 769 ns, 371 ns | 0.002 %, 663 ns, 294 ns | 0.000 %, 854 ns, 414 ns |
 | phase_margin_deg, 2 mA and 4 mA | 69.7, 76.7 deg | 69.5, 77.0 deg | 69.2, 76.4 deg |
 | inl, dnl, worst of 12 samples, 2 mA | 0.331, 0.221 LSB | 0.395, 0.266 LSB | 0.285, 0.189 LSB |
-| model sfdr_dem_dbc, sfdr_dem_off_dbc, both ranges | 66.11, 66.22 dBc | 65.71, 65.06 dBc | 66.30, 66.39 dBc |
-| model dem_gain_db, sndr_db | -0.11 dB, 49.14 dB | +0.65 dB, 48.87 dB | -0.09 dB, 49.28 dB |
-| model imd3_dbc, two tones of -6 dBFS up to fu/3, both ranges, DEM on and off | -63.32 dBc | -63.05 dBc | -63.28 dBc |
+| model sfdr_dem_dbc, sfdr_dem_off_dbc, worst of both ranges | 65.93, 63.49 dBc | 65.61, 63.15 dBc | 66.07, 63.73 dBc |
+| model dem_gain_db, sndr_db | +2.44 dB, 49.01 dB | +2.46 dB, 48.78 dB | +2.34 dB, 49.14 dB |
+| model imd3_dbc, two tones of -6 dBFS up to fu/3, both ranges, DEM on and off | -62.66 dBc | -62.70 dBc | -62.62 dBc |
 | model nsd_lo_dbc_hz, nsd_hi_dbc_hz, against a full-scale tone | -150.9, -156.5 dBc/Hz | -152.1, -157.6 dBc/Hz | -149.9, -155.5 dBc/Hz |
 | model nsd_quantization_dbc_hz, ideal 8-bit converter at 250 MS/s | -130.9 dBc/Hz | -130.9 dBc/Hz | -130.9 dBc/Hz |
+| model excess_agreement_db, 2 mA and 4 mA | 2.20, 1.08 dB | not run | not run |
 | bias_area_um2, copsteer_bias with its decoupling | 2795 um2 | 2795 um2 | 2795 um2 |
 
 The static bench sweeps the low range, where a unit's overdrive is smallest and its mismatch
 largest; `make static RANGE=hi` sweeps the high range. INL and DNL are endpoint figures.
-
-The model bench printed no IMD3 or noise density against the tone in that run. The three model
-rows of IMD3 and noise density above are from `signoff sim signoff/copsteer.toml model --corner
-CORNER -j 1` at each corner on 2026-12-23 (05:52 to 06:21 UTC), with the model bench of commit
-3eb9de6 and the same circuit, its block runs on the extracted array. IMD3 is the larger
-third-order product of two equal tones against the weaker of them, on 4096-sample records, and the
-ideal 8-bit converter reads -63.12 dBc on the same pairs (imd3_ideal_dbc).
+IMD3 is the larger third-order product of two equal tones against the weaker of them, on
+4096-sample records, and the ideal 8-bit converter reads -63.12 dBc on the same pairs
+(imd3_ideal_dbc).
 
 ### 2.2 Drawn array
 
@@ -246,47 +245,46 @@ on or off.
 | `make stimulus` | regenerates benches/stimulus from measure/schedule.py |
 | `make test` | Python packages, then the tests in tests/ |
 | `make signoff` | `signoff run signoff/copsteer.toml` |
-| `make model RANGE=lo FIN=30e6 DEM=on` | SFDR and SNDR of the error model for one coherent 4096-sample tone at typ, with its own block runs (about 40 s); it prints case_sfdr_dbc and case_sndr_db, and signoff's lines about the model's rows, which get no figure in this case |
+| `make model RANGE=lo FIN=30e6 DEM=on` | SFDR and SNDR of the error model for one coherent 4096-sample tone at typ, with its own block runs; FIN must lie in 0 < FIN < 125 MHz, or the target stops before any simulation, and it is moved to the nearest odd prime cycle count of the record, which the target prints; it prints case_sfdr_dbc and case_sndr_db, and signoff's lines about the model's rows, which get no figure in this case |
 | `make flow` | the logic through the kit's stock OpenROAD flow, then its timing at slow and fast, area and power |
 | `make plots RUNS=... RUN_NAME=R1` | the datasheet's PNGs in doc/ from the run folders of signoff, each titled with RUN_NAME, the runs' name in the datasheet; PLOTS=model_sweep,noise_density makes only those |
 
 ## 5 Simulation time
 
-The times below are from the CI run named in section 2.1, on the 8 cores of this machine, one
-ngspice thread a run, all on the extracted array. A run's time is the wall time from its deck to
-its last file in the run folder. Each ngspice run has one thread, so this bounds its CPU time
-from above.
+The times below are from the CI run R1 named in section 2.1, on the 8 cores of this machine, one
+ngspice thread a run, all on the extracted array. A run's wall time is the time from its deck to
+its last file in the run folder. The CPU time of an ngspice run is its own "Total analysis time",
+with the other runs of CI sharing the cores.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| tone, 5-in-64 tone | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 449 to 562 s |
-| tone_fu3, 21-in-64 tone, DEM off | 6 (3 corners x 2 ranges) | 375 to 476 s, 2562 s for the six |
-| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 62 to 164 s, 3554 s for the 36 |
-| settle, full-scale steps and the major carry at 4 mA | 3 | 322 to 382 s, 1032 s for the three |
-| startup, supply ramp and both range changes | 3 | 38 to 46 s, 124 s for the three |
-| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 5 to 10 s |
-| loop, two .ac runs | 6 (3 corners x 2 ranges) | 4 to 8 s |
-| logic, two Icarus benches | 1 | 83 s |
-| model, at typ with the transistor tones, and at slow and fast | 5 | 77 to 1724 s, 3707 s for the five |
-| flow, stock flow and timing at three libraries | 1 | 180 s |
-| faults of copsteer.toml, three | 1 group | 92 s |
-| cells of array.toml, with DRC, LVS and extraction | 72 cells runs | 2 to 5 s |
+| tone, 5-in-64 tone | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 292 to 410 CPU s, 3032 CPU s for the nine |
+| tone_fu3, 21-in-64 tone, DEM off | 6 (3 corners x 2 ranges) | 303 to 332 CPU s, 1866 CPU s for the six |
+| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 51 to 124 s of wall time, 2754 s for the 36 |
+| settle, full-scale steps and the major carry at 4 mA | 3 | 283 to 381 CPU s, 960 CPU s for the three |
+| startup, supply ramp and both range changes | 3 | 30 to 36 s of wall time |
+| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 4 to 9 s of wall time |
+| loop, two .ac runs | 6 (3 corners x 2 ranges) | 4 to 6 s of wall time |
+| logic, two Icarus benches | 1 | 105 s of wall time |
+| model, at typ with the transistor tones, and at slow and fast | 5 | 229 to 530 s of wall time; its four transistor tones take 412 to 422 CPU s each |
+| flow, stock flow and timing at three libraries | 1 | 189 s of wall time |
+| faults of copsteer.toml, three | 1 group | 77 s of wall time |
 
-The whole CI run took 2188 s of wall time (`CI wall time` of `.ci/run`), within the 40 minutes
-of its budget. Its CPU time was not measured with `/usr/bin/time` in this run; the runs above
-sum to 16207 s, an upper bound for the benches since each is a wall time. The tests took 220 s
-and the spec group of copsteer.toml 1823 s. The benches added for the margins, the glitch and the
-fu/3 tone are tone_fu3 (2562 s for its six runs), startup (124 s for three) and the carry steps
-of settle (1032 s for three, against 226 to 308 s a run before they were added).
+The whole CI run took 1814 s of wall time (`CI wall time` of `.ci/run`), within the 40 minutes
+of its budget, and its processes used 11,515 s of user and 87 s of system CPU time (`times` at the
+end of `.ci/run`). The tone runs stand over the 300 CPU s that the CI budget gives each of them,
+and that item is open in signoff/pending (ci:tone_run_cpu). The model bench at typ repeats the
+tone benches' four typ runs of the 5-in-64 and 21-in-64 tones, about 1670 CPU s.
 
 ## 6 Open items and documents
 
 `signoff/pending` lists every row, block and planted fault not met or not built yet, and CI
-prints it. Every row of the specification is met in CI. Three of the project's own rows are
+prints it. Every row of the specification is met in CI. Two of the project's own rows are
 open, each with its best figure and a note that records its attempts: gate_settle (the drivers'
-falling gate creeps, doc/notes/driver-low-level.rst), excess_spur_fu3 (the 21-in-64 tone's excess
-spur at 2 mA, the same note and doc/notes/driver-side-skew.rst) and model_dem_gain (DEM cannot lower the 8-bit code's own spur at typ and fast,
-doc/notes/dem-gain.rst). The documents are listed below.
+falling gate creeps, doc/notes/driver-low-level.rst) and excess_spur_fu3 (the 21-in-64 tone's
+excess spur at 2 mA, the same note and doc/notes/driver-side-skew.rst). The tone runs' CPU time
+against the 300 s that the CI budget gives each of them is open as ci:tone_run_cpu
+(doc/notes/tone-run-time.rst). The documents are listed below.
 
 | Document | Holds |
 |---|---|
