@@ -109,6 +109,71 @@ xdut vdd vddop vddon vss iref range clk
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
 + b0 b1 b2 b3 outp outn clkd copsteer_core
 
+* ------------------------------------------------------------------------------
+* Newton guards
+* ------------------------------------------------------------------------------
+
+* With strong driver bleeds, Newton's iterates at a turning cell take its tail
+* 0.2 to 0.4 V beyond a rail, and the sweep falls back to a cold restart
+* through the bias loop. Each tail therefore has a clamp that conducts only
+* more than 0.3 V outside the rails, so it carries no current at any
+* solution. Its current is sensed by a 0 V source, and the measurement fails
+* a sweep where any clamp carries more than 1 pA at a recorded point.
+.param clamp_margin=0.3
+.param clamp_gain=0.1
+.func clamp(x) {clamp_gain*(max(x - vdd - clamp_margin, 0) + min(x + clamp_margin, 0))}
+
+vguard0  xdut.t0  guard0  0
+vguard1  xdut.t1  guard1  0
+vguard2  xdut.t2  guard2  0
+vguard3  xdut.t3  guard3  0
+vguard4  xdut.t4  guard4  0
+vguard5  xdut.t5  guard5  0
+vguard6  xdut.t6  guard6  0
+vguard7  xdut.t7  guard7  0
+vguard8  xdut.t8  guard8  0
+vguard9  xdut.t9  guard9  0
+vguard10 xdut.t10 guard10 0
+vguard11 xdut.t11 guard11 0
+vguard12 xdut.t12 guard12 0
+vguard13 xdut.t13 guard13 0
+vguard14 xdut.t14 guard14 0
+vguard15 xdut.t15 guard15 0
+vguard16 xdut.t16 guard16 0
+vguard17 xdut.t17 guard17 0
+vguard18 xdut.t18 guard18 0
+bguard0  guard0  0 i=clamp(v(guard0))
+bguard1  guard1  0 i=clamp(v(guard1))
+bguard2  guard2  0 i=clamp(v(guard2))
+bguard3  guard3  0 i=clamp(v(guard3))
+bguard4  guard4  0 i=clamp(v(guard4))
+bguard5  guard5  0 i=clamp(v(guard5))
+bguard6  guard6  0 i=clamp(v(guard6))
+bguard7  guard7  0 i=clamp(v(guard7))
+bguard8  guard8  0 i=clamp(v(guard8))
+bguard9  guard9  0 i=clamp(v(guard9))
+bguard10 guard10 0 i=clamp(v(guard10))
+bguard11 guard11 0 i=clamp(v(guard11))
+bguard12 guard12 0 i=clamp(v(guard12))
+bguard13 guard13 0 i=clamp(v(guard13))
+bguard14 guard14 0 i=clamp(v(guard14))
+bguard15 guard15 0 i=clamp(v(guard15))
+bguard16 guard16 0 i=clamp(v(guard16))
+bguard17 guard17 0 i=clamp(v(guard17))
+bguard18 guard18 0 i=clamp(v(guard18))
+
+* In the 2 mA range the sweep also restarted through VBN. A 1 mS hold pulls
+* VBN to its own value at the last ramp point, which a short first pass of
+* the same nibble reads, and acts on recorded points alone so that the ramp
+* is left free. The measurement fails a sweep whose hold carries more than
+* 1 nA. In the 4 mA range holdon stays at 0.
+.csparam hi={hi}
+.csparam ramp={ramp}
+vholdsense xdut.vbn vbn_hold 0
+bhold      vbn_hold 0 i=1m*v(holdon)*v(record)*(v(vbn_hold)-v(holdref))
+vholdref   holdref  0 0
+vholdon    holdon   0 0
+
 * Sparse 1.3 rather than KLU. With KLU's default pivoting a 16-unit cell
 * turning on failed Newton at the fast corner of the extracted array, where
 * the Jacobian of a switching tail is nearly singular, and a stricter KLU
@@ -129,7 +194,7 @@ xdut vdd vddop vddon vss iref range clk
 * Each sweep has the 4 ramp points and 16 codes, points 0 to 19.
 .control
 optran 0 1 1 0 0 0
-save i(vddop) i(vddon) v(record) v(witness)
+save i(vddop) i(vddon) v(record) v(witness) v(xdut.vbn)
 + v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9)
 + v(u10) v(u11) v(u12) v(u13) v(u14) v(b0) v(b1) v(b2) v(b3)
 + v(xdut.gp0) v(xdut.gp1) v(xdut.gp2) v(xdut.gp3) v(xdut.gp4) v(xdut.gp5)
@@ -140,11 +205,26 @@ save i(vddop) i(vddon) v(record) v(witness)
 + v(xdut.gn6) v(xdut.gn7) v(xdut.gn8) v(xdut.gn9) v(xdut.gn10) v(xdut.gn11)
 + v(xdut.gn12) v(xdut.gn13) v(xdut.gn14) v(xdut.gn15) v(xdut.gn16)
 + v(xdut.gn17) v(xdut.gn18)
++ i(vguard0) i(vguard1) i(vguard2) i(vguard3) i(vguard4) i(vguard5)
++ i(vguard6) i(vguard7) i(vguard8) i(vguard9) i(vguard10) i(vguard11)
++ i(vguard12) i(vguard13) i(vguard14) i(vguard15) i(vguard16)
++ i(vguard17) i(vguard18) i(vholdsense)
 set wr_singlescale
 set wr_vecnames
 let nibble = 0
 while nibble < 16
   alter vnibble dc = $&nibble
+
+  * hold reference from the ramp alone, 2 mA range
+  if hi = 0
+    alter vholdon dc = 0
+    dc vstep 0 $&ramp 1
+    let held = v(xdut.vbn)[ramp]
+    alter vholdref dc = $&held
+    alter vholdon dc = 1
+    destroy
+  end
+
   dc vstep 0 19 1
   wrdata static_$&nibble i(vddop) i(vddon) v(record) v(witness)
 + v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9)
@@ -157,6 +237,10 @@ while nibble < 16
 + v(xdut.gn6) v(xdut.gn7) v(xdut.gn8) v(xdut.gn9) v(xdut.gn10) v(xdut.gn11)
 + v(xdut.gn12) v(xdut.gn13) v(xdut.gn14) v(xdut.gn15) v(xdut.gn16)
 + v(xdut.gn17) v(xdut.gn18)
++ i(vguard0) i(vguard1) i(vguard2) i(vguard3) i(vguard4) i(vguard5)
++ i(vguard6) i(vguard7) i(vguard8) i(vguard9) i(vguard10) i(vguard11)
++ i(vguard12) i(vguard13) i(vguard14) i(vguard15) i(vguard16)
++ i(vguard17) i(vguard18) i(vholdsense)
   destroy
   let nibble = nibble + 1
 end

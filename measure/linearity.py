@@ -15,7 +15,10 @@ BINARY = 4
 INPUTS = [f"v(u{j})" for j in range(UNARY)] + [f"v(b{k})" for k in range(BINARY)]
 GATES_P = [f"v(xdut.gp{j})" for j in range(UNARY + BINARY)]
 GATES_N = [f"v(xdut.gn{j})" for j in range(UNARY + BINARY)]
-COLUMNS = ["i(vddop)", "i(vddon)", "v(record)", "v(witness)"] + INPUTS + GATES_P + GATES_N
+CLAMPS = [f"i(vguard{j})" for j in range(UNARY + BINARY)]
+HOLD = "i(vholdsense)"
+COLUMNS = (["i(vddop)", "i(vddon)", "v(record)", "v(witness)"] + INPUTS + GATES_P + GATES_N
+           + CLAMPS + [HOLD])
 # one table for each binary nibble, as the bench writes them
 SWEEPS = 16
 
@@ -23,6 +26,14 @@ SWEEPS = 16
 RAIL_SHARE = 0.05
 # least gate split of a switch pair, in the direction its input sets
 SPLIT_SHARE = 0.25
+
+# Newton guards of the bench, which must carry no current at a solution
+CLAMP_LIMIT_A = 1e-12
+HOLD_LIMIT_A = 1e-9
+# The hold's current is taken as a share of the 62 uA in the VBN diode load,
+# which the 255 units copy. The bias loop lowers the real shift, so this is
+# an upper bound.
+DIODE_A = 62e-6
 
 
 def inl_dnl(transfer):
@@ -45,6 +56,20 @@ def check_continuation(table, name):
     restarted = np.nonzero(np.abs(witness - 1.0) > 1e-3)[0]
     if restarted.size:
         raise MeasureError(f"{name}: point {restarted[0]} was reached by a restart from zero")
+
+
+def check_guards(table, name):
+    """No tail clamp and no VBN hold may carry current at any point."""
+    clamps = np.abs(np.array([table[column] for column in CLAMPS]))
+    if np.max(clamps) > CLAMP_LIMIT_A:
+        cell, point = np.unravel_index(np.argmax(clamps), clamps.shape)
+        raise MeasureError(f"{name}: the clamp on tail {cell} carries "
+                           f"{1e12 * clamps[cell, point]:.3g} pA at point {point}")
+    hold = np.abs(table[HOLD])
+    if np.max(hold) > HOLD_LIMIT_A:
+        point = int(np.argmax(hold))
+        raise MeasureError(f"{name}: the VBN hold carries {1e9 * hold[point]:.3g} nA "
+                           f"at point {point}")
 
 
 def decode(table, rows, vdd):
@@ -94,6 +119,7 @@ def join(tables):
     """One table of every sweep's points, each sweep checked for restarts."""
     for name, table in tables.items():
         check_continuation(table, name)
+        check_guards(table, name)
     return {column: np.concatenate([table[column] for table in tables.values()])
             for column in COLUMNS}
 
@@ -118,11 +144,14 @@ def read_sweeps(folder):
 def figures(table, vdd):
     transfer, split = static_transfer(table, vdd)
     inl, dnl = inl_dnl(transfer)
+    hold = float(np.max(np.abs(table[HOLD])))
     return {
         "inl_lsb": float(np.max(np.abs(inl))),
         "dnl_lsb": float(np.max(np.abs(dnl))),
         "lsb_ua": 1e6 * (transfer[-1] - transfer[0]) / (CODES - 1) / 2,
         "gate_split_v": split,
+        "hold_na": 1e9 * hold,
+        "hold_shift_lsb": (CODES - 1) * hold / DIODE_A,
     }
 
 

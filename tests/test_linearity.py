@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import run_module, write_table
-from measure.linearity import GATES_N, GATES_P, INPUTS, inl_dnl
+from measure.linearity import CLAMPS, DIODE_A, GATES_N, GATES_P, HOLD, INPUTS, inl_dnl
 from measure.waveform import MeasureError
 
 LSB = 15.686e-6
@@ -72,6 +72,8 @@ def sweeps(current, order=None):
         for position, (gp, gn) in enumerate(zip(GATES_P, GATES_N)):
             columns[gp] = [VDD if row[position] else 0.45 for row in bits]
             columns[gn] = [0.45 if row[position] else VDD for row in bits]
+        for name in CLAMPS + [HOLD]:
+            columns[name] = np.zeros(len(codes))
         tables[f"static_{index}"] = {name: np.asarray(value, dtype=float)
                                      for name, value in columns.items()}
     return tables
@@ -97,6 +99,7 @@ def test_bench_figures_in_code_order(tmp_path):
     assert figures["inl_lsb"] == pytest.approx(0.6 * 127 / 255 / lsb, rel=1e-5)
     assert figures["lsb_ua"] == pytest.approx(1e6 * LSB * lsb / 2, rel=1e-5)
     assert figures["gate_split_v"] == pytest.approx(VDD - 0.45, rel=1e-6)
+    assert figures["hold_na"] == 0.0 and figures["hold_shift_lsb"] == 0.0
 
     # the same codes visited in another order give the same figures
     shuffled = [int(code) for code in np.random.default_rng(20251).permutation(256)]
@@ -215,3 +218,54 @@ def test_missing_or_garbled_sweep_fails(tmp_path):
 
     status, figures, _ = run(tmp_path, sweeps(transfer()), vdd="")
     assert status != 0 and not figures
+
+
+def test_largest_hold_current_in_either_order(tmp_path):
+    first = sweeps(transfer())
+    first["static_2"][HOLD][RAMP + 3] = 0.3e-9
+    first["static_9"][HOLD][RAMP + 12] = -0.7e-9
+    second = sweeps(transfer())
+    second["static_2"][HOLD][RAMP + 3] = -0.7e-9
+    second["static_9"][HOLD][RAMP + 12] = 0.3e-9
+    for tables in (first, second):
+        status, figures, stderr = run(tmp_path, tables)
+        assert status == 0, stderr
+        assert figures["hold_na"] == pytest.approx(0.7, rel=1e-6)
+        assert figures["hold_shift_lsb"] == pytest.approx(255 * 0.7e-9 / DIODE_A, rel=1e-6)
+    # 0.7 nA against the 62 uA of the VBN diode is about 2.9e-3 LSB
+    assert 255 * 0.7e-9 / DIODE_A == pytest.approx(2.88e-3, rel=1e-2)
+
+
+def test_hold_over_one_nanoampere_fails(tmp_path):
+    for current in (1.2e-9, -1.2e-9):
+        tables = sweeps(transfer())
+        tables["static_5"][HOLD][RAMP + 6] = current
+        status, figures, stderr = run(tmp_path, tables)
+        assert status != 0 and not figures
+        assert "static_5" in stderr and "hold" in stderr and "1.2 nA" in stderr
+
+
+def test_clamp_current_fails_at_any_point(tmp_path):
+    tables = sweeps(transfer())
+    tables["static_0"]["i(vguard10)"][RAMP + 10] = 0.8e-12
+    tables["static_1"]["i(vguard3)"][2] = -0.8e-12
+    status, figures, stderr = run(tmp_path, tables)
+    assert status == 0, stderr
+
+    for sweep, column, row, current in (("static_0", "i(vguard10)", RAMP + 10, 2e-12),
+                                        ("static_14", "i(vguard18)", RAMP + 1, -2e-12),
+                                        ("static_7", "i(vguard0)", 1, 5e-3)):
+        tables = sweeps(transfer())
+        tables[sweep][column][row] = current
+        status, figures, stderr = run(tmp_path, tables)
+        assert status != 0 and not figures
+        assert f"{sweep}: the clamp on tail {column[8:-1]}" in stderr
+
+
+def test_missing_guard_columns_fail(tmp_path):
+    for column in ("i(vguard7)", HOLD):
+        tables = sweeps(transfer())
+        del tables["static_3"][column]
+        status, figures, stderr = run(tmp_path, tables)
+        assert status != 0 and not figures
+        assert column in stderr
