@@ -124,13 +124,13 @@ loop: all
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at hi=$(range_bit)
 
 # Each command runs its corners in parallel. The static sweep of make corners
-# is the nominal one; make mc adds the mismatch set.
+# is the nominal one; make mc adds the mismatch set in the range of RANGE.
 corners: all
 	signoff sim $(CONFIG) tone --corner typ,slow,fast --at hi=0,1 --at dem=0
 	signoff sim $(CONFIG) static --corner typ,slow,fast --samples 0
 
 mc: all
-	signoff sim $(CONFIG) static --corner typ,slow,fast --samples 12
+	signoff sim $(CONFIG) static --corner typ,slow,fast --at hi=$(range_bit) --samples 12
 
 # block benches at the crossed corners, outside CI
 CROSSINGS := slow_cold,fast_hot_low,fast_wcs,slow_bcs

@@ -240,7 +240,7 @@ on or off.
 | `make fullscale`, `make settle` | full-scale currents; settling and bias kick after full-scale steps |
 | `make loop CORNER=typ RANGE=hi` | phase margin and unity-gain frequency of the range mirror's loop |
 | `make corners` | the tone in both ranges with DEM off and the nominal static sweep, at every corner, in parallel |
-| `make mc` | the static sweep over the 12 mismatch samples at every corner, in parallel |
+| `make mc RANGE=lo` | the static sweep over the 12 mismatch samples at every corner, in parallel, in the range of RANGE (4 mA by default) |
 | `make crossings` | each block's shortest bench at the crossed corners of doc/crossings.rst (outside CI) |
 | `make logic` | the Icarus benches of the logic |
 | `make stimulus` | regenerates benches/stimulus from measure/schedule.py |
