@@ -542,7 +542,11 @@ below, from R1 at every corner.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 
 The limits are 10 % of overshoot and 1 us of range settling, and both are met
-at every corner. The slower range change is from 4 mA to 2 mA.
+at every corner. The slower range change is from 4 mA to 2 mA. The bench also
+fails a run whose settled level in any window is more than 3 % from its
+range's nominal, or whose RANGE change does not halve or double the full
+scale within 3 %. Both rows are now run in both ranges, and R1 ran them in
+the 4 mA range only.
 
 5 Typical performance curves
 ============================

@@ -145,3 +145,63 @@ The sample numbers differ between the two, because the extracted array names
 and orders its devices differently, so the same seed gives other draws. Of
 each sweep's cost, the 16 cold starts take about half, because gmin stepping
 from zero needs some 240 iterations against some 13 for a step.
+
+Newton guards for strong driver bleeds
+--------------------------------------
+
+Bleeds of 0.6u/1u and 1.5u/0.5u on the drivers' followers made the sweeps
+restart from zero at the fast corner, each time as a unary cell turned on
+(doc/notes/driver-low-level.rst, section 8). A trace on a scratch copy of
+the design with 1.5u/0.5u bleeds (fast, 4 mA, second draw, nibble 0, point
+15, cell 10 turning on) showed that the restarted point is the correct
+operating point, within 3e-10 V of the continued one on about 4700 nodes.
+The driver flips between 0.640 V and 0.641 V of input in either direction,
+with DN moving from 1.194 V to 0.051 V, so there is no second solution and
+no hysteresis, and 20 sub-steps of the input still restarted. The cause is
+Newton's method alone. With the strong bleed its iterates take the turning
+cell's GP 0.2 to 0.35 V above VDD and its tail 0.2 to 0.4 V below VSS, and
+the failure then runs through the bias loop, because holding VBN, VBC or
+that cell's cascode and source gates kept the continuation.
+
+benches/static.sp therefore carries two guards, each of which is zero at
+every solution.
+
+- A clamp on each of the 19 tails, a B-source that conducts 0.1 S only
+  beyond 0.3 V outside the rails, sensed by a 0 V source (vguard0 to
+  vguard18).
+- In the 2 mA range, a 1 mS hold from VBN to its own value at the last ramp
+  point (point 4, full current, no unary cell on). A first pass of each
+  nibble runs the ramp alone to read that value, and the hold acts on the
+  recorded points only, so the ramp itself is left free. It is sensed by
+  vholdsense. In the 4 mA range the clamps alone kept the continuation, so
+  the hold is off there and its column reads 0. Whether the 2 mA range
+  needs the hold once the clamps are in was not run on this deck.
+
+The witness stays as it was, so a restarted point still fails. The static
+measurement fails a sweep where a clamp carries more than 1 pA or the hold
+more than 1 nA at any point. It prints the largest hold current (hold_na)
+and the full-scale shift that it can cause (hold_shift_lsb), taken as 255
+times the hold current over the 62 uA of the VBN diode load, which every
+unit copies. The bias loop lowers the real shift, so the figure is an upper
+bound. The first passes cost 16 more cold starts in the 2 mA range.
+
+The runs below were made on 2026-12-23 with the deck of commit 26622b4,
+each with ``signoff sim signoff/copsteer.toml static --corner CORNER --at
+hi=H --samples 12 -j 1`` (make mc's bench at one corner), on the extracted
+array with the other blocks from their schematics. The trial bleed
+(1.5u/0.5u on MOPB and MONB) was an edit of the driver's schematic in the
+working tree that was not kept. A sweep counts as continuous when it ran
+with its own cold starts alone (16, or 32 with the first passes) and no
+other restart. The CPU time is the user time of the command over the 12
+samples, one simulation at a time and two commands at once.
+
++-------------+--------+-------+------------+------------+------------+------------+------------+
+| Driver      | Corner | Range | Continuous | Worst INL  | Worst DNL  | Largest    | CPU a      |
+|             |        |       |            | (LSB)      | (LSB)      | hold (nA)  | sample     |
++=============+========+=======+============+============+============+============+============+
+| 1.5u/0.5u   | fast   | 4 mA  | 12 of 12   | 0.216      | 0.143      | off        | 68 s       |
++-------------+--------+-------+------------+------------+------------+------------+------------+
+| 1.5u/0.5u   | fast   | 2 mA  | 12 of 12   | 0.285      | 0.189      | 0.453      | 102 s      |
++-------------+--------+-------+------------+------------+------------+------------+------------+
+| 0.55 uA     | fast   | 4 mA  | 12 of 12   | 0.216      | 0.143      | off        | 62 s       |
++-------------+--------+-------+------------+------------+------------+------------+------------+
