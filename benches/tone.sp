@@ -46,7 +46,7 @@ xloadn outn vss cap_cmim w=25.82u l=25.82u
 
 .control
 set noinit
-save v(outp) v(outn) v(xdut.clkd) i(vdd) i(vddop) i(vddon)
+save v(outp) v(outn) v(xdut.clkd) i(vdd) i(vddop) i(vddon) i(v.xdut.xcore.vdrv)
 + v(xdut.xcore.dl0) v(xdut.xcore.dl1) v(xdut.xcore.dl2) v(xdut.xcore.dl3)
 + v(xdut.xcore.dl4) v(xdut.xcore.dl5) v(xdut.xcore.dl6) v(xdut.xcore.dl7)
 + v(xdut.xcore.dl8) v(xdut.xcore.dl9) v(xdut.xcore.dl10) v(xdut.xcore.dl11)
@@ -55,6 +55,7 @@ save v(outp) v(outn) v(xdut.clkd) i(vdd) i(vddop) i(vddon)
 run
 rusage all
 let clkd = v(xdut.clkd)
+let idrv = i(v.xdut.xcore.vdrv)
 let dl0 = v(xdut.xcore.dl0)
 let dl1 = v(xdut.xcore.dl1)
 let dl2 = v(xdut.xcore.dl2)
@@ -76,7 +77,7 @@ let dl17 = v(xdut.xcore.dl17)
 let dl18 = v(xdut.xcore.dl18)
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat v(outp) v(outn) clkd i(vdd) i(vddop) i(vddon)
+wrdata tone.dat v(outp) v(outn) clkd i(vdd) i(vddop) i(vddon) idrv
 + dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 dl8 dl9 dl10 dl11 dl12 dl13 dl14 dl15 dl16 dl17 dl18
 .endc
 

@@ -79,6 +79,12 @@ def figures(table, vdd, cycles=schedule.TONE_CYCLES):
     power = uniform(time, supply, start, schedule.PERIOD,
                     schedule.TONE_SAMPLES, schedule.GRID_POINTS).mean()
 
+    # drivers' own branch, sensed from VDD into the drivers, so positive
+    drivers = uniform(time, table["idrv"], start, schedule.PERIOD,
+                      schedule.TONE_SAMPLES, schedule.GRID_POINTS).mean()
+    if drivers <= 0.0:
+        raise MeasureError("drivers' supply current is not positive")
+
     clock = rising_crossings(time, table["clkd"], vdd / 2)
     data = [table[f"dl{index}"] for index in range(LATCHES)]
     margin = hold_margin(time, clock, data, vdd / 2)
@@ -92,6 +98,8 @@ def figures(table, vdd, cycles=schedule.TONE_CYCLES):
         "excess_spur_dbc": excess,
         "sample_error_lsb": sample_error_lsb(samples, codes),
         "power_mw": 1e3 * power,
+        "driver_current_ua": 1e6 * drivers / LATCHES,
+        "driver_power_mw": 1e3 * vdd * drivers,
         "hold_margin_ps": 1e12 * margin,
         "out_low_v": low,
     }
@@ -105,7 +113,7 @@ def main():
         raise MeasureError(f"{arguments.cycles} cycles is no tone of {schedule.TONE_SAMPLES} samples")
     folder = run_dir()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    names = ["v(outp)", "v(outn)", "clkd", "i(vdd)", "i(vddop)", "i(vddon)"]
+    names = ["v(outp)", "v(outn)", "clkd", "i(vdd)", "i(vddop)", "i(vddon)", "idrv"]
     names += [f"dl{index}" for index in range(LATCHES)]
     report(figures(read_table(os.path.join(folder, "tone.dat"), names), vdd, arguments.cycles))
 

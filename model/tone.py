@@ -65,7 +65,7 @@ def transistor_tones(folder, header, netlist, hi):
         jobs.append((tone_deck(place, header, netlist, hi, deck), place))
     logs = run_all(jobs)
 
-    names = ["v(outp)", "v(outn)", "clkd", "i(vdd)", "i(vddop)", "i(vddon)"]
+    names = ["v(outp)", "v(outn)", "clkd", "i(vdd)", "i(vddop)", "i(vddon)", "idrv"]
     names += [f"dl{index}" for index in range(LATCHES)]
     vdd = float(os.environ["SIGNOFF_VDD"])
     start, _ = schedule.tone_window()

@@ -44,25 +44,28 @@ xbb2 DL17 B2 VDD VSS sg13g2_buf_1
 xbb3 DL18 B3 VDD VSS sg13g2_buf_1
 
 * latches and drivers
-xdrv0 DL0 CLKD GP0 GN0 VDD VSS copsteer_driver
-xdrv1 DL1 CLKD GP1 GN1 VDD VSS copsteer_driver
-xdrv2 DL2 CLKD GP2 GN2 VDD VSS copsteer_driver
-xdrv3 DL3 CLKD GP3 GN3 VDD VSS copsteer_driver
-xdrv4 DL4 CLKD GP4 GN4 VDD VSS copsteer_driver
-xdrv5 DL5 CLKD GP5 GN5 VDD VSS copsteer_driver
-xdrv6 DL6 CLKD GP6 GN6 VDD VSS copsteer_driver
-xdrv7 DL7 CLKD GP7 GN7 VDD VSS copsteer_driver
-xdrv8 DL8 CLKD GP8 GN8 VDD VSS copsteer_driver
-xdrv9 DL9 CLKD GP9 GN9 VDD VSS copsteer_driver
-xdrv10 DL10 CLKD GP10 GN10 VDD VSS copsteer_driver
-xdrv11 DL11 CLKD GP11 GN11 VDD VSS copsteer_driver
-xdrv12 DL12 CLKD GP12 GN12 VDD VSS copsteer_driver
-xdrv13 DL13 CLKD GP13 GN13 VDD VSS copsteer_driver
-xdrv14 DL14 CLKD GP14 GN14 VDD VSS copsteer_driver
-xdrv15 DL15 CLKD GP15 GN15 VDD VSS copsteer_driver
-xdrv16 DL16 CLKD GP16 GN16 VDD VSS copsteer_driver
-xdrv17 DL17 CLKD GP17 GN17 VDD VSS copsteer_driver
-xdrv18 DL18 CLKD GP18 GN18 VDD VSS copsteer_driver
+* The drivers take VDD through their own 0 V source, so that a bench can read
+* their supply current as i(v.xdut.xcore.vdrv).
+vdrv VDD VDRV 0
+xdrv0 DL0 CLKD GP0 GN0 VDRV VSS copsteer_driver
+xdrv1 DL1 CLKD GP1 GN1 VDRV VSS copsteer_driver
+xdrv2 DL2 CLKD GP2 GN2 VDRV VSS copsteer_driver
+xdrv3 DL3 CLKD GP3 GN3 VDRV VSS copsteer_driver
+xdrv4 DL4 CLKD GP4 GN4 VDRV VSS copsteer_driver
+xdrv5 DL5 CLKD GP5 GN5 VDRV VSS copsteer_driver
+xdrv6 DL6 CLKD GP6 GN6 VDRV VSS copsteer_driver
+xdrv7 DL7 CLKD GP7 GN7 VDRV VSS copsteer_driver
+xdrv8 DL8 CLKD GP8 GN8 VDRV VSS copsteer_driver
+xdrv9 DL9 CLKD GP9 GN9 VDRV VSS copsteer_driver
+xdrv10 DL10 CLKD GP10 GN10 VDRV VSS copsteer_driver
+xdrv11 DL11 CLKD GP11 GN11 VDRV VSS copsteer_driver
+xdrv12 DL12 CLKD GP12 GN12 VDRV VSS copsteer_driver
+xdrv13 DL13 CLKD GP13 GN13 VDRV VSS copsteer_driver
+xdrv14 DL14 CLKD GP14 GN14 VDRV VSS copsteer_driver
+xdrv15 DL15 CLKD GP15 GN15 VDRV VSS copsteer_driver
+xdrv16 DL16 CLKD GP16 GN16 VDRV VSS copsteer_driver
+xdrv17 DL17 CLKD GP17 GN17 VDRV VSS copsteer_driver
+xdrv18 DL18 CLKD GP18 GN18 VDRV VSS copsteer_driver
 
 * switches sized by cell weight: unary cells of 16 units, binary cells
 * of 1, 2, 4 and 8

@@ -45,6 +45,15 @@ def test_sample_error_sees_a_one_sample_slip():
     assert sample_error_lsb(np.roll(codes, 1), codes) > 10
 
 
+def driver_current(time):
+    """Drivers' branch: 1 mA, 4 mA for the first quarter of every period, and
+    10 mA ahead of the tone window, which the mean must leave out."""
+    start, _ = schedule.tone_window()
+    phase = ((time - start) % schedule.PERIOD) < schedule.PERIOD / 4
+    current = np.where(phase, 4e-3, 1e-3)
+    return np.where(time < start, 10e-3, current)
+
+
 def synthetic(first_delay, second_delay, outp_dip=0.0, outn_dip=0.0, error_lsb=0.0,
               cycles=schedule.TONE_CYCLES, spur=None):
     """An ideal converter on the tone with latch inputs moving after each clock edge. spur = (bin, volts)
@@ -80,7 +89,8 @@ def synthetic(first_delay, second_delay, outp_dip=0.0, outn_dip=0.0, error_lsb=0
 
     columns = {"time": time, "v(outp)": outp, "v(outn)": outn, "clkd": clkd,
                "i(vdd)": np.full_like(time, -0.5e-3),
-               "i(vddop)": np.full_like(time, -2e-3), "i(vddon)": np.full_like(time, -2e-3)}
+               "i(vddop)": np.full_like(time, -2e-3), "i(vddon)": np.full_like(time, -2e-3),
+               "idrv": driver_current(time)}
     for latch in range(LATCHES):
         columns[f"dl{latch}"] = toggling(first_delay if latch == 3 else second_delay)
     return columns
@@ -97,6 +107,25 @@ def test_figures_of_an_ideal_converter(table_writer):
     assert figures["power_mw"] == pytest.approx(1.2 * 4.5, rel=1e-3)
     assert figures["hold_margin_ps"] == pytest.approx(150, abs=STEP * 1e12)
     assert figures["out_low_v"] == pytest.approx(VDD - 0.1, abs=1e-6)
+
+
+def test_driver_current_is_the_mean_over_the_tone(table_writer):
+    folder = table_writer("tone.dat", synthetic(150e-12, 300e-12))
+    status, figures, stderr = run_module("measure.tone", folder, SIGNOFF_VDD=VDD)
+    assert status == 0, stderr
+    assert figures["driver_current_ua"] == pytest.approx(1.75e-3 / LATCHES * 1e6, rel=2e-3)
+    assert figures["driver_power_mw"] == pytest.approx(1.2 * 1.75, rel=2e-3)
+
+
+def test_reversed_or_missing_driver_current_fails(table_writer):
+    columns = synthetic(150e-12, 300e-12)
+    columns["idrv"] = -columns["idrv"]
+    status, figures, stderr = run_module("measure.tone", table_writer("tone.dat", columns), SIGNOFF_VDD=VDD)
+    assert status != 0 and "not positive" in stderr and not figures
+
+    del columns["idrv"]
+    status, figures, stderr = run_module("measure.tone", table_writer("tone.dat", columns), SIGNOFF_VDD=VDD)
+    assert status != 0 and "idrv" in stderr and not figures
 
 
 def test_hold_margin_and_low_level_pick_the_worst_in_either_order(table_writer):

@@ -413,8 +413,8 @@ C {lab_pin.sym} 3440 -560 0 1 {name=l95 sig_type=std_logic lab=VDD}
 N 3320 -530 3440 -530 {lab=VDD}
 C {lab_pin.sym} 3440 -530 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -530 0 0 {name=MOPB
-l=10u
-w=0.15u
+l=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -428,8 +428,8 @@ C {lab_pin.sym} 3840 -560 0 1 {name=l99 sig_type=std_logic lab=VDD}
 N 3720 -530 3840 -530 {lab=VDD}
 C {lab_pin.sym} 3840 -530 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -530 0 0 {name=MONB
-l=10u
-w=0.15u
+l=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_pmos
