@@ -203,5 +203,19 @@ samples, one simulation at a time and two commands at once.
 +-------------+--------+-------+------------+------------+------------+------------+------------+
 | 1.5u/0.5u   | fast   | 2 mA  | 12 of 12   | 0.285      | 0.189      | 0.453      | 102 s      |
 +-------------+--------+-------+------------+------------+------------+------------+------------+
-| 0.55 uA     | fast   | 4 mA  | 12 of 12   | 0.216      | 0.143      | off        | 62 s       |
+| 0.15u/10u   | fast   | 4 mA  | 12 of 12   | 0.216      | 0.143      | off        | 62 s       |
 +-------------+--------+-------+------------+------------+------------+------------+------------+
+| 0.15u/10u   | fast   | 2 mA  | 12 of 12   | 0.285      | 0.189      | 0.453      | 103 s      |
++-------------+--------+-------+------------+------------+------------+------------+------------+
+| 0.15u/10u   | slow   | 2 mA  | 12 of 12   | 0.395      | 0.266      | 0.436      | 190 s      |
++-------------+--------+-------+------------+------------+------------+------------+------------+
+
+The two drivers give the same INL and DNL to within 1e-5 LSB, because the
+bleed moves only the off gate's level. The rows inl and dnl run in the 2 mA
+range, the deck's default, so the hold's first passes add about 40 CPU s a
+sample there at fast, some 1400 CPU s over the 36 sweeps of a sign-off run
+if the other corners cost the same. At slow a sample took 190 CPU s against
+the 69 s recorded above for the deck without guards, and that difference
+has not been taken apart (the machine ran other simulations at the time). A single
+first pass for all 16 nibbles would save most of it, if VBN at the last ramp
+point moves by well under 1 uV between nibbles, and that has not been run.
