@@ -207,6 +207,8 @@ samples, one simulation at a time and two commands at once.
 +-------------+--------+-------+------------+------------+------------+------------+------------+
 | 0.15u/10u   | fast   | 2 mA  | 12 of 12   | 0.285      | 0.189      | 0.453      | 103 s      |
 +-------------+--------+-------+------------+------------+------------+------------+------------+
+| 0.15u/10u   | typ    | 2 mA  | 12 of 12   | 0.331      | 0.221      | 0.411      | 85 s       |
++-------------+--------+-------+------------+------------+------------+------------+------------+
 | 0.15u/10u   | slow   | 2 mA  | 12 of 12   | 0.395      | 0.266      | 0.436      | 190 s      |
 +-------------+--------+-------+------------+------------+------------+------------+------------+
 
