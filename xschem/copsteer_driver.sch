@@ -43,8 +43,9 @@ T {output stages} 3240 -460 0 0 0.35 0.35 {}
 T {12u charges 16 slice gates and wiring (about 0.3 pF).
 With 8u the crossing at ss, -40 C was 1.03 V and T dipped to 0.553 V.} 3560 -330 0 0 0.25 0.25 {}
 T {PMOS pull-down stops near its VTP, which raises the low level.
-MOPB feeds it 0.55 uA so that the level is held, not left to leakage:
-0.45 V typ, 0.56 V ss -40 C, 0.36 V ff 85 C.} 3560 -130 0 0 0.25 0.25 {}
+With MOPB's bleed the level is 0.73 V typ, 0.78 V ss -40 C and
+0.64 V ff 85 C 1.14 V. A wider one lands faster on less bleed but
+speeds the fall against the rising side, so the tail dips and kicks VBN.} 3560 -130 0 0 0.25 0.25 {}
 T {As MOPU, for GN} 3560 70 0 0 0.25 0.25 {}
 T {As MOPD, for GN} 3560 270 0 0 0.25 0.25 {}
 T {wire loads} 4340 -460 0 0 0.35 0.35 {}
@@ -434,11 +435,9 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-T {Bleed of about 0.55 uA, long channel so that it barely loads the
-rising edge. Bleeds of 20 to 70 uA land the falling gate faster, and
-those of 20 and 70 uA stopped the static DC sweep continuing point to
-point at ff
-(doc/notes/driver-low-level.rst, section 8).} 3300 -640 0 0 0.25 0.25 {}
+T {Bleed of about 70 uA while GP is low. It sets MOPD's current at the
+level, and so how fast the falling gate lands: the last 10 mV take
+under 1 ns at ss, -40 C, where 50 uA left 15.7 mV.} 3300 -640 0 0 0.25 0.25 {}
 T {As MOPB, for GN} 3860 -560 0 0 0.25 0.25 {}
 T {Inverter from D to DB for the second inverter alone, the size of
 MI1P, so that DP is driven like DN and neither sees the other's load} 260 870 0 0 0.25 0.25 {}

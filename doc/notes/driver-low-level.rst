@@ -283,3 +283,123 @@ that the plan gives latches and drivers), a low level of 0.727 V (typ),
 off-side leakage for a 250 uA unary cell
 (``signoff sim benches/crossings.toml driver_switch --corner
 typ,slow_cold,fast_hot_low``).
+
+9 The 70 uA bleed in the design
+-------------------------------
+
+The drivers now carry the 1.5u/0.5u bleeds of section 8 on both sides, with
+the 3u pull-downs, 12u pull-ups and predrivers unchanged. Every driver is the
+same cell. A bleed conducts only while its side is low, so one bleed of each
+driver runs at all times.
+
+9.1 Less current for the same landing
+.....................................
+
+A follower lands its gate with a conductance of at most its current over
+the thermal voltage, and the 3u pull-down at 70 uA is in strong inversion,
+with the level 0.28 V above the one of the 0.55 uA bleed. A wider pull-down
+at a smaller bleed stays nearer weak inversion and lands as fast on less
+current. The widths were compared on a copy of the driver_switch bench (one
+unary cell switching, the other 18 parked), to which a reading of each
+falling gate 1 ns after the clock input's falling edge was added, against
+its level three cycles later. The copy was run with ``signoff sim`` from a
+scratch configuration at the slow corner (ss, 1.14 V, -40 C), and is not
+part of the project. The crossing is that of GP and GN, and the tail
+minimum is the lowest tail voltage through either step, against 0.59 V at
+rest. The table gives the figures.
+
+=====================================  ==========  ==========  ==========  ==========
+Pull-down, bleed (each side)           gate (mV)   drivers,    crossing    tail min
+                                                   clock (uA)  (V)         (V)
+=====================================  ==========  ==========  ==========  ==========
+3u, 0.15u/10u (before)                  130.0       2.5         1.066       0.577
+3u, 1.5u/0.5u                           9.0         60.8        1.074       0.577
+12u, 1u/0.5u                            4.6         47.5        0.961       0.514
+12u, 0.5u/0.5u                          9.3         26.7        0.958       0.514
+12u, 0.6u/0.5u                          7.8         31.0        0.959       0.514
+12u, 0.6u/0.5u, 16u pull-ups            13.1        31.0        0.989       0.530
+6u, 0.7u/0.5u                           10.6        34.5        1.022       0.550
+=====================================  ==========  ==========  ==========  ==========
+
+The current is the driver's mean supply current over two cycles with only
+the clock running. The 12u pull-down with a 0.6u/0.5u bleed lands within
+7.8 mV on half the current, but the wider pull-down starts the falling edge
+sooner and slows the rising one, since the other side's follower now fights
+its pull-up. The crossing falls by 0.11 V, both switches are partly off,
+and the tail dips 77 mV instead of 15 mV. Wider pull-ups raise the crossing
+only a little and hold the falling gate up longer, so the landing is lost.
+
+That design was run on the settle bench (``signoff sim
+signoff/copsteer.toml settle --corner typ --at hi=1``, and slow, one folder
+each), as attempt 1 below. gate_settle was met with 3.93 mV (typ) and 6.70
+mV (slow), but kick_vbn read 277 uV (typ) and 269 uV (slow) against 90 uV,
+negative at both steps, and the carry glitch rose to 0.104 and 0.116 pV s.
+kick_vbc read 2.33 mV at both corners. The design therefore keeps the
+narrow pull-down and the bleed of section 8. A wide follower that comes on
+only once the crossing is past, for example gated from the other side's
+gate, could keep the edges and still save the current, and was not tried.
+
+9.2 Figures of the design
+.........................
+
+The runs below were made on 2026-12-23 from commit b7f9990, with
+copsteer_array from its extraction and the other blocks from their
+schematics, one run a folder and two at a time. The 21-in-64 tone was run
+with ``signoff sim signoff/copsteer.toml tone_fu3 --corner CORNER --at
+hi=RANGE``. The 23-in-64 tone is the same deck with a stimulus that
+scripts/gen_stimulus.py's ``stimulus`` function wrote for
+``schedule.tone_sequence(23)``, run from a scratch copy of the configuration
+outside the project with ``post = "python3 -m measure.tone --cycles 23"``.
+The table gives the excess spur in dBc, against the limit of -70 dBc.
+
+=======  ==============  ==============  ==============
+Corner   21 in 64, 2 mA  21 in 64, 4 mA  23 in 64, 2 mA
+=======  ==============  ==============  ==============
+typ      -71.57          -74.10          -72.70
+slow     -75.89          -74.37          not run
+fast     -70.89          -71.67          -70.82
+=======  ==============  ==============  ==============
+
+The 2 mA range at fast keeps the least margin, 0.9 dB at 21 in 64 and 0.8
+dB at 23 in 64. The tone benches now print the drivers' supply current,
+read on a 0 V source (vdrv in copsteer_core) that feeds the 19 drivers
+alone, so the latch buffers and the clock buffer are left out. The mean
+over the 64 tone samples is given in the table below, per driver, with the
+power of all 19 from the same 21-in-64 runs.
+
+=======  ==============  ==============  ==============
+Corner   Range           Per driver      19 drivers
+=======  ==============  ==============  ==============
+typ      2 mA            92.3 uA         2.10 mW
+typ      4 mA            92.6 uA         2.11 mW
+slow     2 mA            81.3 uA         1.76 mW
+slow     4 mA            81.5 uA         1.76 mW
+fast     2 mA            109.5 uA        2.62 mW
+fast     4 mA            109.9 uA        2.63 mW
+=======  ==============  ==============  ==============
+
+The supply power of the whole analog circuit in the 21-in-64 tone with DEM
+off reads 7.33 mW at typ, 4 mA, and 8.13 mW at fast, 4 mA.
+
+The settle bench was run with ``signoff sim signoff/copsteer.toml settle
+--corner CORNER --at hi=1`` at each corner, from the same commit. Its
+figures at 4 mA are given in the table below. The 2 mA range was not run on
+it.
+
+=====================  ===========  ===========  ===========  ===========
+Figure                 typ          slow         fast         limit
+=====================  ===========  ===========  ===========  ===========
+gate_settle_mv         5.65         9.34         3.07         10
+kick_vbn_uv            49.6         43.6         51.4         90
+kick_vbc_mv            0.419        0.379        0.431        3.8
+settle_ns              0.97         1.02         0.93         3
+glitch_fs_pvs          1.48         0.94         2.17
+glitch_carry_pvs       0.027        0.027        0.022
+=====================  ===========  ===========  ===========  ===========
+
+gate_settle and excess_spur_fu3 are therefore met at every corner, and both
+rows are off the pending list. The slow corner keeps 0.66 mV of margin on
+gate_settle. The static sweep was not run on this design here. Section 8
+found that the 1.5u/0.5u bleed restarted 7 of 12 samples at fast on the
+static bench without Newton guards, so the static rows at fast rest on that
+bench.
