@@ -379,7 +379,11 @@ fast     4 mA            109.9 uA        2.63 mW
 =======  ==============  ==============  ==============
 
 The supply power of the whole analog circuit in the 21-in-64 tone with DEM
-off reads 7.33 mW at typ, 4 mA, and 8.13 mW at fast, 4 mA.
+off reads 7.33 mW at typ, 4 mA, and 8.13 mW at fast, 4 mA. The power row's
+own bench, ``signoff sim signoff/copsteer.toml tone --corner typ --at hi=1
+--at dem=1``, read 7.10 mW against the limit of 12 mW, with 83.2 uA a
+driver (1.90 mW for the 19), an SFDR of 55.0 dBc and a hold margin of 207
+ps.
 
 The settle bench was run with ``signoff sim signoff/copsteer.toml settle
 --corner CORNER --at hi=1`` at each corner, from the same commit. Its
