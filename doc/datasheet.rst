@@ -141,6 +141,10 @@ The timing of the interface is given in the table below.
 ============================
 
 Every figure below is from the run R1 of section 7 unless it names another.
+R1 ran the drivers' earlier 0.55 uA bleed. The drivers now carry 70 uA bleeds,
+which meet gate_settle and excess_spur_fu3 at every corner, and their figures
+from single bench runs are in doc/notes/driver-low-level.rst, section 9, until
+a CI run of the present circuit replaces R1.
 Typical is the typ corner. Minimum and maximum are taken over the three
 corners, and over the 12 fixed-seed mismatch samples at each corner where the
 bench draws them. For a figure over the mismatch set, typical is the median of

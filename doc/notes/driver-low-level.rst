@@ -406,4 +406,6 @@ rows are off the pending list. The slow corner keeps 0.66 mV of margin on
 gate_settle. The static sweep was not run on this design here. Section 8
 found that the 1.5u/0.5u bleed restarted 7 of 12 samples at fast on the
 static bench without Newton guards, so the static rows at fast rest on that
-bench.
+bench. With the guards of doc/notes/static-dc-convergence.rst, the guarded
+static bench with this bleed swept all 12 samples without a restart at fast
+in both ranges, with INL 0.285 LSB (2 mA) and 0.216 LSB (4 mA).
