@@ -19,15 +19,25 @@ def fs_error_pct(outp_code0, outp_code255, nominal):
     return 100.0 * abs((outp_code255 - outp_code0) / nominal - 1.0)
 
 
-def figures(table, high_range):
-    codes = np.rint(table["scale"]).astype(int)
+def recorded(table):
+    """The sweep's two recorded points, code 0 and code 255 at full current,
+    in that order; the ramp and the cells turning on between are not."""
+    rows = np.flatnonzero(table["v(record)"] > 0.5)
+    codes = np.rint(table["v(code)"][rows]).astype(int)
     if not np.array_equal(codes, [0, 255]):
-        raise MeasureError("sweep is not codes 0 and 255")
+        raise MeasureError(f"recorded points are codes {codes.tolist()}, not 0 and 255")
+    return {name: column[rows] for name, column in table.items()}
 
+
+def figures(table, high_range):
+    points = recorded(table)
     # delivered supply currents are negative in ngspice
-    outp = -table["i(vddop)"]
-    outn = -table["i(vddon)"]
+    outp = -points["i(vddop)"]
+    outn = -points["i(vddon)"]
     nominal = NOMINAL_A[high_range]
+    # the regulation loop's error: the reference source's drain against the
+    # unit's, at full scale
+    mid_error = points["v(xdut.xbias.mida)"] - points["v(xdut.xbias.midt)"]
     return {
         "fs_error_pct": fs_error_pct(outp[0], outp[1], nominal),
         "fs_ma": 1e3 * (outp[1] - outp[0]),
@@ -35,7 +45,8 @@ def figures(table, high_range):
         "outn_code0_ma": 1e3 * outn[0],
         "outp_code255_ma": 1e3 * outp[1],
         "outn_code255_ma": 1e3 * outn[1],
-        "out_low_v": float(min(table["v(outp)"][1], table["v(outn)"][0])),
+        "out_low_v": float(min(points["v(outp)"][1], points["v(outn)"][0])),
+        "mid_error_mv": 1e3 * float(mid_error[1]),
     }
 
 
@@ -56,7 +67,7 @@ def margin_mv(point, prefix):
 def margins(point, high_range):
     """Unit and reference margins. Half B of the reference carries current only
     in the 2 mA range, so it counts only there."""
-    point = {name: float(value[0]) for name, value in point.items() if name != "scale"}
+    point = {name: float(value[0]) for name, value in point.items() if name not in ("scale", "code")}
     halves = ["a", "b"] if high_range == 0 else ["a"]
     return {
         "src_margin_mv": margin_mv(point, "src_"),
@@ -104,7 +115,8 @@ def main():
     if high_range not in NOMINAL_A:
         raise MeasureError(f"range {high_range} is neither 0 nor 1")
     table = read_table(os.path.join(folder, "fullscale.dat"),
-                       ["i(vddop)", "i(vddon)", "v(outp)", "v(outn)"])
+                       ["i(vddop)", "i(vddon)", "v(outp)", "v(outn)", "v(record)", "v(code)",
+                        "v(xdut.xbias.mida)", "v(xdut.xbias.midt)"])
     point = read_table(os.path.join(folder, "fullscale_op.dat"), rows=1)
     cells = os.path.join(folder, "cells.spice")
     if not os.path.isfile(cells):

@@ -25,9 +25,18 @@ def test_half_scale_and_swapped_sides_read_as_errors():
     assert fs_error_pct(4e-3, 0.0, 4e-3) == pytest.approx(200.0)
 
 
-def sweep(outp0, outp255, outn0, outn255, low_p=1.1, low_n=1.1):
-    return {"v-sweep": [0, 255], "i(vddop)": [-outp0, -outp255], "i(vddon)": [-outn0, -outn255],
-            "v(outp)": [1.2, low_p], "v(outn)": [low_n, 1.2]}
+def sweep(outp0, outp255, outn0, outn255, low_p=1.1, low_n=1.1, mid=(0.300, 0.302)):
+    """A bench sweep: two ramp points, code 0 recorded, one cell turning on,
+    code 255 recorded. The unrecorded points carry values that would read as
+    errors if the measure took them."""
+    return {"v-sweep": [0, 1, 2, 3, 4],
+            "v(record)": [0, 0, 1, 0, 1],
+            "v(code)": [0, 0, 0, 128, 255],
+            "i(vddop)": [0, -1e-3, -outp0, -2e-3, -outp255],
+            "i(vddon)": [0, -1e-3, -outn0, -2e-3, -outn255],
+            "v(outp)": [1.2, 1.2, 1.2, 0.5, low_p], "v(outn)": [1.2, 1.2, low_n, 0.5, 1.2],
+            "v(xdut.xbias.mida)": [0.1, 0.2, 0.25, 0.5, mid[0]],
+            "v(xdut.xbias.midt)": [0.3, 0.3, 0.3, 0.3, mid[1]]}
 
 
 def operating_point(src=(0.33, 0.20), cas=(0.40, 0.13), ref_a=(0.30, 0.20, 0.45, 0.25),
@@ -119,12 +128,37 @@ def test_output_low_level_is_the_lower_side_in_either_order(table_writer):
     assert figures["out_low_v"] == pytest.approx(1.09)
 
 
+def test_mid_error_is_mida_less_midt_at_full_scale(table_writer):
+    folder = bench_folder(table_writer, sweep(0, 4e-3, 4e-3, 0, mid=(0.300, 0.305)))
+    _, figures, _ = run_module("measure.fullscale", folder, SIGNOFF_HI=1)
+    assert figures["mid_error_mv"] == pytest.approx(-5.0)
+    table_writer("fullscale.dat", sweep(0, 4e-3, 4e-3, 0, mid=(0.305, 0.300)))
+    _, figures, _ = run_module("measure.fullscale", folder, SIGNOFF_HI=1)
+    assert figures["mid_error_mv"] == pytest.approx(5.0)
+
+
 def test_missing_or_garbled_sweep_fails(table_writer, tmp_path):
     status, figures, _ = run_module("measure.fullscale", tmp_path, SIGNOFF_HI=1)
     assert status != 0 and not figures
+    # a recorded point at the wrong code
     columns = sweep(0, 4e-3, 4e-3, 0)
-    columns["v-sweep"] = [0, 128]
-    status, figures, _ = run_module("measure.fullscale", table_writer("fullscale.dat", columns), SIGNOFF_HI=1)
+    columns["v(code)"] = [0, 0, 0, 128, 254]
+    status, figures, stderr = run_module("measure.fullscale", bench_folder(table_writer, columns), SIGNOFF_HI=1)
+    assert status != 0 and not figures and "not 0 and 255" in stderr
+    # the two codes swapped
+    columns = sweep(0, 4e-3, 4e-3, 0)
+    columns["v(code)"] = [0, 0, 255, 128, 0]
+    status, figures, _ = run_module("measure.fullscale", bench_folder(table_writer, columns), SIGNOFF_HI=1)
+    assert status != 0 and not figures
+    # a third recorded point
+    columns = sweep(0, 4e-3, 4e-3, 0)
+    columns["v(record)"] = [0, 0, 1, 1, 1]
+    status, figures, _ = run_module("measure.fullscale", bench_folder(table_writer, columns), SIGNOFF_HI=1)
+    assert status != 0 and not figures
+    # no bias node columns
+    columns = sweep(0, 4e-3, 4e-3, 0)
+    del columns["v(xdut.xbias.midt)"]
+    status, figures, _ = run_module("measure.fullscale", bench_folder(table_writer, columns), SIGNOFF_HI=1)
     assert status != 0 and not figures
     status, figures, _ = run_module("measure.fullscale", bench_folder(table_writer, sweep(0, 4e-3, 4e-3, 0)), SIGNOFF_HI=2)
     assert status != 0 and not figures

@@ -221,3 +221,28 @@ the 69 s recorded above for the deck without guards, and that difference
 has not been taken apart (the machine ran other simulations at the time). A single
 first pass for all 16 nibbles would save most of it, if VBN at the last ramp
 point moves by well under 1 uV between nibbles, and that has not been run.
+
+The full-scale bench lost its operating point at slow, 2 mA
+-----------------------------------------------------------
+
+benches/fullscale.sp used to run ``dc vcode 0 255 255`` from a cold start at
+full reference current, and then a separate ``op`` at code 255 for the
+margins. With the drivers' present bleeds, the first point at the slow
+corner in the 2 mA range failed gmin stepping and then source stepping, and
+the transient operating point that ngspice falls back to did not finish: the
+CI run of a25aa30 stopped that run after 30 minutes, which also left
+full_scale without a value there and made the faults fault_model_circuit and
+fault_range_mirror unable to judge anything.
+
+The bench now follows the static sweep's order. One ``.dc`` sweep of vstep
+starts cold at 1% of the reference current, restores it in four steps of a
+factor of 3.16, records code 0 at full current, turns the four binary cells
+and then the 15 unary cells on one a step, and records code 255 at its last
+point. The transient operating point is off (``optran 0 1 1 0 0 0``), so a
+point that cannot be found fails the run instead of hanging it. The margins
+are read from the PSP operating point saved at the sweep's last point, so
+no second cold solve is needed. A run by
+``signoff sim signoff/copsteer.toml fullscale --corner slow --at hi=0``
+finished in 15 s (0.419 % full-scale error, which the cold sweep never
+reached), and at typical in the 4 mA range in 15 s with 0.354 %. The other
+corners were first run in the sign-off run given in the datasheet.
