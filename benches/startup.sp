@@ -68,8 +68,10 @@ xdut vdd vddop vddon vss iref range clk
 * ------------------------------------------------------------------------------
 
 * Nothing switches but the supply and RANGE, so the step may grow to 5 ns.
-* The run lasts 9 us, three windows of 3 us.
-.options method=gear reltol=1e-4 klu
+* The run lasts 9 us, three windows of 3 us. Sparse 1.3 rather than KLU:
+* with KLU, Newton took about 31 iterations a time point in this deck and the
+* run about 700 CPU s at typ, against 2.4 and 42 s with Sparse.
+.options method=gear reltol=1e-4 sparse
 
 .control
 save i(vddop) v(range) v(vdd)
