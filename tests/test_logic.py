@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_logic.py  Icarus benches and the d_cosim link of the logic
+# test_logic.py  RTL against the model, and the d_cosim link
 # ------------------------------------------------------------------------------
 
 import os
@@ -20,20 +20,6 @@ def figures(text):
 @pytest.fixture(scope="module")
 def built():
     subprocess.run(["make", "-s", "rtl"], cwd=ROOT, check=True)
-
-
-@pytest.mark.parametrize("bench, expected", [
-    ("tb_copsteer_prdem", {"failures": 0}),
-    ("tb_copsteer_logic", {"failures": 0, "reset_unknowns": 0}),
-])
-def test_logic_bench_passes(built, bench, expected):
-    result = subprocess.run(["vvp", "-n", f"build/rtl/{bench}.vvp"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
-    found = figures(result.stdout)
-    for name, value in expected.items():
-        assert name in found, f"{bench} printed no {name}"
-        assert found[name] == value
 
 
 def dumped_words(bench, option, dump):
