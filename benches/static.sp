@@ -163,10 +163,12 @@ bguard17 guard17 0 i=clamp(v(guard17))
 bguard18 guard18 0 i=clamp(v(guard18))
 
 * In the 2 mA range the sweep also restarted through VBN. A 1 mS hold pulls
-* VBN to its own value at the last ramp point, which a short first pass of
-* the same nibble reads, and acts on recorded points alone so that the ramp
-* is left free. The measurement fails a sweep whose hold carries more than
-* 1 nA. In the 4 mA range holdon stays at 0.
+* VBN to its own value at the last ramp point, which one short first pass at
+* nibble 0 reads for all 16 sweeps, and acts on recorded points alone so that
+* the ramp is left free. VBN at that point read the same to 1 nV in every
+* nibble, because the binary cells draw no DC current from it. The
+* measurement fails a sweep whose hold carries more than 1 nA. In the 4 mA
+* range holdon stays at 0.
 .csparam hi={hi}
 .csparam ramp={ramp}
 vholdsense xdut.vbn vbn_hold 0
@@ -211,20 +213,21 @@ save i(vddop) i(vddon) v(record) v(witness) v(xdut.vbn)
 + i(vguard17) i(vguard18) i(vholdsense)
 set wr_singlescale
 set wr_vecnames
+
+* hold reference from the ramp alone, 2 mA range
+if hi = 0
+  alter vnibble dc = 0
+  alter vholdon dc = 0
+  dc vstep 0 $&ramp 1
+  let held = v(xdut.vbn)[ramp]
+  alter vholdref dc = $&held
+  alter vholdon dc = 1
+  destroy
+end
+
 let nibble = 0
 while nibble < 16
   alter vnibble dc = $&nibble
-
-  * hold reference from the ramp alone, 2 mA range
-  if hi = 0
-    alter vholdon dc = 0
-    dc vstep 0 $&ramp 1
-    let held = v(xdut.vbn)[ramp]
-    alter vholdref dc = $&held
-    alter vholdon dc = 1
-    destroy
-  end
-
   dc vstep 0 19 1
   wrdata static_$&nibble i(vddop) i(vddon) v(record) v(witness)
 + v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9)

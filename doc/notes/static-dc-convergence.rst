@@ -220,7 +220,29 @@ if the other corners cost the same. At slow a sample took 190 CPU s against
 the 69 s recorded above for the deck without guards, and that difference
 has not been taken apart (the machine ran other simulations at the time). A single
 first pass for all 16 nibbles would save most of it, if VBN at the last ramp
-point moves by well under 1 uV between nibbles, and that has not been run.
+point moves by well under 1 uV between nibbles.
+
+That was run on 2026-12-23 on the nominal sweep in the 2 mA range, from
+copies of the run decks of ``signoff sim signoff/copsteer.toml static
+--corner CORNER --samples 0`` with each first pass writing VBN at its last
+ramp point. VBN read the same to the 1 nV of the table at all 16 nibbles
+at typ (0.364164855 V), slow (0.440702469 V) and fast (0.290103222 V),
+because the binary cells draw no DC current from VBN. The deck now makes
+one first pass at nibble 0 for all 16 sweeps. The clamp and hold limits are
+still checked at every recorded point. Every figure of the measurement
+(inl_lsb, dnl_lsb, lsb_ua, gate_split_v, hold_na and hold_shift_lsb) read
+the same to all printed digits at every corner before and after, and the
+iterations are given in the table below (``rusage all``, one thread).
+
+======  ==================  ==================
+Corner  Iterations before   Iterations after
+======  ==================  ==================
+typ     10682               7357
+slow    27776               16332
+fast    12186               8824
+======  ==================  ==================
+
+doc/notes/ci-time.rst gives the CPU time.
 
 The full-scale bench lost its operating point at slow, 2 mA
 -----------------------------------------------------------
