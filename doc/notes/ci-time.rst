@@ -61,8 +61,8 @@ of the nominal 2 mA deck of ``signoff sim signoff/copsteer.toml static
 run with no range used a scratch configuration in build/ holding only the
 model bench and one row without ``at``. Entries marked (e) are estimates.
 The model run in one range is its own block runs in that range, half of the
-359 s run with both ranges less its 57 s sweep, plus one tone and one
-tone_fu3 run. The flow is the 229 s given in doc/flow.rst. The layout row
+run with both ranges less its 57 s sweep, plus one tone and one tone_fu3
+run. The flow is the 229 s given in doc/flow.rst. The layout row
 is ``make -B all`` and ``signoff run signoff/array.toml --only drc,lvs,pex``.
 pip, the layout fault and signoff's set-up of each configuration were not
 measured.
@@ -78,8 +78,8 @@ static, slow                   12    206          2472    143          1716
 static, fast                   12    111          1332    92           1104
 startup, 4 mA                  6     695          4170    695          4170
 settle                         3     335          1005    335          1005
-model, no range                3     359          1077    359          1077
-model, one range at typ (e)    2     900          1800    900          1800
+model, no range                3     359          1077    301          903
+model, one range at typ (e)    2     900          1800    874          1748
 fullscale, 2 mA                18    11           198     11           198
 loop, 4 mA                     6     10           60      10           60
 cells, 4 mA (e)                72    3            216     3            216
@@ -88,7 +88,7 @@ logic                          2     68           136     68           136
 flow (e)                       1     229          229     229          229
 pytest                         1     228          228     142          142
 layout and make all            1     35           35      35           35
-Sum                                               20110                18548
+Sum                                               20110                18322
 =============================  ====  ===========  ======  ===========  ======
 
 The sum before is close to the last CI run less its hung runs (about
@@ -153,7 +153,23 @@ same figures, so that test was removed. The tests of the RTL against the
 model and of the d_cosim link stay. pytest then took 142 CPU s against 228
 s before.
 
-4 Tried and not kept
+4 Model's cells deck
+--------------------
+
+benches/model/cells.sp solves the operating point 11 times, once for the op
+and again for each of its 8 ac and 2 noise analyses, because ngspice starts
+each of them from cold. Each solve took 280 iterations, of which the first
+100 were a direct Newton attempt that failed before dynamic gmin stepping
+found the point. The deck now skips that attempt (``optran 0 1 1 0 0 0``),
+and each solve takes 179 iterations. The model run with no range at typ
+(the scratch configuration above) printed all its 57 figures the same
+before and after, but hold_shift_unary_lo_ps and hold_shift_unary_hi_ps,
+which moved by 2e-8 and 7e-9 ps and come from skew.sp, which did not
+change. It took 301 CPU s against 359 s (its own
+cpu_s 299 s against 358 s, with the machine's load not the same in the two
+runs).
+
+5 Tried and not kept
 --------------------
 
 - KLU in the model's skew.sp read every delay the same to 2e-5 ps and every
@@ -164,10 +180,10 @@ s before.
 - The tone decks' first operating point at fast took 233 iterations and
   1.5 s in a copy of the deck, so it costs nothing worth saving.
 
-5 What is left
+6 What is left
 --------------
 
-CI now needs about 18,500 CPU seconds by the table, about 8,500 s over its
+CI now needs about 18,300 CPU seconds by the table, about 8,300 s over its
 budget. The tone and tone_fu3 runs, with the model's four transistor tones, take
 about 7,100 s, and doc/notes/tone-run-time.rst records why their step
 control stays. The startup bench takes about 4,200 s, against about 240 s
