@@ -12,8 +12,8 @@ CI runs ``make test`` and then ``signoff run`` on signoff/copsteer.toml and
 signoff/array.toml. Its budget is 10,000 CPU seconds of user time, as
 ``times`` prints it at the end of .ci/run. The last CI run took about
 29,000 s, of which about 7,200 s were four full-scale runs that hung for 30
-minutes, a hang that the ramped sweep of benches/fullscale.sp has since
-removed.
+minutes. The ramped sweep of benches/fullscale.sp has since removed that
+hang.
 
 The runs of each bench follow from the rows. signoff makes one run for each
 corner, each combination of the row's ``at`` parameters and each sample, and
@@ -49,8 +49,8 @@ The benches tails and unit_ac of signoff/array.toml feed no row. They are
 counted below at three corners, which may be more than signoff makes.
 
 Each figure in the table below is the user time of one run at typ (the
-static sweep at each corner), on 2026-12-23, with the other simulations on the machine sharing its cores.
-The commands were ``/usr/bin/time -v signoff sim signoff/copsteer.toml BENCH
+static sweep at each corner), on 2026-12-23, with the other simulations on
+the machine sharing its cores. The commands were ``/usr/bin/time -v signoff sim signoff/copsteer.toml BENCH
 --corner typ --at hi=H`` (and ``--at dem=0`` for tone), ``signoff sim
 signoff/array.toml cells --corner typ --at hi=1 --samples 2`` and ``signoff
 sim signoff/array.toml tails unit_ac --corner typ``, whose times include
@@ -96,8 +96,11 @@ The sum before is close to the last CI run less its hung runs (about
 than with two (doc/notes/tone-run-time.rst). The tone
 runs, the model's block runs and the static sweep were known costs. The
 startup bench was not: doc/notes/startup-level.rst gives about 40 CPU s a
-run, and the present deck took 695 s at typ in the 4 mA range for 2707
-recorded points of its 9 us record.
+run, and the present deck took 695 s at typ in the 4 mA range. A copy of
+that run with ``rusage all`` took 97430 Newton iterations for 2708 accepted
+and 411 rejected time points of its 9 us record, 31 iterations a point
+against about 3 in the tone runs, so Newton's method labours at almost
+every step.
 
 2 Static sweep's hold reference
 -------------------------------
