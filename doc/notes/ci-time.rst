@@ -139,6 +139,13 @@ slow    27776       206        16332            143
 fast    12186       111        8824             92
 ======  ==========  =========  ===============  ==============
 
+The whole mismatch set at slow, ``signoff sim signoff/copsteer.toml static
+--corner slow --samples 12 -j 2``, ran every sweep without a restart and
+read a worst INL of 0.395 LSB (sample 10), a worst DNL of 0.266 LSB (sample
+3) and a largest hold current of 0.436 nA, the figures that the deck with 16
+first passes gave in doc/notes/static-dc-convergence.rst. It took 1473 CPU s,
+123 s a sample, against the 190 s a sample recorded there.
+
 The 17 cold starts left still take about three quarters of a sample at
 slow. A start at 0.1 % of the reference current in place of 1 %, with six
 ramp points, cut the cold start at slow from 772 to 450 iterations, but
