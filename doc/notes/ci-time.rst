@@ -139,12 +139,22 @@ slow    27776       206        16332            143
 fast    12186       111        8824             92
 ======  ==========  =========  ===============  ==============
 
-The whole mismatch set at slow, ``signoff sim signoff/copsteer.toml static
---corner slow --samples 12 -j 2``, ran every sweep without a restart and
-read a worst INL of 0.395 LSB (sample 10), a worst DNL of 0.266 LSB (sample
-3) and a largest hold current of 0.436 nA, the figures that the deck with 16
-first passes gave in doc/notes/static-dc-convergence.rst. It took 1473 CPU s,
-123 s a sample, against the 190 s a sample recorded there.
+The whole mismatch set of each corner was run with the new deck, by
+``signoff sim signoff/copsteer.toml static --corner CORNER --samples 12 -j
+2``. Every sweep of the 36 samples ran without a restart, and the worst
+figures, given below, are those that the deck with 16 first passes gave in
+doc/notes/static-dc-convergence.rst (driver 0.15u/10u, 2 mA). The CPU time is
+the user time of each command, 3088 s for the 36 samples against the 3840 s
+that the table above gives from the nominal runs.
+
+======  =================  =================  =========  ==========
+Corner  Worst INL (LSB)    Worst DNL (LSB)    Largest    CPU s for
+                                              hold (nA)  12 samples
+======  =================  =================  =========  ==========
+typ     0.331 (sample 10)  0.221 (sample 3)   0.411      716
+slow    0.395 (sample 10)  0.266 (sample 3)   0.436      1473
+fast    0.285 (sample 10)  0.189 (sample 3)   0.453      899
+======  =================  =================  =========  ==========
 
 The 17 cold starts left still take about three quarters of a sample at
 slow. A start at 0.1 % of the reference current in place of 1 %, with six
