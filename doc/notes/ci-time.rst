@@ -187,7 +187,9 @@ before and after, but hold_shift_unary_lo_ps and hold_shift_unary_hi_ps,
 which moved by 2e-8 and 7e-9 ps and come from skew.sp, which did not
 change. It took 301 CPU s against 359 s (its own
 cpu_s 299 s against 358 s, with the machine's load not the same in the two
-runs).
+runs). Copies of the 4 mA cells run at slow and fast, before and after,
+printed their 41 figures the same and took 3685 and 2981 iterations before,
+2574 and 1870 after.
 
 5 Tried and not kept
 --------------------
