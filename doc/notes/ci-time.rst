@@ -62,10 +62,9 @@ run with no range used a scratch configuration in build/ holding only the
 model bench and one row without ``at``. Entries marked (e) are estimates.
 The model run in one range is its own block runs in that range, half of the
 run with both ranges less its 57 s sweep, plus one tone and one tone_fu3
-run. The flow is the 229 s given in doc/flow.rst. The layout row
-is ``make -B all`` and ``signoff run signoff/array.toml --only drc,lvs,pex``.
-pip, the layout fault and signoff's set-up of each configuration were not
-measured.
+run. The flow is the 229 s given in doc/flow.rst. The layout row is ``make
+-B all`` and ``signoff run signoff/array.toml --only drc,lvs,pex``. pip, the
+layout fault and signoff's set-up of each configuration were not measured.
 
 =============================  ====  ===========  ======  ===========  ======
 Bench                          Runs  Before       Total   After        Total
@@ -93,9 +92,8 @@ Sum                                               20110                18322
 
 The sum before is close to the last CI run less its hung runs (about
 21,800 s), and an iteration costs more with eight runs sharing the machine
-than with two (doc/notes/tone-run-time.rst). The tone
-runs, the model's block runs and the static sweep were known costs. The
-startup bench was not: doc/notes/startup-level.rst gives about 40 CPU s a
+than with two (doc/notes/tone-run-time.rst). The tone runs, the model's
+block runs and the static sweep were known costs. The startup bench was not: doc/notes/startup-level.rst gives about 40 CPU s a
 run, and the present deck took 695 s at typ in the 4 mA range. A copy of
 that run with ``rusage all`` took 97430 Newton iterations for 2708 accepted
 and 411 rejected time points of its 9 us record, 31 iterations a point
@@ -185,9 +183,8 @@ and each solve takes 179 iterations. The model run with no range at typ
 (the scratch configuration above) printed all its 57 figures the same
 before and after, but hold_shift_unary_lo_ps and hold_shift_unary_hi_ps,
 which moved by 2e-8 and 7e-9 ps and come from skew.sp, which did not
-change. It took 301 CPU s against 359 s (its own
-cpu_s 299 s against 358 s, with the machine's load not the same in the two
-runs). Copies of the 4 mA cells run at slow and fast, before and after,
+change. It took 301 CPU s against 359 s (its own cpu_s 299 s against 358 s,
+with the machine's load not the same in the two runs). Copies of the 4 mA cells run at slow and fast, before and after,
 printed their 41 figures the same and took 3685 and 2981 iterations before,
 2574 and 1870 after.
 
@@ -206,8 +203,8 @@ printed their 41 figures the same and took 3685 and 2981 iterations before,
 --------------
 
 CI now needs about 18,300 CPU seconds by the table, about 8,300 s over its
-budget. The tone and tone_fu3 runs, with the model's four transistor tones, take
-about 7,100 s, and doc/notes/tone-run-time.rst records why their step
+budget. The tone and tone_fu3 runs, with the model's four transistor tones,
+take about 7,100 s, and doc/notes/tone-run-time.rst records why their step
 control stays. The startup bench takes about 4,200 s, against about 240 s
-when it was written. The static sweep takes about 3,800 s, some 60 % of
+when it was written. The static sweep takes 3,100 to 3,800 s, some 60 % of
 it in cold starts. The item stands in signoff/pending as ci:cpu_budget.
