@@ -75,7 +75,7 @@ tone_fu3, 4 mA                 6     396          2376    396          2376
 static, typ                    12    126          1512    85           1020
 static, slow                   12    206          2472    143          1716
 static, fast                   12    111          1332    92           1104
-startup, 4 mA                  6     695          4170    695          4170
+startup, 4 mA                  6     695          4170    47 (e)       282
 settle                         3     335          1005    335          1005
 model, no range                3     359          1077    301          903
 model, one range at typ (e)    2     900          1800    874          1748
@@ -87,7 +87,7 @@ logic                          2     68           136     68           136
 flow (e)                       1     229          229     229          229
 pytest                         1     228          228     142          142
 layout and make all            1     35           35      35           35
-Sum                                               20110                18322
+Sum                                               20110                14434
 =============================  ====  ===========  ======  ===========  ======
 
 The sum before is close to the last CI run less its hung runs (about
@@ -188,7 +188,33 @@ with the machine's load not the same in the two runs). Copies of the 4 mA cells 
 printed their 41 figures the same and took 3685 and 2981 iterations before,
 2574 and 1870 after.
 
-5 Tried and not kept
+5 Startup bench's solver
+------------------------
+
+The startup bench's Newton iterations come from KLU. A copy of the typ,
+4 mA run with Sparse 1.3 in place of KLU, and nothing else changed, took
+4980 iterations for 2043 accepted and 97 rejected time points, 2.4 a point,
+and 42 s of analysis time against 702 s with KLU. The first 1.5 us alone
+took 15003 iterations with KLU and 1228 with Sparse. Its figures, read by
+measure/startup.py from both copies, are given below.
+
+=====================  ========  ========
+Figure                 KLU       Sparse
+=====================  ========  ========
+startup_overshoot_pct  0.00137   0.00137
+startup_settle_ns      767.0     767.6
+range_settle_ns        373.6     373.9
+range_settle_down_ns   283.7     290.9
+range_settle_up_ns     373.6     373.9
+level_error_pct        0.355     0.355
+=====================  ========  ========
+
+The largest move, 7.2 ns in range_settle_down_ns, is 0.7 % of the 1000 ns
+limit. benches/startup.sp now solves with Sparse. The table's 47 s adds
+signoff's own set-up of about 5 s to the copy's analysis time, and the
+other corners were not timed.
+
+6 Tried and not kept
 --------------------
 
 - KLU in the model's skew.sp read every delay the same to 2e-5 ps and every
@@ -198,13 +224,17 @@ printed their 41 figures the same and took 3685 and 2981 iterations before,
   Sparse for about 60 s a CI run.
 - The tone decks' first operating point at fast took 233 iterations and
   1.5 s in a copy of the deck, so it costs nothing worth saving.
+- Sparse in the settle bench, which takes about 2.7 Newton iterations a
+  time point with KLU, cut a copy of the typ run from 326 to 280 s, but
+  measure/settling.py then found the output not settled at the end of the
+  hold, so the deck keeps KLU. Why the two solvers part there has not been
+  traced.
 
-6 What is left
+7 What is left
 --------------
 
-CI now needs about 18,300 CPU seconds by the table, about 8,300 s over its
+CI now needs about 14,400 CPU seconds by the table, about 4,400 s over its
 budget. The tone and tone_fu3 runs, with the model's four transistor tones,
 take about 7,100 s, and doc/notes/tone-run-time.rst records why their step
-control stays. The startup bench takes about 4,200 s, against about 240 s
-when it was written. The static sweep takes 3,100 to 3,800 s, some 60 % of
-it in cold starts. The item stands in signoff/pending as ci:cpu_budget.
+control stays. The static sweep takes 3,100 to 3,800 s, some 60 % of it in
+cold starts. The item stands in signoff/pending as ci:cpu_budget.

@@ -277,7 +277,7 @@ and that item is open in signoff/pending (ci:tone_run_cpu). The model bench at t
 tone benches' four typ runs of the 5-in-64 and 21-in-64 tones, about 1670 CPU s.
 
 doc/notes/ci-time.rst counts the runs that CI makes of each bench and gives the CPU time of one
-run of each, measured on 2026-12-23 after the runs above. By that count CI needs about 18,300 CPU
+run of each, measured on 2026-12-23 after the runs above. By that count CI needs about 14,400 CPU
 seconds against its budget of 10,000, and the item is open in signoff/pending (ci:cpu_budget).
 
 ## 6 Open items and documents
