@@ -1,11 +1,12 @@
 copsteer bias loop bench
 * ------------------------------------------------------------------------------
-* loop.sp  loop gain of the range mirror, broken at VBN
+* loop.sp  loop gain of the range mirror, two breaks on VBN
 * ------------------------------------------------------------------------------
 
 .param hi=1
 
-* copsteer_bias with the drains and sources on VBN moved to VBND
+* copsteer_bias with the drains and sources on VBN moved to VBND and the
+* reference sources' gates moved to VBNR
 .include build/loop/copsteer_bias_loop.spice
 
 * ------------------------------------------------------------------------------
@@ -27,12 +28,15 @@ rrange range_source range 50
 * Bias, array and its load
 * ------------------------------------------------------------------------------
 
-xbias iref range vbn vbc vdd vss vbnd copsteer_bias_loop
+xbias iref range vbn vbc vdd vss vbnd vbnr copsteer_bias_loop
 
-* The probe closes the loop at DC. vbreak carries the voltage injection and
-* ibreak the current injection into the gate side.
-vbreak vbn  vbnd dc 0 ac 0
-ibreak 0    vbn  dc 0 ac 0
+* Each probe closes its break at DC and is a short while the other break is
+* measured. vbreak and vbreakr carry the voltage injections and ibreak and
+* ibreakr the current injections into the gate sides.
+vbreak  vbn  vbnd dc 0 ac 0
+ibreak  0    vbn  dc 0 ac 0
+vbreakr vbnr vbn  dc 0 ac 0
+ibreakr 0    vbnr dc 0 ac 0
 
 xarray t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18
 + vbn vbc vss copsteer_array
@@ -64,7 +68,7 @@ xterm outp outn vdd vdd vss copsteer_term
 .options method=gear reltol=1e-5 klu
 
 * ------------------------------------------------------------------------------
-* Two injections
+* Two injections at each break
 * ------------------------------------------------------------------------------
 
 * The transient operating point is off, so that an operating point that gmin
@@ -81,6 +85,7 @@ echo "vbn_v = $&vbn_v"
 echo "vbc_v = $&vbc_v"
 echo "out_low_v = $&outp_v"
 
+* VBN, Md's drain from its gate
 alter @vbreak[acmag] = 1
 ac dec 20 1k 10g
 wrdata loop_voltage.dat v(vbn) v(vbnd)
@@ -89,6 +94,17 @@ alter @vbreak[acmag] = 0
 alter @ibreak[acmag] = 1
 ac dec 20 1k 10g
 wrdata loop_current.dat i(vbreak)
+
+* reference sources' gates, VBNR from VBN
+alter @ibreak[acmag] = 0
+alter @vbreakr[acmag] = 1
+ac dec 20 1k 10g
+wrdata loop_ref_voltage.dat v(vbnr) v(vbn)
+
+alter @vbreakr[acmag] = 0
+alter @ibreakr[acmag] = 1
+ac dec 20 1k 10g
+wrdata loop_ref_current.dat i(vbreakr)
 .endc
 
 .end

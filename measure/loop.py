@@ -101,14 +101,45 @@ def figures(frequency, gain):
     }
 
 
+# break name, tables, gate side, drain side and probe
+BREAKS = (
+    ("vbn", "loop_voltage.dat", "loop_current.dat", "v(vbn)", "v(vbnd)", "i(vbreak)"),
+    ("ref", "loop_ref_voltage.dat", "loop_ref_current.dat", "v(vbnr)", "v(vbn)", "i(vbreakr)"),
+)
+
+
+def break_figures(folder, name, voltage_file, current_file, gate, drain, probe):
+    frequency, voltage = read_complex(os.path.join(folder, voltage_file), [gate, drain])
+    current_frequency, current = read_complex(os.path.join(folder, current_file), [probe])
+    if len(frequency) != len(current_frequency) or not np.allclose(frequency, current_frequency,
+                                                                   rtol=1e-9):
+        raise MeasureError(f"break {name}: the two injections were swept over different "
+                           "frequencies")
+    try:
+        return figures(frequency, loop_gain(voltage[gate], voltage[drain], current[probe]))
+    except MeasureError as error:
+        raise MeasureError(f"break {name}: {error}") from None
+
+
+def combined(folder):
+    """Figures of both breaks under their own names, and the smaller margin."""
+    result = {}
+    worst = None
+    for name, *files in BREAKS:
+        found = break_figures(folder, name, *files)
+        result[f"phase_margin_{name}_deg"] = found["phase_margin_deg"]
+        result[f"unity_gain_{name}_mhz"] = found["unity_gain_mhz"]
+        result[f"loop_gain_{name}_db"] = found["loop_gain_db"]
+        result[f"crossings_{name}"] = found["crossings"]
+        if worst is None or found["phase_margin_deg"] < worst["phase_margin_deg"]:
+            worst = found
+    result["phase_margin_deg"] = worst["phase_margin_deg"]
+    result["unity_gain_mhz"] = worst["unity_gain_mhz"]
+    return result
+
+
 def main():
-    folder = run_dir()
-    frequency, voltage = read_complex(os.path.join(folder, "loop_voltage.dat"), ["v(vbn)", "v(vbnd)"])
-    current_frequency, current = read_complex(os.path.join(folder, "loop_current.dat"), ["i(vbreak)"])
-    if not np.allclose(frequency, current_frequency, rtol=1e-9):
-        raise MeasureError("the two injections were swept over different frequencies")
-    gain = loop_gain(voltage["v(vbn)"], voltage["v(vbnd)"], current["i(vbreak)"])
-    report(figures(frequency, gain))
+    report(combined(run_dir()))
 
 
 if __name__ == "__main__":

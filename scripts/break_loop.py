@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# break_loop.py  copsteer_bias with VBN split for the loop bench
+# break_loop.py  copsteer_bias with VBN split twice for the loop bench
 # ------------------------------------------------------------------------------
 
 import sys
@@ -8,6 +8,8 @@ import sys
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 NODE = "VBN"
 DRAIN_SIDE = "VBND"
+REFERENCE_SIDE = "VBNR"
+REFERENCE_SOURCES = ("XMsrcA", "XMsrcB")
 
 
 def logical_lines(text):
@@ -21,18 +23,24 @@ def logical_lines(text):
 
 
 def split(text, cell="copsteer_bias", name="copsteer_bias_loop"):
-    """Copy of the cell in which the drains and sources on VBN move to VBND.
+    """Copy of the cell with two breaks on VBN.
 
-    The amplifier output (Mp2) and the diode load Md drive VBN, so their
-    drains form the drain side; a diode keeps its gate on the gate side.
+    At the first break the drains and sources on VBN move to VBND. The
+    amplifier output (Mp2) and the diode load Md drive VBN, so their drains
+    form the drain side, and a diode keeps its gate on the gate side. Gates
+    and two-terminal parts (capacitors) stay on VBN, which remains the port
+    that feeds the array.
 
-    Gates and two-terminal parts (capacitors) stay on VBN, which remains the
-    port that feeds the array, so a 0 V source from VBND to VBN closes the
-    loop again without moving the operating point.
+    At the second break the gates of the reference sources move to VBNR,
+    so the regulation loop through MIDA is opened without Md's own loop.
+
+    A 0 V source from VBND to VBN and one from VBNR to VBN close both
+    breaks again without moving the operating point.
     """
     out = []
     inside = False
     moved = gates = 0
+    references = set()
     for line in logical_lines(text):
         fields = line.split()
         if not fields:
@@ -44,7 +52,8 @@ def split(text, cell="copsteer_bias", name="copsteer_bias_loop"):
             inside = True
             ports = [field for field in fields[2:] if "=" not in field]
             parameters = [field for field in fields[2:] if "=" in field]
-            out.append(" ".join([".subckt", name] + ports + [DRAIN_SIDE] + parameters))
+            out.append(" ".join([".subckt", name] + ports + [DRAIN_SIDE, REFERENCE_SIDE]
+                                + parameters))
             continue
         if not inside:
             continue
@@ -60,7 +69,10 @@ def split(text, cell="copsteer_bias", name="copsteer_bias_loop"):
             if source == NODE:
                 fields[3] = DRAIN_SIDE
                 moved += 1
-            if gate == NODE:
+            if gate == NODE and fields[0] in REFERENCE_SOURCES:
+                fields[2] = REFERENCE_SIDE
+                references.add(fields[0])
+            elif gate == NODE:
                 gates += 1
             line = " ".join(fields)
         out.append(line)
@@ -68,6 +80,9 @@ def split(text, cell="copsteer_bias", name="copsteer_bias_loop"):
         raise ValueError(f"no complete .subckt {cell}")
     if not moved or not gates:
         raise ValueError(f"{cell}: {moved} drains or sources and {gates} gates on {NODE}")
+    missing = sorted(set(REFERENCE_SOURCES) - references)
+    if missing:
+        raise ValueError(f"{cell}: no gate on {NODE} for {', '.join(missing)}")
     return "\n".join(out) + "\n"
 
 

@@ -15,6 +15,7 @@ BIAS = """** sch_path: copsteer_bias.sch
 XMcasA VBN VBC MIDA VSS sg13_lv_nmos w=51u
 + l=0.5u ng=51 m=1
 XMsrcA MIDA VBN VSS VSS sg13_lv_nmos w=30.6u l=2u ng=51 m=1
+XMsrcB MIDB VBN VSS VSS sg13_lv_nmos w=30.6u l=2u ng=51 m=1
 XMsink PGATE VBN VSS VSS sg13_lv_nmos w=9.6u l=2u ng=16 m=1
 XMp2 VBN MIDT TAIL VDD sg13_lv_pmos w=64u l=0.5u ng=16 m=1
 XMd VBN VBN VSS VSS sg13_lv_nmos w=18.6u l=2u ng=31 m=1
@@ -36,14 +37,15 @@ def test_drains_and_sources_move_and_gates_stay():
     out = split(BIAS)
     lines = out.splitlines()
     assert lines[0].split() == [".subckt", "copsteer_bias_loop", "IREF", "RANGE", "VBN", "VBC",
-                                "VDD", "VSS", "VBND"]
+                                "VDD", "VSS", "VBND", "VBNR"]
     parts = devices(out)
     assert parts["XMp2"][:4] == ["VBND", "MIDT", "TAIL", "VDD"]
     assert parts["XMd"][:4] == ["VBND", "VBN", "VSS", "VSS"]
     assert parts["XMcbc"][:4] == ["VSS", "VBC", "VSS", "VSS"]
     assert parts["XMcasA"][:4] == ["VBND", "VBC", "MIDA", "VSS"]
     assert "l=0.5u" in parts["XMcasA"]
-    assert parts["XMsrcA"][:4] == ["MIDA", "VBN", "VSS", "VSS"]
+    assert parts["XMsrcA"][:4] == ["MIDA", "VBNR", "VSS", "VSS"]
+    assert parts["XMsrcB"][:4] == ["MIDB", "VBNR", "VSS", "VSS"]
     assert parts["XMsink"][:4] == ["PGATE", "VBN", "VSS", "VSS"]
     assert parts["XCvbn"][:2] == ["VBN", "VSS"]
     assert parts["XCdec"][:2] == ["VBN", "VSS"]
@@ -60,3 +62,10 @@ def test_cell_without_the_node_or_a_drain_on_it_fails():
         split(no_drain)
     with pytest.raises(ValueError, match="no complete"):
         split(BIAS.split(".ends")[0])
+
+
+def test_reference_source_missing_from_the_node_fails():
+    with pytest.raises(ValueError, match="XMsrcB"):
+        split(BIAS.replace("XMsrcB MIDB VBN ", "XMsrcB MIDB VBC ", 1))
+    with pytest.raises(ValueError, match="XMsrcA"):
+        split("\n".join(line for line in BIAS.splitlines() if not line.startswith("XMsrcA")))

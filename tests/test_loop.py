@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import run_module
-from measure.loop import crossings, figures, loop_gain
+from measure.loop import combined, crossings, figures, loop_gain
 from measure.waveform import MeasureError
 
 FREQUENCY = np.logspace(3, 10, 141)
@@ -122,10 +122,15 @@ def write_complex(path, frequency, columns):
             handle.write(" ".join(f"{field:.12e}" for field in fields) + "\n")
 
 
-def bench_tables(folder, target):
+def bench_tables(folder, target, reference=None):
+    """Both breaks' tables, the reference break reading reference (target if None)."""
     gate_voltage, drain_voltage, probe_current = injections(target, FREQUENCY)
     write_complex(folder / "loop_voltage.dat", FREQUENCY, {"v(vbn)": gate_voltage, "v(vbnd)": drain_voltage})
     write_complex(folder / "loop_current.dat", FREQUENCY, {"i(vbreak)": probe_current})
+    gate_voltage, drain_voltage, probe_current = injections(
+        target if reference is None else reference, FREQUENCY)
+    write_complex(folder / "loop_ref_voltage.dat", FREQUENCY, {"v(vbnr)": gate_voltage, "v(vbn)": drain_voltage})
+    write_complex(folder / "loop_ref_current.dat", FREQUENCY, {"i(vbreakr)": probe_current})
 
 
 def test_bench_figures(tmp_path):
@@ -136,6 +141,36 @@ def test_bench_figures(tmp_path):
     margin, unity = analytic_margin(300, 14e3, 60e6)
     assert result["phase_margin_deg"] == pytest.approx(margin, abs=0.3)
     assert result["unity_gain_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert result["phase_margin_vbn_deg"] == pytest.approx(margin, abs=0.3)
+    assert result["phase_margin_ref_deg"] == pytest.approx(margin, abs=0.3)
+
+
+def test_both_breaks_and_the_smaller_margin_in_either_order(tmp_path):
+    # Md's own loop, 300 with poles at 14 kHz and 8 MHz, against the
+    # regulation loop, 7 with poles at 150 kHz and 60 MHz
+    diode = two_pole(FREQUENCY, 300, 14e3, 8e6)
+    regulation = two_pole(FREQUENCY, 7, 150e3, 60e6)
+    diode_margin, diode_unity = analytic_margin(300, 14e3, 8e6)
+    regulation_margin, regulation_unity = analytic_margin(7, 150e3, 60e6)
+    assert diode_margin < regulation_margin - 20
+
+    bench_tables(tmp_path, diode, regulation)
+    result = combined(tmp_path)
+    assert result["phase_margin_vbn_deg"] == pytest.approx(diode_margin, abs=0.3)
+    assert result["unity_gain_vbn_mhz"] == pytest.approx(diode_unity / 1e6, rel=0.01)
+    assert result["loop_gain_vbn_db"] == pytest.approx(20 * math.log10(abs(diode[0])), abs=1e-6)
+    assert result["phase_margin_ref_deg"] == pytest.approx(regulation_margin, abs=0.3)
+    assert result["unity_gain_ref_mhz"] == pytest.approx(regulation_unity / 1e6, rel=0.01)
+    assert result["loop_gain_ref_db"] == pytest.approx(20 * math.log10(abs(regulation[0])), abs=1e-6)
+    assert result["phase_margin_deg"] == pytest.approx(diode_margin, abs=0.3)
+    assert result["unity_gain_mhz"] == pytest.approx(diode_unity / 1e6, rel=0.01)
+
+    bench_tables(tmp_path, regulation, diode)
+    result = combined(tmp_path)
+    assert result["phase_margin_vbn_deg"] == pytest.approx(regulation_margin, abs=0.3)
+    assert result["phase_margin_ref_deg"] == pytest.approx(diode_margin, abs=0.3)
+    assert result["phase_margin_deg"] == pytest.approx(diode_margin, abs=0.3)
+    assert result["unity_gain_mhz"] == pytest.approx(diode_unity / 1e6, rel=0.01)
 
 
 def test_missing_or_garbled_tables_fail(tmp_path):
@@ -159,3 +194,30 @@ def test_missing_or_garbled_tables_fail(tmp_path):
     write_complex(tmp_path / "loop_current.dat", FREQUENCY[:-1], {"i(vbreak)": np.ones(140)})
     status, result, _ = run_module("measure.loop", tmp_path)
     assert status != 0 and not result
+
+
+@pytest.mark.parametrize("name", ["loop_ref_voltage.dat", "loop_ref_current.dat"])
+def test_missing_reference_break_fails(tmp_path, name):
+    bench_tables(tmp_path, two_pole(FREQUENCY, 300, 14e3, 60e6))
+    (tmp_path / name).unlink()
+    status, result, stderr = run_module("measure.loop", tmp_path)
+    assert status != 0 and not result
+    assert name in stderr
+
+
+def test_reference_break_without_its_vectors_fails(tmp_path):
+    target = two_pole(FREQUENCY, 300, 14e3, 60e6)
+    bench_tables(tmp_path, target)
+    gate_voltage, drain_voltage, _ = injections(target, FREQUENCY)
+    write_complex(tmp_path / "loop_ref_voltage.dat", FREQUENCY, {"v(vbn)": gate_voltage, "v(vbnd)": drain_voltage})
+    status, result, stderr = run_module("measure.loop", tmp_path)
+    assert status != 0 and not result
+    assert "v(vbnr)" in stderr
+
+
+def test_reference_break_with_positive_feedback_fails(tmp_path):
+    target = two_pole(FREQUENCY, 300, 14e3, 60e6)
+    bench_tables(tmp_path, target, -target)
+    status, result, stderr = run_module("measure.loop", tmp_path)
+    assert status != 0 and not result
+    assert "break ref" in stderr
