@@ -98,14 +98,16 @@ xdut vdd vddop vddon vss iref range clk
 + b0 b1 b2 b3 outp outn clkd copsteer_core
 
 * KLU, because Sparse 1.3 orders the bias lines badly and spends most of
-* the run factoring
-.options method=gear reltol=1e-5 klu
+* the run factoring. The last unary cell's step at the slow corner needs
+* several hundred iterations of a sweep point against the default 50, so
+* itl2 is raised.
+.options method=gear reltol=1e-5 klu itl2=2000
 
 * The wide-swing bias has a second, slower path through the amplifier, so
 * the operating point starts from the typical bias levels. Without them the
 * fast corner's gmin and source stepping fail on the drivers' latches.
 .nodeset v(xdut.vbn)=0.4 v(xdut.vbc)=0.7 v(iref)=0.7
-.nodeset v(xdut.xbias.mida)=0.3 v(xdut.xbias.midt)=0.3
+.nodeset v(xdut.xbias.mida)=0.3 v(xdut.xbias.midt)=0.3 v(xdut.xbias.y)=0.4
 
 .control
 optran 0 1 1 0 0 0

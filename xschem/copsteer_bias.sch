@@ -259,8 +259,8 @@ C {lab_pin.sym} 2050 -80 0 0 {name=l_Mtail_PBIAS_2050_-80 lab=PBIAS}
 N 2120 -80 2150 -80 {lab=VDD}
 C {lab_pin.sym} 2150 -80 0 1 {name=l_Mtail_VDD_2150_-80 lab=VDD}
 T {Tail} 2210 -125 0 0 0.25 0.25 {}
-T {3.6 x Mpb, about 78 uA, so Mp2 carries Md's 62 uA and Mp1
-its quarter at equal density. L = 0.5u keeps it saturated
+T {3.6 x Mpb, about 84 uA, so Mp2 carries the 67 uA of Md and
+Mx and Mp1 about a quarter of that. L = 0.5u keeps it saturated
 with 0.24 V at the slow corner.} 2210 -102 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 100 0 0 {name=Mp1
 l=0.5u
@@ -320,8 +320,8 @@ T {Load of Mp1} 2210 415 0 0 0.25 0.25 {}
 T {Matches Mp1's drain voltage to Mp2's.} 2210 438 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 640 0 0 {name=Md
 l=2u
-w=18.6u
-ng=31
+w=16.2u
+ng=27
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -335,13 +335,13 @@ C {lab_pin.sym} 2050 640 0 0 {name=l_Md_VBN_2050_640 lab=VBN}
 N 2120 640 2150 640 {lab=VSS}
 C {lab_pin.sym} 2150 640 0 1 {name=l_Md_VSS_2150_640 lab=VSS}
 T {VBN load} 2210 595 0 0 0.25 0.25 {}
-T {31 source fingers, 62 uA at the 4 mA density. Its 0.5 mS
-puts the VBN pole (21 pF of gates) near 4 MHz, above
-the loop's crossing.} 2210 618 0 0 0.18 0.18 {}
+T {27 source fingers, 54 uA at the 4 mA density. Mp2 gives
+about 67 uA, so Mx sinks the rest and can trim both ways.
+Its 0.5 mS puts the VBN pole (21 pF of gates) near 4 MHz.} 2210 618 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 820 0 0 {name=MdB
 l=2u
-w=18.6u
-ng=31
+w=16.2u
+ng=27
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -355,8 +355,8 @@ C {lab_pin.sym} 2050 820 0 0 {name=l_MdB_VBN_2050_820 lab=VBN}
 N 2120 820 2150 820 {lab=VSS}
 C {lab_pin.sym} 2150 820 0 1 {name=l_MdB_VSS_2150_820 lab=VSS}
 T {VBN load, range half} 2210 775 0 0 0.25 0.25 {}
-T {Switched in with half B, so Md and MdB carry 62 uA at the
-2 mA density and the amplifier stays balanced.} 2210 798 0 0 0.18 0.18 {}
+T {Copy of Md, switched in with half B, so both carry the
+same current at the 2 mA density and Mx's share stays the same.} 2210 798 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1000 0 0 {name=Mds
 l=0.13u
 w=4u
@@ -643,3 +643,132 @@ crossing near 6 to 11 MHz,
 and it takes the tails' kick through the cascodes' gate-drain
 capacitance off both lines. Fingers of 10u x 4u keep the
 channel's RC well under the 0.3 ns kick.} 4010 -182 0 0 0.18 0.18 {}
+T {Regulation trim} 4780 -760 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -620 0 0 {name=Mgt
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4820 -650 4820 -670 {lab=VDD}
+C {lab_pin.sym} 4820 -670 0 1 {name=l_Mgt_VDD_4820_-670 lab=VDD}
+N 4820 -590 4820 -570 {lab=GT}
+C {lab_pin.sym} 4820 -570 0 1 {name=l_Mgt_GT_4820_-570 lab=GT}
+N 4780 -620 4750 -620 {lab=PBIAS}
+C {lab_pin.sym} 4750 -620 0 0 {name=l_Mgt_PBIAS_4750_-620 lab=PBIAS}
+N 4820 -620 4850 -620 {lab=VDD}
+C {lab_pin.sym} 4850 -620 0 1 {name=l_Mgt_VDD_4850_-620 lab=VDD}
+T {Trim tail} 4910 -665 0 0 0.25 0.25 {}
+T {About 3.5 uA from PBIAS, so the trim's own pole sits low
+without a larger Cy. L = 1u for the ratio at this width.} 4910 -642 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -440 0 0 {name=Mga
+l=2u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4820 -470 4820 -490 {lab=GT}
+C {lab_pin.sym} 4820 -490 0 1 {name=l_Mga_GT_4820_-490 lab=GT}
+N 4820 -410 4820 -390 {lab=Y}
+C {lab_pin.sym} 4820 -390 0 1 {name=l_Mga_Y_4820_-390 lab=Y}
+N 4780 -440 4750 -440 {lab=MIDA}
+C {lab_pin.sym} 4750 -440 0 0 {name=l_Mga_MIDA_4750_-440 lab=MIDA}
+N 4820 -440 4850 -440 {lab=VDD}
+C {lab_pin.sym} 4850 -440 0 1 {name=l_Mga_VDD_4850_-440 lab=VDD}
+T {Trim input, MIDA} 4910 -485 0 0 0.25 0.25 {}
+T {Output side. MIDA high turns it down, so Y falls, Mx sinks
+less and VBN rises. L = 2u halves its output conductance.} 4910 -462 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -260 0 0 {name=Mgb
+l=2u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4820 -290 4820 -310 {lab=GT}
+C {lab_pin.sym} 4820 -310 0 1 {name=l_Mgb_GT_4820_-310 lab=GT}
+N 4820 -230 4820 -210 {lab=GM}
+C {lab_pin.sym} 4820 -210 0 1 {name=l_Mgb_GM_4820_-210 lab=GM}
+N 4780 -260 4750 -260 {lab=MIDT}
+C {lab_pin.sym} 4750 -260 0 0 {name=l_Mgb_MIDT_4750_-260 lab=MIDT}
+N 4820 -260 4850 -260 {lab=VDD}
+C {lab_pin.sym} 4850 -260 0 1 {name=l_Mgb_VDD_4850_-260 lab=VDD}
+T {Trim input, target} 4910 -305 0 0 0.25 0.25 {}
+T {Copy of Mga on the diode side.} 4910 -282 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 -80 0 0 {name=Mgn1
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4820 -110 4820 -130 {lab=GM}
+C {lab_pin.sym} 4820 -130 0 1 {name=l_Mgn1_GM_4820_-130 lab=GM}
+N 4820 -50 4820 -30 {lab=VSS}
+C {lab_pin.sym} 4820 -30 0 1 {name=l_Mgn1_VSS_4820_-30 lab=VSS}
+N 4780 -80 4750 -80 {lab=GM}
+C {lab_pin.sym} 4750 -80 0 0 {name=l_Mgn1_GM_4750_-80 lab=GM}
+N 4820 -80 4850 -80 {lab=VSS}
+C {lab_pin.sym} 4850 -80 0 1 {name=l_Mgn1_VSS_4850_-80 lab=VSS}
+T {Trim mirror} 4910 -125 0 0 0.25 0.25 {}
+T {L = 4u, because its output conductance sets the trim's gain.} 4910 -102 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 100 0 0 {name=Mgn2
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4820 70 4820 50 {lab=Y}
+C {lab_pin.sym} 4820 50 0 1 {name=l_Mgn2_Y_4820_50 lab=Y}
+N 4820 130 4820 150 {lab=VSS}
+C {lab_pin.sym} 4820 150 0 1 {name=l_Mgn2_VSS_4820_150 lab=VSS}
+N 4780 100 4750 100 {lab=GM}
+C {lab_pin.sym} 4750 100 0 0 {name=l_Mgn2_GM_4750_100 lab=GM}
+N 4820 100 4850 100 {lab=VSS}
+C {lab_pin.sym} 4850 100 0 1 {name=l_Mgn2_VSS_4850_100 lab=VSS}
+T {Trim mirror output} 4910 55 0 0 0.25 0.25 {}
+T {Copy of Mgn1. Its drain is Y, the high-impedance output.} 4910 78 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 280 0 0 {name=Mx
+l=4u
+w=8u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 4820 250 4820 230 {lab=VBN}
+C {lab_pin.sym} 4820 230 0 1 {name=l_Mx_VBN_4820_230 lab=VBN}
+N 4820 310 4820 330 {lab=VSS}
+C {lab_pin.sym} 4820 330 0 1 {name=l_Mx_VSS_4820_330 lab=VSS}
+N 4780 280 4750 280 {lab=Y}
+C {lab_pin.sym} 4750 280 0 0 {name=l_Mx_Y_4750_280 lab=Y}
+N 4820 280 4850 280 {lab=VSS}
+C {lab_pin.sym} 4850 280 0 1 {name=l_Mx_VSS_4850_280 lab=VSS}
+T {Trim sink} 4910 235 0 0 0.25 0.25 {}
+T {Eight copies of Mgn1, so with Y at GM it sinks eight times
+Mgn1's current, about 14 uA, which Md's missing fingers leave
+for it. Y then sits near GM and the mirror adds no offset.} 4910 258 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 4800 460 0 0 {name=Cy
+model=cap_cmim
+w=34u
+l=34u
+m=1
+spiceprefix=X
+}
+N 4800 430 4800 410 {lab=Y}
+C {lab_pin.sym} 4800 410 0 1 {name=l_Cy_Y lab=Y}
+N 4800 490 4800 510 {lab=VSS}
+C {lab_pin.sym} 4800 510 0 1 {name=l_Cy_VSS lab=VSS}
+T {Trim integrator} 4910 415 0 0 0.25 0.25 {}
+T {1.7 pF of MIM. With Mga and Mx it sets where the trim hands
+over to the fast path, near 1 MHz and well below the VBN
+crossing. 2.4 pF gained under 1.5 deg of margin at VBN but let
+the range change settle in over 1 us.} 4910 438 0 0 0.18 0.18 {}
