@@ -51,7 +51,51 @@ testbenches and the blocks that each one holds are listed below.
 2 Results
 =========
 
-2.1 Wide-swing bias
+2.1 Regulated bias with its trim
+--------------------------------
+
+The table below is from `signoff sim benches/crossings.toml fullscale --corner
+NAME --at hi=N` and `signoff sim benches/crossings.toml loop --corner NAME
+--at hi=N`, run one crossing and one range at a time, on copsteer_bias with
+its regulation trim (doc/notes/bias-regulation-gain.rst), from its schematic,
+and the extracted array. The limits are the project's rows full_scale_budget
+and mid_error and the locked bias_stability, which CI holds at the locked
+corners. MIDA - MIDT and both phase margins are met at every crossing. The
+full-scale error reads 0.79 % at fast_hot_low in the 4 mA range, over the
+bias's own 0.7 %, as it did before the trim. The current lost from the IREF
+pin there is broken down in the note, and signoff/pending holds the figure.
+
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| Figure                              | Limit   | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
++=====================================+=========+===========+==============+==========+==========+
+| full-scale error, 2 mA              | 0.7 %   | 0.43 %    | 0.38 %       | 0.27 %   | 0.39 %   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| full-scale error, 4 mA              | 0.7 %   | 0.53 %    | 0.79 %       | 0.70 %   | 0.47 %   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| MIDA - MIDT, 2 mA                   | 5 mV    | +0.70 mV  | +1.76 mV     | -0.43 mV | +1.18 mV |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| MIDA - MIDT, 4 mA                   | 5 mV    | +0.33 mV  | +1.32 mV     | -0.66 mV | +0.65 mV |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| phase margin at VBN, 2 mA           | 60 deg  | 64.6 deg  | 65.5 deg     | 63.1 deg | 66.1 deg |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| phase margin at VBN, 4 mA           | 60 deg  | 71.4 deg  | 72.1 deg     | 69.7 deg | 71.4 deg |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| phase margin at the reference       | 60 deg  | 92.6 deg  | 93.3 deg     | 93.2 deg | 91.5 deg |
+| sources' gates, 2 mA                |         |           |              |          |          |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| the same, 4 mA                      | 60 deg  | 88.2 deg  | 88.7 deg     | 89.1 deg | 86.9 deg |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| reference cascode margin, 2 mA      | 50 mV   | 210 mV    | 95 mV        | 106 mV   | 227 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| reference cascode margin, 4 mA      | 50 mV   | 162 mV    | 86 mV        | 111 mV   | 178 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+| unit source margin, 4 mA            | 100 mV  | 136 mV    | 169 mV       | 180 mV   | 118 mV   |
++-------------------------------------+---------+-----------+--------------+----------+----------+
+
+The full-scale error at fast_wcs in the 4 mA range reads 0.696 %, within the
+budget by 0.004 %.
+
+2.2 Wide-swing bias
 -------------------
 
 The table below is from `signoff sim benches/crossings.toml fullscale loop
@@ -95,7 +139,7 @@ budget of 0.7% (row full_scale_budget, judged at the locked corners only).
 | output low level, 4 mA              |         | 1.032 V   | 1.049 V      | 1.152 V  | 1.049 V  |
 +-------------------------------------+---------+-----------+--------------+----------+----------+
 
-2.2 First bias
+2.3 First bias
 --------------
 
 Every figure below is from one run of `make crossings` on 2026-12-22, with
@@ -145,7 +189,7 @@ decoupled, gave the same full-scale errors and margins to within 0.01% and
 0.1 mV, phase margins of 84.7 deg to 87.4 deg, and a unit impedance of 451
 kohm to 533 kohm.
 
-2.3 Drivers with their own second-inverter input
+2.4 Drivers with their own second-inverter input
 -------------------------------------------------
 
 The drivers' second inverter now takes its input from an inverter of its own
@@ -180,7 +224,7 @@ With the first bias no block stopped working at a crossing and no row was
 missed. The unit's current source kept only 17 mV to 21 mV of VDS
 over its saturation voltage in the 4 mA range with fast transistors, at 1.14 V
 and at 1.26 V alike, because its VDS is set by VBC less the cascode's VGS and
-the fast models' low VTH shortens both. The wide-swing bias of section 2.1
+the fast models' low VTH shortens both. The wide-swing bias of section 2.2
 holds MID at the sources' VDSsat plus a margin instead, and keeps at least
 113 mV there (doc/notes/bias-wide-swing.rst).
 

@@ -9,7 +9,7 @@ copsteer bias loop margin
 1 Loop
 ======
 
-copsteer_bias closes one loop through VBN and VBC. IREF enters the reference
+copsteer_bias closes its loops through VBN and VBC. IREF enters the reference
 cascodes' drains, and Rx ties their gates to that node, so the node is VBC.
 VBN drives the reference sources (MsrcA, and MsrcB in the 2 mA range), whose
 current returns through the cascodes to VBC, so VBC integrates the difference
@@ -17,15 +17,24 @@ between IREF and the reference current on its decoupling (Mcbc). The
 reference's MID (MIDA) follows VBC. The PMOS pair Mp1 and Mp2 compares MIDA
 with the target MIDT and drives VBN through the diode load Md (and MdB in the
 2 mA range). MIDT also depends on VBN through Msink and Mt, a second path of
-the same sign. Every path of the loop passes through VBN.
+the same sign.
 
-The loop is broken at VBN, between the side that the drains of Mp2, Md and
-MdB drive (VBND) and the side that holds every gate and capacitor on the net
-(VBN). scripts/break_loop.py writes that copy of the schematic netlist
-(build/loop/copsteer_bias_loop.spice) at every build: it moves the drains and
-sources on VBN to VBND and leaves gates and two-terminal parts on VBN. A
-0 V source from VBND to VBN closes the loop again, so the operating point is
-that of the closed circuit.
+A second amplifier, the regulation trim, compares the same two nodes. Its
+output Y is integrated on Cy (1.7 pF) and drives Mx, which sinks part of
+Mp2's current from VBN. The trim gives the regulation its gain at low
+frequency, and above about 1 MHz the fast path through Mp2 and Md takes over
+(doc/notes/bias-regulation-gain.rst).
+
+The loop is broken at two places. At VBN the break lies between the side that
+the drains of Mp2, Md, MdB and Mx drive (VBND) and the side that holds every
+gate and capacitor on the net (VBN). Md is a diode, so this break opens Md's
+own loop together with the regulation. At the reference sources' gates the
+break lies between VBN and the gates of MsrcA and MsrcB (VBNR), so it opens
+the regulation through MIDA without Md's own loop. scripts/break_loop.py
+writes the copy of the schematic netlist with both breaks
+(build/loop/copsteer_bias_loop.spice) at every build. A 0 V source closes each
+break, so the operating point is that of the closed circuit, and each break
+is measured with the other one closed.
 
 The testbench (benches/loop.sp) holds this copy with copsteer_array as the
 gate load. Each cell's tail runs through its own copsteer_switch with the gate
@@ -37,58 +46,91 @@ testbenches.
 ========
 
 The loop gain is found by Middlebrook's double injection, in the form that
-Tian and co-workers gave for a single probe. Two .ac runs from 1 kHz to 10 GHz
-are made on the same operating point: a 1 V series voltage injection in the
-probe, and a 1 A current injection into the gate side with the probe shorted.
-With the voltage injection Tv = -v(VBND) / v(VBN), and with the current
-injection Ti = i / (1 - i), where i is the probe's current from the gate side
-to the drain side. The loop gain is
+Tian and co-workers gave for a single probe. At each break two .ac runs from
+1 kHz to 10 GHz are made on the same operating point: a 1 V series voltage
+injection in the probe, and a 1 A current injection into the gate side with
+the probe shorted. With the voltage injection Tv = -v(drain side) / v(gate
+side), and with the current injection Ti = i / (1 - i), where i is the
+probe's current from the gate side to the drain side. The loop gain is
 
     T = (Tv Ti - 1) / (Tv + Ti + 2)
 
-which counts the loading of both sides as they are. measure/loop.py computes T,
-the unity-gain frequency where abs(T) falls through 1, and the phase margin
-180 deg + arg(T) there, with the phase unwrapped from the lowest frequency.
-Where abs(T) crosses 1 more than once, the worst margin is reported with its
-frequency. The tests in tests/test_loop.py check the formula against a
-two-pole loop of known margin behind a drain side that is not stiff.
+which counts the loading of both sides as they are. measure/loop.py computes T
+at each break, the unity-gain frequency where abs(T) falls through 1, and the
+phase margin 180 deg + arg(T) there, with the phase unwrapped from the lowest
+frequency. Where abs(T) crosses 1 more than once, the worst margin of that
+break is taken. Both breaks are printed under their own names
+(phase_margin_vbn_deg, phase_margin_ref_deg, with unity_gain_*_mhz and
+loop_gain_*_db at 1 kHz), and phase_margin_deg, which the row bias_stability
+judges, is the smaller of the two. The tests in tests/test_loop.py check the
+formula against a two-pole loop of known margin behind a drain side that is
+not stiff, and the choice of the smaller margin with either break the worse.
 
 A loop whose gain never reaches 1 cannot be judged by a phase margin, so the
-testbench then prints no figure and the run fails. The same holds where abs(T)
-is below 1 at 1 kHz, where it never falls through 1 below 10 GHz, or where the
-phase at 1 kHz is more than 45 deg from zero (positive feedback). The range
-mirror's loop is a diode-connected reference with 40 dB to 52 dB of gain, so
-no real case without a crossing is expected.
+testbench then prints no figure and the run fails. The same holds at either
+break where abs(T) is below 1 at 1 kHz, where it never falls through 1 below
+10 GHz, or where the phase at 1 kHz is more than 45 deg from zero (positive
+feedback).
 
 3 Results
 =========
 
-The table gives the margins from the run `signoff sim signoff/copsteer.toml
-loop --corner typ,slow,fast --at hi=0,1 -j 2`, on the extracted
-copsteer_array with the other blocks from their schematics. The limit is
-60 deg (row bias_stability). Each run takes about 5 CPU seconds.
+The table gives both breaks from `signoff sim signoff/copsteer.toml loop
+--corner NAME --at hi=N`, run one corner and one range at a time, on the
+extracted copsteer_array with the other blocks from their schematics. The
+limit is 60 deg (row bias_stability). Each run takes about 13 CPU seconds.
 
-+--------+-------------+--------------+------------------+-------------------+
-| Corner | Range       | Phase margin | Unity-gain       | Gain at 1 kHz     |
-+========+=============+==============+==================+===================+
-| typ    | 2 mA (hi=0) | 71.7 deg     | 9.06 MHz         | 53.4 dB           |
-+--------+-------------+--------------+------------------+-------------------+
-| typ    | 4 mA (hi=1) | 79.2 deg     | 7.41 MHz         | 54.4 dB           |
-+--------+-------------+--------------+------------------+-------------------+
-| slow   | 2 mA (hi=0) | 71.2 deg     | 11.02 MHz        | 55.1 dB           |
-+--------+-------------+--------------+------------------+-------------------+
-| slow   | 4 mA (hi=1) | 79.1 deg     | 9.07 MHz         | 54.6 dB           |
-+--------+-------------+--------------+------------------+-------------------+
-| fast   | 2 mA (hi=0) | 71.5 deg     | 7.68 MHz         | 52.0 dB           |
-+--------+-------------+--------------+------------------+-------------------+
-| fast   | 4 mA (hi=1) | 79.0 deg     | 6.30 MHz         | 52.9 dB           |
-+--------+-------------+--------------+------------------+-------------------+
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| Corner | Range | Break at VBN                   | Break at the sources' gates   |
+|        |       +----------+-----------+---------+----------+----------+---------+
+|        |       | Margin   | Unity     | Gain at | Margin   | Unity    | Gain at |
+|        |       |          | gain      | 1 kHz   |          | gain     | 1 kHz   |
++========+=======+==========+===========+=========+==========+==========+=========+
+| typ    | 2 mA  | 64.6 deg | 8.10 MHz  | 77.1 dB | 92.1 deg | 1.28 MHz | 19.9 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| typ    | 4 mA  | 70.5 deg | 6.69 MHz  | 78.9 dB | 87.7 deg | 1.25 MHz | 21.6 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| slow   | 2 mA  | 64.6 deg | 9.92 MHz  | 78.7 dB | 92.6 deg | 1.36 MHz | 19.2 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| slow   | 4 mA  | 71.4 deg | 8.24 MHz  | 79.3 dB | 88.2 deg | 1.34 MHz | 20.7 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| fast   | 2 mA  | 63.8 deg | 6.80 MHz  | 75.6 dB | 91.8 deg | 1.18 MHz | 20.0 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| fast   | 4 mA  | 69.3 deg | 5.64 MHz  | 77.3 dB | 87.7 deg | 1.16 MHz | 21.3 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
 
-The dominant pole is VBC with Mcbc against the reference's transconductance
-and the amplifier's gain, and the second is VBN, the 21 pF of the array's
-gates against Md's conductance (about 0.5 mS). The 2 mA range has the lower
-margin because the reference's transconductance is higher there while Md
-carries the same current.
+The same runs on the circuit before the trim gave the figures below.
+
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| Corner | Range | Break at VBN                   | Break at the sources' gates   |
+|        |       +----------+-----------+---------+----------+----------+---------+
+|        |       | Margin   | Unity     | Gain at | Margin   | Unity    | Gain at |
+|        |       |          | gain      | 1 kHz   |          | gain     | 1 kHz   |
++========+=======+==========+===========+=========+==========+==========+=========+
+| typ    | 2 mA  | 69.7 deg | 9.16 MHz  | 53.5 dB | 98.8 deg | 1.07 MHz | 16.9 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| typ    | 4 mA  | 76.7 deg | 7.50 MHz  | 54.5 dB | 95.9 deg | 1.02 MHz | 18.3 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| slow   | 2 mA  | 69.5 deg | 11.12 MHz | 55.1 dB | 99.5 deg | 1.16 MHz | 16.1 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| slow   | 4 mA  | 77.0 deg | 9.15 MHz  | 54.6 dB | 97.1 deg | 1.10 MHz | 17.3 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| fast   | 2 mA  | 69.2 deg | 7.79 MHz  | 52.3 dB | 98.6 deg | 0.98 MHz | 17.1 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+| fast   | 4 mA  | 76.4 deg | 6.39 MHz  | 53.4 dB | 95.9 deg | 0.93 MHz | 18.2 dB |
++--------+-------+----------+-----------+---------+----------+----------+---------+
+
+At VBN the gain at 1 kHz is now that of the trim, which rolls off from about
+10 kHz. Above a few hundred kHz the fast path and Md's own loop set the
+curve, and the crossing lies at 5.6 MHz to 9.9 MHz. The trim's remaining
+phase lag there and Md's four fewer fingers cost 5 deg to 7 deg of margin,
+and the 2 mA range keeps the lower margin.
+
+At the reference sources' gates the loop has one dominant pole, VBC on Mcbc.
+With Mcbc halved in a copy of the bench (typ, 4 mA and fast, 2 mA) this
+crossing moved from 1.2 MHz to 2.0 MHz. The gain at this break stays near
+20 dB. MIDT follows VBN as well, and the trim holds only the difference of
+MIDA and MIDT, so it added only 3 dB to 4 dB here.
 
 4 Start-up
 ==========

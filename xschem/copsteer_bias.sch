@@ -638,8 +638,8 @@ T {VBC decoupling and loop compensation} 4010 -205 0 0 0.25 0.25 {}
 T {Gate-oxide capacitor, 2400 um2 of gate, about 20 pF in
 inversion (VBC 0.6 to 0.8 V). Its gate leakage comes out of
 IREF, and 4800 um2 lost 0.3 uA at fast, 0.75% of full scale.
-VBC is the loop's integrating node, so this capacitor sets the
-crossing near 6 to 11 MHz,
+VBC is the dominant pole of the loop through the reference
+sources, so this capacitor sets its crossing near 1.2 MHz,
 and it takes the tails' kick through the cascodes' gate-drain
 capacitance off both lines. Fingers of 10u x 4u keep the
 channel's RC well under the 0.3 ns kick.} 4010 -182 0 0 0.18 0.18 {}
