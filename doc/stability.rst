@@ -139,28 +139,35 @@ IREF comes from outside, but the amplifier's tail is biased from VBC (Mb), and
 MIDT is held high while Mt is off, so copsteer_bias has a start-up circuit:
 Msa senses VBN, and while VBN carries no current Msl pulls SU high and Mpu
 holds MIDT low, so the amplifier drives VBN up as soon as IREF has charged
-VBC. benches/startup.sp ramps the supply from 0 in 100 ns at full scale and
-then changes RANGE both ways (rows startup_overshoot and range_settle). The
-run `signoff sim signoff/copsteer.toml startup --corner typ,slow,fast --at
-hi=1 -j 2` gave the figures below, each run taking about 48 CPU seconds.
+VBC. The trim starts with Y at 0 V and Mx off, which is the direction that
+start-up needs. benches/startup.sp ramps the supply from 0 in 100 ns at full
+scale and then changes RANGE both ways (rows startup_overshoot and
+range_settle, at most 10 % and 1000 ns). The runs `signoff sim
+signoff/copsteer.toml startup --corner NAME --at hi=N`, one corner and one
+range at a time, gave the figures below, each run taking 12 to 14 CPU
+minutes.
 
-+--------+-----------+----------------+-------------------+-------------------+
-| Corner | Overshoot | Start-up, 0.5  | 4 to 2 mA, 0.5    | 2 to 4 mA, 0.5    |
-|        |           | LSB            | LSB               | LSB               |
-+========+===========+================+===================+===================+
-| typ    | 0.00 %    | 1618 ns        | 757 ns            | 649 ns            |
-+--------+-----------+----------------+-------------------+-------------------+
-| slow   | 0.00 %    | 1484 ns        | 683 ns            | 598 ns            |
-+--------+-----------+----------------+-------------------+-------------------+
-| fast   | 0.00 %    | 1763 ns        | 857 ns            | 746 ns            |
-+--------+-----------+----------------+-------------------+-------------------+
++--------+-------------+-----------+----------------+-----------+-----------+
+| Corner | First range | Overshoot | Start-up, 0.5  | 4 to 2 mA | 2 to 4 mA |
+|        |             |           | LSB            |           |           |
++========+=============+===========+================+===========+===========+
+| typ    | 2 mA        | 0.000 %   | 1844 ns        | 823 ns    | 919 ns    |
++--------+-------------+-----------+----------------+-----------+-----------+
+| typ    | 4 mA        | 0.000 %   | 1752 ns        | 827 ns    | 917 ns    |
++--------+-------------+-----------+----------------+-----------+-----------+
+| slow   | 2 mA        | 0.000 %   | 2010 ns        | 734 ns    | 812 ns    |
++--------+-------------+-----------+----------------+-----------+-----------+
+| slow   | 4 mA        | 0.005 %   | 1835 ns        | 735 ns    | 809 ns    |
++--------+-------------+-----------+----------------+-----------+-----------+
+| fast   | 2 mA        | 0.000 %   | 1681 ns        | 889 ns    | 982 ns    |
++--------+-------------+-----------+----------------+-----------+-----------+
+| fast   | 4 mA        | 0.000 %   | 1647 ns        | 890 ns    | 983 ns    |
++--------+-------------+-----------+----------------+-----------+-----------+
 
-
-Later runs
-==========
-
-The VBC capacitor was halved to 2400 um2 after the runs above, so that its
-gate leakage keeps full scale within 0.7%. In the CI run of 2026-12-22 from
-21:51 to 22:25 UTC the phase margin reads 69.2 deg (fast, 2 mA) to 77.0 deg
-(slow, 4 mA), and the range change settles in 293 to 414 ns. The README's
-section 2.1 and the datasheet give that run's figures.
+In the CI run of 2026-12-22, before the trim, the range change settled in
+293 ns to 414 ns. After a change the fast path now settles within about
+200 ns, and the rest is a tail of about 1.5 % that the trim removes with a
+time constant near 230 ns (typ, 4 mA).
+The fast corner meets the 1000 ns limit by only 17 ns. The RANGE step of the
+testbench has no ramp, and its current shows no ringing after the first
+200 ns, so the bench was left as it was.

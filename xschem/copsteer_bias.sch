@@ -374,7 +374,7 @@ C {lab_pin.sym} 2050 1000 0 0 {name=l_Mds_RANGE_N_2050_1000 lab=RANGE_N}
 N 2120 1000 2150 1000 {lab=VSS}
 C {lab_pin.sym} 2150 1000 0 1 {name=l_Mds_VSS_2150_1000 lab=VSS}
 T {Load switch} 2210 955 0 0 0.25 0.25 {}
-T {Drop below 5 mV at 31 uA.} 2210 978 0 0 0.18 0.18 {}
+T {Drop below 5 mV at 27 uA.} 2210 978 0 0 0.18 0.18 {}
 T {MID target} 2980 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -620 0 0 {name=Msink
 l=2u
@@ -661,8 +661,9 @@ C {lab_pin.sym} 4750 -620 0 0 {name=l_Mgt_PBIAS_4750_-620 lab=PBIAS}
 N 4820 -620 4850 -620 {lab=VDD}
 C {lab_pin.sym} 4850 -620 0 1 {name=l_Mgt_VDD_4850_-620 lab=VDD}
 T {Trim tail} 4910 -665 0 0 0.25 0.25 {}
-T {About 3.5 uA from PBIAS, so the trim's own pole sits low
-without a larger Cy. L = 1u for the ratio at this width.} 4910 -642 0 0 0.18 0.18 {}
+T {About 3.5 uA from PBIAS, a quarter of Mpb's width at twice
+its length. A small tail keeps the trim's handover low without
+a larger Cy.} 4910 -642 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4800 -440 0 0 {name=Mga
 l=2u
 w=4u
@@ -754,8 +755,9 @@ N 4820 280 4850 280 {lab=VSS}
 C {lab_pin.sym} 4850 280 0 1 {name=l_Mx_VSS_4850_280 lab=VSS}
 T {Trim sink} 4910 235 0 0 0.25 0.25 {}
 T {Eight copies of Mgn1, so with Y at GM it sinks eight times
-Mgn1's current, about 14 uA, which Md's missing fingers leave
-for it. Y then sits near GM and the mirror adds no offset.} 4910 258 0 0 0.18 0.18 {}
+Mgn1's current. That is about the 11 to 14 uA that Md's missing
+fingers leave for it, so Y sits near GM and the mirror adds
+almost no offset.} 4910 258 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 4800 460 0 0 {name=Cy
 model=cap_cmim
 w=34u

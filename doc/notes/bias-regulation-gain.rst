@@ -48,7 +48,8 @@ The loop bench now breaks the loop at the reference sources' gates as well
 The table gives MIDA - MIDT and the full-scale error before and after the fix,
 from `signoff sim signoff/copsteer.toml fullscale --corner NAME --at hi=N`,
 one corner at a time, on the schematic bias with the extracted array. The
-first circuit's slow 4 mA point did not converge (section 5).
+bench did not converge on the first circuit at slow, 4 mA (section 5), so
+that point comes from a copy of the bench with itl2 raised.
 
 +--------+-------+--------------+--------------+-----------+-----------+
 | Corner | Range | MIDA - MIDT, | MIDA - MIDT, | FS error, | FS error, |
@@ -60,7 +61,7 @@ first circuit's slow 4 mA point did not converge (section 5).
 +--------+-------+--------------+--------------+-----------+-----------+
 | slow   | 2 mA  | -3.18 mV     | +0.70 mV     | 0.42 %    | 0.43 %    |
 +--------+-------+--------------+--------------+-----------+-----------+
-| slow   | 4 mA  | no figure    | +0.33 mV     | no figure | 0.53 %    |
+| slow   | 4 mA  | -11.21 mV    | +0.33 mV     | 0.49 %    | 0.53 %    |
 +--------+-------+--------------+--------------+-----------+-----------+
 | fast   | 2 mA  | -18.68 mV    | -0.02 mV     | 0.12 %    | 0.19 %    |
 +--------+-------+--------------+--------------+-----------+-----------+
@@ -69,7 +70,7 @@ first circuit's slow 4 mA point did not converge (section 5).
 
 The full-scale error is given as a magnitude, and every figure is a shortfall.
 It grows by up to 0.1 % at the fast corner in the 4 mA range, because MIDA now
-sits 27 mV higher there and lifts VBC and the IREF pin with it (section 6).
+sits 27 mV higher there and lifts VBC and the IREF pin with it (section 7).
 The other corners move by less than 0.05 %.
 
 4 Attempts
@@ -118,7 +119,45 @@ and a node set of 0.4 V on Y, and its sweep order is unchanged. Both only
 guide the solver. At typ and fast the figures agree within 0.0002 % of full
 scale and 0.01 mV with and without them.
 
-6 Full-scale budget at fast_hot_low
+6 Other rows of the bias
+========================
+
+Every other row that the bias touches is met at typ, slow and fast in both
+ranges, from `signoff sim signoff/copsteer.toml BENCH --corner NAME --at
+hi=N` run one at a time. The trim and the shorter Md add 1203 um2 to the
+bias, which now takes 3998 um2 (bias_area_um2), most of it Cy.
+
++-------------------------------------+-------------------+-------------------+
+| Row                                 | Limit             | Worst             |
++=====================================+===================+===================+
+| bias_stability, both breaks         | at least 60 deg   | 63.8 deg, fast,   |
+|                                     |                   | 2 mA, at VBN      |
++-------------------------------------+-------------------+-------------------+
+| range_settle                        | at most 1000 ns   | 983 ns, fast,     |
+|                                     |                   | 4 mA              |
++-------------------------------------+-------------------+-------------------+
+| startup_overshoot                   | at most 10 %      | 0.005 %, slow,    |
+|                                     |                   | 4 mA              |
++-------------------------------------+-------------------+-------------------+
+| kick_vbn (4 mA only)                | at most 90 uV     | 51.5 uV, fast     |
++-------------------------------------+-------------------+-------------------+
+| kick_vbc (4 mA only)                | at most 3.8 mV    | 0.43 mV, fast     |
++-------------------------------------+-------------------+-------------------+
+| ref_cas_margin                      | at least 50 mV    | 104.7 mV, fast,   |
+|                                     |                   | 2 mA              |
++-------------------------------------+-------------------+-------------------+
+| src_margin                          | at least 100 mV   | 135.5 mV, slow,   |
+|                                     |                   | 4 mA              |
++-------------------------------------+-------------------+-------------------+
+| full_scale_budget                   | at most 0.7 %     | 0.61 %, fast,     |
+|                                     |                   | 4 mA              |
++-------------------------------------+-------------------+-------------------+
+
+The range change settled in 293 ns to 414 ns before the trim and now takes
+809 ns to 983 ns, because the trim removes the last 1.5 % with a time
+constant near 230 ns (doc/stability.rst).
+
+7 Full-scale budget at fast_hot_low
 ===================================
 
 At the crossing fast_hot_low (ff, 1.14 V, 85 C, bcs passives) the full-scale
