@@ -12,9 +12,9 @@ copsteer_bias holds the reference's MID (MIDA) at the tail replica's MIDT
 through the PMOS pair Mp1 and Mp2, whose output current drives VBN through
 the diode Md. The diode's low impedance keeps the VBN pole above the loop's
 crossing, but it also leaves the regulation loop, broken at Mp1's gate, with a
-gain of only 1.1 to 1.3. MIDA then sat 3 mV to 27 mV below MIDT over the
-corners, and full scale read -0.8 % at ff, 1.14 V, 85 C, over the bias's own
-0.7 %.
+gain of only 1.1 to 1.3. A voltage injection at Mp1's gate in a copy of the
+loop bench read 1.28 at 1 kHz (typ, 4 mA). MIDA then sat 3 mV to 27 mV below
+MIDT over the corners (section 3).
 
 The loop row did not show it, because the loop bench broke the loop only at
 VBN, between Md's gate and its drain. That break reads Md's own diode loop,
@@ -37,6 +37,12 @@ VBN needs it and the mirror's two drains then differ. Mx is therefore made of
 eight fingers of the mirror device (1u x 4u), so Y sits at the mirror's gate
 voltage (GM) when Mx carries eight times Mgn1's current, which is about what
 the missing Md fingers leave for it.
+
+Broken at Mp1's gate alone the loop now reads only 0.03, because the trim
+still holds MIDA. Broken at the MIDA input of both amplifiers it reads 9.7
+(typ, 4 mA, same copy), which MIDT's own dependence on VBN bounds, as at the
+sources' gates. The difference MIDA - MIDT, which both amplifiers see, gets
+the trim's full gain, and section 3 gives what remains of it.
 
 The loop bench now breaks the loop at the reference sources' gates as well
 (doc/stability.rst), and the full-scale bench prints MIDA - MIDT at code 255
@@ -163,7 +169,8 @@ constant near 230 ns (doc/stability.rst).
 At the crossing fast_hot_low (ff, 1.14 V, 85 C, bcs passives) the full-scale
 error reads 0.79 % in the 4 mA range, over the bias's own 0.7 % (row
 full_scale_budget, which CI judges at the locked corners only). The first
-circuit read the same 0.79 % there. The current lost from the IREF pin was
+circuit read the same 0.79 % there (doc/crossings.rst), so the low MIDA was
+not its cause. The current lost from the IREF pin was
 found by reading the bias's device currents at code 255 in a copy of the
 full-scale bench at that crossing. Of the 100 uA, the reference carries
 99.11 uA.
