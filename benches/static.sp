@@ -30,10 +30,14 @@ vnibble  nibble  0 0
 * recorded points, at full current
 brecord record 0 v=u(v(step) - {ramp} + 0.5)
 
-* A bistable node that the first point of a sweep sets to 1 and that only a
-* restart of Newton's method from zero can return to 0. It marks every point
-* that ngspice reached by a fallback from cold instead of from its neighbour.
-bwitness witness 0 i=1m*v(witness)*(v(witness)-0.5)*(v(witness)-1)+u(0.5-v(step))*(v(witness)-1)
+* A bistable node that the ramp points of a sweep set to 1 and that only a
+* restart of Newton's method from zero can return to 0. It marks every
+* recorded point that ngspice reached by a fallback from cold instead of from
+* its neighbour. The ramp points set it, because a ramp point is only a way
+* to the first recorded point, and a cold start there is as good as the
+* sweep's own cold start at 1 %. With the bias's trim amplifier the step from
+* 10 % to 31.6 % of the reference current restarts in most slow samples.
+bwitness witness 0 i=1m*v(witness)*(v(witness)-0.5)*(v(witness)-1)+u({ramp}-0.5-v(step))*(v(witness)-1)
 
 * ------------------------------------------------------------------------------
 * Supplies, reference, range and clock

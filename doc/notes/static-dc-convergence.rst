@@ -268,3 +268,25 @@ no second cold solve is needed. A run by
 finished in 15 s (0.419 % full-scale error, which the cold sweep never
 reached), and at typical in the 4 mA range in 15 s with 0.354 %. The other
 corners were first run in the sign-off run given in the datasheet.
+
+The trim amplifier restarted the current ramp
+---------------------------------------------
+
+With the integrating trim amplifier of the bias
+(doc/notes/bias-regulation-gain.rst), the static sweep's step from 10 % to
+31.6 % of the reference current, ramp point 3, fell back to a cold restart
+in every sweep of 9 of the 12 slow samples and of typ sample 4 in the CI run
+of 088149e. The witness then read 0 from point 3 on, and inl and dnl had no
+value for those samples. Every recorded point after the restart followed
+from its neighbour: each sweep took exactly two gmin steppings, the cold
+start and the restart. A copy of slow sample 1 with itl2 raised to 400 or
+2000 still restarted, and one with eight ramp steps of a factor of 1.78
+restarted at nearly every ramp point.
+
+A ramp point is only the way to the first recorded point, and the sweep
+already starts it cold, so a cold start at any ramp point is as good. The
+witness is now set at every ramp point and left free from the first recorded
+point on, so a restart at a recorded point still fails the sweep. Copies of
+the two runs with that change gave INL and DNL of 0.306 and 0.168 LSB (typ
+sample 4) and 0.330 and 0.136 LSB (slow sample 1), with no recorded point
+restarted.
