@@ -97,17 +97,12 @@ xdut vdd vddop vddon vss iref range clk
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
 + b0 b1 b2 b3 outp outn clkd copsteer_core
 
-* KLU, because Sparse 1.3 orders the bias lines badly and spends most of
-* the run factoring. The last unary cell's step at the slow corner needs
-* several hundred iterations of a sweep point against the default 50, so
-* itl2 is raised.
-.options method=gear reltol=1e-5 klu itl2=2000
-
-* The wide-swing bias has a second, slower path through the amplifier, so
-* the operating point starts from the typical bias levels. Without them the
-* fast corner's gmin and source stepping fail on the drivers' latches.
-.nodeset v(xdut.vbn)=0.4 v(xdut.vbc)=0.7 v(iref)=0.7
-.nodeset v(xdut.xbias.mida)=0.3 v(xdut.xbias.midt)=0.3 v(xdut.xbias.y)=0.4
+* Sparse 1.3 at the static sweep's itl2 and with no node set, as the static
+* sweep. With KLU, itl2 at 2000 and node sets at the typical bias levels, the
+* bias's trim amplifier left the cold first point without a solution at slow
+* and fast in copies with planted faults, and Newton ground for minutes
+* through each failed point (doc/notes/static-dc-convergence.rst).
+.options method=gear reltol=1e-5 sparse itl2=100
 
 .control
 optran 0 1 1 0 0 0

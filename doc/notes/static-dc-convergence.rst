@@ -290,3 +290,25 @@ point on, so a restart at a recorded point still fails the sweep. Copies of
 the two runs with that change gave INL and DNL of 0.306 and 0.168 LSB (typ
 sample 4) and 0.330 and 0.136 LSB (slow sample 1), with no recorded point
 restarted.
+
+The full-scale bench could not follow the planted faults
+--------------------------------------------------------
+
+With the trim amplifier, the full-scale bench ran with KLU, itl2 at 2000
+and node sets at the typical bias levels. In the CI run of 088149e the
+planted faults fault_range_mirror and fault_model_circuit found no
+operating point in four of their twelve runs (slow in both ranges, fast at
+4 mA), where the cold first point failed gmin stepping, and Newton ground
+for up to 14 minutes through the points it did reach. A run without a
+figure leaves the row in error rather than failed, so neither fault was
+counted as caught, though the runs that did finish read 10.3 % and 12.1 %
+against the 3 % limit. The product's own typ, 2 mA run took 244 s there.
+
+The bench now solves as the static sweep does: Sparse 1.3, itl2 at 100 and
+no node set. Copies of the four failed fault runs all converged in 17 to
+47 CPU s, reading 10.1 % (fault_range_mirror, slow, 2 mA), 18.9 % and
+5.8 % (fault_model_circuit, slow and fast, 4 mA) and 0.48 % (the same at
+slow, 2 mA, where the slipped termination carries no current of note).
+``signoff sim signoff/copsteer.toml fullscale`` read the product the same
+as that CI run to within 0.0002 % of full scale and 1e-4 mV of MIDA - MIDT
+at typ, slow and fast, in 15 s a run.
