@@ -736,9 +736,11 @@ only for the static linearity plot and its description in section 4.1.
 +------+--------------------------------------------------------------+----------------+------------------------------+
 | Run  | Command                                                      | Date           | Result                       |
 +======+==============================================================+================+==============================+
-| R5   | bash .ci/run in a clean clone of commit 088149e with an      | 2026-12-24,    | rows of                      |
-|      | empty HOME, which runs make test, signoff run                | from 00:34 UTC | signoff/copsteer.toml as in  |
-|      | signoff/array.toml and signoff run signoff/copsteer.toml     |                | section 4                    |
+| R5   | bash .ci/run in a clean clone of commit 088149e with an      | 2026-12-24,    | SIGNOFF PASS on              |
+|      | empty HOME, which runs make test, signoff run                | 00:34 to 01:27 | signoff/array.toml, SIGNOFF  |
+|      | signoff/array.toml and signoff run signoff/copsteer.toml     | UTC            | FAIL on                      |
+|      |                                                              |                | signoff/copsteer.toml, as    |
+|      |                                                              |                | given below                  |
 +------+--------------------------------------------------------------+----------------+------------------------------+
 | R6   | make plots RUNS=<folder of R5> RUN_NAME=R5                   | 2026-12-24,    | the tone, settling, model    |
 |      | PLOTS=tone_spectrum,settling_step,model_sweep,noise_density, | 01:13 UTC      | sweep and noise plots        |
@@ -759,6 +761,24 @@ only for the static linearity plot and its description in section 4.1.
 |      | build/signoff/copsteer of R1's clone                         |                | and the binary cells'        |
 |      |                                                              |                | figures of section 4.1       |
 +------+--------------------------------------------------------------+----------------+------------------------------+
+
+In R5 every row of signoff/copsteer.toml that got a figure was met. The static
+sweep lost its continuation in 10 of its 36 runs, where point 3 of a sweep was
+reached by a restart from zero, so rows inl and dnl got no figure and the spec
+check ended in error. Two of the three planted faults, fault_range_mirror and
+fault_model_circuit, were not counted as caught. With either fault the
+full-scale bench read an error over 10 % in some runs, but it found no
+operating point in others (slow in the 2 mA range with the first, slow in both
+ranges and fast in the 4 mA range with the second), so row full_scale ended in
+error instead of failing. fault_logic was caught by row logic_bench.
+signoff/array.toml passed every check.
+
+R5 took 3134 s of wall time and 17,098 CPU seconds of its processes as
+``times`` printed them, of which the planted faults took 1101 s of wall time.
+CI's budget is 10,000 CPU s, and it is open in signoff/pending
+(doc/notes/ci-time.rst). So is the 300 s that the budget gives a whole-DAC
+tone run, against which R5's 15 tone runs took 264 to 449 s of ngspice
+analysis time each.
 
 8 Not characterized
 ===================
