@@ -106,7 +106,7 @@ each output swings below its supply by the same amount.
 
 The macro is characterized at the three corners in the table below. Each
 corner sets process, supply, temperature and the rppd and MIM corners
-together. The bias margins are also run at four crossed corners
+together. The bias loop and margins are also run at four crossed corners
 (doc/crossings.rst).
 
 +--------+-----+--------+-------------+------------+
@@ -211,9 +211,9 @@ lowest at the slow corner in the 4 mA range.
 The static plot of section 5 is still that of R1, on the circuit before the
 70 uA bleeds and the trim, and shows slow sample 10, the worst INL of R1's
 set. Its INL carries a sawtooth that repeats every 16 codes, which is the
-random mismatch of the binary cells. In that sample they read B0 -2.61 %, B1
--0.69 %, B2 +1.06 % and B3 +0.34 % against their weights in endpoint LSB, so
-every step onto a code 16k + 4 or 16k + 12, where B2 takes over from B1 and
+random mismatch of the binary cells. In that sample they read B0 -2.61 %,
+B1 -0.69 %, B2 +1.06 % and B3 +0.34 % against their weights in endpoint LSB,
+so every step onto a code 16k + 4 or 16k + 12, where B2 takes over from B1 and
 B0, gains 0.082 LSB, and the step onto code 2 gains 0.012 LSB. The bow and the
 larger steps at multiples of 16, up to -0.184 LSB at code 128, are the unary
 cells'. These cell figures were printed by R2 from the slow sweeps of R1.
@@ -368,16 +368,16 @@ every other figure is printed by the model bench.
 Every level of the DEM tree is randomized, each single cell lit with chance
 v/(2k + 1), so every unary cell is used n/15 of the time on average. DEM's
 gain over both ranges (row model_dem_gain, the worst SFDR of both ranges with
-DEM on less that with DEM off) is +0.99 dB at fast, +1.34 dB at typ and
-+1.71 dB at slow. In the 2 mA range the worst spur with DEM off lies at
+DEM on less that with DEM off) is +0.99 dB at fast, +1.34 dB at typ
+and +1.71 dB at slow. In the 2 mA range the worst spur with DEM off lies at
 75.0 MHz at every corner, and DEM spreads it into noise. In the 4 mA range the
 worst spur is one of the 8-bit code itself, which DEM cannot lower, so its
 gain there is -0.09 to -0.12 dB (doc/notes/dem-gain.rst). The skew spur is the
 largest spur of the model with its measured switching instants less the same
 model with every cell at the mean instant, taken over the 4096-sample tones.
 
-The codes of the tone pairs alone, through an ideal 8-bit converter, read
--63.12 dBc of IMD3 at worst (imd3_ideal_dbc). The model's worst IMD3 lies
+The codes of the tone pairs alone, through an ideal 8-bit converter,
+read -63.12 dBc of IMD3 at worst (imd3_ideal_dbc). The model's worst IMD3 lies
 between -64.11 and -62.55 dBc over the corners, ranges and settings of DEM, at
 most 0.57 dB above that level, so it is mostly set by the 8-bit code. With DEM
 on the worst pair is centred at 76.8 MHz at every corner, and with DEM off at
@@ -684,11 +684,12 @@ circuit before the 70 uA bleeds and the trim. The layout plot is made by
 ===============================
 
 The DEM logic is placed and routed by the kit's stock OpenROAD flow and timed
-on the routed database at the kit's slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) standard-cell libraries, with a 5 % derate. The array is the one drawn
-block. The area of the bias block is the sum of its devices' areas (gate area
-of each transistor, plate area of each capacitor), printed by the fullscale
-bench, since it is not drawn. The areas are given in the table below.
+on the routed database at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) standard-cell libraries, with a 5 % derate. The array is the
+one drawn block. The area of the bias block is the sum of its devices' areas
+(gate area of each transistor, plate area of each capacitor), printed by the
+fullscale bench, since it is not drawn. The areas are given in the table
+below.
 
 +----------------------------------------+---------+---------+---------+-------+----------------------------------+
 | Figure                                 | Min     | Typ     | Max     | Unit  | Bench, source                    |
