@@ -75,10 +75,14 @@ feedback).
 3 Results
 =========
 
-The table gives both breaks from `signoff sim signoff/copsteer.toml loop
---corner NAME --at hi=N`, run one corner and one range at a time, on the
-extracted copsteer_array with the other blocks from their schematics. The
-limit is 60 deg (row bias_stability). Each run takes about 13 CPU seconds.
+The table gives both breaks from the loop bench of the CI run R5 of the
+datasheet (``bash .ci/run`` in a clean clone of commit 088149e, 2026-12-24),
+one run for each corner and range, on the extracted copsteer_array with the
+other blocks from their schematics. The limit is 60 deg (row
+bias_stability), which R5 met with 63.8 deg at least (fast, 2 mA, at VBN).
+Each run took 5 s to 12 s of wall time. Single runs of `signoff sim
+signoff/copsteer.toml loop --corner NAME --at hi=N` on the same circuit gave
+the same figures.
 
 +--------+-------+----------+-----------+---------+----------+----------+---------+
 | Corner | Range | Break at VBN                   | Break at the sources' gates   |
@@ -99,7 +103,8 @@ limit is 60 deg (row bias_stability). Each run takes about 13 CPU seconds.
 | fast   | 4 mA  | 69.3 deg | 5.64 MHz  | 77.3 dB | 87.7 deg | 1.16 MHz | 21.3 dB |
 +--------+-------+----------+-----------+---------+----------+----------+---------+
 
-The same runs on the circuit before the trim gave the figures below.
+The same bench, run one corner and range at a time with `signoff sim` on
+the circuit before the trim, gave the figures below.
 
 +--------+-------+----------+-----------+---------+----------+----------+---------+
 | Corner | Range | Break at VBN                   | Break at the sources' gates   |
@@ -142,32 +147,35 @@ holds MIDT low, so the amplifier drives VBN up as soon as IREF has charged
 VBC. The trim starts with Y at 0 V and Mx off, which is the direction that
 start-up needs. benches/startup.sp ramps the supply from 0 in 100 ns at full
 scale and then changes RANGE both ways (rows startup_overshoot and
-range_settle, at most 10 % and 1000 ns). The runs `signoff sim
-signoff/copsteer.toml startup --corner NAME --at hi=N`, one corner and one
-range at a time, gave the figures below, each run taking 12 to 14 CPU
-minutes.
+range_settle, at most 10 % and 1000 ns), at every corner in both ranges. The
+figures below are from the startup bench of R5, whose runs took 35 s to 55 s
+of wall time each.
 
 +--------+-------------+-----------+----------------+-----------+-----------+
 | Corner | First range | Overshoot | Start-up, 0.5  | 4 to 2 mA | 2 to 4 mA |
 |        |             |           | LSB            |           |           |
 +========+=============+===========+================+===========+===========+
-| typ    | 2 mA        | 0.000 %   | 1844 ns        | 823 ns    | 919 ns    |
+| typ    | 2 mA        | 0.000 %   | 1842 ns        | 824 ns    | 916 ns    |
 +--------+-------------+-----------+----------------+-----------+-----------+
-| typ    | 4 mA        | 0.000 %   | 1752 ns        | 827 ns    | 917 ns    |
+| typ    | 4 mA        | 0.000 %   | 1753 ns        | 823 ns    | 919 ns    |
 +--------+-------------+-----------+----------------+-----------+-----------+
-| slow   | 2 mA        | 0.000 %   | 2010 ns        | 734 ns    | 812 ns    |
+| slow   | 2 mA        | 0.000 %   | 2012 ns        | 735 ns    | 810 ns    |
 +--------+-------------+-----------+----------------+-----------+-----------+
-| slow   | 4 mA        | 0.005 %   | 1835 ns        | 735 ns    | 809 ns    |
+| slow   | 4 mA        | 0.006 %   | 1833 ns        | 735 ns    | 812 ns    |
 +--------+-------------+-----------+----------------+-----------+-----------+
-| fast   | 2 mA        | 0.000 %   | 1681 ns        | 889 ns    | 982 ns    |
+| fast   | 2 mA        | 0.000 %   | 1677 ns        | 891 ns    | 984 ns    |
 +--------+-------------+-----------+----------------+-----------+-----------+
-| fast   | 4 mA        | 0.000 %   | 1647 ns        | 890 ns    | 983 ns    |
+| fast   | 4 mA        | 0.000 %   | 1642 ns        | 887 ns    | 983 ns    |
 +--------+-------------+-----------+----------------+-----------+-----------+
 
-In the CI run of 2026-12-22, before the trim, the range change settled in
-293 ns to 414 ns. After a change the fast path now settles within about
+The settled levels lie within 0.39 % to 0.61 % of each range's nominal full
+scale (level_error_pct), against the 3 % at which the measurement fails the
+run (doc/notes/startup-level.rst).
+
+In the CI run R1 (commit e66bdc4), before the trim, the range change settled
+in 294 ns to 414 ns. After a change the fast path now settles within about
 200 ns, and the rest is a tail of about 1.5 % that the trim removes with a
 time constant near 230 ns (typ, 4 mA).
-The fast corner meets the 1000 ns limit by only 17 ns. The RANGE step of the
+The fast corner meets the 1000 ns limit by only 16 ns. The RANGE step of the
 testbench has no ramp, and its current shows no ringing after the first
 200 ns, so the bench was left as it was.
