@@ -123,7 +123,7 @@ transistor tones that the model is compared with are read the same way
 (``measure.spectrum.interval_means``), so both records hold the mean of the
 continuous waveform over each interval. Point samples fold the edges' content
 above the grid's Nyquist frequency (8 GHz) into the low bins. On the model's
-own tones, with the parameters of the run in section 3, they move the largest
+own tones, with the parameters of the CI run R1, they move the largest
 bin of the excess error, bin 1 of the 21-in-64 tone at 2 mA, from -68.6 dBc
 to -63.0 dBc. Records of 4096 samples use one value per period, the
 period's mean, so a skew counts by the area of its glitch and the hold's sinc
@@ -236,10 +236,9 @@ extracted array and the schematics of the other cells:
   kit's Pelgrom terms in ``sg13g2_moslv_mismatch.lib``.
 
 The parameters per corner are given in the table below, from the model
-bench's block runs at typ, slow and fast in the CI run R1 of section 3
+bench's block runs at typ, slow and fast in the CI run R5 of section 3
 (folders spec/model/typ, slow and fast of build/signoff/copsteer). All are
-from the
-extracted array with the other cells as schematics. The delays are counted
+from the extracted array with the other cells as schematics. The delays are counted
 from the clock source's falling edge, so they include the clock buffer.
 
 .. list-table::
@@ -255,93 +254,93 @@ from the clock source's falling edge, so they include the clock buffer.
    * - I_unit (uA)
      - 15.63
      - 7.82
-     - 15.61
+     - 15.60
      - 7.81
-     - 15.61
+     - 15.59
      - 7.83
    * - R_L, OUTP (ohm)
      - 25.00
-     - 25.01
+     - 25.00
      - 27.15
      - 27.15
      - 22.88
-     - 22.88
+     - 22.87
    * - R_unit behind a 1-unit switch (Mohm)
      - 110
-     - 175
-     - 117
+     - 174
+     - 118
      - 194
-     - 108
+     - 109
      - 172
    * - C_out, OUTP (pF)
-     - 1.619
-     - 1.615
-     - 1.723
-     - 1.718
-     - 1.517
-     - 1.513
+     - 1.644
+     - 1.640
+     - 1.746
+     - 1.740
+     - 1.543
+     - 1.540
    * - C at T, 1-unit cell (fF)
-     - 28.3
-     - 27.4
-     - 28.5
+     - 28.4
+     - 27.5
+     - 28.6
      - 27.8
-     - 28.1
-     - 27.1
+     - 28.3
+     - 27.3
    * - C at T, unary cell (fF)
-     - 287
-     - 297
-     - 270
-     - 291
-     - 301
-     - 303
+     - 293
+     - 302
+     - 277
+     - 296
+     - 306
+     - 307
    * - C at M, one unit (fF)
-     - 22.6
-     - 19.2
-     - 23.7
+     - 22.7
+     - 19.3
+     - 23.8
      - 20.6
-     - 22.1
-     - 18.5
+     - 22.2
+     - 18.6
    * - sigma_u (%)
-     - 1.17
-     - 1.53
+     - 1.18
+     - 1.54
      - 1.40
-     - 1.83
+     - 1.84
      - 1.02
      - 1.32
    * - unary cell's delay, hold of 8 periods (ps)
-     - 308.8
-     - 294.9
-     - 409.9
-     - 392.1
-     - 237.1
-     - 226.7
+     - 312.5
+     - 296.3
+     - 414.2
+     - 395.4
+     - 240.3
+     - 226.9
    * - unary cell's delay, hold of 8 less hold of 1 (ps)
-     - 0.52
-     - 1.42
-     - 0.29
-     - 0.83
-     - 0.74
-     - 1.75
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
    * - spread of all delays, hold of 8 periods (ps)
-     - 4.69
-     - 1.03
-     - 6.00
-     - 2.59
-     - 3.92
-     - 1.48
+     - 5.51
+     - 3.47
+     - 6.59
+     - 4.47
+     - 4.70
+     - 3.09
    * - feedthrough of a full-scale step, a side (pV s)
-     - 6.32
-     - 5.57
-     - 5.54
-     - 4.83
-     - 6.93
-     - 6.14
+     - 4.76
+     - 4.02
+     - 4.15
+     - 3.45
+     - 5.30
+     - 4.51
    * - noise density, differential (nV/sqrt(Hz))
      - 1.06
      - 1.01
      - 1.00
      - 0.95
-     - 1.07
+     - 1.08
      - 1.03
    * - rppd .noise against 4kTR
      - 1.000
@@ -350,6 +349,11 @@ from the clock source's falling edge, so they include the clock buffer.
      - 1.001
      - 1.000
      - 1.000
+
+With the drivers' 70 uA bleeds (doc/notes/driver-low-level.rst) a falling
+gate lands within the period, and the hold moves the unary cell's delay by
+less than 0.001 ps at every corner. In R1, with the earlier bleeds, it moved
+it by 0.29 ps to 1.75 ps.
 
 The feedthrough is the sum over the 19 cells of the mean of q_on and q_off,
 times R_L. It acts on both sides against the step, so most of it reads as a
@@ -375,8 +379,8 @@ excess_agreement_db is the worse of the two. Both records are interval means
 for this comparison (section 1).
 
 The results are given in the table below, from the model bench at typ in the
-CI run R1 of the datasheet (``bash .ci/run`` in a clean clone of commit
-e66bdc4, 2026-12-23, 10:35 to 11:04 UTC). The model's figures come from
+CI run R5 of the datasheet (``bash .ci/run`` in a clean clone of commit
+088149e, 2026-12-24). The model's figures come from
 parameters of the extracted array's block runs, the transistors' from the
 whole DAC with the extracted array.
 
@@ -387,35 +391,38 @@ whole DAC with the extracted array.
      - 4 mA
      - 2 mA
    * - SFDR, 5-in-64, model and transistors
-     - 54.942, 54.912 dBc
-     - 54.940, 54.949 dBc
+     - 54.945, 54.948 dBc
+     - 54.946, 54.935 dBc
    * - agreement_db (model_agreement, limit 3 dB)
-     - 0.030 dB, met
-     - 0.009 dB, met
+     - 0.003 dB, met
+     - 0.011 dB, met
    * - excess spur, 5-in-64, model and transistors
-     - -79.7, -80.7 dBc
-     - -77.1, -79.5 dBc
+     - -80.0, -80.5 dBc
+     - -77.9, -79.7 dBc
    * - excess spur, 21-in-64, model and transistors
-     - -70.7, -70.0 dBc
-     - -68.6, -67.1 dBc
+     - -71.3, -73.0 dBc
+     - -70.4, -72.2 dBc
    * - excess_agreement_5_db, bins compared
-     - 1.08 dB, bin 15
-     - 2.20 dB, bins 15, 27, 29 and 31
+     - 0.55 dB, 1 bin
+     - 1.80 dB, 3 bins
    * - excess_agreement_21_db, bins compared
-     - 0.12 dB, bin 1
-     - 0.75 dB, bin 1
+     - 1.79 dB, 1 bin
+     - 2.99 dB, 2 bins
    * - excess_agreement_db (excess_agreement, limit 3 dB)
-     - 1.08 dB, met
-     - 2.20 dB, met
+     - 1.79 dB, met
+     - 2.99 dB, met
 
 Both SFDR figures sit on the ideal 8-bit converter's 54.92 dBc for these
 codes, so model_agreement shows only that neither adds a spur above that
 floor. The excess spurs above are those of each bench's own measure, on
-point samples for the transistors, and the worst bin at 2 mA is bin 15 of
-the 5-in-64 tone, the model 2.20 dB above the transistors. The largest bins
-are the third harmonic (bin 15) and its image on the 21-in-64 tone (bin 1),
-which come from the state-space term, and the bins near Nyquist at 2 mA,
-which come from the binary cells' feedthrough. doc/notes/model-step-timing.rst
+point samples for the transistors. The worst comparison is on the 21-in-64
+tone at 2 mA, 2.99 dB over its two bins, which meets the 3 dB limit by only
+0.006 dB, and the model's largest excess spur lies 1.8 dB above the
+transistors' on both tones at 2 mA. The bench prints how many bins it
+compares, not which. In R1 the largest bins were the third harmonic (bin 15)
+and its image on the 21-in-64 tone (bin 1), which come from the state-space
+term, and the bins near Nyquist at 2 mA, which come from the binary cells'
+feedthrough. doc/notes/model-step-timing.rst
 gives each term's share and the attempts. Before this model the excess
 spurs alone, not at the same bin, differed by 3.2 dB (4 mA) and 4.8 dB
 (2 mA), and the whole excess spur of the model came from a gap between the
@@ -436,36 +443,36 @@ below, from the runs named in section 2, each with the range it occurred in.
      - Limit
      - Status
    * - sfdr_dem_dbc, DEM on, fixed-seed mismatch
-     - 65.93 dBc (2 mA)
-     - 65.61 dBc (2 mA)
-     - 66.07 dBc (2 mA)
+     - 66.02 dBc (2 mA)
+     - 65.69 dBc (2 mA)
+     - 66.16 dBc (2 mA)
      - 58 dBc
      - met
    * - sndr_db, DEM on and off
-     - 49.01 dB (2 mA)
-     - 48.78 dB (2 mA)
-     - 49.14 dB (2 mA)
+     - 49.05 dB (2 mA)
+     - 48.82 dB (2 mA)
+     - 49.19 dB (2 mA)
      - 47 dB
      - met
    * - sfdr_dem_off_dbc, DEM off, same mismatch draw
-     - 63.49 dBc (2 mA)
-     - 63.15 dBc (2 mA)
-     - 63.73 dBc (2 mA)
+     - 64.68 dBc (2 mA)
+     - 63.98 dBc (2 mA)
+     - 65.18 dBc (2 mA)
      - none
      - printed
    * - dem_gain_db, sfdr_dem_dbc less sfdr_dem_off_dbc
-     - +2.44 dB
-     - +2.46 dB
-     - +2.34 dB
+     - +1.34 dB
+     - +1.71 dB
+     - +0.99 dB
      - 0 dB (model_dem_gain)
      - met
 
-With DEM off the worst tones now lie near fu/3 at 2 mA (1319 cycles,
-80.5 MHz, at typ and slow), where the third harmonic that the cells' tail
+With DEM off the worst tones lie near fu/3 at 2 mA (1229 cycles, 75.0 MHz,
+at every corner in R5), where the third harmonic that the cells' tail
 and cascode transients make grows with the frequency, as the 21-in-64
 transistor tone shows (section 3). DEM moves other cells at every sample, so
 that error spreads and the worst spur with DEM on is the 8-bit code's own,
-as before. At 4 mA DEM still loses 0.09 to 0.12 dB on the code's own spur
+as before. At 4 mA DEM still loses 0.09 to 0.12 dB in R5 on the code's own spur
 (doc/notes/dem-gain.rst), but the row takes the worst over both ranges.
 
 4 Cell skew
@@ -488,20 +495,20 @@ runs named in section 2.
      - worst 4096-sample tone, 4 mA
      - worst 4096-sample tone, 2 mA
    * - typ block run
-     - -95.3 dBc
-     - -97.5 dBc
-     - -88.4 dBc
-     - -79.5 dBc
+     - -95.8 dBc
+     - -103.5 dBc
+     - -98.8 dBc
+     - -95.5 dBc
    * - slow block run
-     - -95.4 dBc
-     - -100.1 dBc
-     - -91.8 dBc
-     - -82.9 dBc
+     - -93.8 dBc
+     - -101.3 dBc
+     - -96.4 dBc
+     - -93.0 dBc
    * - fast block run
-     - -94.9 dBc
-     - -95.4 dBc
-     - -84.9 dBc
-     - -77.8 dBc
+     - -96.4 dBc
+     - -101.9 dBc
+     - -99.3 dBc
+     - -99.5 dBc
 
 A quarter of the -62 dBc circuit spur budget is about -74 dBc, and the skew
 stays below it at every corner, on the short tone and over the sweep. The
@@ -526,7 +533,7 @@ run side by side, and leaves out the sweep. The CPU times (cpu_s, the
 bench's own and its ngspice runs') are given in the table below. The runs
 before are ``signoff sim signoff/copsteer.toml model --corner slow -j 1`` at
 commit bfc39ad and the CI run of 2026-12-22 (typ with hi). After are the
-model runs of the CI run R1 of section 3, with eight runs of CI at a time on
+model runs of the CI run R5 of section 3, with eight runs of CI at a time on
 eight cores.
 
 .. list-table::
@@ -537,17 +544,17 @@ eight cores.
      - After
    * - slow, both ranges and the sweep
      - 145 s
-     - 299 s
+     - 371 s
    * - typ and fast, both ranges and the sweep
      - 130 s, 106 s (CI)
-     - 289 s, 272 s
+     - 354 s, 328 s
    * - typ, one range with its transistor tones
      - 609 s (2 mA), 565 s (4 mA), one tone
-     - 719 s (2 mA), 727 s (4 mA), two tones
+     - 840 s (2 mA), 825 s (4 mA), two tones
 
 Most of the rise is ``skew.sp``, whose 94 ns at a 20 ps time step take about
 two CPU minutes a range. The model's tables take under a second a range, and
 each tone of the sweep about 35 ms. ngspice's own analysis time for each of
-the four transistor tones of R1 reads 412 to 422 s, more than cpu_s gives
+the four transistor tones of R5 reads 467 to 478 s, more than cpu_s gives
 for a range's two tones together. The cause of that difference has not been
 traced, so cpu_s is taken as a lower bound.
