@@ -136,8 +136,9 @@ The maximum output delay is buffer_slow + latch_setup + clock_skew = 0.36 ns
 before the falling edge. The minimum output delay is buffer_fast - latch_hold
 - clock_skew = 0.01 ns, which asks each output to change no earlier than
 0.01 ns after the rising edge at the clk port. The tone bench's
-hold_margin_ps (192 ps at fast on the same runs) is the transistor view of
-the same path, with d_cosim's fixed clock-to-output and no clock tree.
+hold_margin_ps (192 ps at fast on the same runs, and in the CI run R5) is the
+transistor view of the same path, with d_cosim's fixed clock-to-output and
+no clock tree.
 
 2.3 Inputs
 ----------
@@ -178,13 +179,14 @@ seconds (142 s of wall time) for both corners.
 4 Results
 =========
 
-The figures in the table below are from ``make -s flow`` at commit a5ae2d2
-on 2026-12-23, and the flow bench of the CI run R1 of the datasheet (commit
-e66bdc4, the same logic) read the same slacks, area and power. They are taken
-on the routed database with parasitics extracted by OpenRCX
-with the platform's rules. Wire resistance and capacitance are scaled by 1.1
-with the slow library and 0.9 with the fast one, because the rules hold one
-nominal corner. Cell and net delays carry a derate of 1.05 late and 0.95
+The figures in the table below are from the flow bench of the CI run R5 of
+the datasheet (``make -s flow`` in a clean clone of commit 088149e,
+2026-12-24). The earlier ``make -s flow`` at commit a5ae2d2 and the CI run R1
+(commit e66bdc4) read the same slacks, area and power, since the logic has
+not changed. They are taken on the routed database with parasitics extracted
+by OpenRCX with the platform's rules. Wire resistance and capacitance are
+scaled by 1.1 with the slow library and 0.9 with the fast one, because the
+rules hold one nominal corner. Cell and net delays carry a derate of 1.05 late and 0.95
 early. Each corner is timed in its own session with its own library alone.
 
 +---------------------+-------------+-----------+----------------------------------------+
@@ -209,8 +211,9 @@ early. Each corner is timed in its own session with its own library alone.
 +---------------------+-------------+-----------+----------------------------------------+
 
 The worst slack of each path group is listed in the table below, from the
-same run. The outputs' setup slack is after the 0.12 ns of uncertainty of
-section 2.1, and the other setup slacks after 0.02 ns.
+timing sessions of the same run (build/flow/sta_slow.log and sta_fast.log).
+The outputs' setup slack is after the 0.12 ns of uncertainty of section 2.1,
+and the other setup slacks after 0.02 ns.
 
 +---------------------------+-----------+-----------+-----------+-----------+
 | Group                     | Setup     | Hold      | Setup     | Hold      |
@@ -229,8 +232,10 @@ and dem_en and rst_n are held high, so the PRDEM tree and the LFSR switch on
 every clock. d_cosim draws no current, so this figure is not part of the
 tone bench's power_mw.
 
-That run took 177 s of wall time and 229 CPU seconds, with the three timing
-sessions.
+In R5 the flow bench took 239 s of wall time with the three timing sessions,
+while ngspice runs of CI shared the cores, and the flow's own steps report
+146 s of CPU time (flow.log). The run of commit a5ae2d2 alone took 177 s of
+wall time and 229 CPU seconds.
 
 flow/figures.py rejects a report in which either section lacks the path of
 the outputs group, in which the outputs' setup path is not captured on the
