@@ -54,15 +54,19 @@ testbenches and the blocks that each one holds are listed below.
 2.1 Regulated bias with its trim
 --------------------------------
 
-The table below is from `signoff sim benches/crossings.toml fullscale --corner
-NAME --at hi=N` and `signoff sim benches/crossings.toml loop --corner NAME
---at hi=N`, run one crossing and one range at a time, on copsteer_bias with
-its regulation trim (doc/notes/bias-regulation-gain.rst), from its schematic,
-and the extracted array. The limits are the project's rows full_scale_budget
-and mid_error and the locked bias_stability, which CI holds at the locked
-corners. MIDA - MIDT and both phase margins are met at every crossing. The
-full-scale error reads 0.79 % at fast_hot_low in the 4 mA range, over the
-bias's own 0.7 %, as it did before the trim. The current lost from the IREF
+The table below is from the runs R7 of the datasheet, `signoff sim
+benches/crossings.toml fullscale --corner NAME --at hi=N` and `signoff sim
+benches/crossings.toml loop --corner NAME --at hi=N`, made one crossing and
+one range at a time on 2026-12-23 and 2026-12-24 on the circuit of the CI run
+R5 (commit 088149e). They hold copsteer_bias with its regulation trim
+(doc/notes/bias-regulation-gain.rst), from its schematic, and the extracted
+array. The limits are the project's rows full_scale_budget and mid_error and
+the locked bias_stability. R5 met them at the locked corners, with a
+full-scale error of at most 0.61 %, MIDA - MIDT from -0.35 mV to +0.70 mV
+and a phase margin of at least 63.8 deg. In R7 MIDA - MIDT and both phase
+margins are met at every crossing. The full-scale error reads 0.79 % at
+fast_hot_low in the 4 mA range, over the bias's own 0.7 %, as it did before
+the trim. The current lost from the IREF
 pin there is broken down in the note, and signoff/pending holds the figure.
 
 +-------------------------------------+---------+-----------+--------------+----------+----------+
@@ -92,8 +96,8 @@ pin there is broken down in the note, and signoff/pending holds the figure.
 | unit source margin, 4 mA            | 100 mV  | 136 mV    | 169 mV       | 180 mV   | 118 mV   |
 +-------------------------------------+---------+-----------+--------------+----------+----------+
 
-The full-scale error at fast_wcs in the 4 mA range reads 0.696 %, within the
-budget by 0.004 %.
+The full-scale error at fast_wcs in the 4 mA range reads 0.696 % in R7,
+within the budget by 0.004 %.
 
 2.2 Wide-swing bias
 -------------------
