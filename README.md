@@ -95,31 +95,37 @@ total size, so the extraction simulates as fast as the schematic. The layout is 
 
 ### 2.1 Whole DAC
 
-Every figure in this section is from the CI run R1 of `bash .ci/run` in a clean clone of commit e66bdc4 with an empty HOME on 2026-12-23 from 10:35 to 11:04 UTC (1814 s of wall time, and 11,602 CPU seconds of its processes as `times` printed them), which ended in SIGNOFF PASS on signoff/array.toml and SIGNOFF OPEN on signoff/copsteer.toml (every row met but the two open rows of signoff/pending), with exit 0. In that configuration copsteer_array
-is simulated from its extraction (layout/copsteer_array.tcl through Magic, fingers merged) and the
-other blocks from their schematics, with estimated wire loads and the kit's device models. So
-every simulated row below is on the extracted array. The logic rows are RTL simulations in
-Icarus, and the flow rows come from the routed logic. `signoff` prints "met on the schematic"
-for every row of this configuration, as it is of kind models; its run log names each block that
-was simulated from its SPICE netlist, and copsteer_array is not among them. Where a row runs at
-several corners or conditions, the worst value is given with where it occurred. The datasheet,
-doc/datasheet.rst, gives the same run's figures with their minimum, typical and maximum in both
-ranges.
+Every figure in this section is from the CI run R5 of `bash .ci/run` in a clean clone of commit
+088149e with an empty HOME on 2026-12-24 from 00:34 to 01:27 UTC (3134 s of wall time, and 17,098
+CPU seconds of its processes as `times` printed them). It ended in SIGNOFF PASS on
+signoff/array.toml and SIGNOFF FAIL on signoff/copsteer.toml. On signoff/copsteer.toml every row
+but inl and dnl was met. The static sweep lost its continuation in 10 of its 36 runs, each at a
+point reached by a restart from zero (doc/notes/static-dc-convergence.rst), so inl and dnl gave no
+value, and two of the three planted faults were not caught (table at the end of this section). In that configuration
+copsteer_array is simulated from its extraction (layout/copsteer_array.tcl through Magic, fingers
+merged) and the other blocks from their schematics, with estimated wire loads and the kit's device
+models. So every simulated row below is on the extracted array. The logic rows are RTL
+simulations in Icarus, and the flow rows come from the routed logic. `signoff` prints "met on the
+schematic" for every row of this configuration, as it is of kind models; its run log names each
+block that was simulated from its SPICE netlist, and copsteer_array is not among them. Where a
+row runs at several corners or conditions, the worst value is given with where it occurred. The
+datasheet, doc/datasheet.rst, gives the same run's figures with their minimum, typical and
+maximum in both ranges.
 
 | Row | Status | Result, as signoff reports it |
 |---|---|---|
-| function_typ | pass | 0.0083905 LSB (at most 2) at typ dem=0 hi=1 |
-| function | pass | 0.0084209 LSB (at most 2) at slow dem=0 hi=1; 6 values from 0.0073987 to 0.0084209 |
-| inl | pass | 0.39521 LSB (at most 1) at slow sample 10; 36 values from 0.12833 to 0.39521 |
-| dnl | pass | 0.26566 LSB (at most 0.5) at slow sample 3; 36 values from 0.07193 to 0.26566 |
-| full_scale | pass | 0.50665 % (at most 3) at fast hi=1; 6 values from 0.12087 to 0.50665 |
-| settling | pass | 1.1129 ns (at most 3) at slow hi=1; 3 values from 1.0553 to 1.1129 |
-| sfdr | pass | 54.907 dBc (at least 50) at slow dem=0 hi=1; 6 values from 54.907 to 54.956 |
-| power | pass | 5.5789 mW (at most 12) at typ dem=1 hi=1 |
-| bias_stability | pass | 69.248 deg (at least 60) at fast hi=0; 6 values from 69.248 to 76.998 |
-| model_agreement | pass | 0.02993 dB (at most 3) at typ hi=1; 2 values from 0.0091588 to 0.02993 |
-| model_sfdr_dem | pass, stretch | 65.614 dBc (at least 58) at slow; 3 values from 65.614 to 66.068 |
-| model_sndr | pass, stretch | 48.78 dB (at least 47) at slow; 3 values from 48.78 to 49.138 |
+| function_typ | pass | 0.00605351 LSB (at most 2) at typ dem=0 hi=1 |
+| function | pass | 0.00627951 LSB (at most 2) at slow dem=0 hi=1; 6 values from 0.0054053 to 0.0062795 |
+| inl | @@STATIC@@ | @@STATIC@@ |
+| dnl | @@STATIC@@ | @@STATIC@@ |
+| full_scale | pass | 0.61267 % (at most 3) at fast hi=1; 6 values from 0.19009 to 0.61267 |
+| settling | pass | 1.02204 ns (at most 3) at slow hi=1; 3 values from 0.92839 to 1.022 |
+| sfdr | pass | 54.9299 dBc (at least 50) at fast dem=0 hi=0; 6 values from 54.93 to 54.962 |
+| power | pass | 7.10752 mW (at most 12) at typ dem=1 hi=1 |
+| bias_stability | pass | 63.8264 deg (at least 60) at fast hi=0; 6 values from 63.826 to 71.354 |
+| model_agreement | pass | 0.01091 dB (at most 3) at typ hi=0; 2 values from 0.0034003 to 0.01091 |
+| model_sfdr_dem | pass, stretch | 65.688 dBc (at least 58) at slow; 3 values from 65.688 to 66.165 |
+| model_sndr | pass, stretch | 48.818 dB (at least 47) at slow; 3 values from 48.818 to 49.195 |
 | logic_bench | pass | 0 (at most 0) at typ |
 | logic_reset | pass | 0 (at most 0) at typ |
 | flow_violations | pass | 0 (at most 0) at typ |
@@ -127,61 +133,84 @@ ranges.
 | hold_slack_slow | pass | 0.1259 ns (at least 0) at typ |
 | setup_slack_fast | pass | 1.2062 ns (at least 0) at typ |
 | hold_slack_fast | pass | 0.0968 ns (at least 0) at typ |
-| kick_vbn | pass | 54.762 uV (at most 90) at fast hi=1; 3 values from 49.992 to 54.762 |
-| kick_vbc | pass | 0.46691 mV (at most 3.8) at fast hi=1; 3 values from 0.42318 to 0.46691 |
-| gate_settle | open, in signoff/pending | 160 mV (at most 10) at fast hi=1; 3 values from 133.67 to 160, 3 outside |
-| excess_spur_fu3 | open, in signoff/pending | -66.318 dBc (at most -70) at fast hi=0; 6 values from -72.119 to -66.318, 3 outside |
-| excess_agreement | pass | 2.1955 dB (at most 3) at typ hi=0; 2 values from 1.0772 to 2.1955 |
-| model_dem_gain | pass | 2.3407 dB (at least 0) at fast; 3 values from 2.3407 to 2.4606 |
-| src_margin | pass | 124.7 mV (at least 100) at slow hi=1; 6 values from 124.7 to 189.9 |
-| cas_margin | pass | 187.09 mV (at least 50) at slow hi=1; 6 values from 187.09 to 356.23 |
-| ref_src_margin | pass | 124.05 mV (at least 50) at slow hi=1; 6 values from 124.05 to 177.42 |
-| ref_cas_margin | pass | 103.81 mV (at least 50) at fast hi=0; 6 values from 103.81 to 212.95 |
-| full_scale_budget | pass | 0.50665 % (at most 0.7) at fast hi=1; 6 values from 0.12087 to 0.50665 |
-| startup_overshoot | pass | 0.0023082 % (at most 10) at slow hi=1; 3 values from 1.2312e-07 to 0.0023082 |
-| range_settle | pass | 413.72 ns (at most 1000) at fast hi=1; 3 values from 293.54 to 413.72 |
+| kick_vbn | pass | 51.4554 uV (at most 90) at fast hi=1; 3 values from 43.837 to 51.455 |
+| kick_vbc | pass | 0.431633 mV (at most 3.8) at fast hi=1; 3 values from 0.38004 to 0.43163 |
+| gate_settle | pass | 9.34333 mV (at most 10) at slow hi=1; 3 values from 3.0729 to 9.3433 |
+| excess_spur_fu3 | pass | -70.685 dBc (at most -70) at fast hi=0; 6 values from -76.007 to -70.685 |
+| excess_agreement | pass | 2.99437 dB (at most 3) at typ hi=0; 2 values from 1.794 to 2.9944 |
+| model_dem_gain | pass | 0.989899 dB (at least 0) at fast; 3 values from 0.9899 to 1.7106 |
+| src_margin | pass | 135.502 mV (at least 100) at slow hi=1; 6 values from 135.5 to 206.49 |
+| cas_margin | pass | 176.35 mV (at least 50) at slow hi=1; 6 values from 176.35 to 339.84 |
+| ref_src_margin | pass | 134.874 mV (at least 50) at slow hi=1; 6 values from 134.87 to 194.69 |
+| ref_cas_margin | pass | 104.729 mV (at least 50) at fast hi=0; 6 values from 104.73 to 209.67 |
+| full_scale_budget | pass | 0.61267 % (at most 0.7) at fast hi=1; 6 values from 0.19009 to 0.61267 |
+| mid_error | pass | 0.700943 mV (at least -5, at most 5) at slow hi=0; 6 values from -0.35046 to 0.70094 |
+| startup_overshoot | pass | 0.00625469 % (at most 10) at slow hi=1; 6 values from 0 to 0.0062547 |
+| range_settle | pass | 984.03 ns (at most 1000) at fast hi=0; 6 values from 809.91 to 984.03 |
 
 The tone, settle, fullscale, startup, loop and model benches also print the figures below per
 corner, from the same run. The ideal 8-bit converter reads 54.92 dBc on the 5-in-64 codes, so
 SFDR on that short tone shows only that nothing is added above that floor. The excess spur is the
-largest spur of the output less an ideal hold fitted in gain, offset and delay.
+largest spur of the output less an ideal hold fitted in gain, offset and delay. The loop is
+broken at VBN and at the reference sources' gates, and bias_stability takes the smaller margin
+(doc/stability.rst).
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| sfdr_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | 54.95, 54.91 dBc | 54.96, 54.91 dBc | 54.92, 54.93 dBc |
-| excess_spur_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | -79.5, -80.7 dBc | -80.6, -81.4 dBc | -77.9, -79.9 dBc |
-| excess_spur_dbc, 5-in-64 tone, 4 mA, DEM on | -76.3 dBc | -75.9 dBc | -76.3 dBc |
-| excess_spur_dbc, 21-in-64 tone, 2 mA and 4 mA, DEM off | -67.1, -70.0 dBc | -70.7, -72.1 dBc | -66.3, -69.7 dBc |
-| sfdr_dbc, 21-in-64 tone, 2 mA and 4 mA | 54.03, 53.96 dBc | 54.04, 53.85 dBc | 54.08, 53.98 dBc |
+| sfdr_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | 54.93, 54.95 dBc | 54.94, 54.96 dBc | 54.93, 54.94 dBc |
+| excess_spur_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | -79.7, -80.5 dBc | -82.3, -80.4 dBc | -78.3, -80.1 dBc |
+| excess_spur_dbc, 5-in-64 tone, 4 mA, DEM on | -74.2 dBc | -74.3 dBc | -73.4 dBc |
+| excess_spur_dbc, 21-in-64 tone, 2 mA and 4 mA, DEM off | -72.2, -73.0 dBc | -76.0, -74.4 dBc | -70.7, -71.6 dBc |
+| sfdr_dbc, 21-in-64 tone, 2 mA and 4 mA | 53.92, 53.83 dBc | 53.94, 53.91 dBc | 53.98, 53.93 dBc |
 | hold_margin_ps, worst of the three 5-in-64 tones | 207 ps | 226 ps | 192 ps |
-| power_mw, 4 mA tone, DEM off | 5.50 mW | 5.20 mW | 5.81 mW |
-| settle_ns, 4 mA | 1.078 ns | 1.113 ns | 1.055 ns |
-| gate_settle_mv, falling gate 1 ns after the edge, 4 mA | 150.3 mV | 133.7 mV | 160.0 mV |
-| glitch_fs_pvs, glitch_carry_pvs, 4 mA | 2.392, 0.027 pV s | 1.572, 0.032 pV s | 3.336, 0.020 pV s |
-| kick_vbn_uv, kick_vbc_mv | 50.0 uV, 0.42 mV | 51.5 uV, 0.45 mV | 54.8 uV, 0.47 mV |
-| cell_skew_ps, spread of the 19 gate crossings, 4 mA | 1.67 ps | 0.20 ps | 2.13 ps |
-| src_margin_mv, unit source VDS over VDSsat, 2 mA and 4 mA | 176, 130 mV | 164, 125 mV | 190, 139 mV |
-| cas_margin_mv, unit cascode VDS over VDSsat, 2 mA and 4 mA | 294, 244 mV | 232, 187 mV | 356, 300 mV |
-| ref_src_margin_mv, reference source VDS over VDSsat, 2 mA and 4 mA | 172, 128 mV | 163, 124 mV | 177, 130 mV |
-| ref_cas_margin_mv, reference cascode VDS over VDSsat, 2 mA and 4 mA | 197, 185 mV | 213, 172 mV | 104, 113 mV |
-| fs_error_pct, 2 mA and 4 mA | 0.24, 0.35 % | 0.42, 0.49 % | 0.12, 0.51 % |
+| power_mw, 4 mA tone, DEM off | 7.03 mW | 6.44 mW | 7.75 mW |
+| driver_power_mw, the 19 drivers, 4 mA tone, DEM off | 1.83 mW | 1.50 mW | 2.28 mW |
+| settle_ns, 4 mA | 0.971 ns | 1.022 ns | 0.928 ns |
+| gate_settle_mv, falling gate 1 ns after the edge, 4 mA | 5.65 mV | 9.34 mV | 3.07 mV |
+| glitch_fs_pvs, glitch_carry_pvs, 4 mA | 1.479, 0.027 pV s | 0.937, 0.027 pV s | 2.173, 0.022 pV s |
+| kick_vbn_uv, kick_vbc_mv | 49.9 uV, 0.42 mV | 43.8 uV, 0.38 mV | 51.5 uV, 0.43 mV |
+| cell_skew_ps, spread of the 19 gate crossings, 4 mA | 2.20 ps | 4.15 ps | 0.91 ps |
+| src_margin_mv, unit source VDS over VDSsat, 2 mA and 4 mA | 185, 146 mV | 167, 136 mV | 206, 163 mV |
+| cas_margin_mv, unit cascode VDS over VDSsat, 2 mA and 4 mA | 285, 228 mV | 229, 176 mV | 340, 276 mV |
+| ref_src_margin_mv, reference source VDS over VDSsat, 2 mA and 4 mA | 180, 144 mV | 167, 135 mV | 195, 154 mV |
+| ref_cas_margin_mv, reference cascode VDS over VDSsat, 2 mA and 4 mA | 196, 179 mV | 210, 162 mV | 105, 112 mV |
+| fs_error_pct, 2 mA and 4 mA | 0.26, 0.39 % | 0.43, 0.53 % | 0.19, 0.61 % |
+| mid_error_mv, MIDA - MIDT at code 255, 2 mA and 4 mA | +0.47, +0.09 mV | +0.70, +0.33 mV | -0.02, -0.35 mV |
 | out_low_v, output low level at full scale, 4 mA | 1.100 V | 1.032 V | 1.169 V |
-| startup_overshoot_pct, startup_settle_ns, range_settle_ns | 0.002 %, 769 ns, 371 ns | 0.002 %, 663 ns, 294 ns | 0.000 %, 854 ns, 414 ns |
-| phase_margin_deg, 2 mA and 4 mA | 69.7, 76.7 deg | 69.5, 77.0 deg | 69.2, 76.4 deg |
-| inl, dnl, worst of 12 samples, 2 mA | 0.331, 0.221 LSB | 0.395, 0.266 LSB | 0.285, 0.189 LSB |
-| model sfdr_dem_dbc, sfdr_dem_off_dbc, worst of both ranges | 65.93, 63.49 dBc | 65.61, 63.15 dBc | 66.07, 63.73 dBc |
-| model dem_gain_db, sndr_db | +2.44 dB, 49.01 dB | +2.46 dB, 48.78 dB | +2.34 dB, 49.14 dB |
-| model imd3_dbc, two tones of -6 dBFS up to fu/3, both ranges, DEM on and off | -62.66 dBc | -62.70 dBc | -62.62 dBc |
+| startup_overshoot_pct, starting in 2 mA and 4 mA | 0.000, 0.000 % | 0.000, 0.006 % | 0.000, 0.000 % |
+| startup_settle_ns, starting in 2 mA and 4 mA | 1842, 1753 ns | 2012, 1833 ns | 1677, 1642 ns |
+| range_settle_ns, worse direction, starting in 2 mA and 4 mA | 916, 919 ns | 810, 812 ns | 984, 983 ns |
+| level_error_pct, settled levels against nominal, starting in 2 mA and 4 mA | 0.39, 0.39 % | 0.53, 0.53 % | 0.61, 0.61 % |
+| phase_margin_vbn_deg at unity_gain_vbn_mhz, break at VBN, 2 mA and 4 mA | 64.6 deg at 8.10 MHz, 70.5 deg at 6.69 MHz | 64.6 deg at 9.92 MHz, 71.4 deg at 8.24 MHz | 63.8 deg at 6.80 MHz, 69.3 deg at 5.64 MHz |
+| phase_margin_ref_deg at unity_gain_ref_mhz, break at the reference sources' gates, 2 mA and 4 mA | 92.1 deg at 1.28 MHz, 87.7 deg at 1.25 MHz | 92.6 deg at 1.36 MHz, 88.2 deg at 1.34 MHz | 91.8 deg at 1.18 MHz, 87.7 deg at 1.16 MHz |
+| loop_gain_vbn_db, loop gain at 1 kHz at VBN, 2 mA and 4 mA | 77.1, 78.9 dB | 78.7, 79.3 dB | 75.6, 77.3 dB |
+| loop_gain_ref_db, loop gain at 1 kHz at the reference sources' gates, 2 mA and 4 mA | 19.9, 21.6 dB | 19.2, 20.7 dB | 20.0, 21.3 dB |
+| inl, dnl, worst of 12 samples, 2 mA | @@STATIC@@ | @@STATIC@@ | @@STATIC@@ |
+| model sfdr_dem_dbc, sfdr_dem_off_dbc, worst of both ranges | 66.02, 64.68 dBc | 65.69, 63.98 dBc | 66.16, 65.18 dBc |
+| model dem_gain_db, sndr_db | +1.34 dB, 49.05 dB | +1.71 dB, 48.82 dB | +0.99 dB, 49.19 dB |
+| model imd3_dbc, two tones of -6 dBFS up to fu/3, both ranges, DEM on and off | -62.58 dBc | -62.62 dBc | -62.55 dBc |
 | model nsd_lo_dbc_hz, nsd_hi_dbc_hz, against a full-scale tone | -150.9, -156.5 dBc/Hz | -152.1, -157.6 dBc/Hz | -149.9, -155.5 dBc/Hz |
 | model nsd_quantization_dbc_hz, ideal 8-bit converter at 250 MS/s | -130.9 dBc/Hz | -130.9 dBc/Hz | -130.9 dBc/Hz |
-| model excess_agreement_db, 2 mA and 4 mA | 2.20, 1.08 dB | not run | not run |
-| bias_area_um2, copsteer_bias with its decoupling | 2795 um2 | 2795 um2 | 2795 um2 |
+| model excess_agreement_db, 2 mA and 4 mA | 2.99, 1.79 dB | not run | not run |
+| bias_area_um2, copsteer_bias with its decoupling and trim | 3998 um2 | 3998 um2 | 3998 um2 |
 
 The static bench sweeps the low range, where a unit's overdrive is smallest and its mismatch
 largest; `make static RANGE=hi` sweeps the high range. INL and DNL are endpoint figures.
 IMD3 is the larger third-order product of two equal tones against the weaker of them, on
 4096-sample records, and the ideal 8-bit converter reads -63.12 dBc on the same pairs
-(imd3_ideal_dbc).
+(imd3_ideal_dbc). The settle bench runs in the 4 mA range only, so settling, the falling gate,
+the glitches and the kicks have no 2 mA figure in CI.
+
+The planted faults of signoff/copsteer.toml and their outcome in R5 are given in the table below.
+A fault is caught when its row goes from pass to fail. A run of the faulted full-scale bench that
+finds no operating point gives the row an error instead, so a fault with such a run is not caught
+even where other runs read far outside the limit.
+
+| Fault | Patch | Row that must fail | Result in R5 |
+|---|---|---|---|
+| fault_logic | tests/faults/prdem_full_node.patch | logic_bench | caught, 3782264 failed checks |
+| fault_range_mirror | tests/faults/range_mirror_fingers.patch | full_scale | not caught: 10.33 % at typ and fast in the 2 mA range, and no operating point at slow, 2 mA |
+| fault_model_circuit | tests/faults/termination_length.patch | full_scale | not caught: 12.07 % at typ, 4 mA, and no operating point at slow in both ranges and at fast, 4 mA |
 
 ### 2.2 Drawn array
 
@@ -193,8 +222,8 @@ judges copsteer_array alone from its layout. It ended in SIGNOFF PASS.
 | DRC, the kit's KLayout decks | 0 errors | 0 errors | met |
 | LVS, extraction against build/xschem/copsteer_array.spice | match | 648 devices and 22 ports match | met |
 | pex, Magic's extraction of wiring capacitance | extracted | 7546 fF of wiring, no resistors | met |
-| array_inl, untrimmed INL from the 19 cell currents, 12 samples, typ, both ranges | 1 LSB | 0.331 LSB (2 mA, sample 10) | met, extracted |
-| array_inl_corners, the same at slow and fast | 1 LSB | 0.395 LSB (slow, 2 mA, sample 10) | met, extracted |
+| array_inl, untrimmed INL from the 19 cell currents, 12 samples, typ, both ranges | 1 LSB | 0.405 LSB (2 mA, sample 11) | met, extracted |
+| array_inl_corners, the same at slow and fast | 1 LSB | 0.483 LSB (slow, 2 mA, sample 11) | met, extracted |
 | fault_layout, one unit's cascode gate on VBN (tests/faults/layout_cascode_gate.patch) | lvs fails | lvs failed, VBN and VBC shorted | caught |
 | area of the array | none | 32410 um2 | printed |
 
@@ -237,7 +266,7 @@ on or off.
 | `make sim CORNER=typ RANGE=hi DEM=off` | the whole DAC on the 5-in-64 tone |
 | `make static CORNER=typ RANGE=lo` | the DC sweep of all 256 codes over the 12 fixed-seed mismatch samples |
 | `make fullscale`, `make settle` | full-scale currents; settling and bias kick after full-scale steps |
-| `make loop CORNER=typ RANGE=hi` | phase margin and unity-gain frequency of the range mirror's loop |
+| `make loop CORNER=typ RANGE=hi` | phase margin and unity-gain frequency of the range mirror's loop, broken at VBN and at the reference sources' gates |
 | `make corners` | the tone in both ranges with DEM off and the nominal static sweep, at every corner, in parallel |
 | `make mc RANGE=lo` | the static sweep over the 12 mismatch samples at every corner, in parallel, in the range of RANGE (4 mA by default) |
 | `make crossings` | each block's shortest bench at the crossed corners of doc/crossings.rst (outside CI) |
@@ -247,48 +276,59 @@ on or off.
 | `make signoff` | `signoff run signoff/copsteer.toml` |
 | `make model RANGE=lo FIN=30e6 DEM=on` | SFDR and SNDR of the error model for one coherent 4096-sample tone at typ, with its own block runs; FIN must lie in 0 < FIN < 125 MHz, or the target stops before any simulation, and it is moved to the nearest odd prime cycle count of the record, which the target prints; it prints case_sfdr_dbc and case_sndr_db, and signoff's lines about the model's rows, which get no figure in this case |
 | `make flow` | the logic through the kit's stock OpenROAD flow, then its timing at slow and fast, area and power |
-| `make plots RUNS=... RUN_NAME=R1` | the datasheet's PNGs in doc/ from the run folders of signoff, each titled with RUN_NAME, the runs' name in the datasheet; PLOTS=model_sweep,noise_density makes only those |
+| `make plots RUNS=... RUN_NAME=R5` | the datasheet's PNGs in doc/ from the run folders of signoff, each titled with RUN_NAME, the runs' name in the datasheet; PLOTS=model_sweep,noise_density makes only those |
 
 ## 5 Simulation time
 
-The times below are from the CI run R1 named in section 2.1, on the 8 cores of this machine, one
+The times below are from the CI run R5 named in section 2.1, on the 8 cores of this machine, one
 ngspice thread a run, all on the extracted array. A run's wall time is the time from its deck to
 its last file in the run folder. The CPU time of an ngspice run is its own "Total analysis time",
 with the other runs of CI sharing the cores.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| tone, 5-in-64 tone | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 292 to 410 CPU s, 3032 CPU s for the nine |
-| tone_fu3, 21-in-64 tone, DEM off | 6 (3 corners x 2 ranges) | 303 to 332 CPU s, 1866 CPU s for the six |
-| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 51 to 124 s of wall time, 2754 s for the 36 |
-| settle, full-scale steps and the major carry at 4 mA | 3 | 283 to 381 CPU s, 960 CPU s for the three |
-| startup, supply ramp and both range changes | 3 | 30 to 36 s of wall time |
-| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 4 to 9 s of wall time |
-| loop, two .ac runs | 6 (3 corners x 2 ranges) | 4 to 6 s of wall time |
-| logic, two Icarus benches | 1 | 105 s of wall time |
-| model, at typ with the transistor tones, and at slow and fast | 5 | 229 to 530 s of wall time; its four transistor tones take 412 to 422 CPU s each |
-| flow, stock flow and timing at three libraries | 1 | 189 s of wall time |
-| faults of copsteer.toml, three | 1 group | 77 s of wall time |
+| tone, 5-in-64 tone | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 264 to 449 CPU s, 2930 CPU s for the nine |
+| tone_fu3, 21-in-64 tone, DEM off | 6 (3 corners x 2 ranges) | 312 to 393 CPU s, 2102 CPU s for the six |
+| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 62 to 276 s of wall time, 4991 s for the 36, the 10 sweeps that restarted included |
+| settle, full-scale steps and the major carry at 4 mA | 3 | 306 to 311 CPU s, 924 CPU s for the three |
+| startup, supply ramp and both range changes | 6 (3 corners x 2 ranges) | 35 to 55 s of wall time |
+| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 7 to 47 s of wall time, and 244 s at typ in the 2 mA range, where gmin stepping failed and source stepping found the operating point |
+| loop, two .ac runs at each break | 6 (3 corners x 2 ranges) | 5 to 12 s of wall time |
+| logic, two Icarus benches | 1 | 137 s of wall time |
+| model, at typ with the transistor tones, and at slow and fast | 5 | 292 to 616 s of wall time; its four transistor tones take 467 to 478 CPU s each |
+| flow, stock flow and timing at three libraries | 1 | 239 s of wall time |
+| faults of copsteer.toml, three | 1 group, side by side | 1101 s of wall time: fault_logic 76 s, fault_range_mirror 337 s and fault_model_circuit 1100 s |
 
-The whole CI run took 1814 s of wall time (`CI wall time` of `.ci/run`), within the 40 minutes
-of its budget, and its processes used 11,515 s of user and 87 s of system CPU time (`times` at the
-end of `.ci/run`). The tone runs stand over the 300 CPU s that the CI budget gives each of them,
-and that item is open in signoff/pending (ci:tone_run_cpu). The model bench at typ repeats the
-tone benches' four typ runs of the 5-in-64 and 21-in-64 tones, about 1670 CPU s.
+The whole CI run took 3134 s of wall time (`CI wall time` of `.ci/run`), over the 40 minutes of
+its budget, and its processes used 17,002 s of user and 96 s of system CPU time (`times` at the
+end of `.ci/run`), against the 10,000 s of user time that the budget gives. The spec check of
+signoff/copsteer.toml took 1827 s and its faults 1101 s, most of that in fault_model_circuit,
+whose faulted full-scale runs searched for an operating point that three of them did not find.
+The tone runs stand over the 300 CPU s that the CI budget gives each of them, and that item is
+open in signoff/pending (ci:tone_run_cpu). The model bench at typ repeats the tone benches' four
+typ runs of the 5-in-64 and 21-in-64 tones, about 1880 CPU s.
 
 doc/notes/ci-time.rst counts the runs that CI makes of each bench and gives the CPU time of one
-run of each, measured on 2026-12-23 after the runs above. By that count CI needs about 14,400 CPU
-seconds against its budget of 10,000, and the item is open in signoff/pending (ci:cpu_budget).
+run of each, measured on 2026-12-23. By that count CI needs about 14,400 CPU seconds against its
+budget of 10,000, and the item is open in signoff/pending (ci:cpu_budget).
 
 ## 6 Open items and documents
 
 `signoff/pending` lists every row, block and planted fault not met or not built yet, and CI
-prints it. Every row of the specification is met in CI. Two of the project's own rows are
-open, each with its best figure and a note that records its attempts: gate_settle (the drivers'
-falling gate creeps, doc/notes/driver-low-level.rst) and excess_spur_fu3 (the 21-in-64 tone's
-excess spur at 2 mA, the same note and doc/notes/driver-side-skew.rst). The tone runs' CPU time
-against the 300 s that the CI budget gives each of them is open as ci:tone_run_cpu
-(doc/notes/tone-run-time.rst). The documents are listed below.
+prints it. R5 printed the three open items below.
+
+| Item | What is open | Record |
+|---|---|---|
+| ci:tone_run_cpu | a whole-DAC tone run takes more than the 300 CPU s that the CI budget gives it (264 to 449 CPU s in R5) | doc/notes/tone-run-time.rst |
+| ci:cpu_budget | CI needs about 14,400 CPU s by the count of its runs against its 10,000 s (17,002 s of user time in R5) | doc/notes/ci-time.rst |
+| crossing:full_scale_budget:fast_hot_low | full-scale error 0.79 % in the 4 mA range at the crossing fast_hot_low, over the bias's 0.7 %, in the crossing runs R7 of the datasheet | doc/notes/bias-regulation-gain.rst, doc/crossings.rst |
+
+gate_settle and excess_spur_fu3 are no longer open. With the drivers' 70 uA bleeds R5 met them
+with 9.34 mV and -70.685 dBc at worst (doc/notes/driver-low-level.rst). R5 also failed on two
+counts that signoff/pending does not list. Rows inl and dnl gave no value in 10 of their 36
+static sweeps, and fault_range_mirror and fault_model_circuit were not caught (section 2.1).
+
+The documents are listed below.
 
 | Document | Holds |
 |---|---|
