@@ -101,16 +101,16 @@ CPU seconds of its processes as `times` printed them). It ended in SIGNOFF PASS 
 signoff/array.toml and SIGNOFF FAIL on signoff/copsteer.toml. On signoff/copsteer.toml every row
 but inl and dnl was met. The static sweep lost its continuation in 10 of its 36 runs, each at a
 point reached by a restart from zero (doc/notes/static-dc-convergence.rst), so inl and dnl gave no
-value, and two of the three planted faults were not caught (table at the end of this section). In that configuration
-copsteer_array is simulated from its extraction (layout/copsteer_array.tcl through Magic, fingers
-merged) and the other blocks from their schematics, with estimated wire loads and the kit's device
-models. So every simulated row below is on the extracted array. The logic rows are RTL
-simulations in Icarus, and the flow rows come from the routed logic. `signoff` prints "met on the
-schematic" for every row of this configuration, as it is of kind models; its run log names each
-block that was simulated from its SPICE netlist, and copsteer_array is not among them. Where a
-row runs at several corners or conditions, the worst value is given with where it occurred. The
-datasheet, doc/datasheet.rst, gives the same run's figures with their minimum, typical and
-maximum in both ranges.
+value, and two of the three planted faults were not caught (table at the end of this section). In
+that configuration copsteer_array is simulated from its extraction (layout/copsteer_array.tcl
+through Magic, fingers merged) and the other blocks from their schematics, with estimated wire
+loads and the kit's device models. So every simulated row below is on the extracted array. The
+logic rows are RTL simulations in Icarus, and the flow rows come from the routed logic. `signoff`
+prints "met on the schematic" for every row of this configuration, as it is of kind models; its
+run log names each block that was simulated from its SPICE netlist, and copsteer_array is not
+among them. Where a row runs at several corners or conditions, the worst value is given with where
+it occurred. The datasheet, doc/datasheet.rst, gives the same run's figures with their minimum,
+typical and maximum in both ranges.
 
 | Row | Status | Result, as signoff reports it |
 |---|---|---|
