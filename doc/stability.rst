@@ -79,8 +79,8 @@ The table gives both breaks from the loop bench of the CI run R5 of the
 datasheet (``bash .ci/run`` in a clean clone of commit 088149e, 2026-12-24),
 one run for each corner and range, on the extracted copsteer_array with the
 other blocks from their schematics. The limit is 60 deg (row
-bias_stability), which R5 met with 63.8 deg at least (fast, 2 mA, at VBN).
-Each run took 5 s to 12 s of wall time. Single runs of `signoff sim
+bias_stability), and the smallest margin in R5 is 63.8 deg (fast, 2 mA, at
+VBN). Each run took 5 s to 12 s of wall time. Single runs of `signoff sim
 signoff/copsteer.toml loop --corner NAME --at hi=N` on the same circuit gave
 the same figures.
 
