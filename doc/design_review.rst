@@ -213,7 +213,7 @@ section 1 unless the row names another.
 |       | through the 2 mA window.                     |            | bench whose RANGE does nothing fails both    |                                          |                        |
 |       |                                              |            | rows (doc/notes/startup-level.rst).          |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
-| 24    | The loop row measured the diode Md's own     | medium     | The loop bench also breaks the loop at the   | CI: loop and fullscale benches at every  | met at the locked      |
+| 24    | The loop row measured the diode Md's own     | low        | The loop bench also breaks the loop at the   | CI: loop and fullscale benches at every  | met at the locked      |
 |       | loop, because the break at VBN puts Md's     |            | reference sources' gates, and the row takes  | corner in both ranges (rows              | corners; margin 63.8   |
 |       | gate and drain on either side. The           |            | the smaller margin. The fullscale bench      | bias_stability and mid_error); the       | deg at least, MIDA -   |
 |       | regulation loop's gain at Mp1's gate was     |            | prints MIDA - MIDT (row mid_error, within 5  | crossings of doc/crossings.rst (R7)      | MIDT -0.35 to +0.70    |
