@@ -234,7 +234,9 @@ other corners were not timed.
 --------------
 
 CI now needs about 14,400 CPU seconds by the table, about 4,400 s over its
-budget. The tone and tone_fu3 runs, with the model's four transistor tones,
+budget. The CI run of commit c3b80b4 (2026-12-24, from 01:34 UTC), with
+every saving above and the bias's trim amplifier, took 13,970 s of user
+and 92 s of system time by ``times`` and 2064 s of wall time on 8 cores. The tone and tone_fu3 runs, with the model's four transistor tones,
 take about 7,100 s, and doc/notes/tone-run-time.rst records why their step
 control stays. The static sweep takes 3,100 to 3,800 s, some 60 % of it in
 cold starts. The item stands in signoff/pending as ci:cpu_budget.
