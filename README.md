@@ -96,13 +96,11 @@ total size, so the extraction simulates as fast as the schematic. The layout is 
 ### 2.1 Whole DAC
 
 Every figure in this section is from the CI run R5 of `bash .ci/run` in a clean clone of commit
-088149e with an empty HOME on 2026-12-24 from 00:34 to 01:27 UTC (3134 s of wall time, and 17,098
-CPU seconds of its processes as `times` printed them). It ended in SIGNOFF PASS on
-signoff/array.toml and SIGNOFF FAIL on signoff/copsteer.toml. On signoff/copsteer.toml every row
-but inl and dnl was met. The static sweep lost its continuation in 10 of its 36 runs, each at a
-point reached by a restart from zero (doc/notes/static-dc-convergence.rst), so inl and dnl gave no
-value, and two of the three planted faults were not caught (table at the end of this section). In
-that configuration copsteer_array is simulated from its extraction (layout/copsteer_array.tcl
+c3b80b4 with an empty HOME on 2026-12-24 from 01:34 to 02:09 UTC (2064 s of wall time, and 13,970 s
+of user and 92 s of system CPU time of its processes as `times` printed them). It ended in SIGNOFF
+PASS on both signoff/array.toml and signoff/copsteer.toml. Every one of the 31 rows of
+signoff/copsteer.toml was met, and its three planted faults were caught (table at the end of this
+section). In that configuration copsteer_array is simulated from its extraction (layout/copsteer_array.tcl
 through Magic, fingers merged) and the other blocks from their schematics, with estimated wire
 loads and the kit's device models. So every simulated row below is on the extracted array. The
 logic rows are RTL simulations in Icarus, and the flow rows come from the routed logic. `signoff`
@@ -114,16 +112,16 @@ typical and maximum in both ranges.
 
 | Row | Status | Result, as signoff reports it |
 |---|---|---|
-| function_typ | pass | 0.00605351 LSB (at most 2) at typ dem=0 hi=1 |
-| function | pass | 0.00627951 LSB (at most 2) at slow dem=0 hi=1; 6 values from 0.0054053 to 0.0062795 |
-| inl | @@STATIC@@ | @@STATIC@@ |
-| dnl | @@STATIC@@ | @@STATIC@@ |
+| function_typ | pass | 0.00605277 LSB (at most 2) at typ dem=0 hi=1 |
+| function | pass | 0.00627939 LSB (at most 2) at slow dem=0 hi=1; 6 values from 0.0054054 to 0.0062794 |
+| inl | pass | 0.482985 LSB (at most 1) at slow sample 11; 36 values from 0.12223 to 0.48298 |
+| dnl | pass | 0.340352 LSB (at most 0.5) at slow sample 9; 36 values from 0.093348 to 0.34035 |
 | full_scale | pass | 0.61267 % (at most 3) at fast hi=1; 6 values from 0.19009 to 0.61267 |
 | settling | pass | 1.02204 ns (at most 3) at slow hi=1; 3 values from 0.92839 to 1.022 |
 | sfdr | pass | 54.9299 dBc (at least 50) at fast dem=0 hi=0; 6 values from 54.93 to 54.962 |
 | power | pass | 7.10752 mW (at most 12) at typ dem=1 hi=1 |
 | bias_stability | pass | 63.8264 deg (at least 60) at fast hi=0; 6 values from 63.826 to 71.354 |
-| model_agreement | pass | 0.01091 dB (at most 3) at typ hi=0; 2 values from 0.0034003 to 0.01091 |
+| model_agreement | pass | 0.00431424 dB (at most 3) at typ hi=1; 2 values from 0.0036831 to 0.0043142 |
 | model_sfdr_dem | pass, stretch | 65.688 dBc (at least 58) at slow; 3 values from 65.688 to 66.165 |
 | model_sndr | pass, stretch | 48.818 dB (at least 47) at slow; 3 values from 48.818 to 49.195 |
 | logic_bench | pass | 0 (at most 0) at typ |
@@ -136,8 +134,8 @@ typical and maximum in both ranges.
 | kick_vbn | pass | 51.4554 uV (at most 90) at fast hi=1; 3 values from 43.837 to 51.455 |
 | kick_vbc | pass | 0.431633 mV (at most 3.8) at fast hi=1; 3 values from 0.38004 to 0.43163 |
 | gate_settle | pass | 9.34333 mV (at most 10) at slow hi=1; 3 values from 3.0729 to 9.3433 |
-| excess_spur_fu3 | pass | -70.685 dBc (at most -70) at fast hi=0; 6 values from -76.007 to -70.685 |
-| excess_agreement | pass | 2.99437 dB (at most 3) at typ hi=0; 2 values from 1.794 to 2.9944 |
+| excess_spur_fu3 | pass | -70.6844 dBc (at most -70) at fast hi=0; 6 values from -76.007 to -70.684 |
+| excess_agreement | pass | 2.99419 dB (at most 3) at typ hi=0; 2 values from 1.7921 to 2.9942 |
 | model_dem_gain | pass | 0.989899 dB (at least 0) at fast; 3 values from 0.9899 to 1.7106 |
 | src_margin | pass | 135.502 mV (at least 100) at slow hi=1; 6 values from 135.5 to 206.49 |
 | cas_margin | pass | 176.35 mV (at least 50) at slow hi=1; 6 values from 176.35 to 339.84 |
@@ -145,7 +143,7 @@ typical and maximum in both ranges.
 | ref_cas_margin | pass | 104.729 mV (at least 50) at fast hi=0; 6 values from 104.73 to 209.67 |
 | full_scale_budget | pass | 0.61267 % (at most 0.7) at fast hi=1; 6 values from 0.19009 to 0.61267 |
 | mid_error | pass | 0.700943 mV (at least -5, at most 5) at slow hi=0; 6 values from -0.35046 to 0.70094 |
-| startup_overshoot | pass | 0.00625469 % (at most 10) at slow hi=1; 6 values from 0 to 0.0062547 |
+| startup_overshoot | pass | 0.00625462 % (at most 10) at slow hi=1; 6 values from 0 to 0.0062546 |
 | range_settle | pass | 984.03 ns (at most 1000) at fast hi=0; 6 values from 809.91 to 984.03 |
 
 The tone, settle, fullscale, startup, loop and model benches also print the figures below per
@@ -157,19 +155,19 @@ broken at VBN and at the reference sources' gates, and bias_stability takes the 
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| sfdr_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | 54.93, 54.95 dBc | 54.94, 54.96 dBc | 54.93, 54.94 dBc |
-| excess_spur_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | -79.7, -80.5 dBc | -82.3, -80.4 dBc | -78.3, -80.1 dBc |
+| sfdr_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | 54.94, 54.95 dBc | 54.94, 54.96 dBc | 54.93, 54.94 dBc |
+| excess_spur_dbc, 5-in-64 tone, 2 mA and 4 mA, DEM off | -79.7, -80.4 dBc | -82.3, -80.4 dBc | -78.3, -80.1 dBc |
 | excess_spur_dbc, 5-in-64 tone, 4 mA, DEM on | -74.2 dBc | -74.3 dBc | -73.4 dBc |
 | excess_spur_dbc, 21-in-64 tone, 2 mA and 4 mA, DEM off | -72.2, -73.0 dBc | -76.0, -74.4 dBc | -70.7, -71.6 dBc |
-| sfdr_dbc, 21-in-64 tone, 2 mA and 4 mA | 53.92, 53.83 dBc | 53.94, 53.91 dBc | 53.98, 53.93 dBc |
+| sfdr_dbc, 21-in-64 tone, 2 mA and 4 mA | 53.92, 53.83 dBc | 53.94, 53.91 dBc | 53.98, 53.95 dBc |
 | hold_margin_ps, worst of the three 5-in-64 tones | 207 ps | 226 ps | 192 ps |
 | power_mw, 4 mA tone, DEM off | 7.03 mW | 6.44 mW | 7.75 mW |
 | driver_power_mw, the 19 drivers, 4 mA tone, DEM off | 1.83 mW | 1.50 mW | 2.28 mW |
 | settle_ns, 4 mA | 0.971 ns | 1.022 ns | 0.928 ns |
-| gate_settle_mv, falling gate 1 ns after the edge, 4 mA | 5.65 mV | 9.34 mV | 3.07 mV |
-| glitch_fs_pvs, glitch_carry_pvs, 4 mA | 1.479, 0.027 pV s | 0.937, 0.027 pV s | 2.173, 0.022 pV s |
+| gate_settle_mv, falling gate 1 ns after the edge, 4 mA | 5.66 mV | 9.34 mV | 3.07 mV |
+| glitch_fs_pvs, glitch_carry_pvs, 4 mA | 1.474, 0.027 pV s | 0.937, 0.027 pV s | 2.173, 0.022 pV s |
 | kick_vbn_uv, kick_vbc_mv | 49.9 uV, 0.42 mV | 43.8 uV, 0.38 mV | 51.5 uV, 0.43 mV |
-| cell_skew_ps, spread of the 19 gate crossings, 4 mA | 2.20 ps | 4.15 ps | 0.91 ps |
+| cell_skew_ps, spread of the 19 gate crossings, 4 mA | 2.12 ps | 4.15 ps | 0.91 ps |
 | src_margin_mv, unit source VDS over VDSsat, 2 mA and 4 mA | 185, 146 mV | 167, 136 mV | 206, 163 mV |
 | cas_margin_mv, unit cascode VDS over VDSsat, 2 mA and 4 mA | 285, 228 mV | 229, 176 mV | 340, 276 mV |
 | ref_src_margin_mv, reference source VDS over VDSsat, 2 mA and 4 mA | 180, 144 mV | 167, 135 mV | 195, 154 mV |
@@ -185,7 +183,7 @@ broken at VBN and at the reference sources' gates, and bias_stability takes the 
 | phase_margin_ref_deg at unity_gain_ref_mhz, break at the reference sources' gates, 2 mA and 4 mA | 92.1 deg at 1.28 MHz, 87.7 deg at 1.25 MHz | 92.6 deg at 1.36 MHz, 88.2 deg at 1.34 MHz | 91.8 deg at 1.18 MHz, 87.7 deg at 1.16 MHz |
 | loop_gain_vbn_db, loop gain at 1 kHz at VBN, 2 mA and 4 mA | 77.1, 78.9 dB | 78.7, 79.3 dB | 75.6, 77.3 dB |
 | loop_gain_ref_db, loop gain at 1 kHz at the reference sources' gates, 2 mA and 4 mA | 19.9, 21.6 dB | 19.2, 20.7 dB | 20.0, 21.3 dB |
-| inl, dnl, worst of 12 samples, 2 mA | @@STATIC@@ | @@STATIC@@ | @@STATIC@@ |
+| inl, dnl, worst of 12 samples, 2 mA | 0.405, 0.284 LSB | 0.483, 0.340 LSB | 0.351, 0.245 LSB |
 | model sfdr_dem_dbc, sfdr_dem_off_dbc, worst of both ranges | 66.02, 64.68 dBc | 65.69, 63.98 dBc | 66.16, 65.18 dBc |
 | model dem_gain_db, sndr_db | +1.34 dB, 49.05 dB | +1.71 dB, 48.82 dB | +0.99 dB, 49.19 dB |
 | model imd3_dbc, two tones of -6 dBFS up to fu/3, both ranges, DEM on and off | -62.58 dBc | -62.62 dBc | -62.55 dBc |
@@ -203,14 +201,16 @@ the glitches and the kicks have no 2 mA figure in CI.
 
 The planted faults of signoff/copsteer.toml and their outcome in R5 are given in the table below.
 A fault is caught when its row goes from pass to fail. A run of the faulted full-scale bench that
-finds no operating point gives the row an error instead, so a fault with such a run is not caught
-even where other runs read far outside the limit.
+finds no operating point would give the row an error instead, and the fault would not be caught,
+so the full-scale bench solves with Sparse at itl2 100 and sets no node
+(doc/notes/static-dc-convergence.rst). Every faulted full-scale run of R5 found its operating
+point.
 
 | Fault | Patch | Row that must fail | Result in R5 |
 |---|---|---|---|
 | fault_logic | tests/faults/prdem_full_node.patch | logic_bench | caught, 3782264 failed checks |
-| fault_range_mirror | tests/faults/range_mirror_fingers.patch | full_scale | not caught: 10.33 % at typ and fast in the 2 mA range, and no operating point at slow, 2 mA |
-| fault_model_circuit | tests/faults/termination_length.patch | full_scale | not caught: 12.07 % at typ, 4 mA, and no operating point at slow in both ranges and at fast, 4 mA |
+| fault_range_mirror | tests/faults/range_mirror_fingers.patch | full_scale | caught, 10.33 % at typ and fast and 10.14 % at slow, all in the 2 mA range |
+| fault_model_circuit | tests/faults/termination_length.patch | full_scale | caught, 18.91 % at slow, 12.07 % at typ and 5.84 % at fast, all in the 4 mA range |
 
 ### 2.2 Drawn array
 
@@ -287,26 +287,25 @@ with the other runs of CI sharing the cores.
 
 | Bench | Runs in CI | Time a run |
 |---|---|---|
-| tone, 5-in-64 tone | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 264 to 449 CPU s, 2930 CPU s for the nine |
-| tone_fu3, 21-in-64 tone, DEM off | 6 (3 corners x 2 ranges) | 312 to 393 CPU s, 2102 CPU s for the six |
-| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 62 to 276 s of wall time, 4991 s for the 36, the 10 sweeps that restarted included |
-| settle, full-scale steps and the major carry at 4 mA | 3 | 306 to 311 CPU s, 924 CPU s for the three |
-| startup, supply ramp and both range changes | 6 (3 corners x 2 ranges) | 35 to 55 s of wall time |
-| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 7 to 47 s of wall time, and 244 s at typ in the 2 mA range, where gmin stepping failed and source stepping found the operating point |
-| loop, two .ac runs at each break | 6 (3 corners x 2 ranges) | 5 to 12 s of wall time |
-| logic, two Icarus benches | 1 | 137 s of wall time |
-| model, at typ with the transistor tones, and at slow and fast | 5 | 292 to 616 s of wall time; its four transistor tones take 467 to 478 CPU s each |
-| flow, stock flow and timing at three libraries | 1 | 239 s of wall time |
-| faults of copsteer.toml, three | 1 group, side by side | 1101 s of wall time: fault_logic 76 s, fault_range_mirror 337 s and fault_model_circuit 1100 s |
+| tone, 5-in-64 tone | 9 (3 corners x 2 mA DEM off, 4 mA DEM off, 4 mA DEM on) | 268 to 378 CPU s, 2845 CPU s for the nine |
+| tone_fu3, 21-in-64 tone, DEM off | 6 (3 corners x 2 ranges) | 263 to 343 CPU s, 1825 CPU s for the six |
+| static, 16 nibble sweeps of 20 DC points | 36 (3 corners x 12 samples) | 66 to 308 s of wall time, 5269 s for the 36 |
+| settle, full-scale steps and the major carry at 4 mA | 3 | 252 to 272 CPU s, 795 CPU s for the three |
+| startup, supply ramp and both range changes | 6 (3 corners x 2 ranges) | 31 to 41 s of wall time |
+| fullscale, codes 0 and 255 | 6 (3 corners x 2 ranges) | 7 to 12 s of wall time |
+| loop, two .ac runs at each break | 6 (3 corners x 2 ranges) | 5 to 10 s of wall time |
+| logic, two Icarus benches | 1 | 108 s of wall time |
+| model, at typ with the transistor tones, and at slow and fast | 5 | 253 to 541 s of wall time; its four transistor tones take 418 to 435 CPU s each |
+| flow, stock flow and timing at three libraries | 1 | 211 s of wall time |
+| faults of copsteer.toml, three | 1 group, side by side | 100 s of wall time: fault_logic 84 s, fault_range_mirror 42 s and fault_model_circuit 98 s |
 
-The whole CI run took 3134 s of wall time (`CI wall time` of `.ci/run`), over the 40 minutes of
-its budget, and its processes used 17,002 s of user and 96 s of system CPU time (`times` at the
-end of `.ci/run`), against the 10,000 s of user time that the budget gives. The spec check of
-signoff/copsteer.toml took 1827 s and its faults 1101 s, most of that in fault_model_circuit,
-whose faulted full-scale runs searched for an operating point that three of them did not find.
-The tone runs stand over the 300 CPU s that the CI budget gives each of them, and that item is
-open in signoff/pending (ci:tone_run_cpu). The model bench at typ repeats the tone benches' four
-typ runs of the 5-in-64 and 21-in-64 tones, about 1880 CPU s.
+The whole CI run took 2064 s of wall time (`CI wall time` of `.ci/run`), within the 40 minutes
+of its budget, and its processes used 13,970 s of user and 92 s of system CPU time (`times` at
+the end of `.ci/run`), over the 10,000 s of user time that the budget gives. The spec check of
+signoff/copsteer.toml took 1749 s and its faults 100 s. Ten of the fifteen tone runs stand over
+the 300 CPU s that the CI budget gives each of them, and that item is open in signoff/pending
+(ci:tone_run_cpu). The model bench at typ repeats the tone benches' four typ runs of the 5-in-64
+and 21-in-64 tones, about 1700 CPU s.
 
 doc/notes/ci-time.rst counts the runs that CI makes of each bench and gives the CPU time of one
 run of each, measured on 2026-12-23. By that count CI needs about 14,400 CPU seconds against its
@@ -319,14 +318,15 @@ prints it. R5 printed the three open items below.
 
 | Item | What is open | Record |
 |---|---|---|
-| ci:tone_run_cpu | a whole-DAC tone run takes more than the 300 CPU s that the CI budget gives it (264 to 449 CPU s in R5) | doc/notes/tone-run-time.rst |
-| ci:cpu_budget | CI needs about 14,400 CPU s by the count of its runs against its 10,000 s (17,002 s of user time in R5) | doc/notes/ci-time.rst |
+| ci:tone_run_cpu | a whole-DAC tone run takes more than the 300 CPU s that the CI budget gives it (263 to 378 CPU s in R5, and ten of its fifteen runs over) | doc/notes/tone-run-time.rst |
+| ci:cpu_budget | CI needs about 14,400 CPU s by the count of its runs against its 10,000 s (13,970 s of user time in R5) | doc/notes/ci-time.rst |
 | crossing:full_scale_budget:fast_hot_low | full-scale error 0.79 % in the 4 mA range at the crossing fast_hot_low, over the bias's 0.7 %, in the crossing runs R7 of the datasheet | doc/notes/bias-regulation-gain.rst, doc/crossings.rst |
 
 gate_settle and excess_spur_fu3 are no longer open. With the drivers' 70 uA bleeds R5 met them
-with 9.34 mV and -70.685 dBc at worst (doc/notes/driver-low-level.rst). R5 also failed on two
-counts that signoff/pending does not list. Rows inl and dnl gave no value in 10 of their 36
-static sweeps, and fault_range_mirror and fault_model_circuit were not caught (section 2.1).
+with 9.34 mV and -70.684 dBc at worst (doc/notes/driver-low-level.rst). Rows inl and dnl, which
+the CI run of 088149e left without a value, gave 0.483 LSB (slow, sample 11) and 0.340 LSB (slow,
+sample 9) in R5, and fault_range_mirror and fault_model_circuit, which that run did not catch,
+were caught (section 2.1).
 
 The documents are listed below.
 
