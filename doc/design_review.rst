@@ -12,13 +12,11 @@ copsteer design review
 The plan was broken by concrete cases before design work began, and each case
 below was fixed in the plan. The table gives the failing case, its severity, the
 fix, the run that covers it, and its status. CI is the run of ``bash .ci/run``
-in a clean clone of commit 088149e on 2026-12-24 from 00:34 to 01:27 UTC
+in a clean clone of commit c3b80b4 on 2026-12-24 from 01:34 to 02:09 UTC
 (run R5 of the datasheet), which ran ``signoff run`` on signoff/array.toml
-and signoff/copsteer.toml and ended in SIGNOFF PASS on the first and SIGNOFF
-FAIL on the second. On the second every row was met but inl and dnl, which
-gave no value in 10 of their 36 static sweeps, and two of its three planted
-faults were not caught. Its figures are in the README and in the
-datasheet.
+and signoff/copsteer.toml and ended in SIGNOFF PASS on both. Every one of
+the 31 rows of signoff/copsteer.toml was met and its three planted faults
+were caught. Its figures are in the README and in the datasheet.
 
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | #     | Failing case                                 | Severity   | Fix                                          | Covered by                               | Status                 |
@@ -33,13 +31,11 @@ datasheet.
 |       | so the same cells served every visit.        |            | that takes the larger part.                  | for n = 1 to 14 over 1000 clocks)        |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 3     | One output supply pin read the same current  | high       | Separate VDDOP and VDDON pins. Full scale is | CI: fullscale bench, both ranges, every  | full_scale met;        |
-|       | at codes 0 and 255, so it could not show     |            | I(VDDOP) at 255 less at 0, and the static    | corner; fault_range_mirror               | fault_range_mirror not |
-|       | full scale, and a swapped cell read 0%       |            | transfer is I(VDDOP) - I(VDDON).             |                                          | caught in R5: 10.33 %  |
-|       | error.                                       |            |                                              |                                          | at typ and fast, 2 mA, |
-|       |                                              |            |                                              |                                          | but no operating point |
-|       |                                              |            |                                              |                                          | at slow, 2 mA, so      |
-|       |                                              |            |                                              |                                          | full_scale gave an     |
-|       |                                              |            |                                              |                                          | error                  |
+|       | at codes 0 and 255, so it could not show     |            | I(VDDOP) at 255 less at 0, and the static    | corner; fault_range_mirror               | fault_range_mirror     |
+|       | full scale, and a swapped cell read 0%       |            | transfer is I(VDDOP) - I(VDDON).             |                                          | caught in R5 with      |
+|       | error.                                       |            |                                              |                                          | 10.33 % at typ and     |
+|       |                                              |            |                                              |                                          | fast and 10.14 % at    |
+|       |                                              |            |                                              |                                          | slow, 2 mA             |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 4     | The 64-sample tone limits an ideal converter | medium     | Circuit spurs are budgeted at -62 dBc. The   | CI: tone bench (sfdr_dbc,                | met                    |
 |       | to 55 dBc, so spurs above -57 dBc fail the   |            | tone bench prints the ideal SFDR and the     | sfdr_ideal_dbc, excess_spur_dbc) at      |                        |
@@ -59,10 +55,10 @@ datasheet.
 |       | behind about 1 mS (12 to 17 ns).             |            | five 50 um MIM squares each (18.8 pF         | at every corner on the extracted array   |                        |
 |       |                                              |            | typical), and finding 10 sets the budget.    |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
-| 7     | The sign-off run could exceed 30 minutes     | medium     | A CPU budget that counts the faults, a       | CI: wall time and CPU time printed at    | open; R5 took 3134 s,  |
-|       | once the model's own tones and the faults    |            | static sweep of at most 1.5 CPU minutes, and | its end, recorded in the README;         | of which 1101 s were   |
+| 7     | The sign-off run could exceed 30 minutes     | medium     | A CPU budget that counts the faults, a       | CI: wall time and CPU time printed at    | open; R5 took 2064 s,  |
+|       | once the model's own tones and the faults    |            | static sweep of at most 1.5 CPU minutes, and | its end, recorded in the README;         | of which 100 s were    |
 |       | are counted.                                 |            | faults aimed at short benches.               | doc/notes/ci-time.rst                    | the three faults, and  |
-|       |                                              |            |                                              |                                          | 17,002 CPU s of user   |
+|       |                                              |            |                                              |                                          | 13,970 CPU s of user   |
 |       |                                              |            |                                              |                                          | time; ci:cpu_budget in |
 |       |                                              |            |                                              |                                          | signoff/pending        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
@@ -71,10 +67,12 @@ datasheet.
 |       | not 100 mV.                                  |            |                                              |                                          |                        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | 9     | INL, DNL and settling were judged on the     | medium     | copsteer_array is drawn with the bias straps | CI: inl, dnl, settling and kick rows on  | settling and kick met, |
-|       | schematic array only. Tail wires routed over |            | on Metal2 under a VSS shield and the tails   | the extracted array; signoff run         | inl and dnl            |
-|       | the grid couple to VBN, and 23 fF of         |            | above it, and every row of copsteer.toml     | signoff/array.toml (DRC, LVS, array_inl, | @@STATIC@@; array_inl  |
-|       | coupling injects 72 uV, the whole kick       |            | simulates its extraction.                    | fault_layout)                            | 0.405 LSB,             |
-|       | budget.                                      |            |                                              |                                          | array_inl_corners      |
+|       | schematic array only. Tail wires routed over |            | on Metal2 under a VSS shield and the tails   | the extracted array; signoff run         | inl and dnl met with   |
+|       | the grid couple to VBN, and 23 fF of         |            | above it, and every row of copsteer.toml     | signoff/array.toml (DRC, LVS, array_inl, | 0.483 LSB (slow,       |
+|       | coupling injects 72 uV, the whole kick       |            | simulates its extraction.                    | fault_layout)                            | sample 11) and 0.340   |
+|       | budget.                                      |            |                                              |                                          | LSB (slow, sample 9);  |
+|       |                                              |            |                                              |                                          | array_inl 0.405 LSB,   |
+|       |                                              |            |                                              |                                          | array_inl_corners      |
 |       |                                              |            |                                              |                                          | 0.483 LSB; all tails   |
 |       |                                              |            |                                              |                                          | together couple 8.6 fF |
 |       |                                              |            |                                              |                                          | to VBN and 320 fF to   |
@@ -109,12 +107,13 @@ finding of the plan.
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | #     | Failing case                                 | Severity   | Fix                                          | Covered by                               | Status                 |
 +=======+==============================================+============+==============================================+==========================================+========================+
-| R1    | The static sweep parked the changing inputs  | high       | 16 sweeps, one for each binary nibble, each  | CI: inl and dnl rows (36 sweeps); make   | open in R5: 10 of 36   |
-|       | at mid-supply at every half code and stopped |            | from a cold start at 1% of IREF and a ramp   | mc and the draws --seed 2 and --seed 7   | sweeps reached a point |
-|       | on a DC convergence failure in 11 of 36      |            | to full current, then one unary cell turned  | at the slow corner (doc/notes/static-dc- | by a restart from      |
-|       | sweeps, and in all three sweeps of another   |            | on a step. Sparse 1.3 in place of KLU,       | convergence.rst)                         | zero; inl and dnl      |
-|       | draw at the slow corner.                     |            | because KLU's pivoting failed the fast       |                                          | @@STATIC@@             |
-|       |                                              |            | corner of the extracted array.               |                                          |                        |
+| R1    | The static sweep parked the changing inputs  | high       | 16 sweeps, one for each binary nibble, each  | CI: inl and dnl rows (36 sweeps); make   | met in R5, where every |
+|       | at mid-supply at every half code and stopped |            | from a cold start at 1% of IREF and a ramp   | mc and the draws --seed 2 and --seed 7   | one of the 36 sweeps   |
+|       | on a DC convergence failure in 11 of 36      |            | to full current, then one unary cell turned  | at the slow corner (doc/notes/static-dc- | gave a value; inl      |
+|       | sweeps, and in all three sweeps of another   |            | on a step. Sparse 1.3 in place of KLU,       | convergence.rst)                         | 0.483 LSB (slow,       |
+|       | draw at the slow corner.                     |            | because KLU's pivoting failed the fast       |                                          | sample 11) and dnl     |
+|       |                                              |            | corner of the extracted array.               |                                          | 0.340 LSB (slow,       |
+|       |                                              |            |                                              |                                          | sample 9)              |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 | R2    | The full-scale step kicked VBN by 144 uV at  | medium     | As findings 6 and 10. Three squares a bank   | CI: settle bench at every corner on the  | met                    |
 |       | the slow corner, 1.6 times its budget, and   |            | were enough on the schematic array, but the  | extracted array (doc/notes/bias-         |                        |
