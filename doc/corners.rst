@@ -13,7 +13,7 @@ copsteer corners and match
 nominal static sweep, at the typical, slow and fast corners. `make mc` runs the
 static sweep over the 12 fixed-seed mismatch samples at the same three
 corners. The tone bench and the static bench of the CI run R5 of the
-datasheet (commit 088149e, 2026-12-24) make the same runs, so the tone and
+datasheet (commit c3b80b4, 2026-12-24) make the same runs, so the tone and
 mismatch figures below are taken from R5, with copsteer_array from its
 extraction and the other blocks from their schematics. The nominal sweep is
 not part of CI. Its figure, and the times below, are from the runs of
@@ -43,7 +43,7 @@ above that of the runs of 2026-12-22, mostly from the drivers' bleeds.
 +--------+-------+-----------+------------------+----------+--------------+---------------+
 | Corner | Range | SFDR      | Sample error     | Power    | Hold margin  | Output low    |
 +========+=======+===========+==================+==========+==============+===============+
-| typ    | 2 mA  | 54.93 dBc | 0.0034 LSB       | 4.62 mW  | 207 ps       | 1.150 V       |
+| typ    | 2 mA  | 54.94 dBc | 0.0034 LSB       | 4.62 mW  | 207 ps       | 1.150 V       |
 +--------+-------+-----------+------------------+----------+--------------+---------------+
 | typ    | 4 mA  | 54.95 dBc | 0.0061 LSB       | 7.03 mW  | 207 ps       | 1.100 V       |
 +--------+-------+-----------+------------------+----------+--------------+---------------+
@@ -69,11 +69,11 @@ limits are 1 LSB of INL and 0.5 LSB of DNL.
 +--------+-----------------------+-----------------------+--------------------+
 | Corner | INL, worst sample     | DNL, worst sample     | LSB, 2026-12-22    |
 +========+=======================+=======================+====================+
-| typ    | @@STATIC@@            | @@STATIC@@            | 7.83 to 7.96 uA    |
+| typ    | 0.405 LSB, sample 11  | 0.284 LSB, sample 9   | 7.83 to 7.96 uA    |
 +--------+-----------------------+-----------------------+--------------------+
-| slow   | @@STATIC@@            | @@STATIC@@            | 7.78 to 7.94 uA    |
+| slow   | 0.483 LSB, sample 11  | 0.340 LSB, sample 9   | 7.78 to 7.94 uA    |
 +--------+-----------------------+-----------------------+--------------------+
-| fast   | @@STATIC@@            | @@STATIC@@            | 7.90 to 8.01 uA    |
+| fast   | 0.351 LSB, sample 11  | 0.245 LSB, sample 9   | 7.90 to 8.01 uA    |
 +--------+-----------------------+-----------------------+--------------------+
 
 The two other draws tried at the slow corner are in
