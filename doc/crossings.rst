@@ -57,8 +57,10 @@ testbenches and the blocks that each one holds are listed below.
 The table below is from the runs R7 of the datasheet, `signoff sim
 benches/crossings.toml fullscale --corner NAME --at hi=N` and `signoff sim
 benches/crossings.toml loop --corner NAME --at hi=N`, made one crossing and
-one range at a time on 2026-12-23 and 2026-12-24 on the circuit of the CI run
-R5 (commit 088149e). They hold copsteer_bias with its regulation trim
+one range at a time on 2026-12-23 and 2026-12-24 on the circuit of commit
+088149e, with the full-scale bench of that commit. The circuit is the same in
+the CI run R5 (commit c3b80b4), which changed only the static and full-scale
+benches. The runs hold copsteer_bias with its regulation trim
 (doc/notes/bias-regulation-gain.rst), from its schematic, and the extracted
 array. The limits are the project's rows full_scale_budget and mid_error and
 the locked bias_stability. R5 met them at the locked corners, with a
