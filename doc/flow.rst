@@ -180,7 +180,7 @@ seconds (142 s of wall time) for both corners.
 =========
 
 The figures in the table below are from the flow bench of the CI run R5 of
-the datasheet (``make -s flow`` in a clean clone of commit 088149e,
+the datasheet (``make -s flow`` in a clean clone of commit c3b80b4,
 2026-12-24). The earlier ``make -s flow`` at commit a5ae2d2 and the CI run R1
 (commit e66bdc4) read the same slacks, area and power, since the logic has
 not changed. They are taken on the routed database with parasitics extracted
@@ -232,9 +232,9 @@ and dem_en and rst_n are held high, so the PRDEM tree and the LFSR switch on
 every clock. d_cosim draws no current, so this figure is not part of the
 tone bench's power_mw.
 
-In R5 the flow bench took 239 s of wall time with the three timing sessions,
+In R5 the flow bench took 211 s of wall time with the three timing sessions,
 while ngspice runs of CI shared the cores, and the flow's own steps report
-146 s of CPU time (flow.log). The run of commit a5ae2d2 alone took 177 s of
+143 s of CPU time (flow.log). The run of commit a5ae2d2 alone took 177 s of
 wall time and 229 CPU seconds.
 
 flow/figures.py rejects a report in which either section lacks the path of
