@@ -380,7 +380,7 @@ for this comparison (section 1).
 
 The results are given in the table below, from the model bench at typ in the
 CI run R5 of the datasheet (``bash .ci/run`` in a clean clone of commit
-088149e, 2026-12-24). The model's figures come from
+c3b80b4, 2026-12-24). The model's figures come from
 parameters of the extracted array's block runs, the transistors' from the
 whole DAC with the extracted array.
 
@@ -391,20 +391,20 @@ whole DAC with the extracted array.
      - 4 mA
      - 2 mA
    * - SFDR, 5-in-64, model and transistors
-     - 54.945, 54.948 dBc
-     - 54.946, 54.935 dBc
+     - 54.945, 54.949 dBc
+     - 54.946, 54.942 dBc
    * - agreement_db (model_agreement, limit 3 dB)
-     - 0.003 dB, met
-     - 0.011 dB, met
+     - 0.004 dB, met
+     - 0.004 dB, met
    * - excess spur, 5-in-64, model and transistors
-     - -80.0, -80.5 dBc
+     - -80.0, -80.4 dBc
      - -77.9, -79.7 dBc
    * - excess spur, 21-in-64, model and transistors
      - -71.3, -73.0 dBc
      - -70.4, -72.2 dBc
    * - excess_agreement_5_db, bins compared
-     - 0.55 dB, 1 bin
-     - 1.80 dB, 3 bins
+     - 0.52 dB, 1 bin
+     - 1.81 dB, 3 bins
    * - excess_agreement_21_db, bins compared
      - 1.79 dB, 1 bin
      - 2.99 dB, 2 bins
@@ -544,17 +544,17 @@ eight cores.
      - After
    * - slow, both ranges and the sweep
      - 145 s
-     - 371 s
+     - 317 s
    * - typ and fast, both ranges and the sweep
      - 130 s, 106 s (CI)
-     - 354 s, 328 s
+     - 301 s, 278 s
    * - typ, one range with its transistor tones
      - 609 s (2 mA), 565 s (4 mA), one tone
-     - 840 s (2 mA), 825 s (4 mA), two tones
+     - 725 s (2 mA), 724 s (4 mA), two tones
 
 Most of the rise is ``skew.sp``, whose 94 ns at a 20 ps time step take about
 two CPU minutes a range. The model's tables take under a second a range, and
 each tone of the sweep about 35 ms. ngspice's own analysis time for each of
-the four transistor tones of R5 reads 467 to 478 s, more than cpu_s gives
+the four transistor tones of R5 reads 418 to 435 s, more than cpu_s gives
 for a range's two tones together. The cause of that difference has not been
 traced, so cpu_s is taken as a lower bound.
