@@ -76,11 +76,11 @@ feedback).
 =========
 
 The table gives both breaks from the loop bench of the CI run R5 of the
-datasheet (``bash .ci/run`` in a clean clone of commit 088149e, 2026-12-24),
+datasheet (``bash .ci/run`` in a clean clone of commit c3b80b4, 2026-12-24),
 one run for each corner and range, on the extracted copsteer_array with the
 other blocks from their schematics. The limit is 60 deg (row
 bias_stability), and the smallest margin in R5 is 63.8 deg (fast, 2 mA, at
-VBN). Each run took 5 s to 12 s of wall time. Single runs of `signoff sim
+VBN). Each run took 5 s to 10 s of wall time. Single runs of `signoff sim
 signoff/copsteer.toml loop --corner NAME --at hi=N` on the same circuit gave
 the same figures.
 
@@ -148,7 +148,7 @@ VBC. The trim starts with Y at 0 V and Mx off, which is the direction that
 start-up needs. benches/startup.sp ramps the supply from 0 in 100 ns at full
 scale and then changes RANGE both ways (rows startup_overshoot and
 range_settle, at most 10 % and 1000 ns), at every corner in both ranges. The
-figures below are from the startup bench of R5, whose runs took 35 s to 55 s
+figures below are from the startup bench of R5, whose runs took 31 s to 41 s
 of wall time each.
 
 +--------+-------------+-----------+----------------+-----------+-----------+
