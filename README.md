@@ -100,15 +100,15 @@ c3b80b4 with an empty HOME on 2026-12-24 from 01:34 to 02:09 UTC (2064 s of wall
 of user and 92 s of system CPU time of its processes as `times` printed them). It ended in SIGNOFF
 PASS on both signoff/array.toml and signoff/copsteer.toml. Every one of the 31 rows of
 signoff/copsteer.toml was met, and its three planted faults were caught (table at the end of this
-section). In that configuration copsteer_array is simulated from its extraction (layout/copsteer_array.tcl
-through Magic, fingers merged) and the other blocks from their schematics, with estimated wire
-loads and the kit's device models. So every simulated row below is on the extracted array. The
-logic rows are RTL simulations in Icarus, and the flow rows come from the routed logic. `signoff`
-prints "met on the schematic" for every row of this configuration, as it is of kind models; its
-run log names each block that was simulated from its SPICE netlist, and copsteer_array is not
-among them. Where a row runs at several corners or conditions, the worst value is given with where
-it occurred. The datasheet, doc/datasheet.rst, gives the same run's figures with their minimum,
-typical and maximum in both ranges.
+section). In that configuration copsteer_array is simulated from its extraction
+(layout/copsteer_array.tcl through Magic, fingers merged) and the other blocks from their
+schematics, with estimated wire loads and the kit's device models. So every simulated row below is
+on the extracted array. The logic rows are RTL simulations in Icarus, and the flow rows come from
+the routed logic. `signoff` prints "met on the schematic" for every row of this configuration, as
+it is of kind models; its run log names each block that was simulated from its SPICE netlist, and
+copsteer_array is not among them. Where a row runs at several corners or conditions, the worst
+value is given with where it occurred. The datasheet, doc/datasheet.rst, gives the same run's
+figures with their minimum, typical and maximum in both ranges.
 
 | Row | Status | Result, as signoff reports it |
 |---|---|---|
@@ -201,8 +201,8 @@ the glitches and the kicks have no 2 mA figure in CI.
 
 The planted faults of signoff/copsteer.toml and their outcome in R5 are given in the table below.
 A fault is caught when its row goes from pass to fail. A run of the faulted full-scale bench that
-finds no operating point would give the row an error instead, and the fault would not be caught,
-so the full-scale bench solves with Sparse at itl2 100 and sets no node
+found no operating point would give the row an error instead, and the fault would not be caught, so
+the full-scale bench solves with Sparse 1.3 at itl2 100 and sets no node
 (doc/notes/static-dc-convergence.rst). Every faulted full-scale run of R5 found its operating
 point.
 
