@@ -39,11 +39,11 @@ section 7. Section 4 gives each one with its minimum, typical and maximum.
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Full-scale error, worst corner                          | 0.43 %           | 0.61 %           | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| INL of the DC sweep, worst of the mismatch set          | @@STATIC@@ LSB   | not run          | extracted |
+| INL of the DC sweep, worst of the mismatch set          | 0.48 LSB         | not run          | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
 | INL from the cell currents, worst of the mismatch set   | 0.48 LSB         | 0.37 LSB         | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| DNL of the DC sweep, worst of the mismatch set          | @@STATIC@@ LSB   | not run          | extracted |
+| DNL of the DC sweep, worst of the mismatch set          | 0.34 LSB         | not run          | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
 | DNL from the cell currents, worst of the mismatch set   | 0.34 LSB         | 0.26 LSB         | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
@@ -181,9 +181,9 @@ endpoint figure, and nothing is trimmed.
 +--------------------------------+--------+------------+------------+------------+-------+----------------------+
 |                                | 4 mA   | 0.39       | 0.39       | 0.61       | %     | fullscale, extracted |
 +--------------------------------+--------+------------+------------+------------+-------+----------------------+
-| INL, DC sweep, DEM off         | 2 mA   | @@STATIC@@ | @@STATIC@@ | @@STATIC@@ | LSB   | static, extracted    |
+| INL, DC sweep, DEM off         | 2 mA   | 0.122      | 0.266      | 0.483      | LSB   | static, extracted    |
 +--------------------------------+--------+------------+------------+------------+-------+----------------------+
-| DNL, DC sweep, DEM off         | 2 mA   | @@STATIC@@ | @@STATIC@@ | @@STATIC@@ | LSB   | static, extracted    |
+| DNL, DC sweep, DEM off         | 2 mA   | 0.093      | 0.167      | 0.340      | LSB   | static, extracted    |
 +--------------------------------+--------+------------+------------+------------+-------+----------------------+
 | INL from the cell currents     | 2 mA   | 0.123      | 0.266      | 0.483      | LSB   | cells, extracted     |
 +--------------------------------+--------+------------+------------+------------+-------+----------------------+
@@ -198,25 +198,28 @@ endpoint figure, and nothing is trimmed.
 |                                | 4 mA   | 1.032      | 1.100      | 1.169      | V     | fullscale, extracted |
 +--------------------------------+--------+------------+------------+------------+-------+----------------------+
 
-The worst INL of the DC sweep, @@STATIC@@ LSB, is at @@STATIC@@, and its worst
-DNL, @@STATIC@@ LSB, is at @@STATIC@@. From the cell currents the worst INL,
-0.483 LSB, is slow sample 11 and the worst DNL, 0.341 LSB, is slow sample 9,
-both in the 2 mA range. The full-scale error is largest at the fast corner in
+The worst INL of the DC sweep, 0.483 LSB, is at slow sample 11, and its worst
+DNL, 0.340 LSB, is at slow sample 9. The cell currents agree, with their worst
+INL, 0.483 LSB, at slow sample 11 and their worst DNL, 0.341 LSB, at slow
+sample 9, both in the 2 mA range. The full-scale error is largest at the fast corner in
 the 4 mA range (0.61 %), where the gate leakage of the VBC capacitor takes the
 most of the reference current. The trim holds MIDA about 27 mV higher there
 than the bias without it did, and VBC and the IREF pin rise with it, so the
 leakage grows (doc/notes/bias-regulation-gain.rst). The output low level is
 lowest at the slow corner in the 4 mA range.
 
-The static plot of section 5 is still that of R1, on the circuit before the
-70 uA bleeds and the trim, and shows slow sample 10, the worst INL of R1's
-set. Its INL carries a sawtooth that repeats every 16 codes, which is the
-random mismatch of the binary cells. In that sample they read B0 -2.61 %,
-B1 -0.69 %, B2 +1.06 % and B3 +0.34 % against their weights in endpoint LSB,
-so every step onto a code 16k + 4 or 16k + 12, where B2 takes over from B1 and
-B0, gains 0.082 LSB, and the step onto code 2 gains 0.012 LSB. The bow and the
-larger steps at multiples of 16, up to -0.184 LSB at code 128, are the unary
-cells'. These cell figures were printed by R2 from the slow sweeps of R1.
+The static plot of section 5 shows slow sample 11 of R5, the worst INL of the
+set. Its post.log reads an INL of 0.483 LSB and a DNL of 0.200 LSB, and the
+hold of VBN carried at most 0.176 nA there, against the 1 nA at which a sweep
+fails. The INL peaks at code 142 and carries a sawtooth that repeats every 16
+codes, which is the random mismatch of the binary cells. In that sample they
+read B0 -1.50 %, B1 +2.07 %, B2 +1.20 % and B3 +0.04 % against their weights
+in endpoint LSB. A step onto a code 4k + 2, where B1 takes over from B0,
+therefore gains 0.056 LSB, a step onto 16k + 4 or 16k + 12 gains 0.022 LSB,
+and a step onto 16k + 8, where B3 takes over from the three below it, loses
+0.072 LSB. The bow and the larger steps at multiples of 16, up to -0.200 LSB
+at code 208, are the unary cells'. These cell figures were printed by R6 from
+that sample's sweeps.
 
 4.2 Dynamic characteristics
 ---------------------------
@@ -639,9 +642,8 @@ error is 0.61 %, at fast.
 
 The plots below are made by ``make plots RUNS=... RUN_NAME=...``
 (scripts/plot_datasheet.py) from the run folders of signoff, and each names
-its run in its title. The tone, model sweep, noise and settling plots are from
-R5, made by R6. The static linearity plot is still from R1, made by R2, on the
-circuit before the 70 uA bleeds and the trim. The layout plot is made by
+its run in its title. The tone, static linearity, model sweep, noise and
+settling plots are from R5, made by R6. The layout plot is made by
 ``make layout-image`` (R3) from the GDS of layout/copsteer_array.tcl.
 
 .. figure:: tone_spectrum.png
@@ -668,8 +670,8 @@ circuit before the 70 uA bleeds and the trim. The layout plot is made by
 .. figure:: static_linearity.png
 
    INL and DNL of the sample with the worst INL over every corner and sample
-   of the runs read, from the DC sweep on the extracted array. The plot is
-   from R1, where this is slow sample 10, 2 mA.
+   of the runs read, from the DC sweep on the extracted array. In R5 this is
+   slow sample 11, 2 mA.
 
 .. figure:: settling_step.png
 
@@ -731,21 +733,19 @@ area of the whole macro is given.
 7 Runs
 ======
 
-The runs behind the figures are listed in the table below. R1 and R2 remain
-only for the static linearity plot and its description in section 4.1.
+The runs behind the figures are listed in the table below.
 
 +------+--------------------------------------------------------------+----------------+------------------------------+
 | Run  | Command                                                      | Date           | Result                       |
 +======+==============================================================+================+==============================+
-| R5   | bash .ci/run in a clean clone of commit 088149e with an      | 2026-12-24,    | SIGNOFF PASS on              |
-|      | empty HOME, which runs make test, signoff run                | 00:34 to 01:27 | signoff/array.toml, SIGNOFF  |
-|      | signoff/array.toml and signoff run signoff/copsteer.toml     | UTC            | FAIL on                      |
-|      |                                                              |                | signoff/copsteer.toml, as    |
-|      |                                                              |                | given below                  |
+| R5   | bash .ci/run in a clean clone of commit c3b80b4 with an      | 2026-12-24,    | SIGNOFF PASS on              |
+|      | empty HOME, which runs make test, signoff run                | 01:34 to 02:09 | signoff/array.toml and on    |
+|      | signoff/array.toml and signoff run signoff/copsteer.toml     | UTC            | signoff/copsteer.toml        |
 +------+--------------------------------------------------------------+----------------+------------------------------+
-| R6   | make plots RUNS=<folder of R5> RUN_NAME=R5                   | 2026-12-24,    | the tone, settling, model    |
-|      | PLOTS=tone_spectrum,settling_step,model_sweep,noise_density, | 01:13 UTC      | sweep and noise plots        |
-|      | with the folder build/signoff/copsteer of R5's clone         |                |                              |
+| R6   | make plots RUNS=<folder of R5> RUN_NAME=R5                   | 2026-12-24,    | every plot but the layout    |
+|      | PLOTS=static_linearity, then the same with                   | 02:17 UTC      | plot                         |
+|      | PLOTS=tone_spectrum,settling_step,model_sweep,noise_density, |                |                              |
+|      | both with the folder build/signoff/copsteer of R5's clone    |                |                              |
 +------+--------------------------------------------------------------+----------------+------------------------------+
 | R3   | make layout-image                                            | 2026-12-22     | the layout plot              |
 +------+--------------------------------------------------------------+----------------+------------------------------+
@@ -754,32 +754,22 @@ only for the static linearity plot and its description in section 4.1.
 |      | --corner NAME --at hi=N, one crossing and one range a run,   |                | extracted array              |
 |      | on the circuit of R5                                         |                |                              |
 +------+--------------------------------------------------------------+----------------+------------------------------+
-| R1   | bash .ci/run in a clean clone of commit e66bdc4 with an      | 2026-12-23,    | the static linearity plot,   |
-|      | empty HOME, as R5                                            | 10:35 to 11:04 | on the circuit before the    |
-|      |                                                              | UTC            | 70 uA bleeds and the trim    |
-+------+--------------------------------------------------------------+----------------+------------------------------+
-| R2   | make plots RUNS=<folder of R1> RUN_NAME=R1, with the folder  | 2026-12-23     | the static linearity plot    |
-|      | build/signoff/copsteer of R1's clone                         |                | and the binary cells'        |
-|      |                                                              |                | figures of section 4.1       |
-+------+--------------------------------------------------------------+----------------+------------------------------+
 
-In R5 every row of signoff/copsteer.toml that got a figure was met. The static
-sweep lost its continuation in 10 of its 36 runs, where point 3 of a sweep was
-reached by a restart from zero, so rows inl and dnl got no figure and the spec
-check ended in error. Two of the three planted faults, fault_range_mirror and
-fault_model_circuit, were not counted as caught. With either fault the
-full-scale bench read an error over 10 % in some runs, but it found no
-operating point in others (slow in the 2 mA range with the first, slow in both
-ranges and fast in the 4 mA range with the second), so row full_scale ended in
-error instead of failing. fault_logic was caught by row logic_bench.
-signoff/array.toml passed every check.
+In R5 all 31 rows of signoff/copsteer.toml were met and every check of
+signoff/array.toml passed. The static sweep gave a figure in all 36 of its
+runs, and its worst INL and DNL are those of section 4.1. The three planted
+faults of copsteer were caught. fault_range_mirror failed row full_scale with
+10.33 % at fast in the 2 mA range, fault_model_circuit failed it with 18.91 %
+at slow in the 4 mA range, and fault_logic failed row logic_bench. In the
+array configuration fault_layout was caught by LVS, which found the ports VBN
+and VBC shorted.
 
-R5 took 3134 s of wall time and 17,098 CPU seconds of its processes as
-``times`` printed them, of which the planted faults took 1101 s of wall time.
-CI's budget is 10,000 CPU s, and it is open in signoff/pending
-(doc/notes/ci-time.rst). So is the 300 s that the budget gives a whole-DAC
-tone run, against which R5's 15 tone runs took 264 to 449 s of ngspice
-analysis time each.
+R5 took 2064 s of wall time and 14,062 CPU seconds of its processes as
+``times`` printed them (13,970 s user and 92 s system), of which the planted
+faults of copsteer took 100 s of wall time. CI's budget is 10,000 CPU s, and
+it is open in signoff/pending (doc/notes/ci-time.rst). So is the 300 s that
+the budget gives a whole-DAC tone run, against which R5's 15 tone runs took
+263 to 378 s of ngspice analysis time each.
 
 8 Not characterized
 ===================
