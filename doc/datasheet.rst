@@ -238,7 +238,7 @@ below.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
 +================================+========+=========+=========+=========+=======+======================+
-| SFDR, 5-in-64 tone, DEM off    | 2 mA   | 54.93   | 54.93   | 54.94   | dBc   | tone, extracted      |
+| SFDR, 5-in-64 tone, DEM off    | 2 mA   | 54.93   | 54.94   | 54.94   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 |                                | 4 mA   | 54.94   | 54.95   | 54.96   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
@@ -246,13 +246,13 @@ below.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Excess spur, 5-in-64, DEM off  | 2 mA   | -82.3   | -79.7   | -78.3   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | -80.5   | -80.5   | -80.1   | dBc   | tone, extracted      |
+|                                | 4 mA   | -80.4   | -80.4   | -80.1   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Excess spur, 5-in-64, DEM on   | 4 mA   | -74.3   | -74.2   | -73.4   | dBc   | tone, extracted      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | SFDR, 21-in-64 tone, DEM off   | 2 mA   | 53.92   | 53.92   | 53.98   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-|                                | 4 mA   | 53.83   | 53.83   | 53.93   | dBc   | tone_fu3, extracted  |
+|                                | 4 mA   | 53.83   | 53.83   | 53.95   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Excess spur, 21-in-64, DEM off | 2 mA   | -76.0   | -72.2   | -70.7   | dBc   | tone_fu3, extracted  |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
@@ -266,10 +266,10 @@ below.
 | Settling to 0.5 LSB from the   | 4 mA   | 0.928   | 0.971   | 1.022   | ns    | settle, extracted    |
 | CLK falling edge               |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Falling switch gate from its   | 4 mA   | 3.07    | 5.65    | 9.34    | mV    | settle, extracted    |
+| Falling switch gate from its   | 4 mA   | 3.07    | 5.66    | 9.34    | mV    | settle, extracted    |
 | low level 1 ns after the edge  |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
-| Spread of the 19 cells' gate   | 4 mA   | 0.91    | 2.20    | 4.15    | ps    | settle, extracted    |
+| Spread of the 19 cells' gate   | 4 mA   | 0.91    | 2.12    | 4.15    | ps    | settle, extracted    |
 | crossings                      |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Peak VBN excursion after the   | 4 mA   | 43.8    | 49.9    | 51.5    | uV    | settle, extracted    |
@@ -303,7 +303,7 @@ bench of R5 at every corner.
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Parameter                      | Range  | Min     | Typ     | Max     | Unit  | Bench, source        |
 +================================+========+=========+=========+=========+=======+======================+
-| Glitch impulse, full-scale     | 4 mA   | 0.94    | 1.48    | 2.17    | pV s  | settle, extracted    |
+| Glitch impulse, full-scale     | 4 mA   | 0.94    | 1.47    | 2.17    | pV s  | settle, extracted    |
 | step, worse direction          |        |         |         |         |       |                      |
 +--------------------------------+--------+---------+---------+---------+-------+----------------------+
 | Glitch impulse, major carry,   | 4 mA   | 0.022   | 0.027   | 0.027   | pV s  | settle, extracted    |
@@ -396,20 +396,20 @@ excess_agreement, at most 3 dB). The comparison is given in the table below.
 | Range  | Tone  | Model SFDR  | Transistor  | Difference | Model       | Transistor  | Excess        |
 |        |       |             | SFDR        |            | excess spur | excess spur | agreement     |
 +========+=======+=============+=============+============+=============+=============+===============+
-| 2 mA   | 5/64  | 54.946 dBc  | 54.935 dBc  | 0.011 dB   | -77.9 dBc   | -79.7 dBc   | 1.80 dB,      |
+| 2 mA   | 5/64  | 54.946 dBc  | 54.942 dBc  | 0.004 dB   | -77.9 dBc   | -79.7 dBc   | 1.81 dB,      |
 |        |       |             |             |            |             |             | 3 bins        |
 +--------+-------+-------------+-------------+------------+-------------+-------------+---------------+
 | 2 mA   | 21/64 |             |             |            | -70.4 dBc   | -72.2 dBc   | 2.99 dB,      |
 |        |       |             |             |            |             |             | 2 bins        |
 +--------+-------+-------------+-------------+------------+-------------+-------------+---------------+
-| 4 mA   | 5/64  | 54.945 dBc  | 54.948 dBc  | 0.003 dB   | -80.0 dBc   | -80.5 dBc   | 0.55 dB,      |
+| 4 mA   | 5/64  | 54.945 dBc  | 54.949 dBc  | 0.004 dB   | -80.0 dBc   | -80.4 dBc   | 0.52 dB,      |
 |        |       |             |             |            |             |             | 1 bin         |
 +--------+-------+-------------+-------------+------------+-------------+-------------+---------------+
 | 4 mA   | 21/64 |             |             |            | -71.3 dBc   | -73.0 dBc   | 1.79 dB,      |
 |        |       |             |             |            |             |             | 1 bin         |
 +--------+-------+-------------+-------------+------------+-------------+-------------+---------------+
 
-The SFDR agrees within 0.011 dB in both ranges, against the 3 dB limit. The
+The SFDR agrees within 0.004 dB in both ranges, against the 3 dB limit. The
 excess error's spectrum agrees within 2.99 dB, against 3 dB, and the 21-in-64
 tone in the 2 mA range keeps the least room, 0.006 dB, where the model's
 excess spur lies 1.8 dB above the transistors'.
