@@ -201,9 +201,9 @@ endpoint figure, and nothing is trimmed.
 The worst INL of the DC sweep, 0.483 LSB, is at slow sample 11, and its worst
 DNL, 0.340 LSB, is at slow sample 9. The cell currents agree, with their worst
 INL, 0.483 LSB, at slow sample 11 and their worst DNL, 0.341 LSB, at slow
-sample 9, both in the 2 mA range. The full-scale error is largest at the fast corner in
-the 4 mA range (0.61 %), where the gate leakage of the VBC capacitor takes the
-most of the reference current. The trim holds MIDA about 27 mV higher there
+sample 9, both in the 2 mA range. The full-scale error is largest at the fast
+corner in the 4 mA range (0.61 %), where the gate leakage of the VBC capacitor
+takes the most of the reference current. The trim holds MIDA about 27 mV higher there
 than the bias without it did, and VBC and the IREF pin rise with it, so the
 leakage grows (doc/notes/bias-regulation-gain.rst). The output low level is
 lowest at the slow corner in the 4 mA range.
@@ -218,8 +218,9 @@ in endpoint LSB. A step onto a code 4k + 2, where B1 takes over from B0,
 therefore gains 0.056 LSB, a step onto 16k + 4 or 16k + 12 gains 0.022 LSB,
 and a step onto 16k + 8, where B3 takes over from the three below it, loses
 0.072 LSB. The bow and the larger steps at multiples of 16, up to -0.200 LSB
-at code 208, are the unary cells'. These cell figures were printed by R6 from
-that sample's sweeps.
+at code 208, are the unary cells'. R6 printed the binary cells' errors and
+the steps onto codes 2 and 4 from that sample's sweeps, and the INL peak and
+the other steps were read from the same sweeps with measure/linearity.py.
 
 4.2 Dynamic characteristics
 ---------------------------
