@@ -753,7 +753,9 @@ The runs behind the figures are listed in the table below.
 | R7   | signoff sim benches/crossings.toml fullscale --corner NAME   | 2026-12-23 and | the crossed corners of       |
 |      | --at hi=N and signoff sim benches/crossings.toml loop        | 2026-12-24     | section 4.7, on the          |
 |      | --corner NAME --at hi=N, one crossing and one range a run,   |                | extracted array              |
-|      | on the circuit of R5                                         |                |                              |
+|      | on the circuit of R5, with the full-scale bench of commit    |                |                              |
+|      | 088149e (KLU, itl2 2000, node sets), which read the locked   |                |                              |
+|      | corners the same as R5 to 0.0002 % of full scale             |                |                              |
 +------+--------------------------------------------------------------+----------------+------------------------------+
 
 In R5 all 31 rows of signoff/copsteer.toml were met and every check of
