@@ -78,3 +78,21 @@ limits are 1 LSB of INL and 0.5 LSB of DNL.
 
 The two other draws tried at the slow corner are in
 doc/notes/static-dc-convergence.rst.
+
+``make mc RANGE=hi`` ran the same 12 samples in the 4 mA range at the three
+corners on 2026-12-24 from 02:22 UTC, on the circuit of R5 (74 CPU minutes,
+10.4 minutes of wall time on 8 cores). Every one of the 36 sweeps gave a
+figure, so no recorded point was reached by a restart, and none restarted
+at a ramp point either. The hold is off in this range, and no clamp carried
+more than 1 pA. The worst samples are given in the table below.
+
++--------+-----------------------+-----------------------+--------------------+
+| Corner | INL, worst sample     | DNL, worst sample     | LSB                |
++========+=======================+=======================+====================+
+| typ    | 0.310 LSB, sample 11  | 0.219 LSB, sample 9   | 15.52 to 15.82 uA  |
++--------+-----------------------+-----------------------+--------------------+
+| slow   | 0.368 LSB, sample 11  | 0.261 LSB, sample 9   | 15.47 to 15.83 uA  |
++--------+-----------------------+-----------------------+--------------------+
+| fast   | 0.270 LSB, sample 11  | 0.189 LSB, sample 9   | 15.50 to 15.75 uA  |
++--------+-----------------------+-----------------------+--------------------+
+
