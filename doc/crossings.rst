@@ -10,11 +10,15 @@ copsteer crossed corners
 =========
 
 The locked corners move process, supply, temperature and the passives
-together. The crossings below are the other combinations that the
+together. The crossings below are four of the combinations that the
 specification's ranges allow, and each block's shortest testbench is run once
 at each of them, outside CI. The slow and cold crossing is the locked slow
-corner. The passives are the kit's rppd, MIM and estimated wire capacitors
-(cap_cpara), which follow the res and cap corners.
+corner. At slow process, 1.14 V and 85 C, a combination that the ranges also
+allow and that is not among the four, the trim amplifier saturates, so MIDA -
+MIDT leaves its band and the unit and reference cascodes lose their
+saturation margins in the 4 mA range (signoff/pending). The passives are the
+kit's rppd, MIM and estimated wire capacitors (cap_cpara), which follow the
+res and cap corners.
 
 +--------------+---------+--------+-------+--------------+
 | Crossing     | Process | Supply | Temp. | rppd and MIM |
@@ -66,10 +70,10 @@ array. The limits are the project's rows full_scale_budget and mid_error and
 the locked bias_stability. R5 met them at the locked corners, with a
 full-scale error of at most 0.61 %, MIDA - MIDT from -0.35 mV to +0.70 mV
 and a phase margin of at least 63.8 deg. In R7 MIDA - MIDT and both phase
-margins are met at every crossing. The full-scale error reads 0.79 % at
-fast_hot_low in the 4 mA range, over the bias's own 0.7 %, as it did before
-the trim. The current lost from the IREF
-pin there is broken down in the note, and signoff/pending holds the figure.
+margins are met at each of the four crossings. The full-scale error reads
+0.79 % at fast_hot_low in the 4 mA range, over the bias's own 0.7 %, as it did
+before the trim. The current lost from the IREF pin there is broken down in
+the note, and signoff/pending holds the figure.
 
 +-------------------------------------+---------+-----------+--------------+----------+----------+
 | Figure                              | Limit   | slow_cold | fast_hot_low | fast_wcs | slow_bcs |

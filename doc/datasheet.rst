@@ -55,7 +55,7 @@ section 7. Section 4 gives each one with its minimum, typical and maximum.
 +---------------------------------------------------------+------------------+------------------+-----------+
 | IMD3, two tones of -6 dBFS, worst pair up to 83 MHz     | -62.6 dBc        | -62.5 dBc        | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
-| Output noise density, worst corner                      | -149.9 dBc/Hz    | -155.5 dBc/Hz    | model     |
+| Output noise density at code 129, worst corner          | -149.9 dBc/Hz    | -155.5 dBc/Hz    | model     |
 +---------------------------------------------------------+------------------+------------------+-----------+
 | Excess spur on the 21-in-64 tone (82 MHz), worst corner | -70.7 dBc        | -71.6 dBc        | extracted |
 +---------------------------------------------------------+------------------+------------------+-----------+
@@ -78,7 +78,9 @@ The pins of the copsteer macro are listed in the table below.
 +----------------+----------------+------------------------------------------------------------+
 | VSS            | ground         |                                                            |
 +----------------+----------------+------------------------------------------------------------+
-| IREF           | analog input   | reference current of 100 uA, sourced into the pin from VDD |
+| IREF           | analog input   | reference current of 100 uA, sourced into the pin from     |
+|                |                | VDD; the pin's voltage and the source's compliance are in  |
+|                |                | section 3                                                  |
 +----------------+----------------+------------------------------------------------------------+
 | RANGE          | static input   | full scale of 4 mA when high, 2 mA when low                |
 +----------------+----------------+------------------------------------------------------------+
@@ -125,6 +127,24 @@ pins enter through 50 ohm, and each output is loaded by a 1 pF MIM capacitor.
 The logic runs in Icarus through d_cosim with a fixed clock-to-output delay of
 105.8 ps, that of the kit flip-flop the flow maps it to in the fast library,
 and reaches the drivers through kit buffers.
+
+The IREF pin sits at VBC, the cascodes' gate bias, within 0.5 mV, because the
+resistor Rx between them carries only the gate leakage of VBC's loads. In the
+full-scale runs R8 of section 7 it sits at 0.652 V (fast, 2 mA) to 0.779 V
+(slow, 4 mA) at the three corners, and at 0.696 V and 0.733 V at typ in the
+2 mA and 4 mA ranges. Of the points run it is highest at slow process, low
+supply and high temperature, where the trim amplifier saturates and lifts VBC
+(section 4.7): at slow process, 1.14 V and 85 C it reads 0.891 V in the 4 mA
+range with worst-case passives (0.874 V with best-case ones), which leaves
+0.249 V across the source. The source that feeds IREF must keep its 100 uA,
+and an output resistance of at least 2 Mohm, with only the rest of the
+supply, VDD less the pin's voltage, across it.
+
+The testbenches' IREF source gives 100 uA x tanh(V / 0.1 V) of the voltage V
+across it, so its compliance is about 0.1 V: it is 1 % short of 100 uA with
+0.265 V across it. In R8 it is 0.15 % short at the slow corner in the 4 mA
+range, less than 0.1 % short at the other corners and ranges, and 1.4 % short
+at slow process, 1.14 V and 85 C in the 4 mA range with worst-case passives.
 
 The timing of the interface is given in the table below.
 
@@ -324,9 +344,10 @@ spur of the 21-in-64 tone in section 4.2. The 2 mA range has no step run.
 The spectral figures up to fu/3 come from the error model, on coherent full-
 scale tones of 4096 samples with every odd prime cycle count from 3 to 1361
 (0.18 to 83.1 MHz), under one fixed-seed mismatch draw of the units and with
-thermal noise. IMD3 comes from two equal tones of -6 dBFS each on records of
-the same length, with odd, coprime cycle counts 1.0 to 2.0 MHz apart and the
-pair's centre stepped in 64 steps from 1.28 to 83.31 MHz. No third-order
+thermal noise of the code-129 density of section 4.5. IMD3 comes from two
+equal tones of -6 dBFS each on records of the same length, with odd, coprime
+cycle counts 1.0 to 2.0 MHz apart and the pair's centre stepped in 64 steps
+from 1.28 to 83.31 MHz. No third-order
 product of a pair falls on DC, a tone or another product of second or third
 order. IMD3 is the larger of the products at 2 f1 - f2 and 2 f2 - f1, folded
 into the first Nyquist zone, against the weaker tone. Each figure in the table
@@ -446,9 +467,14 @@ given in the table below.
 | 8-bit converter                |        |         |         |         |          |                   |
 +--------------------------------+--------+---------+---------+---------+----------+-------------------+
 
-The circuit's noise lies 19.0 to 26.7 dB below the quantization noise, so it
-costs less than 0.1 dB of SNDR. It is highest against the tone in the 2 mA
-range at fast, where the tone is smallest.
+At code 129 the circuit's noise lies 19.0 to 26.7 dB below the quantization
+noise, and it is highest against the tone in the 2 mA range at fast, where the
+tone is smallest. The noise of VBN and VBC is common to every cell. Near
+mid-scale, where the cells divide evenly between OUTP and OUTN, it cancels in
+the differential output, so the density is lowest near mid-scale and rises
+toward both ends of the code range. A full-scale tone spends most of its time
+away from mid-scale. The density at other codes has not been run, and no
+figure is given for what the noise costs in SNDR.
 
 4.6 Power
 ---------
@@ -589,10 +615,14 @@ largest error.
 |                                | 4 mA   | 86      | 178     | fast_hot_low          | mV    | 50      |
 +--------------------------------+--------+---------+---------+-----------------------+-------+---------+
 
-Both phase margins, MIDA - MIDT and every VDS margin are met at every
-crossing. The least room over a limit is the unit source's, 118 mV against
-100 mV at slow_bcs in the 4 mA range, and the least margin is the reference
-cascode's, 86 mV against 50 mV at fast_hot_low in the 4 mA range. The
+Both phase margins, MIDA - MIDT and every VDS margin are met at these four
+crossings. At slow process, 1.14 V and 85 C, a combination that the ranges
+also allow and that is not among the four, the trim amplifier saturates, so
+MIDA - MIDT leaves its band and the unit and reference cascodes lose their
+saturation margins in the 4 mA range (signoff/pending). The least room over
+a limit is the unit source's, 118 mV against 100 mV at slow_bcs in the 4 mA
+range, and the least margin is the reference cascode's, 86 mV against 50 mV at
+fast_hot_low in the 4 mA range. The
 full-scale error at fast_hot_low in the 4 mA range, 0.79 %, is within the
 specification's 3 % but over the bias's own 0.7 %, which CI judges at the
 locked corners only. It is open in signoff/pending with that figure, and
@@ -664,9 +694,9 @@ settling plots are from R5, made by R6. The layout plot is made by
 
 .. figure:: noise_density.png
 
-   Output noise density against a full-scale tone of the same range at each
-   corner, from the model's block runs on the extracted array, beside the
-   quantization noise of an ideal 8-bit converter at 250 MS/s.
+   Output noise density at code 129 against a full-scale tone of the same
+   range at each corner, from the model's block runs on the extracted array,
+   beside the quantization noise of an ideal 8-bit converter at 250 MS/s.
 
 .. figure:: static_linearity.png
 
@@ -757,6 +787,15 @@ The runs behind the figures are listed in the table below.
 |      | 088149e (KLU, itl2 2000, node sets), which read the locked   |                |                              |
 |      | corners the same as R5 to 0.0002 % of full scale             |                |                              |
 +------+--------------------------------------------------------------+----------------+------------------------------+
+| R8   | signoff sim CONFIG fullscale --corner NAME --at hi=N, one    | 2026-12-24,    | the IREF pin's voltage and   |
+|      | corner and one range a run, at typ, slow and fast and at ss, | 14:41 to 14:42 | the source's shortfall of    |
+|      | 1.14 V, 85 C with worst-case and with best-case passives, on | UTC            | section 3, and the figures   |
+|      | the circuit of R5. CONFIG is a copy of                       |                | at ss, 1.14 V, 85 C in       |
+|      | benches/crossings.toml with those five corners, whose        |                | signoff/pending; at the      |
+|      | fullscale bench is benches/fullscale.sp with v(IREF), v(VBC) |                | three corners every figure   |
+|      | and the trim output Y also written; neither copy is kept in  |                | that the bench prints equals |
+|      | the repository                                               |                | R5's to the digits given     |
++------+--------------------------------------------------------------+----------------+------------------------------+
 
 In R5 all 31 rows of signoff/copsteer.toml were met and every check of
 signoff/array.toml passed. The static sweep gave a figure in all 36 of its
@@ -782,6 +821,7 @@ The items below have not been run, and no figure is given for them.
 - Settling, glitch and bias kick in the 2 mA range.
 - The transistor circuit on tones other than 5 and 21 in 64. Between and
   beyond them every spectral figure is the model's.
-- Noise by any means other than the .noise estimate of section 4.5.
+- Noise by any means other than the .noise estimate of section 4.5, and the
+  noise density at any code other than 129.
 - Two-tone intermodulation of the transistor circuit. The IMD3 of section 4.4
   is the model's.

@@ -222,6 +222,10 @@ section 1 unless the row names another.
 |       |                                              |            |                                              |                                          | (R7), open in          |
 |       |                                              |            |                                              |                                          | signoff/pending        |
 +-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
+| 25    | The documents called four crossings every    | low        | Documents corrected; misses at ss, 1.14 V,   | full-scale runs R8 (datasheet)           | open in                |
+|       | allowed corner, quoted noise without its     |            | 85 C in signoff/pending.                     |                                          | signoff/pending        |
+|       | code 129, and gave no IREF pin voltage.      |            |                                              |                                          |                        |
++-------+----------------------------------------------+------------+----------------------------------------------+------------------------------------------+------------------------+
 
 Findings 18 to 22 concern the redundant differential mode, which is not
 built yet, so they have no rows.

@@ -187,7 +187,7 @@ broken at VBN and at the reference sources' gates, and bias_stability takes the 
 | model sfdr_dem_dbc, sfdr_dem_off_dbc, worst of both ranges | 66.02, 64.68 dBc | 65.69, 63.98 dBc | 66.16, 65.18 dBc |
 | model dem_gain_db, sndr_db | +1.34 dB, 49.05 dB | +1.71 dB, 48.82 dB | +0.99 dB, 49.19 dB |
 | model imd3_dbc, two tones of -6 dBFS up to fu/3, both ranges, DEM on and off | -62.58 dBc | -62.62 dBc | -62.55 dBc |
-| model nsd_lo_dbc_hz, nsd_hi_dbc_hz, against a full-scale tone | -150.9, -156.5 dBc/Hz | -152.1, -157.6 dBc/Hz | -149.9, -155.5 dBc/Hz |
+| model nsd_lo_dbc_hz, nsd_hi_dbc_hz, at code 129, against a full-scale tone | -150.9, -156.5 dBc/Hz | -152.1, -157.6 dBc/Hz | -149.9, -155.5 dBc/Hz |
 | model nsd_quantization_dbc_hz, ideal 8-bit converter at 250 MS/s | -130.9 dBc/Hz | -130.9 dBc/Hz | -130.9 dBc/Hz |
 | model excess_agreement_db, 2 mA and 4 mA | 2.99, 1.79 dB | not run | not run |
 | bias_area_um2, copsteer_bias with its decoupling and trim | 3998 um2 | 3998 um2 | 3998 um2 |
@@ -314,13 +314,18 @@ budget of 10,000, and the item is open in signoff/pending (ci:cpu_budget).
 ## 6 Open items and documents
 
 `signoff/pending` lists every row, block and planted fault not met or not built yet, and CI
-prints it. R5 printed the three open items below.
+prints it. It holds the items below. R5 printed the first three; the four at ss, 1.14 V, 85 C
+come from the full-scale runs R8 of the datasheet.
 
 | Item | What is open | Record |
 |---|---|---|
 | ci:tone_run_cpu | a whole-DAC tone run takes more than the 300 CPU s that the CI budget gives it (263 to 378 CPU s in R5, and ten of its fifteen runs over) | doc/notes/tone-run-time.rst |
 | ci:cpu_budget | CI needs about 14,400 CPU s by the count of its runs against its 10,000 s (13,970 s of user time in R5) | doc/notes/ci-time.rst |
 | crossing:full_scale_budget:fast_hot_low | full-scale error 0.79 % in the 4 mA range at the crossing fast_hot_low, over the bias's 0.7 %, in the crossing runs R7 of the datasheet | doc/notes/bias-regulation-gain.rst, doc/crossings.rst |
+| crossing:mid_error:slow_hot_low | MIDA - MIDT +27.9 to +32.3 mV against 5 mV at ss, 1.14 V, 85 C, which is not among the four crossings, where the trim amplifier saturates | doc/crossings.rst, datasheet sections 3 and 4.7 |
+| crossing:cas_margin:slow_hot_low | unit cascode margin 9.7 mV against 50 mV there, 4 mA | the same |
+| crossing:ref_cas_margin:slow_hot_low | reference cascode margin -0.8 mV against 50 mV there, 4 mA | the same |
+| crossing:full_scale_budget:slow_hot_low | full-scale error 1.90 % against the bias's 0.7 % there, 4 mA, 1.36 % of it the testbench's IREF source | the same |
 
 gate_settle and excess_spur_fu3 are no longer open. With the drivers' 70 uA bleeds R5 met them
 with 9.34 mV and -70.684 dBc at worst (doc/notes/driver-low-level.rst). Rows inl and dnl, which
