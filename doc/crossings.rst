@@ -16,9 +16,10 @@ at each of them, outside CI. The slow and cold crossing is the locked slow
 corner. At slow process, 1.14 V and 85 C, a combination that the ranges also
 allow and that is not among the four, the trim amplifier saturates, so MIDA -
 MIDT leaves its band and the unit and reference cascodes lose their
-saturation margins in the 4 mA range (signoff/pending). The passives are the
-kit's rppd, MIM and estimated wire capacitors (cap_cpara), which follow the
-res and cap corners.
+saturation margins in the 4 mA range (signoff/pending,
+doc/notes/trim-saturation-slow-hot.rst). The passives are the kit's rppd, MIM
+and estimated wire capacitors (cap_cpara), which follow the res and cap
+corners.
 
 +--------------+---------+--------+-------+--------------+
 | Crossing     | Process | Supply | Temp. | rppd and MIM |

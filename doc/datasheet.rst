@@ -347,9 +347,8 @@ scale tones of 4096 samples with every odd prime cycle count from 3 to 1361
 thermal noise of the code-129 density of section 4.5. IMD3 comes from two
 equal tones of -6 dBFS each on records of the same length, with odd, coprime
 cycle counts 1.0 to 2.0 MHz apart and the pair's centre stepped in 64 steps
-from 1.28 to 83.31 MHz. No third-order
-product of a pair falls on DC, a tone or another product of second or third
-order. IMD3 is the larger of the products at 2 f1 - f2 and 2 f2 - f1, folded
+from 1.28 to 83.31 MHz. No third-order product of a pair falls on DC, a tone
+or another product of second or third order. IMD3 is the larger of the products at 2 f1 - f2 and 2 f2 - f1, folded
 into the first Nyquist zone, against the weaker tone. Each figure in the table
 below is the worst over those tones or pairs at one corner, and minimum,
 typical and maximum are taken over the three corners. The IMD3 with DEM off is
@@ -619,13 +618,13 @@ Both phase margins, MIDA - MIDT and every VDS margin are met at these four
 crossings. At slow process, 1.14 V and 85 C, a combination that the ranges
 also allow and that is not among the four, the trim amplifier saturates, so
 MIDA - MIDT leaves its band and the unit and reference cascodes lose their
-saturation margins in the 4 mA range (signoff/pending). The least room over
-a limit is the unit source's, 118 mV against 100 mV at slow_bcs in the 4 mA
-range, and the least margin is the reference cascode's, 86 mV against 50 mV at
-fast_hot_low in the 4 mA range. The
-full-scale error at fast_hot_low in the 4 mA range, 0.79 %, is within the
-specification's 3 % but over the bias's own 0.7 %, which CI judges at the
-locked corners only. It is open in signoff/pending with that figure, and
+saturation margins in the 4 mA range (signoff/pending,
+doc/notes/trim-saturation-slow-hot.rst). The least room over a limit is the
+unit source's, 118 mV against 100 mV at slow_bcs in the 4 mA range, and the
+least margin is the reference cascode's, 86 mV against 50 mV at fast_hot_low
+in the 4 mA range. The full-scale error at fast_hot_low in the 4 mA range,
+0.79 %, is within the specification's 3 % but over the bias's own 0.7 %, which
+CI judges at the locked corners only. It is open in signoff/pending with that figure, and
 doc/notes/bias-regulation-gain.rst breaks down the current lost from the IREF
 pin there and records three attempts. At fast_wcs in the 4 mA range the error
 reads 0.696 %.

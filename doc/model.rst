@@ -191,9 +191,8 @@ Thermal noise is added as seeded Gaussian samples (``NOISE_SEED_MODEL``) with
 the density of the differential output from a .noise run over 1 to 125 MHz.
 ngspice has no periodic noise analysis, so this noise is an estimate of the
 switched circuit's noise. The model takes the density at code 129 (section 2)
-and adds it at every code. The noise of VBN and VBC is common to every cell,
-so it cancels in the differential output near mid-scale and rises toward both
-ends of the code range, and the model's SNDR leaves that rise out.
+and adds it at every code, so its SNDR leaves out the rise of the bias's
+shared noise toward both ends of the code range (datasheet section 4.5).
 
 2 Parameters
 ============

@@ -322,7 +322,7 @@ come from the full-scale runs R8 of the datasheet.
 | ci:tone_run_cpu | a whole-DAC tone run takes more than the 300 CPU s that the CI budget gives it (263 to 378 CPU s in R5, and ten of its fifteen runs over) | doc/notes/tone-run-time.rst |
 | ci:cpu_budget | CI needs about 14,400 CPU s by the count of its runs against its 10,000 s (13,970 s of user time in R5) | doc/notes/ci-time.rst |
 | crossing:full_scale_budget:fast_hot_low | full-scale error 0.79 % in the 4 mA range at the crossing fast_hot_low, over the bias's 0.7 %, in the crossing runs R7 of the datasheet | doc/notes/bias-regulation-gain.rst, doc/crossings.rst |
-| crossing:mid_error:slow_hot_low | MIDA - MIDT +27.9 to +32.3 mV against 5 mV at ss, 1.14 V, 85 C, which is not among the four crossings, where the trim amplifier saturates | doc/crossings.rst, datasheet sections 3 and 4.7 |
+| crossing:mid_error:slow_hot_low | MIDA - MIDT +27.9 to +32.3 mV against 5 mV at ss, 1.14 V, 85 C, which is not among the four crossings, where the trim amplifier saturates | doc/notes/trim-saturation-slow-hot.rst, doc/crossings.rst |
 | crossing:cas_margin:slow_hot_low | unit cascode margin 9.7 mV against 50 mV there, 4 mA | the same |
 | crossing:ref_cas_margin:slow_hot_low | reference cascode margin -0.8 mV against 50 mV there, 4 mA | the same |
 | crossing:full_scale_budget:slow_hot_low | full-scale error 1.90 % against the bias's 0.7 % there, 4 mA, 1.36 % of it the testbench's IREF source | the same |
